@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------
+# Makefile: netlists, co-simulation library, tests and sign-off
+# ------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD     := build
+
+LEAVES    := rx bbpd div4 inmux coarse_line tap_mux code_reg fine_load outbuf rail
+NETLISTS  := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+RTL       := rtl/deskew_ctrl.sv rtl/deskew_ctrl_cosim.sv
+COSIM     := $(BUILD)/rtl/deskew_ctrl_cosim.vvp
+
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists rtl unit smoke model signoff test demo clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem needs a HOME/.xschem folder and memory undo to netlist reliably
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) $<
+	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# ------------------------------------------------------------------
+# Controller co-simulation image
+# ------------------------------------------------------------------
+
+rtl: $(COSIM)
+
+$(COSIM): $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s deskew_ctrl_cosim $(RTL)
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+
+unit: all
+	tclsh tests/all.tcl
+
+# controller against a stand-in loop, from reset and from a preset
+smoke: rtl
+	ngspice -b tests/cases/ctrl_smoke/ctrl_smoke.sp > $(BUILD)/ctrl_smoke.log 2>&1 || { tail -20 $(BUILD)/ctrl_smoke.log; exit 1; }
+	@grep -E '^[a-z_]+ = ' $(BUILD)/ctrl_smoke.log
+	ngspice -b tests/cases/ctrl_smoke/ctrl_relock.sp > $(BUILD)/ctrl_relock.log 2>&1 || { tail -20 $(BUILD)/ctrl_relock.log; exit 1; }
+	@grep -E '^[a-z_]+ = ' $(BUILD)/ctrl_relock.log
+
+# behavioural loop from reset at the typical corner
+model: rtl
+	ngspice -b model/loop_model.cir > $(BUILD)/loop_model.log 2>&1 || { tail -20 $(BUILD)/loop_model.log; exit 1; }
+	@grep -E '^[a-z_]+ = ' $(BUILD)/loop_model.log
+	@grep -q '^locked = 1' $(BUILD)/loop_model.log
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: all unit smoke model signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+demo: all
+	tclsh benches/loop.tcl --corner tt_027C_1v80
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,535 @@
+# ------------------------------------------------------------------
+# leg_table.tcl: measured code table of one delay leg
+# ------------------------------------------------------------------
+
+namespace eval leg_table {
+    variable here [file dirname [file normalize [info script]]]
+
+    variable period       5e-9
+    variable ref_delay    0.2e-9
+    variable warm_cycles  6
+    variable warm_code    {32 32}
+    variable fine_coarse  20
+    variable fine_codes   {0 1 3 7 15 31 63}
+    variable top_coarse   63
+    variable load_margin  0.2e-9
+    variable tap_count    64
+    variable start_temp   27
+}
+
+source [file join $leg_table::here common.tcl]
+source [file join $leg_table::here .. scripts measure.tcl]
+
+# ------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------
+
+proc leg_table::gray {coarse} {
+    return [expr {$coarse ^ ($coarse >> 1)}]
+}
+
+# Code bits 11 down to 0 as the leg port takes them.
+proc leg_table::bits {coarse fine} {
+    set word [expr {([gray $coarse] << 6) | $fine}]
+    set bits {}
+    for {set bit 11} {$bit >= 0} {incr bit -1} {
+        lappend bits [expr {($word >> $bit) & 1}]
+    }
+    return $bits
+}
+
+proc leg_table::vectors {rail} {
+    variable tap_count
+    set names {v(ref) v(xleg.line_in)}
+    for {set k 0} {$k < $tap_count} {incr k} {
+        lappend names v(xleg.tap$k)
+    }
+    lappend names v(xleg.mux_out) v(xleg.fine_out) v(mid) i(vleg)
+    foreach node $rail {
+        lappend names v($node)
+    }
+    foreach side {coarse fine} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend names v(xleg.${side}_q$bit)
+        }
+    }
+    return $names
+}
+
+# Internal nodes of the rail block, whose charge sets the leg supply.
+proc leg_table::rail_nodes {} {
+    set handle [open [bench::env SIGNOFF_NETLIST]]
+    set text [read $handle]
+    close $handle
+    set lines [split [string map {"\n+" " "} $text] \n]
+    set first [lsearch -regexp -nocase $lines {^\.subckt\s+rail\s}]
+    if {$first < 0} {
+        error "leg_table: no rail subcircuit in the netlist"
+    }
+    set last [lsearch -start $first -regexp -nocase $lines {^\.ends}]
+    set ports [string tolower [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end]]
+    set nodes {}
+    foreach line [lrange $lines $first+1 $last-1] {
+        set words [regexp -all -inline {\S+} $line]
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        switch -- $kind {
+            r - c - l - d - v - i { set pins [lrange $words 1 2] }
+            m { set pins [lrange $words 1 4] }
+            x {
+                set pins {}
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} { break }
+                    lappend pins $word
+                }
+                set pins [lrange $pins 0 end-1]
+            }
+            default { set pins {} }
+        }
+        foreach pin $pins {
+            set pin [string tolower $pin]
+            if {$pin ni $ports && $pin ni {0 gnd} && $pin ni $nodes && ![regexp {[\[\]]} $pin]} {
+                lappend nodes $pin
+            }
+        }
+    }
+    return $nodes
+}
+
+# Runs are dicts of name, coarse, fine and stop (s). A run with stop 0
+# only prints its operating point, solved at start_temp because at
+# ff_n40C_1v89 Newton fails from logic-level hints alone and the
+# pseudo-transient fallback leaves the register in any state. rail_start holds
+# node to volts for .ic lines, empty for a start from the operating
+# point. guess holds node to volts for .nodeset lines, empty for the
+# logic levels of the starting state.
+proc leg_table::deck {title runs rail_start guess} {
+    variable period
+    variable ref_delay
+    variable tap_count
+    variable start_temp
+
+    set vdd [bench::vdd]
+    set text "* $title\n\n"
+    append text [bench::includes]
+    append text ".include [bench::spice route.spice]\n"
+    append text ".include [bench::spice leg.spice]\n\n"
+    append text ".option method=trap klu\n\n"
+
+    append text "* ------------------------------------------------------------------\n"
+    append text "* Supplies and reference\n"
+    append text "* ------------------------------------------------------------------\n\n"
+    append text "vdd       vdd         0  {vdd}\n"
+    append text "vleg      leg_supply  0  {vdd}\n"
+    append text "* supply straps as in the deskew top\n"
+    append text "rleg_vdd  leg_supply leg_vdd  sky130_fd_pr__res_generic_m4 w=10 l=1000\n"
+    append text "rleg_vss  leg_vss    0        sky130_fd_pr__res_generic_m4 w=10 l=1000\n"
+    append text [format "vref      ref_source  0  pulse(0 {vdd} %gn 100p 100p %gn %gn)\n" \
+        [expr {$ref_delay * 1e9}] [expr {$period * 0.5e9 - 0.1}] [expr {$period * 1e9}]]
+    append text "xrefbuf   ref_source ref_near vdd 0  outbuf\n"
+    append text "xrefwire  ref_near ref 0             route\n\n"
+
+    append text "* code lines\n"
+    set ports {}
+    for {set bit 11} {$bit >= 0} {incr bit -1} {
+        append text [format "vcode%-3d code_source%-3d 0 dc 0\n" $bit $bit]
+        append text [format "xcode%-3d code_source%-3d 0 0 vdd vdd code%d sky130_fd_sc_hd__buf_2\n" $bit $bit $bit]
+        lappend ports code$bit
+    }
+
+    append text "\n* ------------------------------------------------------------------\n"
+    append text "* Leg and MID load\n"
+    append text "* ------------------------------------------------------------------\n\n"
+    append text "xleg      ref 0 0 [join $ports] 0 0 leg_out leg_vdd leg_vss leg\n"
+    append text "xmidwire  leg_out mid 0 route\n"
+    append text "xmidcap   mid 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1\n"
+    append text "xmidload  mid 0 0 load_out vdd 0 inmux\n\n"
+
+    # Without a guess the operating point needs gmin stepping (2500
+    # iterations at tt, over 10000 at ff_n40C_1v89 where it can end in a
+    # pseudo-transient with the register in any state).
+    append text "* starting state: reference low, code 0/0 in the register\n"
+    set hints {}
+    for {set k 0} {$k < $tap_count} {incr k} {
+        lappend hints "v(xleg.tap$k)=0" "v(xleg.xline.half\[$k\])=$vdd"
+    }
+    foreach node {line_in mux_out fine_out} { lappend hints "v(xleg.$node)=0" }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend hints "v(xleg.coarse_q$bit)=0" "v(xleg.fine_q$bit)=0"
+    }
+    for {set i 0} {$i < 32} {incr i} { lappend hints "v(xleg.xmux.level0\[$i\])=$vdd" }
+    for {set i 0} {$i < 16} {incr i} {
+        lappend hints "v(xleg.xmux.level1\[$i\])=$vdd" "v(xleg.xmux.restored1\[$i\])=0"
+    }
+    for {set i 0} {$i < 8} {incr i} { lappend hints "v(xleg.xmux.level2\[$i\])=0" }
+    for {set i 0} {$i < 4} {incr i} {
+        lappend hints "v(xleg.xmux.level3\[$i\])=0" "v(xleg.xmux.restored3\[$i\])=$vdd"
+    }
+    lappend hints "v(xleg.xmux.level4\[1\])=$vdd" "v(xleg.xmux.level4\[0\])=$vdd" "v(xleg.xmux.level5)=$vdd"
+    lappend hints "v(xleg.xfine.node\[1\])=$vdd" "v(xleg.xfine.node\[2\])=0" "v(xleg.xfine.node\[3\])=$vdd"
+    if {[dict size $guess]} {
+        set hints {}
+        dict for {node volts} $guess {
+            if {![dict exists $rail_start $node]} { lappend hints "v($node)=$volts" }
+        }
+    }
+    foreach hint $hints {
+        append text ".nodeset $hint\n"
+    }
+    if {[dict size $rail_start]} {
+        append text "\n* rail charged to its loaded level\n"
+        dict for {node volts} $rail_start {
+            append text [format ".ic v(%s)=%.6f\n" $node $volts]
+        }
+    }
+
+    append text "\n.control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+    set vectors [join [vectors [concat xleg.vddl [lmap node [rail_nodes] {string cat xleg.xrail. $node}]]]]
+    foreach run $runs {
+        append text "\n* [dict get $run name]\n"
+        foreach bit {11 10 9 8 7 6 5 4 3 2 1 0} value [bits [dict get $run coarse] [dict get $run fine]] {
+            append text [format "alter vcode%d dc=%g\n" $bit [expr {$value * $vdd}]]
+        }
+        if {[dict get $run stop] > 0} {
+            append text [format "tran 5p %.4gn 0 25p\n" [expr {[dict get $run stop] * 1e9}]]
+            append text "wrdata [file join [bench::env SIGNOFF_DIR] [dict get $run name].txt] $vectors\n"
+        } else {
+            append text "option temp=$start_temp\n"
+            append text "tran 1p 2p\n"
+        }
+        append text "destroy all\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# ------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------
+
+proc leg_table::load_wave {name} {
+    set data [measure::read_table [file join [bench::env SIGNOFF_DIR] $name.txt]]
+    set vdd [bench::vdd]
+    set rises {}
+    foreach column [dict keys $data] {
+        if {[string match v(* $column]} {
+            dict set rises $column [measure::edges [dict get $data time] [dict get $data $column] [expr {$vdd / 2}] rise]
+        }
+    }
+    return [dict create data $data rises $rises]
+}
+
+# Node voltages of the first operating point that a log prints, which
+# must hold code 0/0.
+proc leg_table::operating_point {log} {
+    set start [string first "Initial Transient Solution" $log]
+    if {$start < 0} {
+        error "leg_table: the starting run printed no operating point"
+    }
+    set vdd [bench::vdd]
+    set solution {}
+    foreach line [lrange [split [string range $log $start end] \n] 4 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} { break }
+        lassign $words node volts
+        if {[string first # $node] >= 0 || ![string is double -strict $volts]} { continue }
+        dict set solution $node $volts
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        foreach node [list xleg.coarse_q$bit xleg.fine_q$bit] {
+            if {![dict exists $solution $node] || [dict get $solution $node] > 0.25 * $vdd} {
+                error "leg_table: the starting operating point does not hold code 0/0 ($node)"
+            }
+        }
+    }
+    return $solution
+}
+
+# First rising edge of a node after a time, within half a period.
+proc leg_table::next_rise {wave node time} {
+    variable period
+    foreach edge [dict get $wave rises $node] {
+        if {$edge > $time} {
+            if {$edge - $time > $period / 2} { break }
+            return $edge
+        }
+    }
+    error "leg_table: no edge on $node within half a period after [format %.4g $time] s"
+}
+
+# Follows reference edge number index (from 0) through the selected tap
+# to MID. Each stage must respond within half a period, so an edge left
+# over from the register load cannot be taken for it.
+proc leg_table::trace {wave coarse index} {
+    set refs [dict get $wave rises v(ref)]
+    if {$index >= [llength $refs]} {
+        error "leg_table: the run has no reference edge [expr {$index + 1}]"
+    }
+    set ref [lindex $refs $index]
+    set time [next_rise $wave v(xleg.line_in) $ref]
+    set taps {}
+    for {set k 0} {$k <= $coarse} {incr k} {
+        set time [next_rise $wave v(xleg.tap$k) $time]
+        lappend taps $time
+    }
+    set mux [next_rise $wave v(xleg.mux_out) $time]
+    set fine [next_rise $wave v(xleg.fine_out) $mux]
+    set mid [next_rise $wave v(mid) $fine]
+    return [dict create ref $ref taps $taps mux $mux fine $fine mid $mid delay [expr {$mid - $ref}]]
+}
+
+# The register must hold the code before the edge reaches the selected
+# tap and keep it until MID.
+proc leg_table::check_code {wave coarse fine edge} {
+    variable load_margin
+    set data [dict get $wave data]
+    set times [dict get $data time]
+    set vdd [bench::vdd]
+    set word [expr {([gray $coarse] << 6) | $fine}]
+    set moments [list [expr {[lindex [dict get $edge taps] end] - $load_margin}] [dict get $edge mid]]
+    set bit 11
+    foreach side {coarse fine} {
+        for {set index 5} {$index >= 0} {incr index -1} {
+            set want [expr {($word >> $bit) & 1}]
+            foreach value [measure::sample_at $times [dict get $data v(xleg.${side}_q$index)] $moments 0] {
+                if {$want ? $value < 0.75 * $vdd : $value > 0.25 * $vdd} {
+                    error "leg_table: code $coarse/$fine not held in the register at the measured edge (bit $bit)"
+                }
+            }
+            incr bit -1
+        }
+    }
+}
+
+proc leg_table::average {times values from to} {
+    if {$from < [lindex $times 0] || $to > [lindex $times end] + 1e-12} {
+        error "leg_table: average window lies outside the run"
+    }
+    set to [expr {min($to, [lindex $times end])}]
+    set sum 0.0
+    set time_0 [lindex $times 0]
+    set value_0 [lindex $values 0]
+    foreach time_1 [lrange $times 1 end] value_1 [lrange $values 1 end] {
+        set start [expr {max($time_0, $from)}]
+        set end [expr {min($time_1, $to)}]
+        if {$end > $start} {
+            set slope [expr {double($value_1 - $value_0) / ($time_1 - $time_0)}]
+            set mean [expr {$value_0 + $slope * (($start + $end) / 2.0 - $time_0)}]
+            set sum [expr {$sum + $mean * ($end - $start)}]
+        }
+        set time_0 $time_1
+        set value_0 $value_1
+    }
+    return [expr {$sum / double($to - $from)}]
+}
+
+# Means of a node over the last three whole cycles of a run.
+proc leg_table::cycle_levels {times values end} {
+    variable period
+    set levels {}
+    foreach cycle {3 2 1} {
+        set from [expr {$end - $cycle * $period}]
+        lappend levels [average $times $values $from [expr {$from + $period}]]
+    }
+    return $levels
+}
+
+# The rail is a first-order filter, so its cycle means approach the
+# loaded level geometrically and three of them give that level. A rail
+# that has already settled, or moves the other way, keeps its last mean.
+proc leg_table::settled_level {levels} {
+    lassign $levels level_1 level_2 level_3
+    set curve [expr {$level_3 - 2 * $level_2 + $level_1}]
+    if {$level_2 == $level_1 || $curve == 0} {
+        return $level_3
+    }
+    set ratio [expr {($level_3 - $level_2) / ($level_2 - $level_1)}]
+    if {$ratio <= 0 || $ratio >= 0.95} {
+        return $level_3
+    }
+    return [expr {$level_3 - ($level_3 - $level_2) ** 2 / $curve}]
+}
+
+# ------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------
+
+# Three ngspice sessions. The first finds the operating point at code
+# 0/0, the starting guess of the others. The second runs the leg at a
+# middle code until its rail has nearly settled, for the supply current
+# and the loaded rail level. The third starts every run from that rail
+# level and
+# takes one clean edge per code: tap times from the top coarse code,
+# fine bit weights from codes 0, 1, 3, 7, 15, 31 and 63 at fine_coarse,
+# the offset from fine 0 at both coarse codes, and the top code as a
+# check of the fine range away from fine_coarse.
+proc leg_table::measure {} {
+    variable period
+    variable ref_delay
+    variable warm_cycles
+    variable warm_code
+    variable fine_coarse
+    variable fine_codes
+    variable top_coarse
+
+    # ---- starting state
+    set runs [list [dict create name leg_start coarse 0 fine 0 stop 0]]
+    set guess [operating_point [bench::ngspice leg_start [deck "leg code table, starting state" $runs {} {}]]]
+
+    # ---- warm run
+    lassign $warm_code warm_coarse warm_fine
+    set warm_stop [expr {$ref_delay + $warm_cycles * $period}]
+    set runs [list [dict create name leg_warm coarse $warm_coarse fine $warm_fine stop $warm_stop]]
+    bench::ngspice leg_warm [deck "leg code table, warm run" $runs {} $guess] {leg_warm.txt}
+    set wave [load_wave leg_warm]
+    set data [dict get $wave data]
+    set times [dict get $data time]
+
+    # Edges after the register load. Edges ahead of the load are skipped,
+    # and only the edges cut off by the end of the run may be incomplete.
+    set edges {}
+    set refs [dict get $wave rises v(ref)]
+    for {set index 0} {$index < [llength $refs]} {incr index} {
+        if {[catch {trace $wave $warm_coarse $index} edge]} {
+            set last [expr {[llength $edges] ? [dict get [lindex $edges end] delay] : 0}]
+            if {[llength $edges] && [lindex $refs $index] + $last < [lindex $times end] - $period / 2} {
+                error "leg_table: warm run edge [expr {$index + 1}] lost: $edge"
+            }
+            if {[llength $edges]} { break }
+            continue
+        }
+        if {[catch {check_code $wave $warm_coarse $warm_fine $edge} message]} {
+            if {[llength $edges]} { error $message }
+            continue
+        }
+        lappend edges $edge
+    }
+    if {[llength $edges] < 3} {
+        error "leg_table: the warm run gave [llength $edges] complete edges, 3 are needed"
+    }
+
+    set current [expr {-[average $times [dict get $data i(vleg)] [expr {$warm_stop - 2 * $period}] $warm_stop]}]
+    set rail_start {}
+    set rail_levels {}
+    foreach column [dict keys $data] {
+        if {[regexp {^v\((xleg\.(vddl|xrail\..*))\)$} $column -> node]} {
+            set levels [cycle_levels $times [dict get $data $column] $warm_stop]
+            dict set rail_levels $node $levels
+            dict set rail_start $node [settled_level $levels]
+        }
+    }
+    set warm_delays {}
+    foreach edge $edges { lappend warm_delays [dict get $edge delay] }
+
+    # ---- code runs
+    set warm_edge [lindex $edges end]
+    set warm_delay [dict get $warm_edge delay]
+    set warm_taps [dict get $warm_edge taps]
+    set step [expr {([lindex $warm_taps end] - [lindex $warm_taps 0]) / double($warm_coarse)}]
+    set fine_bound [expr {4.0 * $step}]
+    set codes [list [list $top_coarse 0] [list $top_coarse 63]]
+    foreach fine $fine_codes { lappend codes [list $fine_coarse $fine] }
+    set runs {}
+    foreach code $codes {
+        lassign $code coarse fine
+        set expected [expr {$warm_delay + ($coarse - $warm_coarse) * $step + ($fine - $warm_fine) / 63.0 * $fine_bound}]
+        set expected [expr {max($expected, $warm_delay + ($coarse - $warm_coarse) * $step)}]
+        set stop [expr {$ref_delay + 1.03 * $expected + 0.6e-9}]
+        lappend runs [dict create name leg_${coarse}_$fine coarse $coarse fine $fine stop $stop]
+    }
+    set outputs {}
+    foreach run $runs { lappend outputs [dict get $run name].txt }
+    bench::ngspice leg_runs [deck "leg code table, code runs" $runs $rail_start $guess] $outputs
+
+    set measured {}
+    foreach run $runs {
+        set coarse [dict get $run coarse]
+        set fine [dict get $run fine]
+        set wave [load_wave [dict get $run name]]
+        set edge [trace $wave $coarse 0]
+        check_code $wave $coarse $fine $edge
+        dict set measured $coarse,$fine $edge
+    }
+
+    # ---- table
+    # Tap times come from the top run. The rail recovers a little while
+    # its one edge crosses the line, so the offset is fixed at both
+    # measured coarse codes and taken as linear in between.
+    set top [dict get $measured $top_coarse,0]
+    set taps [lmap tap [dict get $top taps] {expr {$tap - [dict get $top ref]}}]
+    set offsets {}
+    foreach coarse [list $fine_coarse $top_coarse] {
+        lappend offsets [expr {[dict get $measured $coarse,0 delay] - [lindex $taps $coarse]}]
+    }
+    lassign $offsets low high
+    set slope [expr {($high - $low) / ($top_coarse - $fine_coarse)}]
+    set coarse_delays {}
+    set coarse 0
+    foreach tap $taps {
+        lappend coarse_delays [expr {($tap + $low + $slope * ($coarse - $fine_coarse)) * 1e9}]
+        incr coarse
+    }
+    set weights {}
+    set previous [dict get $measured $fine_coarse,0 delay]
+    foreach fine [lrange $fine_codes 1 end] {
+        set delay [dict get $measured $fine_coarse,$fine delay]
+        lappend weights [expr {($delay - $previous) * 1e9}]
+        set previous $delay
+    }
+    set fine_deltas {}
+    for {set fine 0} {$fine < 64} {incr fine} {
+        set sum 0.0
+        for {set bit 0} {$bit < 6} {incr bit} {
+            if {($fine >> $bit) & 1} { set sum [expr {$sum + [lindex $weights $bit]}] }
+        }
+        lappend fine_deltas $sum
+    }
+    set table [dict create coarse $coarse_delays fine $fine_deltas weights $weights]
+
+    set checks {}
+    dict for {code edge} $measured {
+        lassign [split $code ,] coarse fine
+        lappend checks [list $coarse $fine [expr {[dict get $edge delay] * 1e9}] [delay $table $coarse $fine]]
+    }
+    set ranges {}
+    foreach coarse [list $fine_coarse $top_coarse] {
+        lappend ranges $coarse [expr {([dict get $measured $coarse,63 delay] - [dict get $measured $coarse,0 delay]) * 1e9}]
+    }
+    dict set table checks $checks
+    dict set table fine_ranges $ranges
+    dict set table current_ma [expr {$current * 1e3}]
+    dict set table rail [dict create levels $rail_levels start $rail_start]
+    dict set table warm [dict create code $warm_code delays_ns [lmap value $warm_delays {expr {$value * 1e9}}]]
+    dict set table start $guess
+    return $table
+}
+
+# ------------------------------------------------------------------
+# Table look-ups
+# ------------------------------------------------------------------
+
+proc leg_table::delay {table coarse fine} {
+    if {$coarse < 0 || $coarse > 63 || $fine < 0 || $fine > 63} {
+        error "leg_table: code $coarse/$fine is out of range"
+    }
+    return [expr {[lindex [dict get $table coarse] $coarse] + [lindex [dict get $table fine] $fine]}]
+}
+
+# The lower code of the pair that straddles target_ns: the highest
+# coarse code whose fine-0 delay is at most the target, and in it the
+# highest fine code that stays at or below the target.
+proc leg_table::lock_code {table target_ns} {
+    if {[delay $table 0 0] > $target_ns} {
+        error "leg_table: $target_ns ns is below the least delay, [format %.3f [delay $table 0 0]] ns"
+    }
+    set coarse 63
+    while {[delay $table $coarse 0] > $target_ns} { incr coarse -1 }
+    if {[delay $table $coarse 63] <= $target_ns} {
+        error "leg_table: $target_ns ns is beyond the fine range at coarse $coarse"
+    }
+    set fine 0
+    while {[delay $table $coarse [expr {$fine + 1}]] <= $target_ns} { incr fine }
+    return [list $coarse $fine]
+}

@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------
+# line.tcl: delay range, fine range and current of one leg
+# ------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $here leg_table.tcl]
+
+set period_ns 5.0
+set cells {inmux coarse_line tap_mux code_reg fine_load outbuf rail}
+
+# ------------------------------------------------------------------
+# Standalone run
+# ------------------------------------------------------------------
+
+# Without the sign-off tool the bench writes its own header and cell
+# netlist for the corner named by --corner.
+proc standalone {corner cells} {
+    if {![regexp {^(tt|ss|ff)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $corner -> process minus temp volts decimals]} {
+        error "line: unknown corner $corner"
+    }
+    set temp [expr {$minus eq "n" ? -$temp : $temp}]
+    set vdd $volts.$decimals
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set dir [file join $bench::root build line $corner]
+    file mkdir $dir
+
+    set handle [open [file join $dir header.spice] w]
+    puts $handle ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process"
+    puts $handle ".temp $temp"
+    puts $handle ".param vdd=$vdd"
+    close $handle
+
+    set handle [open [file join $dir cells.spice] w]
+    puts $handle ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    foreach cell $cells {
+        set path [file join $bench::root build xschem $cell.spice]
+        if {![file readable $path]} { error "line: $path is missing; run make netlists" }
+        set source [open $path]
+        puts $handle [read $source]
+        close $source
+    }
+    close $handle
+
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa"
+    close $handle
+
+    array set ::env [list \
+        SPICE_USERINIT_DIR $dir \
+        SIGNOFF_HEADER     [file join $dir header.spice] \
+        SIGNOFF_NETLIST    [file join $dir cells.spice] \
+        SIGNOFF_DIR        $dir \
+        SIGNOFF_CORNER     $corner \
+        SIGNOFF_VDD        $vdd \
+        SIGNOFF_TEMP       $temp]
+}
+
+if {![info exists ::env(SIGNOFF_HEADER)]} {
+    set position [lsearch -exact $argv --corner]
+    if {$position < 0 || $position + 1 >= [llength $argv]} {
+        error "line: give --corner NAME when running outside the sign-off tool"
+    }
+    standalone [lindex $argv $position+1] $cells
+}
+
+# ------------------------------------------------------------------
+# Table and figures
+# ------------------------------------------------------------------
+
+set table [leg_table::measure]
+
+set coarse [dict get $table coarse]
+set step_max 0.0
+for {set k 1} {$k < 64} {incr k} {
+    set step_max [expr {max($step_max, [lindex $coarse $k] - [lindex $coarse $k-1])}]
+}
+set range_min Inf
+foreach {code range} [dict get $table fine_ranges] {
+    set range_min [expr {min($range_min, $range)}]
+}
+
+set fine [dict get $table fine]
+set fine_step_min Inf
+set fine_step_max 0.0
+for {set code 1} {$code < 64} {incr code} {
+    set step [expr {[lindex $fine $code] - [lindex $fine $code-1]}]
+    set fine_step_min [expr {min($fine_step_min, $step)}]
+    set fine_step_max [expr {max($fine_step_max, $step)}]
+}
+
+set check_error 0.0
+foreach check [dict get $table checks] {
+    lassign $check coarse_code fine_code measured predicted
+    set check_error [expr {max($check_error, abs($measured - $predicted))}]
+}
+lassign [leg_table::lock_code $table $period_ns] lock_coarse lock_fine
+
+bench::figure delay_min_ns       [leg_table::delay $table 0 0]           %.4f
+bench::figure delay_max_ns       [leg_table::delay $table 63 63]         %.4f
+bench::figure fine_range_steps   [expr {$range_min / $step_max}]         %.3f
+bench::figure coarse_step_max_ps [expr {$step_max * 1e3}]                %.2f
+bench::figure fine_lsb_ps        [expr {[lindex $fine 63] / 63.0 * 1e3}] %.3f
+bench::figure fine_step_min_ps   [expr {$fine_step_min * 1e3}]           %.3f
+bench::figure fine_step_max_ps   [expr {$fine_step_max * 1e3}]           %.3f
+bench::figure table_error_ps     [expr {$check_error * 1e3}]             %.2f
+bench::figure lock_coarse        $lock_coarse                            %d
+bench::figure lock_fine          $lock_fine                              %d
+bench::figure leg_current_ma     [dict get $table current_ma]            %.4f
+bench::figure cpu_s              [bench::cpu_seconds]                    %.1f

@@ -1,0 +1,139 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst: klasyncline clock-deskew IP datasheet
+.. ------------------------------------------------------------------
+
+=======================
+klasyncline, datasheet
+=======================
+
+1. Description
+==============
+
+klasyncline places the clock pin of one hard-IP block in phase with a
+200 MHz reference (T = 5 ns) on SKY130 at 1.8 V ± 5% from -40 to 125 °C.
+A forward leg drives the block's clock through a 1 mm route, and an identical
+return leg brings it back to the control block. The loop holds the round trip
+at 2T, so each leg is one period and the block's pin (MID) follows the
+reference pin (REF). Both legs always take the same code. The loop cannot
+observe a difference between the legs, so every skew figure is untrimmed.
+
+Each leg contains an input multiplexer, 64 coarse stages of about 136 ps at
+tt, a balanced 64-way tap multiplexer in reflected Gray order, a fine
+section of 63 switched unit loads spanning more than two coarse steps, an
+output buffer and its own RC rail filter. A code register in each leg loads
+the coarse and fine codes together on the leg's own output edge, or on a
+common strobe during the search.
+
+2. Pins
+=======
+
+The pins of the IP are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - REF
+     - in
+     - 200 MHz reference
+   * - CLK_OUT
+     - out, at the block
+     - MID, the deskewed clock. Valid while LOCK is high, REF/4 during the
+       search.
+   * - RST_N
+     - in
+     - reset, asserted asynchronously, released synchronously
+   * - STANDBY
+     - in
+     - stops updates and holds the codes, synchronised inside
+   * - CLK_CTL
+     - out
+     - controller clock, REF/4
+   * - REG_ADDR[2:0], REG_WDATA[7:0], REG_WE
+     - in
+     - register port, synchronous to CLK_CTL
+   * - REG_RDATA[7:0]
+     - out
+     - register read data
+   * - LOCK, LOL, CAL_FAIL
+     - out
+     - flags
+   * - VDD, VSS
+     - supply
+     - 1.8 V ± 5%, one star point for both legs
+
+3. Registers
+============
+
+The register port is 8 bits wide. Writes are taken on a CLK_CTL edge with
+REG_WE high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Contents
+   * - 0
+     - CTRL
+     - read and write
+     - bit 0 enable (reset 1), bit 1 standby (reset 0), bit 2 fine gear
+       (reset 1)
+   * - 1
+     - STATUS
+     - read
+     - bit 0 LOCK, bit 1 LOL, bit 2 CAL_FAIL, bit 3 standby active, bits 6:4
+       state (0 idle, 1 search, 2 coarse acquire, 3 fine acquire, 4 track,
+       5 fail)
+   * - 2
+     - COARSE
+     - write in standby, read
+     - coarse code
+   * - 3
+     - FINE
+     - write in standby, read
+     - fine code
+   * - 4
+     - CARRY
+     - read and write
+     - fine steps worth one coarse step (reset 25)
+
+4. Operation
+============
+
+After reset the controller searches. The forward leg carries the reference
+divided by four, the fine code is 0 and the coarse code steps up from 0 once
+a controller cycle, loaded into both legs on the common strobe. The detector
+sample taken two reference cycles after each marker launch reads 1 while the
+round trip is under 2T. The marker is high for 2T, so the first 1-to-0 step
+is the 2T crossing, never T or 3T. The controller backs off to the last code
+that read 1. A 0 at code 0, or no 0 by code 63, raises CAL_FAIL and parks the
+codes at minimum.
+
+The forward leg then carries the reference. The coarse code moves until the
+decision changes sign, which takes up the marker's launch delay, and the fine
+code rises in 4-LSB steps (1 LSB with the gear off) until it does again.
+Tracking then moves the fine code one LSB per update, and the decision read
+at update n+1 reflects the code written at update n, so the loop dithers
+over one or two LSB. At either end of the fine range the coarse code steps
+and the fine code moves by CARRY. LOCK rises when the carry-corrected code
+stays within a 4-LSB window for 8 updates with at least two sign changes.
+LOL rises when, once locked, 16 decisions in a row agree or a carry meets an
+end of the coarse range.
+
+In standby the codes hold and LOCK is cleared. COARSE and FINE can then be
+written, and the codes walk to them one step per update. A release through
+CTRL acts on the CLK_CTL edge that registers the write. It resumes tracking
+only if a search has passed since reset, and restarts the search otherwise,
+so a release during start-up cannot lock the loop one period off.
+
+5. Integration
+==============
+
+Both rail filters and both leg grounds must be fed from one star point at the
+control block, through equal straps. The block's clock pin is expected to
+load MID with about 100 fF, which a kit capacitor on RET matches. The return
+leg and its route must mirror the forward ones in length, layer and load.

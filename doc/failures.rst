@@ -1,0 +1,91 @@
+.. ------------------------------------------------------------------
+.. failures.rst: design failures met while closing the loop
+.. ------------------------------------------------------------------
+
+===============
+Design failures
+===============
+
+1. Closing the loop
+===================
+
+The loop was closed first on behavioural blocks (``model/loop_model.cir``),
+then the detector side (receivers, detector, divider and kit cells) was
+swapped for transistors around behavioural legs, then the legs. Each failure
+below is given with its cause and its fix, in the order met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Co-simulated controller dropped its clock and decision edges in the
+       behavioural loop (ngspice warned of events in the past).
+     - The controller's inputs came straight from XSPICE digital flops, whose
+       events reach d_cosim at a time it has already simulated.
+     - The divider and detector outputs enter the controller through analog
+       nodes and adc bridges, as on the transistor loop.
+   * - The first relock preset forced the controller state only after the
+       reset synchroniser released, about two controller cycles in, so the
+       legs would load code 0/0 first.
+     - The co-simulation wrapper waited for the internal reset.
+     - The wrapper forces the state, including the synchroniser, as soon as
+       the bench lifts ``RST_N``.
+   * - Standby pin used only its first synchroniser flop.
+     - The next-state logic read the first stage.
+     - It reads the second stage.
+   * - Input multiplexer took 108 ps with 1.0/1.5 um input NANDs.
+     - Stacked NMOS and the input edge dominate.
+     - Input NANDs widened to 3.0/4.5 um, 80 to 99 ps at tt.
+   * - Four-stage output buffer took 230 ps to the far end with a 125 ps edge.
+     - Ratio and taper too small for the route and pin load.
+     - Two stages with a 3 to 1 width ratio, 154 to 159 ps and 95 to 104 ps
+       edges at tt.
+   * - Detector with a resistor-divider reference flipped beyond 175 ps at
+       tt.
+     - The reference side discharged slowly, so a late full-swing data edge
+       overtook it.
+     - The sense amplifier compares data with the clock itself, symmetric
+       halves, offset under 0.1 ps at every corner.
+   * - Detector hysteresis of 2.2 ps.
+     - The NAND latch loaded the amplifier outputs differently by state.
+     - Minimum inverters ahead of a NOR latch, hysteresis under 0.04 ps.
+   * - Divider output dipped to 1.11 V while holding, and a floating TSPC
+       output was bootstrapped to 2.26 V.
+     - Coupling from the stage-3 NMOS and from the strobe NAND3 gate.
+     - Weaker stage-3 NMOS, low-trip buffers, a matching dummy load, and the
+       NAND3 driven from ``clk_ctl`` (peak 1.97 V at tt).
+   * - Detector clock pin loads 6.1 fF against 1.4 fF on its data pin, which
+       alone offsets the lock by 1 to 11 ps depending on the driver.
+     - The sense amplifier's clock side also drives its tail and precharge.
+     - An inv_2 input on receiver B matches the two receivers' loads.
+   * - A coarse stage of two L = 0.30 inverters took 175 ps at tt.
+     - Doubled length on both devices of both inverters.
+     - The second inverter is at minimum length, 135.7 ps a stage at tt.
+   * - Tap multiplexer took 815 ps, then 645 ps, against 200 to 300 ps.
+     - Six levels of a 64-way tree cost about eight FO4 delays in this
+       process.
+     - Kept for the first cut. The minimum leg delay is 1.27 ns at tt and
+       lock falls at coarse 27 instead of 32, both inside the specification.
+   * - Fine range was 3.1 coarse steps in the leg against 2.7 alone.
+     - The last fine inverter was too weak for the output buffer's input.
+     - A larger output stage and re-tuned unit capacitors.
+   * - Leg operating point needed 2,500 gmin iterations at tt and failed at
+       ff_n40C_1v89, leaving the register at code 63/63.
+     - Many latches and a 64-stage chain with no starting guess.
+     - The line bench solves the start at 27 C with logic-level node sets and
+       uses it as the guess at each corner.
+   * - Leg delay drifted 12 ps a cycle after 30 ns.
+     - The rail filter (18 ns time constant) was still settling.
+     - A warm run finds the loaded rail level, and the code runs start from
+       it.
+   * - Transistor loop took about 3 minutes to read before simulating, and
+       11 minutes for 40 ns with its own operating point.
+     - Each kit transistor instance carries its own copies of the binned
+       models, and the operating point of the whole loop fails gmin and
+       source stepping.
+     - The loop starts from the leg's own operating point and the measured
+       rail level (``uic``), and holds trtol at its default with the
+       co-simulation bridges in place.

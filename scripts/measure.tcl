@@ -1,0 +1,381 @@
+# ------------------------------------------------------------------
+# measure.tcl: loop figures from ngspice waveform tables
+# ------------------------------------------------------------------
+
+namespace eval measure {
+    # Only plain decimal numbers are accepted, because string is double
+    # also takes nan and inf, which ngspice writes when a run has failed.
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# ------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------
+
+# Reads a file written by wrdata after set wr_singlescale and set
+# wr_vecnames, and returns a dict of column name to list of numbers.
+proc measure::read_table {path} {
+    variable number
+
+    if {![file isfile $path] || ![file readable $path]} {
+        error "measure: cannot read table $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    # non-blank lines
+    set lines {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line ne ""} {
+            lappend lines $line_number $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "measure: table $path is empty"
+    }
+
+    # header
+    set names [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {[regexp $number [lindex $names 0]]} {
+        error "measure: table $path has no header line (set wr_vecnames before wrdata)"
+    }
+    if {[lindex $names 0] ne "time"} {
+        error "measure: table $path starts with column \"[lindex $names 0]\", not time"
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "measure: table $path repeats a column name: $names"
+    }
+    set width [llength $names]
+
+    # rows
+    set previous {}
+    foreach {line_number line} [lrange $lines 2 end] {
+        # A line of digits, signs, points, exponents and blanks is a
+        # proper Tcl list, so it is split as one for speed.
+        set plain [expr {![regexp {[^-+.eE0-9\s]} $line]}]
+        set fields [expr {$plain ? $line : [regexp -all -inline {\S+} $line]}]
+        if {[llength $fields] != $width} {
+            error "measure: table $path line $line_number has [llength $fields] fields, the header has $width"
+        }
+        set index 0
+        foreach field $fields {
+            if {!($plain ? [string is double -strict $field] : [regexp $number $field])} {
+                error "measure: table $path line $line_number: \"$field\" is not a number"
+            }
+            lappend column($index) $field
+            incr index
+        }
+        set time [lindex $fields 0]
+        if {$previous ne "" && $time <= $previous} {
+            error "measure: table $path line $line_number: time $time does not increase from $previous"
+        }
+        set previous $time
+    }
+
+    set rows [expr {[llength $lines] / 2 - 1}]
+    if {$rows < 2} {
+        error "measure: table $path needs at least 2 rows of data, it has $rows"
+    }
+
+    set table {}
+    set index 0
+    foreach name $names {
+        dict set table $name $column($index)
+        incr index
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column \"$name\" in the table (columns: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# ------------------------------------------------------------------
+# Edges and skew
+# ------------------------------------------------------------------
+
+# A sample at the threshold counts as above it, so a waveform that only
+# touches the threshold gives a rise and a fall, never one alone.
+proc measure::edges {times values threshold direction} {
+    if {$direction ni {rise fall}} {
+        error "measure: edge direction must be rise or fall, not \"$direction\""
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values in an edge search"
+    }
+
+    set crossings {}
+    set time_0 [lindex $times 0]
+    set value_0 [lindex $values 0]
+    foreach time_1 [lrange $times 1 end] value_1 [lrange $values 1 end] {
+        if {$direction eq "rise"
+                ? ($value_0 < $threshold && $value_1 >= $threshold)
+                : ($value_0 >= $threshold && $value_1 < $threshold)} {
+            lappend crossings [expr {$time_0 + ($threshold - $value_0)
+                                     * ($time_1 - $time_0) / ($value_1 - $value_0)}]
+        }
+        set time_0 $time_1
+        set value_0 $value_1
+    }
+    return $crossings
+}
+
+# Skew of every MID edge to the nearest REF edge, positive when MID is
+# late, as a list of {mid_time skew} pairs.
+proc measure::skews {ref_edges mid_edges period} {
+    if {![string is double -strict $period] || $period <= 0} {
+        error "measure: skew period must be a positive number, not \"$period\""
+    }
+    if {[llength $ref_edges] == 0} {
+        error "measure: no reference edges to measure skew against"
+    }
+    if {[llength $mid_edges] == 0} {
+        error "measure: no midpoint edges to measure skew from"
+    }
+    set last [expr {[llength $ref_edges] - 1}]
+    for {set i 1} {$i <= $last} {incr i} {
+        if {[lindex $ref_edges $i] <= [lindex $ref_edges $i-1]} {
+            error "measure: reference edges are not in increasing order at edge $i"
+        }
+    }
+
+    set pairs {}
+    foreach mid $mid_edges {
+        set before [lsearch -sorted -increasing -real -bisect $ref_edges $mid]
+        set offset {}
+        foreach candidate [list $before [expr {$before + 1}]] {
+            if {$candidate < 0 || $candidate > $last} {
+                continue
+            }
+            set distance [expr {$mid - [lindex $ref_edges $candidate]}]
+            if {$offset eq "" || abs($distance) <= abs($offset)} {
+                set offset $distance
+            }
+        }
+        set skew [expr {$offset - $period * floor(($offset + $period / 2.0) / $period)}]
+        lappend pairs [list $mid $skew]
+    }
+    return $pairs
+}
+
+# ------------------------------------------------------------------
+# Statistics
+# ------------------------------------------------------------------
+
+proc measure::mean {values {quantity values}} {
+    if {[llength $values] == 0} {
+        error "measure: no $quantity to take the mean of"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc measure::peak_to_peak {values {quantity values}} {
+    if {[llength $values] == 0} {
+        error "measure: no $quantity to take the peak-to-peak of"
+    }
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# First index from which every value stays inside the band of the last
+# band_count values, widened by tolerance on each side.
+proc measure::settle_index {times values band_count tolerance} {
+    set count [llength $values]
+    if {[llength $times] != $count} {
+        error "measure: [llength $times] times against $count values in a settling search"
+    }
+    if {![string is integer -strict $band_count] || $band_count < 1} {
+        error "measure: settling band count must be a positive integer, not \"$band_count\""
+    }
+    if {$band_count > $count} {
+        error "measure: settling band needs $band_count values, only $count given"
+    }
+    if {![string is double -strict $tolerance] || $tolerance < 0} {
+        error "measure: settling tolerance must be a number of at least 0, not \"$tolerance\""
+    }
+
+    set band [lrange $values end-[expr {$band_count - 1}] end]
+    set low [expr {[tcl::mathfunc::min {*}$band] - $tolerance}]
+    set high [expr {[tcl::mathfunc::max {*}$band] + $tolerance}]
+
+    set index $count
+    while {$index > 0} {
+        set value [lindex $values $index-1]
+        if {$value < $low || $value > $high} {
+            break
+        }
+        incr index -1
+    }
+    return $index
+}
+
+# ------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------
+
+# Reference cycles from release until the skew enters and stays in the
+# band it dithers in at the end of the run.
+proc measure::relock_cycles {skew_pairs release_time period band_count tolerance} {
+    if {![string is double -strict $period] || $period <= 0} {
+        error "measure: relock period must be a positive number, not \"$period\""
+    }
+    set times {}
+    set skews {}
+    foreach pair $skew_pairs {
+        lassign $pair time skew
+        if {$time >= $release_time} {
+            lappend times $time
+            lappend skews $skew
+        }
+    }
+    if {[llength $times] == 0} {
+        error "measure: no midpoint skew at or after the release at $release_time s"
+    }
+    if {$band_count > [llength $skews]} {
+        error "measure: only [llength $skews] skews after the release, the dither band needs $band_count"
+    }
+
+    # A skew series that is still moving gives an index at the start of
+    # the band window, so that is taken as no settling at all.
+    set index [settle_index $times $skews $band_count $tolerance]
+    if {$index >= [llength $skews] - $band_count} {
+        error "measure: midpoint skew never settled into the band of its last $band_count values"
+    }
+
+    # Subtract a millionth of a cycle before rounding up, so that rounding
+    # noise on a whole number of cycles does not add one.
+    set cycles [expr {([lindex $times $index] - $release_time) / $period}]
+    return [expr {int(ceil($cycles - 1e-6))}]
+}
+
+proc measure::dither_pp {skew_pairs from_time} {
+    set skews {}
+    foreach pair $skew_pairs {
+        lassign $pair time skew
+        if {$time >= $from_time} {
+            lappend skews $skew
+        }
+    }
+    if {[llength $skews] == 0} {
+        error "measure: no midpoint skew at or after $from_time s to take the dither from"
+    }
+    return [peak_to_peak $skews]
+}
+
+# ------------------------------------------------------------------
+# Sampled signals and codes
+# ------------------------------------------------------------------
+
+proc measure::sample_at {times values clock_edges offset} {
+    set count [llength $times]
+    if {[llength $values] != $count} {
+        error "measure: $count times against [llength $values] values in sampling"
+    }
+    if {$count == 0} {
+        error "measure: no waveform to sample"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+
+    set samples {}
+    foreach edge $clock_edges {
+        set time [expr {$edge + $offset}]
+        if {$time < $first || $time > $last} {
+            error "measure: sample time [format %.6g $time] s lies outside the waveform ($first s to $last s)"
+        }
+        set index [lsearch -sorted -increasing -real -bisect $times $time]
+        if {$index >= $count - 1} {
+            lappend samples [lindex $values end]
+            continue
+        }
+        set time_0 [lindex $times $index]
+        set time_1 [lindex $times $index+1]
+        set value_0 [lindex $values $index]
+        set value_1 [lindex $values $index+1]
+        lappend samples [expr {$value_0 + ($value_1 - $value_0)
+                               * ($time - $time_0) / ($time_1 - $time_0)}]
+    }
+    return $samples
+}
+
+# bit_value_lists holds one list of sampled voltages a bit, MSB first.
+proc measure::bits_to_code {bit_value_lists threshold} {
+    if {[llength $bit_value_lists] == 0} {
+        error "measure: no bits to assemble into a code"
+    }
+    set count [llength [lindex $bit_value_lists 0]]
+    foreach bit $bit_value_lists {
+        if {[llength $bit] != $count} {
+            error "measure: bit sample lists differ in length ($count and [llength $bit])"
+        }
+    }
+
+    set codes {}
+    for {set n 0} {$n < $count} {incr n} {
+        set code 0
+        foreach bit $bit_value_lists {
+            set code [expr {($code << 1) | ([lindex $bit $n] > $threshold)}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+proc measure::gray_to_binary {gray} {
+    if {![string is entier -strict $gray] || $gray < 0} {
+        error "measure: Gray code must be a non-negative integer, not \"$gray\""
+    }
+    set binary $gray
+    while {[set gray [expr {$gray >> 1}]] != 0} {
+        set binary [expr {$binary ^ $gray}]
+    }
+    return $binary
+}
+
+# Smallest lag k for which decisions[n+k] (1 = add delay) is 1 exactly
+# when codes[n] is at or below one threshold.
+proc measure::decision_latency {codes decisions max_lag} {
+    set count [llength $codes]
+    if {[llength $decisions] != $count} {
+        error "measure: $count codes against [llength $decisions] decisions"
+    }
+    if {$count == 0} {
+        error "measure: no codes and decisions to find a latency from"
+    }
+    if {![string is integer -strict $max_lag] || $max_lag < 0} {
+        error "measure: maximum lag must be an integer of at least 0, not \"$max_lag\""
+    }
+    foreach decision $decisions {
+        if {$decision ni {0 1}} {
+            error "measure: decision \"$decision\" is neither 0 nor 1"
+        }
+    }
+    if {0 ni $decisions || 1 ni $decisions} {
+        error "measure: decisions are all [lindex $decisions 0], so no latency can be found"
+    }
+
+    for {set lag 0} {$lag <= $max_lag && $lag < $count} {incr lag} {
+        set highest_add {}
+        set lowest_remove {}
+        for {set n 0} {$n + $lag < $count} {incr n} {
+            set code [lindex $codes $n]
+            if {[lindex $decisions $n+$lag]} {
+                if {$highest_add eq "" || $code > $highest_add} {
+                    set highest_add $code
+                }
+            } elseif {$lowest_remove eq "" || $code < $lowest_remove} {
+                set lowest_remove $code
+            }
+        }
+        if {$highest_add ne "" && $lowest_remove ne "" && $highest_add < $lowest_remove} {
+            return $lag
+        }
+    }
+    error "measure: no lag from 0 to $max_lag explains the decisions by one code threshold"
+}

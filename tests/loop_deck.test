@@ -1,0 +1,218 @@
+# ------------------------------------------------------------------
+# loop_deck.test: the loop deck holds transistor blocks only
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches common.tcl]
+source [file join $root benches loop_deck.tcl]
+
+set leaves {rx bbpd div4 inmux coarse_line tap_mux code_reg fine_load outbuf rail}
+set cases [file join $root tests cases loop_deck]
+file mkdir $cases
+
+# ------------------------------------------------------------------
+# Netlist reader
+# ------------------------------------------------------------------
+
+# Joins continuation lines and drops comments.
+proc spice_lines {path} {
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    return $lines
+}
+
+# Reads .subckt bodies from the files a deck includes, except the
+# kit's model files. Returns the top lines and the subcircuits.
+proc read_deck {path} {
+    set top {}
+    set subckts [dict create]
+    set pending [list $path]
+    set seen {}
+    while {[llength $pending]} {
+        set pending [lassign $pending file]
+        if {$file in $seen} continue
+        lappend seen $file
+        set current ""
+        foreach line [spice_lines $file] {
+            set words [regexp -all -inline {\S+} $line]
+            set keyword [string tolower [lindex $words 0]]
+            switch -- $keyword {
+                .include {
+                    set name [string trim [lindex $words 1] \"']
+                    if {![string match */sky130A/libs.tech/* $name]} { lappend pending $name }
+                }
+                .subckt {
+                    set current [lindex $words 1]
+                    dict set subckts $current ports [lrange $words 2 end]
+                    dict set subckts $current lines {}
+                }
+                .ends { set current "" }
+                default {
+                    if {[string index $keyword 0] eq "."} continue
+                    if {$current eq ""} {
+                        lappend top $line
+                    } else {
+                        dict with subckts $current { lappend lines $line }
+                    }
+                }
+            }
+        }
+    }
+    return [list $top $subckts]
+}
+
+# The subcircuit that an X line calls: the last word before parameters.
+proc called {words} {
+    set name ""
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} break
+        set name $word
+    }
+    return $name
+}
+
+# Walks the hierarchy below a subcircuit. Returns the project cells
+# reached and every element that is not a kit device or a plain wire.
+proc walk {subckts name reached_var foreign_var} {
+    upvar $reached_var reached $foreign_var foreign
+    lappend reached $name
+    foreach line [dict get $subckts $name lines] {
+        set words [regexp -all -inline {\S+} $line]
+        set kind [string toupper [string index [lindex $words 0] 0]]
+        switch -- $kind {
+            X {
+                set callee [called $words]
+                if {[string match sky130_fd_pr__* $callee] || [string match sky130_fd_sc_hd__* $callee]} {
+                    continue
+                }
+                if {![dict exists $subckts $callee]} {
+                    lappend foreign "$name: $callee is not defined"
+                    continue
+                }
+                walk $subckts $callee reached foreign
+            }
+            M - C { }
+            R {
+                if {![string match sky130_fd_pr__res_* [lindex $words 3]]} {
+                    lappend foreign "$name: [lindex $words 0] is not a kit resistor"
+                }
+            }
+            default { lappend foreign "$name: [lindex $words 0]" }
+        }
+    }
+}
+
+# ------------------------------------------------------------------
+# Deck of the typical corner
+# ------------------------------------------------------------------
+
+set netlist [file join $cases cells.spice]
+set handle [open $netlist w]
+foreach leaf $leaves {
+    set path [file join $root build xschem $leaf.spice]
+    if {![file readable $path]} { error "loop_deck.test: $path is missing; run make netlists" }
+    set source [open $path]
+    puts $handle [read $source]
+    close $source
+}
+close $handle
+
+set options [dict create \
+    includes     ".include $netlist\n" \
+    vvp          [file join $root build rtl deskew_ctrl_cosim.vvp] \
+    preset       [dict create coarse 31 fine 20 carry 25] \
+    stop_ns      600 \
+    release_edge 2 \
+    count_start_ns 5 \
+    initial      [loop_deck::divider_phase] \
+    output       loop.txt]
+set deck [file join $cases loop.sp]
+set handle [open $deck w]
+puts $handle [loop_deck::text $options]
+close $handle
+lassign [read_deck $deck] top subckts
+
+# ------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------
+
+test loop_deck-1.1 {every leaf block is reached below the deskew top} -body {
+    set reached {}
+    set foreign {}
+    walk $subckts deskew reached foreign
+    lmap leaf $leaves { expr {$leaf in $reached ? "" : $leaf} }
+} -result [lrepeat 10 {}]
+
+test loop_deck-1.2 {no behavioural element in or between the analog blocks} -body {
+    set reached {}
+    set foreign {}
+    walk $subckts deskew reached foreign
+    set foreign
+} -result {}
+
+test loop_deck-1.3 {every leaf block holds kit transistors} -body {
+    set empty {}
+    foreach leaf $leaves {
+        set devices [lsearch -all -inline -regexp [dict get $subckts $leaf lines] {sky130_fd_pr__[np]fet}]
+        if {![llength $devices]} { lappend empty $leaf }
+    }
+    set empty
+} -result {}
+
+test loop_deck-1.4 {the reference reaches the top through the output buffer and route copies} -body {
+    set source [lsearch -inline -regexp $top {^Vref_source}]
+    set buffer [lsearch -inline -regexp $top {^Xref_buffer}]
+    set route [lsearch -inline -regexp $top {^Xref_route}]
+    list [lindex $source 1] [lrange $buffer 1 2] [lindex $buffer end] [lindex $route end] [lindex $route 2]
+} -result {ref_source {ref_source ref_drive} outbuf route ref}
+
+# Top-level elements other than the deskew instance may only be the
+# controller and its bridges, the supply, the reference source, its
+# buffer and route copies, the block pin and the register stimulus.
+test loop_deck-1.5 {the controller meets the analog blocks only at code, search, clk_ctl and up} -body {
+    set dut [regexp -all -inline {\S+} [lsearch -inline -regexp $top {^Xdut}]]
+    set ports [dict get $subckts deskew ports]
+    set pins {}
+    foreach node [lrange $dut 1 end-1] port $ports { dict set pins $port $node }
+    set bridged {}
+    foreach line [lsearch -all -inline -regexp $top {^A}] {
+        foreach group [regexp -all -inline {\[[^\]]*\]} $line] {
+            foreach node [string trim $group {[]}] {
+                if {![string match d_* $node]} { lappend bridged $node }
+            }
+        }
+    }
+    set touching {}
+    dict for {port node} $pins {
+        if {$node in $bridged} { lappend touching $port }
+    }
+    lsort $touching
+} -result [lsort {clk_ctl up search code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0}]
+
+test loop_deck-1.6 {no behavioural source at the top} -body {
+    lsearch -all -inline -regexp $top {^[BEFGHSWTLK]}
+} -result {}
+
+test loop_deck-1.7 {the deck co-simulates the controller with the preset} -body {
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    list [regexp {d_cosim simulation="ivlng"} $text] \
+        [regexp {\+preset_coarse=31.*\+preset_fine=20.*\+preset_carry=25} $text]
+} -result {1 1}
+
+file delete -force $cases
+cleanupTests

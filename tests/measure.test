@@ -1,0 +1,381 @@
+# ------------------------------------------------------------------
+# measure.test: waveform measurement procedures
+# ------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set tests_dir [file dirname [file normalize [info script]]]
+source [file join $tests_dir .. scripts measure.tcl]
+set cases [makeDirectory measure [file join $tests_dir cases]]
+
+# ------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------
+
+# Lists of numbers equal to within 1e-6 in the units of the test.
+proc approx {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {[catch {expr {abs($e - $a) > 1e-6}} far] || $far} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch approx approx
+
+proc scaled {values factor} {
+    lmap value $values {expr {$value * $factor}}
+}
+
+proc skew_values {pairs factor} {
+    lmap pair $pairs {expr {[lindex $pair 1] * $factor}}
+}
+
+# Trapezoid clock with linear edges: low, rise, high for high_time, fall.
+proc clock_value {time delay high_time} {
+    set period 5e-9
+    set edge   50e-12
+    set vdd    1.8
+    set phase [expr {$time - $delay - $period * floor(($time - $delay) / $period)}]
+    if {$phase < $edge} {
+        return [expr {$vdd * $phase / $edge}]
+    }
+    if {$phase < $edge + $high_time} {
+        return $vdd
+    }
+    if {$phase < 2 * $edge + $high_time} {
+        return [expr {$vdd * (1.0 - ($phase - $edge - $high_time) / $edge)}]
+    }
+    return 0.0
+}
+
+# REF and MID at 200 MHz with 50 ps edges on a 10 ps grid, written as
+# ngspice wrdata does. MID is 12 ps late and high 30 ps less than REF.
+proc write_clocks {path} {
+    set handle [open $path w]
+    puts $handle [format " %-15s %-15s %-15s" time v(ref) v(mid)]
+    for {set n 0} {$n <= 1500} {incr n} {
+        set time [expr {$n * 10e-12}]
+        puts $handle [format " %.8e  %.8e  %.8e " $time \
+            [clock_value $time 0.0 2.45e-9] [clock_value $time 12e-12 2.42e-9]]
+    }
+    close $handle
+}
+
+# Park-Miller sequence of codes from 0 to 63.
+proc codes {count} {
+    set seed 12345
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        set seed [expr {($seed * 16807) % 2147483647}]
+        lappend result [expr {$seed % 64}]
+    }
+    return $result
+}
+
+# Decision n is 1 (add delay) when code n-lag is at or below 29.
+proc delayed_decisions {codes lag} {
+    set result [lrepeat $lag 0]
+    foreach code [lrange $codes 0 end-$lag] {
+        lappend result [expr {$code <= 29}]
+    }
+    return $result
+}
+
+# One MID edge every 5 ns. The skew is 40 ps before edge step and
+# dithers between -3 ps and +3 ps from it on.
+proc step_skews {count step} {
+    set dither {-3 1 3 -1 0 2 -2}
+    set pairs {}
+    for {set n 0} {$n < $count} {incr n} {
+        if {$n < $step} {
+            set skew 40e-12
+        } else {
+            set skew [expr {[lindex $dither [expr {$n % 7}]] * 1e-12}]
+        }
+        lappend pairs [list [expr {$n * 5e-9 + $skew}] $skew]
+    }
+    return $pairs
+}
+
+set clocks_path [makeFile {} clocks.txt $cases]
+write_clocks $clocks_path
+
+set small_table [makeFile [join {
+    " time            v(ref)          ref"
+    " 0.00000000e+00  0.00000000e+00  1.80000000e+00"
+    " 1.00000000e-11\t9.00000000e-01  9.00000000e-01"
+    " 2.00000000e-11  1.80000000e+00  0.00000000e+00 "
+} \n] small.txt $cases]
+
+# ------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------
+
+test measure-1.1 {read_table column names} -body {
+    dict keys [measure::read_table $small_table]
+} -result {time v(ref) ref}
+
+test measure-1.2 {read_table column values} -body {
+    set table [measure::read_table $small_table]
+    concat [measure::column $table time] [measure::column $table v(ref)] [measure::column $table ref]
+} -match approx -result {0 1e-11 2e-11 0 0.9 1.8 1.8 0.9 0}
+
+test measure-1.3 {read_table fails on a missing file} -body {
+    measure::read_table [file join $cases missing.txt]
+} -returnCodes error -result "measure: cannot read table [file join $cases missing.txt]"
+
+test measure-1.4 {read_table fails on an empty file} -setup {
+    set path [makeFile {} empty.txt $cases]
+    close [open $path w]
+} -body {
+    measure::read_table $path
+} -returnCodes error -result "measure: table [file join $cases empty.txt] is empty"
+
+test measure-1.5 {read_table fails without a header line} -setup {
+    set path [makeFile "0 0\n1e-12 1\n" noheader.txt $cases]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result "measure: table */noheader.txt has no header line*"
+
+test measure-1.6 {read_table fails on a garbled row} -setup {
+    set path [makeFile "time v(mid)\n0 0\n1e-12 0.4x\n2e-12 0.8\n" garbled.txt $cases]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result {measure: table */garbled.txt line 3: "0.4x" is not a number}
+
+test measure-1.7 {read_table fails on nan from a failed run} -setup {
+    set path [makeFile "time v(mid)\n0 0\n1e-12 nan\n" nan.txt $cases]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result {measure: table */nan.txt line 3: "nan" is not a number}
+
+test measure-1.8 {read_table fails on a short row} -setup {
+    set path [makeFile "time v(ref) v(mid)\n0 0 0\n1e-12 0.4\n" short.txt $cases]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result {measure: table */short.txt line 3 has 2 fields, the header has 3}
+
+test measure-1.9 {read_table fails on fewer than 2 rows} -setup {
+    set path [makeFile "time v(ref)\n0 0\n" onerow.txt $cases]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result {measure: table */onerow.txt needs at least 2 rows of data, it has 1}
+
+test measure-1.10 {read_table fails on time that does not increase} -setup {
+    set path [makeFile "time v(ref)\n0 0\n2e-12 1\n2e-12 1.5\n" backwards.txt $cases]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result {measure: table */backwards.txt line 4: time 2e-12 does not increase from 2e-12}
+
+test measure-1.11 {read_table fails when time is not the first column} -setup {
+    set path [makeFile "v(ref) time\n0 0\n1 1e-12\n" notime.txt $cases]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result {measure: table */notime.txt starts with column "v(ref)", not time}
+
+test measure-1.12 {read_table fails on a repeated column name} -setup {
+    set path [makeFile "time mid mid\n0 0 0\n1e-12 1 1\n" repeated.txt $cases]
+} -body {
+    measure::read_table $path
+} -returnCodes error -match glob -result {measure: table */repeated.txt repeats a column name: time mid mid}
+
+test measure-2.1 {column fails on an unknown name} -body {
+    measure::column [measure::read_table $small_table] v(mid)
+} -returnCodes error -result {measure: no column "v(mid)" in the table (columns: time v(ref) ref)}
+
+# ------------------------------------------------------------------
+# Edges and skew
+# ------------------------------------------------------------------
+
+set clocks [measure::read_table $clocks_path]
+set times  [measure::column $clocks time]
+set ref    [measure::column $clocks v(ref)]
+set mid    [measure::column $clocks v(mid)]
+
+test measure-3.1 {rising REF edges interpolate between samples} -body {
+    scaled [measure::edges $times $ref 0.9 rise] 1e9
+} -match approx -result {0.025 5.025 10.025}
+
+test measure-3.2 {falling REF edges} -body {
+    scaled [measure::edges $times $ref 0.9 fall] 1e9
+} -match approx -result {2.525 7.525 12.525}
+
+test measure-3.3 {rising and falling MID edges} -body {
+    scaled [concat [measure::edges $times $mid 0.9 rise] [measure::edges $times $mid 0.9 fall]] 1e9
+} -match approx -result {0.037 5.037 10.037 2.507 7.507 12.507}
+
+test measure-3.4 {edges rejects an unknown direction} -body {
+    measure::edges $times $ref 0.9 up
+} -returnCodes error -result {measure: edge direction must be rise or fall, not "up"}
+
+test measure-3.5 {a sample on the threshold counts as above it} -body {
+    list [measure::edges {0 1 2 3} {0 0.9 0.9 0} 0.9 rise] [measure::edges {0 1 2 3} {0 0.9 0.9 0} 0.9 fall]
+} -match approx -result {1 2}
+
+test measure-4.1 {midpoint skew on rising edges is +12 ps} -body {
+    set pairs [measure::skews [measure::edges $times $ref 0.9 rise] \
+                   [measure::edges $times $mid 0.9 rise] 5e-9]
+    concat [scaled [lindex $pairs 0 0] 1e9] [skew_values $pairs 1e12]
+} -match approx -result {0.037 12 12 12}
+
+test measure-4.2 {falling edges give a different skew} -body {
+    skew_values [measure::skews [measure::edges $times $ref 0.9 fall] \
+                     [measure::edges $times $mid 0.9 fall] 5e-9] 1e12
+} -match approx -result {-18 -18 -18}
+
+test measure-4.3 {swapped arguments give the opposite sign} -body {
+    skew_values [measure::skews [measure::edges $times $mid 0.9 rise] \
+                     [measure::edges $times $ref 0.9 rise] 5e-9] 1e12
+} -match approx -result {-12 -12 -12}
+
+test measure-4.4 {skew takes the nearer REF edge on either side} -body {
+    skew_values [measure::skews {0 5000e-12 10000e-12} \
+                     {4990e-12 5020e-12 2400e-12 2600e-12 7490e-12} 5e-9] 1e12
+} -match approx -result {-10 20 2400 -2400 2490}
+
+test measure-4.5 {skew wraps beyond the last REF edge} -body {
+    skew_values [measure::skews {0 5000e-12} {-30e-12 9990e-12 12490e-12} 5e-9] 1e12
+} -match approx -result {-30 -10 2490}
+
+test measure-4.6 {skew fails without REF edges} -body {
+    measure::skews {} {1e-9} 5e-9
+} -returnCodes error -result {measure: no reference edges to measure skew against}
+
+# ------------------------------------------------------------------
+# Statistics
+# ------------------------------------------------------------------
+
+test measure-5.1 {mean} -body {
+    measure::mean {1 2 6}
+} -match approx -result 3
+
+test measure-5.2 {peak-to-peak with the maximum first and last} -body {
+    list [measure::peak_to_peak {5 1 3}] [measure::peak_to_peak {1 3 5}] \
+        [measure::peak_to_peak {3 -2 7 0}]
+} -match approx -result {4 4 9}
+
+test measure-5.3 {mean fails on an empty list} -body {
+    measure::mean {} skews
+} -returnCodes error -result {measure: no skews to take the mean of}
+
+test measure-5.4 {peak-to-peak fails on an empty list} -body {
+    measure::peak_to_peak {}
+} -returnCodes error -result {measure: no values to take the peak-to-peak of}
+
+test measure-6.1 {settle index with an outlier above the band} -body {
+    set values {5 1.5 0 -1 1 0 -1 1}
+    set times  {0 1 2 3 4 5 6 7}
+    list [measure::settle_index $times $values 4 0] [measure::settle_index $times $values 4 0.5]
+} -result {2 1}
+
+test measure-6.2 {settle index with an outlier below the band} -body {
+    set values {-5 -1.5 0 1 -1 0 1 -1}
+    set times  {0 1 2 3 4 5 6 7}
+    list [measure::settle_index $times $values 4 0] [measure::settle_index $times $values 4 0.5]
+} -result {2 1}
+
+test measure-6.3 {settle index fails when the band is longer than the list} -body {
+    measure::settle_index {0 1 2} {1 2 3} 4 0
+} -returnCodes error -result {measure: settling band needs 4 values, only 3 given}
+
+# ------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------
+
+# Edge 33 near 165 ns is the first in the band and the release is at
+# 101 ns, so relock takes ceil(64 ns / 5 ns) = 13 cycles.
+test measure-7.1 {relock cycles after a 40 ps step} -body {
+    measure::relock_cycles [step_skews 80 33] 101e-9 5e-9 16 0.5e-12
+} -result 13
+
+test measure-7.2 {relock counts from the first skew after release} -body {
+    measure::relock_cycles [step_skews 80 0] 101e-9 5e-9 16 0.5e-12
+} -result 1
+
+test measure-7.3 {a skew at the release instant counts} -body {
+    set pairs [step_skews 80 33]
+    measure::relock_cycles $pairs [lindex $pairs 33 0] 5e-9 16 0.5e-12
+} -result 0
+
+test measure-7.4 {relock fails when the skew never settles} -body {
+    set pairs {}
+    for {set n 0} {$n < 40} {incr n} {
+        lappend pairs [list [expr {$n * 5e-9}] [expr {(40 - $n) * 1e-12}]]
+    }
+    measure::relock_cycles $pairs 0 5e-9 8 0
+} -returnCodes error -result {measure: midpoint skew never settled into the band of its last 8 values}
+
+test measure-7.5 {relock fails without a skew after release} -body {
+    measure::relock_cycles [step_skews 20 5] 200e-9 5e-9 8 0
+} -returnCodes error -result {measure: no midpoint skew at or after the release at 200e-9 s}
+
+test measure-7.6 {dither counts the skew at the start time} -body {
+    set pairs [step_skews 80 33]
+    list [expr {[measure::dither_pp $pairs [lindex $pairs 32 0]] * 1e12}] \
+        [expr {[measure::dither_pp $pairs [lindex $pairs 33 0]] * 1e12}]
+} -match approx -result {43 6}
+
+test measure-7.7 {dither fails without a skew after the start time} -body {
+    measure::dither_pp [step_skews 20 5] 1e-6
+} -returnCodes error -result {measure: no midpoint skew at or after 1e-6 s to take the dither from}
+
+# ------------------------------------------------------------------
+# Sampled signals and codes
+# ------------------------------------------------------------------
+
+test measure-8.1 {sample at clock edges with an offset} -body {
+    list {*}[measure::sample_at {0 1e-9 2e-9 3e-9} {0 1.8 1.8 0} {0.5e-9 2.25e-9} 0.25e-9] \
+        {*}[measure::sample_at {0 1e-9 2e-9 3e-9} {0 1.8 1.8 0} {3e-9} 0] \
+        {*}[measure::sample_at {0 1e-9 2e-9 3e-9} {0 1.8 1.8 0} {1e-9} -0.75e-9]
+} -match approx -result {1.35 0.9 0 0.45}
+
+test measure-8.2 {sample fails outside the waveform} -body {
+    measure::sample_at {0 1e-9} {0 1.8} {1e-9} 0.5e-9
+} -returnCodes error -result {measure: sample time 1.5e-09 s lies outside the waveform (0 s to 1e-9 s)}
+
+test measure-9.1 {bits to code, MSB first} -body {
+    measure::bits_to_code {{1.8 0 1.8 0.1} {0 0 1.8 1.7} {1.8 1.8 0 0}} 0.9
+} -result {5 1 6 2}
+
+test measure-9.2 {Gray to binary over the coarse range} -body {
+    set wrong {}
+    for {set k 0} {$k < 64} {incr k} {
+        if {[measure::gray_to_binary [expr {$k ^ ($k >> 1)}]] != $k} {
+            lappend wrong $k
+        }
+    }
+    list $wrong [measure::gray_to_binary 32] [measure::gray_to_binary 48]
+} -result {{} 63 32}
+
+test measure-10.1 {decision latency of one update} -body {
+    set codes [codes 60]
+    measure::decision_latency $codes [delayed_decisions $codes 1] 4
+} -result 1
+
+test measure-10.2 {decision latency of two updates} -body {
+    set codes [codes 60]
+    measure::decision_latency $codes [delayed_decisions $codes 2] 4
+} -result 2
+
+test measure-10.3 {decision latency fails on one exception} -body {
+    set codes [codes 60]
+    set decisions [delayed_decisions $codes 1]
+    lset decisions 30 [expr {![lindex $decisions 30]}]
+    measure::decision_latency $codes $decisions 4
+} -returnCodes error -result {measure: no lag from 0 to 4 explains the decisions by one code threshold}
+
+test measure-10.4 {decision latency fails on the inverted polarity} -body {
+    set codes [codes 60]
+    measure::decision_latency $codes [lmap d [delayed_decisions $codes 1] {expr {!$d}}] 4
+} -returnCodes error -result {measure: no lag from 0 to 4 explains the decisions by one code threshold}
+
+test measure-10.5 {decision latency needs both decisions} -body {
+    measure::decision_latency {1 2 3 4} {1 1 1 1} 2
+} -returnCodes error -result {measure: decisions are all 1, so no latency can be found}
+
+cleanupTests

@@ -1,0 +1,79 @@
+# klasyncline
+
+klasyncline is an active clock-deskew IP for SKY130. It carries a 200 MHz
+reference to the clock pin of one hard-IP block, whose own clock tree cannot
+change, and holds that pin in phase with the reference. A forward delay leg
+drives a 1 mm route out to the block, and a matched return leg brings the
+block's clock back to the control block. A bang-bang phase detector compares
+the return with the reference, and a SystemVerilog controller sets the same
+12-bit code in both legs so that the round trip is exactly two reference
+periods (10 ns). Each leg is then one period, so the far end of the forward
+route (MID, the block's clock pin) sits in phase with the reference.
+
+## 1. Block diagram
+
+```
+REF ──┬─> inmux ─> coarse line ─> tap mux ─> fine load ─> outbuf ─> route 1 mm ─> MID ──┬─> block clock pin (100 fF)
+      │   (forward leg on its own filtered rail, at the control block)                  │
+      │                                                                                 └─> inmux ─> ... ─> outbuf ─> route 1 mm ─> RET
+      │                                           (return leg on its own filtered rail, beside the block)                     │
+      └─> rx A ─> detector clock                 100 fF kit capacitor and rx B <───────────────────────────────────────────────┘
+          rx A ─> clkbuf ─> TSPC div4 ─> CLK_CTL 50 MHz ─> controller ─> code to both legs, search, strobe
+          rx B ─> detector data ─> decision retimed on the falling reference edge ─> controller
+```
+
+Both legs are fed from one star point at the control block through equal
+supply straps. The integration must keep that connection: a leg fed from the
+block's local supply would turn a supply difference between the two sites
+into midpoint skew that the loop cannot see.
+
+## 2. Results
+
+The table gives each figure of the specification with the run that made it
+and whether it comes from the model, the schematic (transistors from the
+xschem netlists with estimated wire loads) or an extracted layout. No block
+is drawn yet. Rows not yet met or not yet built are in `signoff/pending`.
+
+RESULTS_TABLE
+
+## 3. Commands
+
+| command | what it does |
+|---|---|
+| `make demo` | runs the transistor loop bench at the typical corner and prints its figures |
+| `make test` | builds the netlists and the co-simulation image from source, runs the unit tests, the controller smoke runs and the behavioural loop, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what CI runs) |
+
+The project needs the `signoff` command of this machine. It judges every
+figure against the specification's limits. Only a last line of
+`SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`.
+
+The EDA tools (ngspice 45 with its Icarus bridge, xschem, Icarus Verilog,
+Yosys, Magic, the `signoff` command) and the SKY130 kit under `$PDK_ROOT`
+come with the machine. `.ci/run` installs the Debian packages that it uses
+and checks for the rest.
+
+## 4. Changes from the analog scheme
+
+The original deskew scheme used analog delay elements. Here each leg is a
+digitally coded line: 64 inverter-pair stages chosen by a 64-way tap
+multiplexer, and a fine section of 63 switched unit loads whose range exceeds
+one coarse step at every corner. The codes hold exactly in standby and do not
+droop with leakage, they can be read and written through registers, and the
+behavioural model can use code tables measured on the transistors. The price
+is a quantised phase (one fine step is a few picoseconds) and a bang-bang
+loop that dithers over one or two steps.
+
+## 5. Files
+
+| path | contents |
+|---|---|
+| `xschem/` | leaf schematics (rx, bbpd, div4, inmux, coarse_line, tap_mux, code_reg, fine_load, outbuf, rail) |
+| `spice/` | SPICE levels: route, leg and the deskew top |
+| `rtl/` | controller and its co-simulation wrapper |
+| `model/` | behavioural loop with the co-simulated controller |
+| `benches/` | line and loop benches |
+| `scripts/` | measurement procedures |
+| `tests/` | unit tests and the controller smoke decks |
+| `signoff/` | sign-off configuration, the specification's limits and the pending list |
+| `doc/` | datasheet, design review table and design failure notes |
