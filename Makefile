@@ -15,7 +15,7 @@ COSIM     := $(BUILD)/rtl/deskew_ctrl_cosim.vvp
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl unit smoke model signoff test demo clean
+.PHONY: all netlists rtl unit smoke model signoff test demo plots clean
 
 all: netlists rtl
 
@@ -71,7 +71,12 @@ test: all unit smoke model signoff
 	@cat signoff/pending
 
 demo: all
-	tclsh benches/loop.tcl --corner tt_027C_1v80
+	signoff sim signoff/deskew.toml loop --corner tt_027C_1v80
 
 clean:
 	rm -rf $(BUILD)
+
+# datasheet plots from the last sign-off run at the typical corner
+plots:
+	tclsh scripts/plots.tcl $(BUILD)/signoff/deskew/spec/line/tt_027C_1v80/leg_table.txt \
+	  $(BUILD)/signoff/deskew/spec/loop/tt_027C_1v80/loop.txt tt_027C_1v80 doc

@@ -121,8 +121,8 @@ proc leg_table::deck {title runs rail_start guess} {
     append text "vdd       vdd         0  {vdd}\n"
     append text "vleg      leg_supply  0  {vdd}\n"
     append text "* supply straps as in the deskew top\n"
-    append text "rleg_vdd  leg_supply leg_vdd  sky130_fd_pr__res_generic_m4 w=10 l=1000\n"
-    append text "rleg_vss  leg_vss    0        sky130_fd_pr__res_generic_m4 w=10 l=1000\n"
+    append text "rwire_vdd leg_supply leg_vdd  4.6\n"
+    append text "rwire_vss leg_vss    0        4.6\n"
     append text [format "vref      ref_source  0  pulse(0 {vdd} %gn 100p 100p %gn %gn)\n" \
         [expr {$ref_delay * 1e9}] [expr {$period * 0.5e9 - 0.1}] [expr {$period * 1e9}]]
     append text "xrefbuf   ref_source ref_near vdd 0  outbuf\n"

@@ -96,6 +96,14 @@ foreach check [dict get $table checks] {
 }
 lassign [leg_table::lock_code $table $period_ns] lock_coarse lock_fine
 
+# code table, kept in the run folder for the tuning-curve plot
+set handle [open [file join [bench::env SIGNOFF_DIR] leg_table.txt] w]
+puts $handle "code coarse_ns fine_ns"
+for {set code 0} {$code < 64} {incr code} {
+    puts $handle [format "%d %.5f %.5f" $code [lindex $coarse $code] [lindex $fine $code]]
+}
+close $handle
+
 bench::figure delay_min_ns       [leg_table::delay $table 0 0]           %.4f
 bench::figure delay_max_ns       [leg_table::delay $table 63 63]         %.4f
 bench::figure fine_range_steps   [expr {$range_min / $step_max}]         %.3f

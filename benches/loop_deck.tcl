@@ -4,7 +4,7 @@
 
 namespace eval loop_deck {
     variable period_ns 5.0
-    # reference edges start here, so the first controller edge is known
+    # first reference edge, after the start-up from initial conditions
     variable first_edge_ns 1.0
     variable saved {ref mid clk_ctl up lock search
         code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0}

@@ -77,7 +77,8 @@ its item stands in ``signoff/pending``.
      - The run starts in standby with preset codes four fine steps off lock,
        releases on the second controller cycle and stops about 30 updates
        later.
-     - Loop bench prints ``loop.cpu_s`` at every corner.
+     - Loop bench prints ``loop.cpu_s`` at every corner. The run is over
+       budget and stands in ``signoff/pending``.
    * - DR7
      - The held code's parity and the divider's power-up phase shift one run
        by an update against the model.
@@ -107,8 +108,8 @@ its item stands in ``signoff/pending``.
        so one direction always has a solution. CARRY resets to a nominal
        value. Calibration steps the coarse code up when fine is 32 or more,
        otherwise down.
-     - ``line.fine_range_steps`` at every corner against 2.3. The calibration
-       rule is later work.
+     - Own row ``fine_range_carry`` (``line.fine_range_steps`` at least 2.3
+       at every corner). The calibration rule is later work.
    * - C2
      - A release from standby before the search has finished starts tracking
        from a search code and can lock one period off with LOCK high.

@@ -89,3 +89,16 @@ below is given with its cause and its fix, in the order met.
      - The loop starts from the leg's own operating point and the measured
        rail level (``uic``), and holds trtol at its default with the
        co-simulation bridges in place.
+   * - Line bench stopped at the first transient step at ss_125C_1v71 with
+       ``Timestep too small`` on the leg supply.
+     - The supply straps used the kit's metal resistor model, which fails
+       this way beside the rail capacitance under the sign-off tool's
+       compatibility mode (``ngbehavior=hsa``). A plain resistor of the same
+       value runs.
+     - The straps are plain resistors named as wire estimates, 4.6 ohm each.
+   * - Transistor relock run took 34 minutes of CPU at tt against the
+       25-minute budget.
+     - About 3 minutes to read the deck and 3.3 s a simulated nanosecond for
+       about 2,450 transistors, for a 445 ns run.
+     - Not fixed. The overrun stands in ``signoff/pending``, and the two-run
+       form that the specification allows is the next step.

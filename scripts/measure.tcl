@@ -373,7 +373,8 @@ proc measure::decision_latency {codes decisions max_lag} {
                 set lowest_remove $code
             }
         }
-        if {$highest_add ne "" && $lowest_remove ne "" && $highest_add < $lowest_remove} {
+        # The code that sits on the threshold may read either way.
+        if {$highest_add ne "" && $lowest_remove ne "" && $highest_add <= $lowest_remove} {
             return $lag
         }
     }

@@ -12,11 +12,13 @@
 
 * Both legs are fed from the star point (VDD, VSS) at the control block through
 * equal straps, so a supply difference at the block cannot split the legs.
-* 1 mm of met4, 10 um wide: 0.046 ohm/sq x 100 sq, about 4.6 ohm (kit model).
-Rvdd_fwd VDD vdd_fwd sky130_fd_pr__res_generic_m4 w=10 l=1000
-Rvss_fwd VSS vss_fwd sky130_fd_pr__res_generic_m4 w=10 l=1000
-Rvdd_ret VDD vdd_ret sky130_fd_pr__res_generic_m4 w=10 l=1000
-Rvss_ret VSS vss_ret sky130_fd_pr__res_generic_m4 w=10 l=1000
+* Wire estimate: 1 mm of met4, 10 um wide, 100 sq at the kit's 0.046 ohm/sq.
+* Plain resistors, because the kit's metal resistor model stops the transient
+* at its first step at ss_125C_1v71 under the sign-off tool's compatibility mode.
+Rwire_vdd_fwd VDD vdd_fwd 4.6
+Rwire_vss_fwd VSS vss_fwd 4.6
+Rwire_vdd_ret VDD vdd_ret 4.6
+Rwire_vss_ret VSS vss_ret 4.6
 
 * ------------------------------------------------------------------
 * Code buffers

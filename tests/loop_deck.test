@@ -106,7 +106,10 @@ proc walk {subckts name reached_var foreign_var} {
             }
             M - C { }
             R {
-                if {![string match sky130_fd_pr__res_* [lindex $words 3]]} {
+                # plain resistors are wire estimates and carry that name
+                set plain [string is double -strict [lindex $words 3]]
+                if {!($plain && [string match -nocase rwire_* [lindex $words 0]])
+                        && ![string match sky130_fd_pr__res_* [lindex $words 3]]} {
                     lappend foreign "$name: [lindex $words 0] is not a kit resistor"
                 }
             }

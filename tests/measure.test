@@ -362,12 +362,20 @@ test measure-10.2 {decision latency of two updates} -body {
     measure::decision_latency $codes [delayed_decisions $codes 2] 4
 } -result 2
 
-test measure-10.3 {decision latency fails on one exception} -body {
+test measure-10.3 {decision latency fails on one exception away from the threshold} -body {
     set codes [codes 60]
     set decisions [delayed_decisions $codes 1]
-    lset decisions 30 [expr {![lindex $decisions 30]}]
+    set index 1
+    while {[lindex $codes $index-1] >= 10} { incr index }
+    lset decisions $index [expr {![lindex $decisions $index]}]
     measure::decision_latency $codes $decisions 4
 } -returnCodes error -result {measure: no lag from 0 to 4 explains the decisions by one code threshold}
+
+test measure-10.6 {the code on the threshold may read either way} -body {
+    set codes     {16 15 14 13 14 15 14 13 14 15 14 13}
+    set decisions {0  0  0  0  1  1  0  0  1  1  0  0}
+    measure::decision_latency $codes $decisions 3
+} -result 1
 
 test measure-10.4 {decision latency fails on the inverted polarity} -body {
     set codes [codes 60]
