@@ -114,9 +114,5 @@ print locked lock_time_us
 meas tran final_coarse find v(coarse) at=3.19u
 meas tran final_fine find v(fine) at=3.19u
 meas tran search_end when v(search)=0.5 fall=1
-meas tran ref_edge when v(ref)=0.5 td=3.1u rise=1
-meas tran mid_edge when v(mid)=0.5 td=3.098u rise=1
-let skew_ps = (mid_edge - ref_edge) * 1e12
-print skew_ps
 .endc
 .end
