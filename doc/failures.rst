@@ -96,9 +96,9 @@ below is given with its cause and its fix, in the order met.
        compatibility mode (``ngbehavior=hsa``). A plain resistor of the same
        value runs.
      - The straps are plain resistors named as wire estimates, 4.6 ohm each.
-   * - Transistor relock run took 34 minutes of CPU at tt against the
-       25-minute budget.
+   * - Transistor relock run took 35 to 44 minutes of CPU a corner against
+       the 25-minute budget.
      - About 3 minutes to read the deck and 3.3 s a simulated nanosecond for
-       about 2,450 transistors, for a 445 ns run.
+       about 2,450 transistors, for a 465 ns run.
      - Not fixed. The overrun stands in ``signoff/pending``, and the two-run
        form that the specification allows is the next step.

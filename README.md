@@ -34,7 +34,37 @@ and whether it comes from the model, the schematic (transistors from the
 xschem netlists with estimated wire loads) or an extracted layout. No block
 is drawn yet. Rows not yet met or not yet built are in `signoff/pending`.
 
-RESULTS_TABLE
+The figures below come from one `.ci/run` on a clean clone of this tree
+(`signoff run signoff/deskew.toml`, 2026-12-20), all on the schematic: kit
+transistors from the xschem netlists with junction areas and estimated wire
+loads. The line bench measures one leg with its real source and load, and
+the loop bench runs the whole loop on transistors with the controller
+co-simulated, from standby four fine steps off lock.
+
+| row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench | source |
+|---|---|---|---|---|---|---|
+| leg delay, minimum code | at most 4.25 ns | 1.27 ns | 1.72 ns | 0.96 ns | line | schematic |
+| leg delay, maximum code | at least 5.75 ns | 10.16 ns | 13.56 ns | 8.03 ns | line | schematic |
+| fine range | at least 1.2 coarse steps (own row 2.3) | 2.70 | 2.35 | 2.81 | line | schematic |
+| lock | reaches and holds lock | locked (1) | locked (1) | locked (1) | loop | schematic |
+| midpoint skew, mean at lock | within ±25 ps | -8.2 ps | -8.2 ps | -0.8 ps | loop | schematic |
+| relock from a four-step error | at most 40 cycles | 26 | 31 | 13 | loop | schematic |
+| dither at the midpoint | at most 30 ps pp | 12.4 ps | 16.0 ps | 13.7 ps | loop | schematic |
+| decision latency | one update | 1 | 1 | 1 | loop | schematic |
+| loop bench CPU time | 25 minutes (budget) | 36.9 min | 35.1 min | 44.3 min | loop | |
+
+The behavioural loop (`make model`) locks from reset in 1.20 us at tt. Its
+leg delays are the architecture's first-cut estimates, not tables fitted to
+the line bench, so it does not yet stand for the lock-time row. Supply
+jitter, mismatch skew, power, lock time, model agreement, the controller's
+bench and flow, and random jitter have no bench yet.
+
+The tuning curve and the relock transient at tt are plotted below. Both
+plots are made by `scripts/plots.tcl` (`make plots`) from that run.
+
+![Leg delay against code at tt](doc/tuning_tt_027C_1v80.png)
+
+![Relock at tt](doc/relock_tt_027C_1v80.png)
 
 ## 3. Commands
 
