@@ -34,7 +34,7 @@ and whether it comes from the model, the schematic (transistors from the
 xschem netlists with estimated wire loads) or an extracted layout. No block
 is drawn yet. Rows not yet met or not yet built are in `signoff/pending`.
 
-The figures below come from one `.ci/run` on a clean clone of this tree
+The figures below come from one `.ci/run` on a clean clone of commit decf2c7
 (`signoff run signoff/deskew.toml`, 2026-12-20), all on the schematic: kit
 transistors from the xschem netlists with junction areas and estimated wire
 loads. The line bench measures one leg with its real source and load, and
