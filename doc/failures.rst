@@ -12,7 +12,11 @@ Design failures
 The loop was closed first on behavioural blocks (``model/loop_model.cir``),
 then the detector side (receivers, detector, divider and kit cells) was
 swapped for transistors around behavioural legs, then the legs. Each failure
-below is given with its cause and its fix, in the order met.
+below is given with its cause and its fix, in the order met. Figures of
+single blocks come from short decks at tt run while the block was designed,
+outside the repository, and are not reproduced by CI. Figures of the leg
+come from the line bench and figures of the loop from the loop bench, both
+in the ``.ci/run`` of commit decf2c7.
 
 .. list-table::
    :header-rows: 1
