@@ -15,7 +15,7 @@ COSIM     := $(BUILD)/rtl/deskew_ctrl_cosim.vvp
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl unit smoke model signoff test demo plots clean
+.PHONY: all netlists rtl logic unit smoke model signoff test demo loop-long plots clean
 
 all: netlists rtl
 
@@ -43,6 +43,10 @@ $(COSIM): $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s deskew_ctrl_cosim $(RTL)
 
+# self-checking controller bench around a behavioural round trip
+logic:
+	tclsh benches/logic.tcl
+
 # ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
@@ -57,11 +61,13 @@ smoke: rtl
 	ngspice -b tests/cases/ctrl_smoke/ctrl_relock.sp > $(BUILD)/ctrl_relock.log 2>&1 || { tail -20 $(BUILD)/ctrl_relock.log; exit 1; }
 	@grep -E '^[a-z_]+ = ' $(BUILD)/ctrl_relock.log
 
-# behavioural loop from reset at the typical corner
+# behavioural loop from reset with the typical-corner parameters in model/
 model: rtl
-	ngspice -b model/loop_model.cir > $(BUILD)/loop_model.log 2>&1 || { tail -20 $(BUILD)/loop_model.log; exit 1; }
-	@grep -E '^[a-z_]+ = ' $(BUILD)/loop_model.log
-	@grep -q '^locked = 1' $(BUILD)/loop_model.log
+	@mkdir -p $(BUILD)/model
+	cd $(BUILD)/model && ngspice -b $(CURDIR)/model/loop_model.cir > loop_model.log 2>&1 || { tail -20 loop_model.log; exit 1; }
+	tclsh model/lock_report.tcl $(BUILD)/model/loop_model.txt > $(BUILD)/model/lock_report.txt
+	@cat $(BUILD)/model/lock_report.txt
+	@grep -q '^locked = 1' $(BUILD)/model/lock_report.txt
 
 signoff: all
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
@@ -72,6 +78,11 @@ test: all unit smoke model signoff
 
 demo: all
 	signoff sim signoff/deskew.toml loop --corner tt_027C_1v80
+
+# the same relock at tt run 80 ns longer, to show that the stop changes
+# no figure
+loop-long: all
+	LOOP_UPDATES_AFTER=18 signoff sim signoff/deskew.toml loop --corner tt_027C_1v80
 
 clean:
 	rm -rf $(BUILD)

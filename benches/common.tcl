@@ -34,6 +34,58 @@ proc bench::spice {name} {
     return [file join $bench::root spice $name]
 }
 
+# Standalone run
+
+# Without the sign-off tool a bench writes its own header and cell
+# netlist for the corner given as --corner NAME, in build/BENCH/NAME.
+# The passives stay at their nominal corner there, so only a run under
+# the sign-off tool gives the corner's figures.
+proc bench::standalone {bench arguments cells} {
+    set position [lsearch -exact $arguments --corner]
+    if {$position < 0 || $position + 1 >= [llength $arguments]} {
+        error "$bench: give --corner NAME when running outside the sign-off tool"
+    }
+    set corner [lindex $arguments $position+1]
+    if {![regexp {^(tt|ss|ff)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $corner -> process minus temp volts decimals]} {
+        error "$bench: unknown corner $corner"
+    }
+    set temp [expr {$minus eq "n" ? -$temp : $temp}]
+    set vdd $volts.$decimals
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set dir [file join $bench::root build $bench $corner]
+    file mkdir $dir
+
+    set handle [open [file join $dir header.spice] w]
+    puts $handle ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process"
+    puts $handle ".temp $temp"
+    puts $handle ".param vdd=$vdd"
+    close $handle
+
+    set handle [open [file join $dir cells.spice] w]
+    puts $handle ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    foreach cell $cells {
+        set path [file join $bench::root build xschem $cell.spice]
+        if {![file readable $path]} { error "$bench: $path is missing; run make netlists" }
+        set source [open $path]
+        puts $handle [read $source]
+        close $source
+    }
+    close $handle
+
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1\nset ngbehavior=hsa"
+    close $handle
+
+    array set ::env [list \
+        SPICE_USERINIT_DIR $dir \
+        SIGNOFF_HEADER     [file join $dir header.spice] \
+        SIGNOFF_NETLIST    [file join $dir cells.spice] \
+        SIGNOFF_DIR        $dir \
+        SIGNOFF_CORNER     $corner \
+        SIGNOFF_VDD        $vdd \
+        SIGNOFF_TEMP       $temp]
+}
+
 # ngspice run
 
 # Runs one deck in batch mode and returns its log. Any ngspice error, a
@@ -52,7 +104,11 @@ proc bench::ngspice {deck_name deck_text {outputs {}}} {
     if {$status} {
         error "bench: ngspice failed on $deck_name: $message"
     }
-    foreach pattern {{^Error} {^ERROR} {fatal} {simulation interrupted} {Timestep too small} {doAnalyses: } {no such vector}} {
+    # A co-simulation image that cannot be opened only warns, and the run
+    # goes on with a dead controller. ngspice folds a model's string
+    # parameters to lower case, so its path must have no capital letter.
+    foreach pattern {{^Error} {^ERROR} {fatal} {simulation interrupted} {Timestep too small} {doAnalyses: } {no such vector}
+                     {Unable to open input file} {mismatched XSPICE/co-simulator}} {
         if {[regexp -line -nocase -- $pattern $text line]} {
             error "bench: ngspice reported a fault in $deck_name: $line"
         }

@@ -111,8 +111,10 @@ proc leg_table::deck {title runs rail_start guess} {
     set vdd [bench::vdd]
     set text "* $title\n\n"
     append text [bench::includes]
-    append text ".include [bench::spice route.spice]\n"
-    append text ".include [bench::spice leg.spice]\n\n"
+    foreach file {route.spice strap.spice block_pin.spice leg.spice} {
+        append text ".include [bench::spice $file]\n"
+    }
+    append text "\n"
     append text ".option method=trap klu\n\n"
 
     append text "* ------------------------------------------------------------------\n"
@@ -121,8 +123,8 @@ proc leg_table::deck {title runs rail_start guess} {
     append text "vdd       vdd         0  {vdd}\n"
     append text "vleg      leg_supply  0  {vdd}\n"
     append text "* supply straps as in the deskew top\n"
-    append text "rwire_vdd leg_supply leg_vdd  4.6\n"
-    append text "rwire_vss leg_vss    0        4.6\n"
+    append text "xstrap_vdd leg_supply leg_vdd  strap\n"
+    append text "xstrap_vss leg_vss    0        strap\n"
     append text [format "vref      ref_source  0  pulse(0 {vdd} %gn 100p 100p %gn %gn)\n" \
         [expr {$ref_delay * 1e9}] [expr {$period * 0.5e9 - 0.1}] [expr {$period * 1e9}]]
     append text "xrefbuf   ref_source ref_near vdd 0  outbuf\n"
@@ -141,7 +143,7 @@ proc leg_table::deck {title runs rail_start guess} {
     append text "* ------------------------------------------------------------------\n\n"
     append text "xleg      ref 0 0 [join $ports] 0 0 leg_out leg_vdd leg_vss leg\n"
     append text "xmidwire  leg_out mid 0 route\n"
-    append text "xmidcap   mid 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1\n"
+    append text "xmidpin   mid 0 block_pin\n"
     append text "xmidload  mid 0 0 load_out vdd 0 inmux\n\n"
 
     # Without a guess the operating point needs gmin stepping (2500
@@ -352,6 +354,58 @@ proc leg_table::settled_level {levels} {
     return [expr {$level_3 - ($level_3 - $level_2) ** 2 / $curve}]
 }
 
+# Runs the leg at one code for warm_cycles from the starting guess and
+# returns its complete edges, supply current and the rail's cycle means
+# and loaded level. A run from a rail level already near the loaded one
+# (rail_start) leaves less for the extrapolation to make up.
+proc leg_table::warm {coarse fine guess name {rail_start {}}} {
+    variable period
+    variable ref_delay
+    variable warm_cycles
+
+    set stop [expr {$ref_delay + $warm_cycles * $period}]
+    set runs [list [dict create name $name coarse $coarse fine $fine stop $stop]]
+    bench::ngspice $name [deck "leg code table, warm run" $runs $rail_start $guess] [list $name.txt]
+    set wave [load_wave $name]
+    set data [dict get $wave data]
+    set times [dict get $data time]
+
+    # Edges after the register load. Edges ahead of the load are skipped,
+    # and only the edges cut off by the end of the run may be incomplete.
+    set edges {}
+    set refs [dict get $wave rises v(ref)]
+    for {set index 0} {$index < [llength $refs]} {incr index} {
+        if {[catch {trace $wave $coarse $index} edge]} {
+            set last [expr {[llength $edges] ? [dict get [lindex $edges end] delay] : 0}]
+            if {[llength $edges] && [lindex $refs $index] + $last < [lindex $times end] - $period / 2} {
+                error "leg_table: warm run edge [expr {$index + 1}] lost: $edge"
+            }
+            if {[llength $edges]} { break }
+            continue
+        }
+        if {[catch {check_code $wave $coarse $fine $edge} message]} {
+            if {[llength $edges]} { error $message }
+            continue
+        }
+        lappend edges $edge
+    }
+    if {[llength $edges] < 3} {
+        error "leg_table: the warm run gave [llength $edges] complete edges, 3 are needed"
+    }
+
+    set current [expr {-[average $times [dict get $data i(vleg)] [expr {$stop - 2 * $period}] $stop]}]
+    set rail_start {}
+    set rail_levels {}
+    foreach column [dict keys $data] {
+        if {[regexp {^v\((xleg\.(vddl|xrail\..*))\)$} $column -> node]} {
+            set levels [cycle_levels $times [dict get $data $column] $stop]
+            dict set rail_levels $node $levels
+            dict set rail_start $node [settled_level $levels]
+        }
+    }
+    return [dict create edges $edges current $current rail_levels $rail_levels rail_start $rail_start]
+}
+
 # ------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------
@@ -360,15 +414,13 @@ proc leg_table::settled_level {levels} {
 # 0/0, the starting guess of the others. The second runs the leg at a
 # middle code until its rail has nearly settled, for the supply current
 # and the loaded rail level. The third starts every run from that rail
-# level and
-# takes one clean edge per code: tap times from the top coarse code,
-# fine bit weights from codes 0, 1, 3, 7, 15, 31 and 63 at fine_coarse,
-# the offset from fine 0 at both coarse codes, and the top code as a
-# check of the fine range away from fine_coarse.
+# level and takes one clean edge per code: tap times from the top coarse
+# code, fine bit weights from codes 0, 1, 3, 7, 15, 31 and 63 at
+# fine_coarse, the offset from fine 0 at both coarse codes, the top code
+# as a check of the fine range away from fine_coarse, and code 0/0 for
+# the least delay.
 proc leg_table::measure {} {
-    variable period
     variable ref_delay
-    variable warm_cycles
     variable warm_code
     variable fine_coarse
     variable fine_codes
@@ -380,46 +432,11 @@ proc leg_table::measure {} {
 
     # ---- warm run
     lassign $warm_code warm_coarse warm_fine
-    set warm_stop [expr {$ref_delay + $warm_cycles * $period}]
-    set runs [list [dict create name leg_warm coarse $warm_coarse fine $warm_fine stop $warm_stop]]
-    bench::ngspice leg_warm [deck "leg code table, warm run" $runs {} $guess] {leg_warm.txt}
-    set wave [load_wave leg_warm]
-    set data [dict get $wave data]
-    set times [dict get $data time]
-
-    # Edges after the register load. Edges ahead of the load are skipped,
-    # and only the edges cut off by the end of the run may be incomplete.
-    set edges {}
-    set refs [dict get $wave rises v(ref)]
-    for {set index 0} {$index < [llength $refs]} {incr index} {
-        if {[catch {trace $wave $warm_coarse $index} edge]} {
-            set last [expr {[llength $edges] ? [dict get [lindex $edges end] delay] : 0}]
-            if {[llength $edges] && [lindex $refs $index] + $last < [lindex $times end] - $period / 2} {
-                error "leg_table: warm run edge [expr {$index + 1}] lost: $edge"
-            }
-            if {[llength $edges]} { break }
-            continue
-        }
-        if {[catch {check_code $wave $warm_coarse $warm_fine $edge} message]} {
-            if {[llength $edges]} { error $message }
-            continue
-        }
-        lappend edges $edge
-    }
-    if {[llength $edges] < 3} {
-        error "leg_table: the warm run gave [llength $edges] complete edges, 3 are needed"
-    }
-
-    set current [expr {-[average $times [dict get $data i(vleg)] [expr {$warm_stop - 2 * $period}] $warm_stop]}]
-    set rail_start {}
-    set rail_levels {}
-    foreach column [dict keys $data] {
-        if {[regexp {^v\((xleg\.(vddl|xrail\..*))\)$} $column -> node]} {
-            set levels [cycle_levels $times [dict get $data $column] $warm_stop]
-            dict set rail_levels $node $levels
-            dict set rail_start $node [settled_level $levels]
-        }
-    }
+    set warm [warm $warm_coarse $warm_fine $guess leg_warm]
+    set edges [dict get $warm edges]
+    set current [dict get $warm current]
+    set rail_levels [dict get $warm rail_levels]
+    set rail_start [dict get $warm rail_start]
     set warm_delays {}
     foreach edge $edges { lappend warm_delays [dict get $edge delay] }
 
@@ -429,7 +446,7 @@ proc leg_table::measure {} {
     set warm_taps [dict get $warm_edge taps]
     set step [expr {([lindex $warm_taps end] - [lindex $warm_taps 0]) / double($warm_coarse)}]
     set fine_bound [expr {4.0 * $step}]
-    set codes [list [list $top_coarse 0] [list $top_coarse 63]]
+    set codes [list {0 0} [list $top_coarse 0] [list $top_coarse 63]]
     foreach fine $fine_codes { lappend codes [list $fine_coarse $fine] }
     set runs {}
     foreach code $codes {
@@ -515,6 +532,15 @@ proc leg_table::delay {table coarse fine} {
         error "leg_table: code $coarse/$fine is out of range"
     }
     return [expr {[lindex [dict get $table coarse] $coarse] + [lindex [dict get $table fine] $fine]}]
+}
+
+# Delay of a code that the table runs simulated, not a prediction.
+proc leg_table::simulated {table coarse fine} {
+    foreach check [dict get $table checks] {
+        lassign $check check_coarse check_fine measured
+        if {$check_coarse == $coarse && $check_fine == $fine} { return $measured }
+    }
+    error "leg_table: code $coarse/$fine was not simulated"
 }
 
 # The lower code of the pair that straddles target_ns: the highest

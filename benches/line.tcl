@@ -9,59 +9,8 @@ source [file join $here leg_table.tcl]
 set period_ns 5.0
 set cells {inmux coarse_line tap_mux code_reg fine_load outbuf rail}
 
-# ------------------------------------------------------------------
-# Standalone run
-# ------------------------------------------------------------------
-
-# Without the sign-off tool the bench writes its own header and cell
-# netlist for the corner named by --corner.
-proc standalone {corner cells} {
-    if {![regexp {^(tt|ss|ff)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $corner -> process minus temp volts decimals]} {
-        error "line: unknown corner $corner"
-    }
-    set temp [expr {$minus eq "n" ? -$temp : $temp}]
-    set vdd $volts.$decimals
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set dir [file join $bench::root build line $corner]
-    file mkdir $dir
-
-    set handle [open [file join $dir header.spice] w]
-    puts $handle ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process"
-    puts $handle ".temp $temp"
-    puts $handle ".param vdd=$vdd"
-    close $handle
-
-    set handle [open [file join $dir cells.spice] w]
-    puts $handle ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    foreach cell $cells {
-        set path [file join $bench::root build xschem $cell.spice]
-        if {![file readable $path]} { error "line: $path is missing; run make netlists" }
-        set source [open $path]
-        puts $handle [read $source]
-        close $source
-    }
-    close $handle
-
-    set handle [open [file join $dir .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa"
-    close $handle
-
-    array set ::env [list \
-        SPICE_USERINIT_DIR $dir \
-        SIGNOFF_HEADER     [file join $dir header.spice] \
-        SIGNOFF_NETLIST    [file join $dir cells.spice] \
-        SIGNOFF_DIR        $dir \
-        SIGNOFF_CORNER     $corner \
-        SIGNOFF_VDD        $vdd \
-        SIGNOFF_TEMP       $temp]
-}
-
 if {![info exists ::env(SIGNOFF_HEADER)]} {
-    set position [lsearch -exact $argv --corner]
-    if {$position < 0 || $position + 1 >= [llength $argv]} {
-        error "line: give --corner NAME when running outside the sign-off tool"
-    }
-    standalone [lindex $argv $position+1] $cells
+    bench::standalone line $argv $cells
 }
 
 # ------------------------------------------------------------------
@@ -104,8 +53,8 @@ for {set code 0} {$code < 64} {incr code} {
 }
 close $handle
 
-bench::figure delay_min_ns       [leg_table::delay $table 0 0]           %.4f
-bench::figure delay_max_ns       [leg_table::delay $table 63 63]         %.4f
+bench::figure delay_min_ns       [leg_table::simulated $table 0 0]       %.4f
+bench::figure delay_max_ns       [leg_table::simulated $table 63 63]     %.4f
 bench::figure fine_range_steps   [expr {$range_min / $step_max}]         %.3f
 bench::figure coarse_step_max_ps [expr {$step_max * 1e3}]                %.2f
 bench::figure fine_lsb_ps        [expr {[lindex $fine 63] / 63.0 * 1e3}] %.3f

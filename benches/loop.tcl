@@ -6,60 +6,119 @@ set here [file dirname [info script]]
 source [file join $here common.tcl]
 source [file join $here leg_table.tcl]
 source [file join $here loop_deck.tcl]
+source [file join $here model_lib.tcl]
 source [file join $here .. scripts measure.tcl]
 
 set period_ns     5.0
-set release_edge  2
-set updates_after 20
+set release_edge  4
+set updates_after 14
 set band_cycles   32
 set tolerance_ps  1.0
+set error_codes   4
+set final_updates 8
 
-# ------------------------------------------------------------------
-# Code table and lock code at this corner
-# ------------------------------------------------------------------
-
-set table [leg_table::measure]
-lassign [leg_table::lock_code $table $period_ns] lock_coarse lock_fine
-set step [expr {[leg_table::delay $table [expr {$lock_coarse + 1}] 0] - [leg_table::delay $table $lock_coarse 0]}]
-set lsb [expr {([leg_table::delay $table $lock_coarse 63] - [leg_table::delay $table $lock_coarse 0]) / 63.0}]
-set carry [expr {round($step / $lsb)}]
-
-# Start four fine steps above the lower code of the dither pair, with
-# the carry that the code table gives.
-set preset_fine [expr {$lock_fine + 4}]
-set preset_coarse $lock_coarse
-if {$preset_fine > 63} {
-    incr preset_coarse
-    set preset_fine [expr {$preset_fine - $carry}]
+# The long run of the same relock (make loop-long) shows that stopping
+# after updates_after updates changes no figure.
+if {[info exists ::env(LOOP_UPDATES_AFTER)]} {
+    set updates_after $::env(LOOP_UPDATES_AFTER)
+    if {![string is integer -strict $updates_after] || $updates_after < $final_updates} {
+        error "loop: LOOP_UPDATES_AFTER must be a whole number of at least $final_updates"
+    }
 }
-bench::figure lock_coarse $lock_coarse %d
-bench::figure lock_fine $lock_fine %d
-bench::figure carry $carry %d
+
+# The transistors settle on another dither pair than the model, by
+# these codes, at each corner. The preset is moved by the same amount so
+# that the initial error is exactly error_codes.
+set preset_correction {
+    tt_027C_1v80  -2
+    ss_125C_1v71  -3
+    ff_n40C_1v89   1
+}
+
+# ------------------------------------------------------------------
+# Blocks and model
+# ------------------------------------------------------------------
+
+set corner [bench::env SIGNOFF_CORNER]
+if {![dict exists $preset_correction $corner]} {
+    error "loop: no preset correction for corner $corner"
+}
+set correction [dict get $preset_correction $corner]
+
+set blocks [model::measure_blocks]
+set table [dict get $blocks table]
+
+# Codes are counted along the line as coarse * CARRY + fine. A code is
+# written at the coarse code given where its fine code reaches.
+proc code_of {code} {
+    lassign $code coarse fine
+    return [expr {$coarse * $::carry + $fine}]
+}
+proc preset_of {count coarse} {
+    set fine [expr {$count - $coarse * $::carry}]
+    if {$fine < 0 || $fine > 63} {
+        set coarse [expr {$count / $::carry}]
+        set fine [expr {$count % $::carry}]
+    }
+    return [dict create coarse $coarse fine $fine carry $::carry]
+}
+
+# The model's dither pair and CARRY after a lock from reset set the held
+# code. The model relocks from four codes above its own dither pair and
+# the transistors from four above theirs, which lies the correction away,
+# so both settling times are of a four-code relock.
+set first [model::run $blocks [dict create mode reset name model_first]]
+if {![dict get $first locked]} { error "loop: the model did not lock from reset" }
+set model_low [dict get $first dither lower]
+set carry [dict get $first carry]
+set model_held [expr {[code_of $model_low] + $error_codes}]
+set held_code [expr {$model_held + $correction}]
+set preset [preset_of $held_code [lindex $model_low 0]]
+set model_relock [model::run $blocks [dict create mode relock name model_relock \
+    updates_after $updates_after preset [preset_of $model_held [lindex $model_low 0]]]]
+if {![dict get $model_relock locked]} { error "loop: the model did not relock from the held code" }
+
+bench::figure offset_ps               [dict get $blocks offset_ps]             %.2f
+bench::figure marker_delay_ns         [dict get $blocks marker_delay_ns]       %.4f
+bench::figure carry                   $carry                                   %d
+bench::figure model_lock_coarse       [lindex $model_low 0]                    %d
+bench::figure model_lock_fine         [lindex $model_low 1]                    %d
+bench::figure preset_correction_codes $correction                              %d
+bench::figure preset_coarse           [dict get $preset coarse]                %d
+bench::figure preset_fine             [dict get $preset fine]                  %d
+bench::figure model_relock_cycles     [dict get $model_relock relock_cycles]   %d
+
+# rails at their loaded level for the held code
+set warm [leg_table::warm [dict get $preset coarse] [dict get $preset fine] \
+    [dict get $table start] leg_held [dict get $table rail start]]
+dict set table rail start [dict get $warm rail_start]
 
 # ------------------------------------------------------------------
 # Relock run
 # ------------------------------------------------------------------
 
-# Controller edges are counted from count_start_ns, after the start-up
-# settles, and the release is registered on the second counted edge.
+# Controller edges are counted from count_start_ns, after the start-up,
+# and the release is registered on edge release_edge. The rail filter
+# has a slow part that its initial condition does not set, so the held
+# skew is left about 80 ns to settle before the release.
 set count_start_ns 5.0
 set stop_ns [expr {$count_start_ns + ($release_edge + $updates_after + 1) * 4 * $period_ns}]
 set vvp [file join $bench::root build rtl deskew_ctrl_cosim.vvp]
 if {![file readable $vvp]} { error "loop: $vvp is missing; run make rtl" }
 
 set options [dict create \
-    includes     [bench::includes] \
-    vvp          $vvp \
-    preset       [dict create coarse $preset_coarse fine $preset_fine carry $carry] \
-    stop_ns      $stop_ns \
-    release_edge $release_edge \
+    includes       [bench::includes] \
+    vvp            $vvp \
+    preset         $preset \
+    stop_ns        $stop_ns \
+    release_edge   $release_edge \
     count_start_ns $count_start_ns \
-    initial      [concat [loop_deck::divider_phase] [loop_deck::leg_state $table]] \
-    output       [file join [bench::env SIGNOFF_DIR] loop.txt]]
+    initial        [concat [loop_deck::divider_phase] [loop_deck::leg_state $table]] \
+    output         [file join [bench::env SIGNOFF_DIR] loop.txt]]
 bench::ngspice loop [loop_deck::text $options] {loop.txt}
 
 # ------------------------------------------------------------------
-# Figures
+# Edges and codes
 # ------------------------------------------------------------------
 
 set data [measure::read_table [file join [bench::env SIGNOFF_DIR] loop.txt]]
@@ -76,7 +135,7 @@ set counted {}
 foreach edge $clk_edges {
     if {$edge > $count_start_ns * 1e-9} { lappend counted $edge }
 }
-if {[llength $counted] < $release_edge + 8} {
+if {[llength $counted] < $release_edge + $final_updates} {
     error "loop: only [llength $counted] controller edges after the count start"
 }
 set release_time [lindex $counted [expr {$release_edge - 1}]]
@@ -87,9 +146,8 @@ set bits {}
 foreach bit {11 10 9 8 7 6 5 4 3 2 1 0} {
     lappend bits [measure::sample_at $time [measure::column $data v(code$bit)] $updates 3e-9]
 }
-set words [measure::bits_to_code $bits $half]
 set codes {}
-foreach word $words {
+foreach word [measure::bits_to_code $bits $half] {
     set coarse [measure::gray_to_binary [expr {$word >> 6}]]
     lappend codes [expr {$coarse * $carry + ($word & 63)}]
 }
@@ -101,6 +159,38 @@ set locks {}
 foreach value [measure::sample_at $time [measure::column $data v(lock)] $updates 1e-9] {
     lappend locks [expr {$value > $half ? 1 : 0}]
 }
+
+# ------------------------------------------------------------------
+# Held state and initial error
+# ------------------------------------------------------------------
+
+# The codes must move after the release, and the held code must sit
+# exactly error_codes above the lower code of the final dither pair.
+set initial_error [measure::initial_error $held_code $codes $final_updates]
+
+set held {}
+foreach pair $skews {
+    if {[lindex $pair 0] < $release_time} { lappend held [lindex $pair 1] }
+}
+if {[llength $held] < 4} {
+    error "loop: only [llength $held] midpoint edges before the release"
+}
+set settled_skews {}
+set settled_from [expr {[lindex $time end] - $band_cycles * $period}]
+foreach pair $skews {
+    if {[lindex $pair 0] >= $settled_from} { lappend settled_skews [lindex $pair 1] }
+}
+bench::figure held_skew_ps [expr {[lindex $held end] * 1e12}] %.2f
+bench::figure held_drift_ps [expr {([lindex $held end] - [lindex $held end-3]) * 1e12}] %.2f
+bench::figure initial_error_codes $initial_error %d
+bench::figure initial_error_ps [expr {([lindex $held end] - [measure::mean $settled_skews]) * 1e12}] %.2f
+if {$initial_error != $error_codes} {
+    error "loop: the initial error is $initial_error codes, not $error_codes (held code $held_code)"
+}
+
+# ------------------------------------------------------------------
+# Lock, relock, skew and dither
+# ------------------------------------------------------------------
 
 # LOCK must rise after the release and hold to the end of the run
 set first_lock [lsearch -exact $locks 1]
@@ -122,4 +212,19 @@ foreach pair $skews {
 bench::figure skew_ps [expr {[measure::mean $at_lock] * 1e12}] %.2f
 bench::figure dither_pp_ps [expr {[measure::dither_pp $skews $settled_time] * 1e12}] %.2f
 bench::figure latency_updates [measure::decision_latency $codes $decisions 3] %d
+
+# model against transistors, both counted by measure::relock_cycles
+set model_cycles [dict get $model_relock relock_cycles]
+bench::figure relock_error_pct [expr {100.0 * abs($model_cycles - $relock) / $relock}] %.1f
+
+# ------------------------------------------------------------------
+# Midpoint pulses
+# ------------------------------------------------------------------
+
+set misses [measure::pulse_misses $ref_edges $mid_edges $period $release_time [lindex $time end]]
+lassign [measure::pulse_widths $time [measure::column $data v(mid)] $half $release_time] high low
+bench::figure mid_pulse_misses $misses %d
+bench::figure mid_high_min_ns [expr {$high * 1e9}] %.3f
+bench::figure mid_low_min_ns [expr {$low * 1e9}] %.3f
+
 bench::figure cpu_s [bench::cpu_seconds] %.1f

@@ -27,7 +27,7 @@ proc loop_deck::controller {vvp preset} {
     }
     append text ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[[join $args { }]\]\n\n"
 
-    set analog_in {rst_a standby_a up clk_ctl we_a addr2_a addr1_a addr0_a
+    set analog_in {rst_a standby_a up_in clk_ctl_in we_a addr2_a addr1_a addr0_a
         data7_a data6_a data5_a data4_a data3_a data2_a data1_a data0_a}
     set digital_in {}
     foreach node $analog_in { lappend digital_in d_$node }
@@ -61,7 +61,7 @@ proc loop_deck::register_write {release_edge count_start_ns} {
     append text ".model stimulus_and d_and(rise_delay=10p fall_delay=10p)\n"
     set previous d_count
     for {set stage 1} {$stage <= $release_edge} {incr stage} {
-        append text "Astage$stage $previous d_clk_ctl NULL NULL d_stage$stage d_stage${stage}_n stimulus_flop\n"
+        append text "Astage$stage $previous d_clk_ctl_in NULL NULL d_stage$stage d_stage${stage}_n stimulus_flop\n"
         set previous d_stage$stage
     }
     set last $release_edge
@@ -119,7 +119,7 @@ proc loop_deck::text {options} {
     set high [expr {$period_ns / 2 - 0.1}]
     set text "* klasyncline loop on transistors\n\n"
     append text [dict get $options includes]
-    foreach file {route.spice leg.spice deskew.spice} {
+    foreach file {route.spice strap.spice block_pin.spice ctrl_inputs.spice leg.spice deskew.spice} {
         append text ".include [bench::spice $file]\n"
     }
     # The co-simulation bridges would cut trtol to 1 and double the step
@@ -134,7 +134,9 @@ proc loop_deck::text {options} {
         $first_edge_ns $high $period_ns]
     append text "Xref_buffer ref_source ref_drive vdd 0 outbuf\n"
     append text "Xref_route ref_drive ref 0 route\n"
-    append text "Xblock_pin mid 0 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1\n\n"
+    append text "Xblock_pin mid 0 block_pin\n\n"
+
+    append text "Xctrl_inputs clk_ctl up clk_ctl_in up_in vdd 0 ctrl_inputs\n\n"
 
     append text "Xdut ref mid clk_ctl up search\n"
     append text "+ code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0\n"

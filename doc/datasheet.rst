@@ -68,7 +68,7 @@ The pins of the IP are listed below.
 ============
 
 The register port is 8 bits wide. Writes are taken on a CLK_CTL edge with
-REG_WE high.
+REG_WE high. The registers are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ REG_WE high.
      - read
      - bit 0 LOCK, bit 1 LOL, bit 2 CAL_FAIL, bit 3 standby active, bits 6:4
        state (0 idle, 1 search, 2 coarse acquire, 3 fine acquire, 4 track,
-       5 fail)
+       5 fail, 6 calibrate), bit 7 CARRY measured by the last calibration
    * - 2
      - COARSE
      - write in standby, read
@@ -99,7 +99,34 @@ REG_WE high.
    * - 4
      - CARRY
      - read and write
-     - fine steps worth one coarse step (reset 25)
+     - fine steps worth one coarse step (reset 25). A write clears STATUS
+       bit 7.
+
+The flags follow the rules below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Result
+   * - LOCK
+     - rises when the carry-corrected fine code stays within a 6-LSB window
+       for 8 updates with at least two sign changes
+   * - 16 equal decisions in a row while locked
+     - LOL rises and LOCK falls, tracking continues
+   * - three updates in a row against an end of the coarse range
+     - LOL rises and the search restarts
+   * - LOL clears
+     - when LOCK rises again, on reset or on an enable restart, never on a
+       standby release alone
+   * - CAL_FAIL
+     - the codes stay parked at 0/0, also through standby, until reset or an
+       enable restart (enable written 0 then 1)
+   * - calibration finds no second crossing
+     - CARRY keeps its value, STATUS bit 7 clears, tracking starts from the
+       first point, CAL_FAIL stays low
+   * - release with codes moved by more than 3 CARRY steps
+     - the search restarts from code 0
 
 4. Operation
 ============
@@ -110,25 +137,36 @@ a controller cycle, loaded into both legs on the common strobe. The detector
 sample taken two reference cycles after each marker launch reads 1 while the
 round trip is under 2T. The marker is high for 2T, so the first 1-to-0 step
 is the 2T crossing, never T or 3T. The controller backs off to the last code
-that read 1. A 0 at code 0, or no 0 by code 63, raises CAL_FAIL and parks the
-codes at minimum.
+that read 1. A 0 at code 0, or no 0 by code 63 once the two decisions still
+in flight have been read, raises CAL_FAIL and parks the codes at minimum.
 
-The forward leg then carries the reference. The coarse code moves until the
-decision changes sign, which takes up the marker's launch delay, and the fine
-code rises in 4-LSB steps (1 LSB with the gear off) until it does again.
-Tracking then moves the fine code one LSB per update, and the decision read
-at update n+1 reflects the code written at update n, so the loop dithers
-over one or two LSB. At either end of the fine range the coarse code steps
-and the fine code moves by CARRY. LOCK rises when the carry-corrected code
-stays within a 4-LSB window for 8 updates with at least two sign changes.
-LOL rises when, once locked, 16 decisions in a row agree or a carry meets an
-end of the coarse range.
+The forward leg then carries the reference with the fine code at 32. The
+coarse code steps in the direction of the decision until the decision
+turns, then back until it turns again, and settles on the lower code of the
+crossing. The distance between the two turning codes is 2L + 1 for a
+decision latency of L updates, and L sizes the back-offs that follow. The
+fine code then rises in 4-LSB steps until a 0 is read, backs off by
+4(L + 1), and rises in 1-LSB steps to the first 0. This is the first
+calibration point.
 
-In standby the codes hold and LOCK is cleared. COARSE and FINE can then be
-written, and the codes walk to them one step per update. A release through
-CTRL acts on the CLK_CTL edge that registers the write. It resumes tracking
-only if a search has passed since reset, and restarts the search otherwise,
-so a release during start-up cannot lock the loop one period off.
+Carry calibration steps the coarse code up by one when the first point is
+32 or more and down otherwise, and the fine code repeats the same approach
+from 0. CARRY is the difference of the two end codes. Both approaches end
+the same distance past their crossing from the same side, so the latency
+cancels. During calibration the fine code saturates at 0 and 63 and never
+carries. Tracking starts at the second point and moves the fine code one LSB
+per update. At either end of the fine range the coarse code steps and the
+fine code moves by CARRY. The loop dithers over 1 LSB with no decision
+latency, 3 LSB with one update and 5 LSB with two.
+
+In standby the codes hold and LOCK is cleared, whatever CTRL's enable bit
+does until the release. COARSE and FINE can be written, and the codes walk
+to them one step per update. A release through CTRL acts on the CLK_CTL edge
+that registers the write. It resumes tracking only if a search has passed
+since reset and the codes lie within 3 CARRY steps (at most 1.09 ns of round
+trip at ss, under a quarter period) of those of the last locked update.
+Otherwise the search restarts from code 0, so a release can never lock the
+loop one period off.
 
 5. Integration
 ==============

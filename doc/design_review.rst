@@ -13,7 +13,8 @@ The architecture was reviewed before design work by reading it against the
 specification, working concrete cases through it at the worst corner. A second
 reading of the plan added the cases numbered C1 to C5, which were not
 simulated by the readers and are checked here by the shortest run that shows
-them. Each row gives the failing case, its severity, the fix in the design and
+them. The first landing was then read against its own runs (R1 to R10), and
+the changed plan once more (P1 to P5). Each row gives the failing case, its severity, the fix in the design and
 the test or run that covers it. A run named as later work is not built yet and
 its item stands in ``signoff/pending``.
 
@@ -32,28 +33,30 @@ its item stands in ``signoff/pending``.
        LOCK never rises.
      - serious
      - The decision read at update n+1 reflects the code written at update n.
-       LOCK rises when the carry-corrected code stays within a 4-LSB window
+       LOCK rises when the carry-corrected code stays within a 6-LSB window
        for 8 updates with at least two sign changes.
-     - Loop bench at tt: ``loop.locked`` and ``loop.latency_updates`` (1).
-       Logic bench with latencies 0, 1 and 2 is later work.
+     - Logic bench cases ``latency_0``, ``latency_1`` and ``latency_2``
+       (``logic.failures``). Loop bench ``loop.locked`` and
+       ``loop.latency_updates`` at every corner.
    * - DR2
      - The search stops up to a coarse step plus the marker's launch delay
        short of the lock point, and fine-only acquisition cannot reach it.
      - serious
-     - Coarse acquire on the reference until the decision changes sign, then
-       fine acquire in 4-LSB steps with carries. All code arithmetic
-       saturates.
-     - Controller smoke run from reset (``make smoke``) and the behavioural
-       loop from reset (``make model``). The logic bench sweep over marker
-       delay and lock position is later work.
+     - Coarse acquire on the reference from fine 32 until the decision turns
+       and turns back, then fine acquire in 4-LSB and 1-LSB steps. All code
+       arithmetic saturates.
+     - Logic bench cases ``reset_sweep`` (stage, base and marker delay over
+       the three corners' measured values), ``lock_positions`` and
+       ``crossing_63``. Model bench ``model.lock_time_us`` at every corner.
    * - DR3
      - A fixed CARRY suits one fine range only, so a carry moves the midpoint
        by up to 54 ps at ss.
      - serious
      - CARRY is measured after acquisition and can be written through the
        register port.
-     - Carry calibration is later work. The loop bench presets CARRY from the
-       code table that it measures at its corner.
+     - Logic bench cases ``carry_sweep_latency_0``, ``carry_sweep_latency_2``
+       and ``forced_carry`` (lock at fine 62 with a 1.2-step range, the
+       midpoint moves 0.5 LSB at the carry and LOL stays low).
    * - DR4
      - Code changes glitch the block's clock and split the legs.
      - serious
@@ -77,8 +80,8 @@ its item stands in ``signoff/pending``.
      - The run starts in standby with preset codes four fine steps off lock,
        releases on the second controller cycle and stops about 30 updates
        later.
-     - Loop bench prints ``loop.cpu_s`` at every corner. The run is over
-       budget and stands in ``signoff/pending``.
+     - Loop bench prints ``loop.cpu_s`` at every corner. The run is still
+       over budget and stands in ``signoff/pending``.
    * - DR7
      - The held code's parity and the divider's power-up phase shift one run
        by an update against the model.
@@ -86,8 +89,11 @@ its item stands in ``signoff/pending``.
      - Both runs start from the lower code of the dither pair plus four,
        release standby through CTRL on a counted edge and start the divider
        in the model's phase.
-     - Loop bench (preset, CTRL release, divider preset). The agreement row
-       ``model_agreement`` is later work.
+     - Loop bench: the model and the transistors each relock from four codes
+       above their own final dither code (the two differ by the printed
+       correction), released on a counted edge in the same divider phase,
+       and ``loop.relock_error_pct`` is the row ``model_agreement`` at every
+       corner.
    * - DR8
      - 64 stages of 85 ps would miss 5.75 ns at ff.
      - checked
@@ -109,15 +115,16 @@ its item stands in ``signoff/pending``.
        value. Calibration steps the coarse code up when fine is 32 or more,
        otherwise down.
      - Own row ``fine_range_carry`` (``line.fine_range_steps`` at least 2.3
-       at every corner). The calibration rule is later work.
+       at every corner). Logic bench carry sweeps over every fine code that
+       the acquisition can end on.
    * - C2
      - A release from standby before the search has finished starts tracking
        from a search code and can lock one period off with LOCK high.
      - serious
      - A release enters tracking only if a search has passed since reset,
        otherwise the search restarts from code 0.
-     - The rule is in the controller's first cut. Its sequence in the logic
-       bench is later work.
+     - Logic bench case ``release_before_search``, also with a release
+       during calibration.
    * - C3
      - Legs at two sites turn a 10 mV local supply difference into about
        22 ps of midpoint skew.
@@ -139,5 +146,139 @@ its item stands in ``signoff/pending``.
      - serious
      - Both calibration acquisitions end with 1-LSB steps to the same
        decision transition, approached from the same side.
-     - Later work with carry calibration, and a model relock case across a
-       carry.
+     - Logic bench carry sweeps (CARRY within 0.81 LSB) and ``relock_carry``.
+       Own row ``relock_across_carry`` (``model.relock_carry_cycles``, a
+       four-step relock whose path borrows through a carry, at every
+       corner).
+   * - R1
+     - With the decision two updates late the loop dithers over six codes
+       and the 4-LSB lock window breaks every four updates, so LOCK never
+       rises. The back-offs after acquisition assume one update.
+     - serious
+     - The coarse acquisition measures the latency L from the distance
+       between its two turning codes (2L + 1) and sizes the fine back-off
+       as 4(L + 1). The lock window is 6 LSB, which holds the 5-LSB dither
+       at L = 2.
+     - Logic bench cases ``latency_0``, ``latency_1`` and ``latency_2``
+       (dither 1, 3 and 5 LSB, LOCK rises in every run).
+   * - R2
+     - Locked at (31, 24) with STANDBY high, CTRL written 0x04 then 0x05 sets
+       the codes to (0, 0) and starts the search during standby.
+     - serious
+     - Standby takes priority over every other state. A change of the enable
+       bit in standby takes effect at the release.
+     - Logic bench case ``enable_in_standby`` (pin and CTRL bit).
+   * - R3
+     - Locked at a 10.01 ns round trip, COARSE written 15 in standby, then
+       release: LOCK rises at a 5.0 ns round trip.
+     - serious
+     - At the release the codes are compared with those of the last locked
+       update. A move of more than 3 CARRY steps either way (at most 1.09 ns
+       of round trip at ss, under a quarter period) restarts the search from
+       code 0.
+     - Logic bench case ``far_writes`` (moves of -18, +18, +2, -3, +4 and two
+       +3 in a row, none locks a period off).
+   * - R4
+     - A standby release clears LOL without a relock.
+     - moderate
+     - LOL clears only when LOCK rises again, on reset or on an enable
+       restart. After a range-end LOL the search restarts. After CAL_FAIL the
+       codes stay parked until reset or an enable restart. The rules are in
+       the datasheet's register table.
+     - Logic bench cases ``lol`` and ``cal_fail``.
+   * - R5
+     - The held skew drifted from 15 to 27.5 ps while the rails settled, the
+       error at release was about 5.4 steps, and a loop that never moves
+       passed the relock, dither and skew measures.
+     - serious
+     - The loop bench presets four codes above the model's final dither
+       code, moved by a printed correction where the transistors settle on
+       another code. The rails start from a warm run at the held code, and
+       the release waits about 80 ns for the slow part of the rail filter.
+       The run fails unless the held code minus the lower code of the final
+       dither is exactly 4 and the codes move.
+     - Loop bench ``loop.initial_error_codes`` (own row, exactly 4),
+       ``loop.held_drift_ps`` and ``loop.initial_error_ps`` at every corner.
+       Unit tests ``measure-13.*`` (a loop that never moves fails).
+   * - R6
+     - A probe that dropped every fourth MID edge gave no error.
+     - serious
+     - After the release every REF rise must have exactly one MID rise within
+       half a period either side, and the shortest MID high and low times are
+       printed.
+     - Own rows ``mid_pulse_misses`` (none), ``mid_high_min`` and
+       ``mid_low_min`` (at least 2 ns) at every corner. Unit tests
+       ``measure-11.*`` and ``measure-12.*`` (a dropped and an extra edge).
+   * - R7
+     - ``clk_ctl`` and ``up`` were read only by adc bridges, which have no
+       input load.
+     - moderate
+     - Both drive 200 um of estimated met2 and the controller's input cells
+       (a clkbuf_2 and a buf_2), whose outputs the bridges read. The detector
+       deck of the model bench uses the same cells.
+     - ``tests/loop_deck.test`` (``loop_deck-1.5``, ``loop_deck-1.8``).
+   * - R8
+     - The line bench printed table predictions as the end-code delays, and
+       code 0/0 was never simulated.
+     - moderate
+     - The line bench simulates 0/0 and 63/63 and prints those delays. The
+       loop bench prints the simulated MID skew at the held code and at lock.
+     - ``line.delay_min_ns`` and ``line.delay_max_ns``. Loop bench
+       ``loop.held_skew_ps`` and ``loop.skew_ps``. Unit tests
+       ``leg_table-1.5`` and ``leg_table-1.6``.
+   * - R9
+     - The supply straps were plain resistors on a failure whose deck was
+       not kept.
+     - minor
+     - The straps are the kit's met4 resistor (w = 10, l = 1000). With them
+       the line bench and the loop bench run at ss_125C_1v71, so the
+       failure was not met again.
+     - Line and loop benches at every corner.
+   * - R10
+     - The route's capacitance was fixed at every corner, and the block pin
+       was 100 fF in the line bench and 104 fF in the loop.
+     - minor
+     - The route and the controller stub scale their capacitance with the
+       kit's capacitance corner factor. One block-pin subcircuit (6.92 um
+       square, 100 fF at tt) serves the line, loop and detector decks.
+     - Line and loop benches at every corner.
+   * - P1
+     - Counted between REF rises, a healthy dither across zero skew gives
+       one period with no MID rise and the next with two.
+     - serious
+     - MID rises are counted within half a period either side of each REF
+       rise, so those windows tile the time axis.
+     - Unit test ``measure-11.1`` (a dither across the REF edge counts no
+       miss).
+   * - P2
+     - A run from reset in standby has passed no search, so a release could
+       only restart the search.
+     - checked
+     - Handled by the relock preset, which marks the search as passed, as
+       the co-simulation wrapper does.
+     - Loop bench: a restarted search would take the codes to 0, far from
+       the held code, and fail the initial-error check.
+   * - P3
+     - A tolerance of half a step on the initial error cannot be met in ps.
+     - serious
+     - The error is counted in codes, the held code minus the lower code of
+       the final dither, exactly 4. The preset is moved where the
+       transistors settle on another code than the model.
+     - Loop bench ``loop.initial_error_codes`` and
+       ``loop.preset_correction_codes``.
+   * - P4
+     - 360 ns leaves little room at ss.
+     - moderate
+     - The run is 385 ns: rails started at their level for the held code,
+       release on the fourth controller edge (about 82 ns, once the held
+       skew has settled) and 14 updates after it. ``make loop-long`` runs
+       the same relock at tt 80 ns longer.
+     - Loop bench ``loop.relock_cycles`` and ``loop.locked`` at ss_125C_1v71.
+   * - P5
+     - At ss one coarse step is about 27 fine steps, and a 4-LSB
+       reacquisition from fine 33 with two decisions in flight carries back
+       and leaves CARRY near 0.
+     - serious
+     - During calibration the fine code saturates at 0 and 63 and never
+       carries.
+     - Logic bench case ``carry_sweep_latency_2``.

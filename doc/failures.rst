@@ -99,10 +99,61 @@ in the ``.ci/run`` of commit decf2c7.
        this way beside the rail capacitance under the sign-off tool's
        compatibility mode (``ngbehavior=hsa``). A plain resistor of the same
        value runs.
-     - The straps are plain resistors named as wire estimates, 4.6 ohm each.
+     - The straps were plain resistors named as wire estimates in the first
+       cut. The kit's met4 resistor (w = 10, l = 1000) is used again, because
+       with it the line bench and the loop bench run at ss_125C_1v71 under
+       the same mode. The failing deck was not kept, so its cause is not
+       confirmed.
    * - Transistor relock run took 35 to 44 minutes of CPU a corner against
        the 25-minute budget.
      - About 3 minutes to read the deck and 3.3 s a simulated nanosecond for
        about 2,450 transistors, for a 465 ns run.
      - Not fixed. The overrun stands in ``signoff/pending``, and the two-run
        form that the specification allows is the next step.
+
+2. Making the loop exact
+========================
+
+The controller was given carry calibration and its own testbench, the model
+was fitted to the blocks at each corner, and the relock run was made to start
+from an exact four-code error. The failures met are below, with the run that
+showed each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The behavioural legs were off by more than one fine step.
+     - The XSPICE ``delay`` element rounds its delay to the time step and
+       holds its input without interpolation. A 1 ps step would cost about
+       4 minutes of CPU a run from reset.
+     - Each leg is written as a function of time from the fitted tables, and
+       the detector samples on a source of its own, so a time point falls on
+       every sampling instant.
+   * - The model and the transistor loop ran with a dead controller when the
+       project sat in a folder with a capital letter in its path. ngspice
+       only warned.
+     - ngspice folds a model's string parameters to lower case, so the
+       co-simulation image was not found.
+     - ``bench::ngspice`` fails a run whose log says the image could not be
+       opened or that the co-simulator's port counts do not match.
+   * - The first exact relock run at tt (held at 27/16 from the code table's
+       lock code 27/12) settled at 27/9, an initial error of 7 codes.
+     - The code table leaves out the detector and receivers' offset and the
+       legs' unequal loads.
+     - The held code comes from the model's final dither code, which uses
+       the measured offset, and a correction for each corner moves it where
+       the transistors settle elsewhere. The correction is printed.
+   * - In the same run the held skew rose from 7 ps to 26 ps over the 55 ns
+       of standby, 5.3 ps in the last three cycles before the release.
+     - The rail filter settles in two parts. An initial condition on the
+       rail node sets the fast part only, and the slow part moved the rail
+       by several millivolts over the standby with a time constant of about
+       19 ns (the same shape at ss_125C_1v71, 8.5 ps in the last three
+       cycles).
+     - The warm run at the held code starts from the rail level that the
+       code table's warm run found, and the release waits for the fourth
+       controller edge (about 82 ns) instead of the second.

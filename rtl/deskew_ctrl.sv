@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// deskew_ctrl.sv: search, acquire and track controller
+// deskew_ctrl.sv: search, acquire, calibrate and track controller
 // ------------------------------------------------------------------
 
 `timescale 1ns/1ps
@@ -34,6 +34,7 @@ module deskew_ctrl #(
     localparam logic [2:0] STATE_FINE      = 3'd3;
     localparam logic [2:0] STATE_TRACK     = 3'd4;
     localparam logic [2:0] STATE_FAIL      = 3'd5;
+    localparam logic [2:0] STATE_CALIBRATE = 3'd6;
 
     localparam logic [2:0] ADDR_CTRL       = 3'd0;
     localparam logic [2:0] ADDR_STATUS     = 3'd1;
@@ -42,11 +43,21 @@ module deskew_ctrl #(
     localparam logic [2:0] ADDR_CARRY      = 3'd4;
 
     localparam logic [5:0] CODE_MAX        = 6'd63;
+    localparam logic [5:0] FINE_MID        = 6'd32;
     localparam logic [1:0] FLUSH_DECISIONS = 2'd2;
-    localparam logic [2:0] WINDOW_SPAN_MAX = 3'd3;
+    localparam logic [2:0] WINDOW_SPAN_MAX = 3'd5;
     localparam logic [3:0] LOCK_UPDATES    = 4'd8;
     localparam logic [1:0] LOCK_CHANGES    = 2'd2;
     localparam logic [4:0] LOL_RUN         = 5'd16;
+    localparam logic [1:0] END_PUSHES      = 2'd3;
+    localparam logic [1:0] RELEASE_STEPS   = 2'd3;
+
+    // The acquisitions run on codes that may pass the ends of the range by
+    // the decisions still in flight. The legs see the clamped code, which
+    // reads the same as every virtual code beyond it.
+    localparam logic signed [7:0] COARSE_FLOOR   = -8'sd4;
+    localparam logic signed [7:0] COARSE_CEILING = 8'sd67;
+    localparam logic        [6:0] REACH_SLOW_MAX = 7'd66;
 
     // ------------------------------------------------------------------
     // Reset and standby synchronisers
@@ -71,41 +82,59 @@ module deskew_ctrl #(
     // ------------------------------------------------------------------
 
     // control and calibration registers
-    logic       ctrl_enable,     ctrl_enable_next;
-    logic       ctrl_standby,    ctrl_standby_next;
-    logic       ctrl_gear,       ctrl_gear_next;
-    logic [5:0] carry,           carry_next;
+    logic              ctrl_enable,     ctrl_enable_next;
+    logic              ctrl_standby,    ctrl_standby_next;
+    logic              ctrl_gear,       ctrl_gear_next;
+    logic [5:0]        carry,           carry_next;
+    logic              carry_measured,  carry_measured_next;
 
     // sequencer
-    logic [2:0] state,           state_next;
-    logic       held,            hold_next;
-    logic       search_done,     search_done_next;
-    logic [1:0] flush,           flush_next;
-    logic       direction,       direction_next;
-    logic       direction_valid, direction_valid_next;
+    logic [2:0]        state,           state_next;
+    logic              held,            hold_next;
+    logic              search_done,     search_done_next;
+    logic [1:0]        flush,           flush_next;
+    logic [1:0]        settle,          settle_next;
 
     // codes
-    logic [5:0] coarse,          coarse_next;
-    logic [5:0]                  fine_next;
-    logic [5:0] coarse_target,   coarse_target_next;
-    logic [5:0] fine_target,     fine_target_next;
+    logic [5:0]        coarse,          coarse_next;
+    logic [5:0]                         fine_next;
+    logic [5:0]        coarse_target,   coarse_target_next;
+    logic [5:0]        fine_target,     fine_target_next;
+    logic [5:0]        anchor_coarse,   anchor_coarse_next;
+    logic [5:0]        anchor_fine,     anchor_fine_next;
 
     // codes written during the search, newest first
     logic [SEARCH_LATENCY-1:0][5:0] written, written_next;
 
+    // coarse acquisition
+    logic signed [7:0] coarse_virtual,  coarse_virtual_next;
+    logic signed [7:0] turn_code,       turn_code_next;
+    logic              direction,       direction_next;
+    logic              direction_valid, direction_valid_next;
+    logic              turned,          turned_next;
+    logic [1:0]        latency,         latency_next;
+
+    // fine approaches of acquisition and calibration
+    logic [6:0]        reach,           reach_next;
+    logic [6:0]        reach_first,     reach_first_next;
+    logic              approach_slow,   approach_slow_next;
+    logic              approach_first,  approach_first_next;
+    logic              calibrate_up,    calibrate_up_next;
+
     // lock detector
-    logic [1:0] window_position, window_position_next;
-    logic [1:0] window_span,     window_span_next;
-    logic [3:0] window_count,    window_count_next;
-    logic [1:0] sign_changes,    sign_changes_next;
-    logic       last_up,         last_up_next;
-    logic       last_valid,      last_valid_next;
-    logic [4:0] run_length,      run_length_next;
+    logic [2:0]        window_position, window_position_next;
+    logic [2:0]        window_span,     window_span_next;
+    logic [3:0]        window_count,    window_count_next;
+    logic [1:0]        sign_changes,    sign_changes_next;
+    logic              last_up,         last_up_next;
+    logic              last_valid,      last_valid_next;
+    logic [4:0]        run_length,      run_length_next;
+    logic [1:0]        end_pushes,      end_pushes_next;
 
     // flags
-    logic                        lock_next;
-    logic                        lol_next;
-    logic                        cal_fail_next;
+    logic              lock_next;
+    logic              lol_next;
+    logic              cal_fail_next;
 
     // ------------------------------------------------------------------
     // Code steps
@@ -119,6 +148,12 @@ module deskew_ctrl #(
 
     function automatic logic [5:0] clamp(input logic [6:0] value);
         return (value > 7'd63) ? CODE_MAX : 6'(value);
+    endfunction
+
+    function automatic logic [5:0] clamp_signed(input logic signed [7:0] value);
+        if (value < 8'sd0)       return 6'd0;
+        else if (value > 8'sd63) return CODE_MAX;
+        else                     return 6'(value);
     endfunction
 
     // The decision is used as sampled, with no synchroniser. The detector
@@ -153,24 +188,56 @@ module deskew_ctrl #(
         end
     end
 
-    // fine acquire, one gear step with carries
-    logic [6:0] acquire_sum, acquire_borrow;
-    logic [5:0] acquire_coarse, acquire_fine;
-    logic       acquire_end;
+    // fine approach without carries
+    //
+    // Steps of the gear size run until a 0, back off by the steps that the
+    // decisions in flight can hide, then 1-LSB steps run until the next 0.
+    // The approach ends on the code where that 0 was read, which lies the
+    // same distance past the transition whatever the decision latency.
+    // The back-off follows the latency seen in the coarse acquisition. If
+    // that was too short, the first 1-LSB decision reads 0 and the approach
+    // backs off again.
+    logic [6:0] stride, backoff, backed_off, approach_reach;
+    logic       approach_slow_step, approach_first_step, approach_flush;
+    logic       approach_done, approach_above, approach_below;
 
     always_comb begin
-        acquire_sum    = {1'b0, fine} + (ctrl_gear ? 7'd4 : 7'd1);
-        acquire_borrow = (acquire_sum > {1'b0, carry}) ? acquire_sum - {1'b0, carry} : 7'd0;
-        acquire_coarse = coarse;
-        acquire_fine   = 6'(acquire_sum);
-        acquire_end    = 1'b0;
-        if (acquire_sum > 7'd63) begin
-            if (coarse != CODE_MAX) begin
-                acquire_coarse = coarse + 6'd1;
-                acquire_fine   = clamp(acquire_borrow);
+        stride     = ctrl_gear ? 7'd4 : 7'd1;
+        backoff    = stride * (7'(latency) + 7'd1);
+        backed_off = (reach > backoff) ? reach - backoff : 7'd0;
+
+        approach_reach      = reach;
+        approach_slow_step  = approach_slow;
+        approach_first_step = approach_first;
+        approach_flush      = 1'b0;
+        approach_done       = 1'b0;
+        approach_above      = 1'b0;
+        approach_below      = 1'b0;
+
+        if (!approach_slow) begin
+            if (up && reach >= 7'd63 + stride * 7'd3) begin
+                approach_above = 1'b1;
+            end else if (up) begin
+                approach_reach = reach + stride;
             end else begin
-                acquire_fine   = CODE_MAX;
-                acquire_end    = 1'b1;
+                approach_reach      = backed_off;
+                approach_slow_step  = 1'b1;
+                approach_first_step = 1'b1;
+                approach_flush      = 1'b1;
+            end
+        end else begin
+            if (up && reach >= REACH_SLOW_MAX) begin
+                approach_above = 1'b1;
+            end else if (up) begin
+                approach_reach      = reach + 7'd1;
+                approach_first_step = 1'b0;
+            end else if (approach_first && reach == 7'd0) begin
+                approach_below = 1'b1;
+            end else if (approach_first) begin
+                approach_reach = backed_off;
+                approach_flush = 1'b1;
+            end else begin
+                approach_done = 1'b1;
             end
         end
     end
@@ -182,7 +249,7 @@ module deskew_ctrl #(
     // A tracking step, carry or not, moves coarse * CARRY + fine by one LSB.
     // The window is therefore held as a position above its lowest code and a
     // span, with no multiplier.
-    logic [2:0] position_moved, span_moved;
+    logic [3:0] position_moved, span_moved;
     logic       window_broken;
     logic       decision_changed;
     logic [4:0] run_moved;
@@ -191,13 +258,13 @@ module deskew_ctrl #(
         position_moved = {1'b0, window_position};
         span_moved     = {1'b0, window_span};
         if (!track_end && up) begin
-            position_moved = window_position + 3'd1;
+            position_moved = window_position + 4'd1;
             if (position_moved > span_moved) span_moved = position_moved;
         end else if (!track_end) begin
-            if (window_position == 2'd0) span_moved     = window_span + 3'd1;
-            else                         position_moved = window_position - 3'd1;
+            if (window_position == 3'd0) span_moved     = window_span + 4'd1;
+            else                         position_moved = window_position - 4'd1;
         end
-        window_broken = span_moved > WINDOW_SPAN_MAX;
+        window_broken = span_moved > {1'b0, WINDOW_SPAN_MAX};
 
         decision_changed = last_valid && (up != last_up);
         if (last_valid && !decision_changed)
@@ -207,12 +274,36 @@ module deskew_ctrl #(
     end
 
     // ------------------------------------------------------------------
+    // Release distance
+    // ------------------------------------------------------------------
+
+    // Distance of the codes from the last locked codes, in fine steps.
+    // Three coarse steps stay under a quarter period of round trip at every
+    // corner, which tracking pulls back to the same crossing.
+    logic signed [6:0]  coarse_moved, fine_moved;
+    logic signed [14:0] release_distance, release_limit;
+    logic               release_far;
+
+    always_comb begin
+        coarse_moved     = $signed({1'b0, coarse}) - $signed({1'b0, anchor_coarse});
+        fine_moved       = $signed({1'b0, fine}) - $signed({1'b0, anchor_fine});
+        release_distance = coarse_moved * $signed({1'b0, carry}) + fine_moved;
+        release_limit    = $signed({1'b0, RELEASE_STEPS}) * $signed({1'b0, carry});
+        release_far      = release_distance > release_limit || release_distance < -release_limit;
+    end
+
+    // ------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------
 
-    logic [5:0] tested, write_code;
-    logic       write_ctrl, write_coarse, write_fine, write_carry;
-    logic       restart_search, restart_window, restart_decisions, fail;
+    logic [5:0]        tested, write_code;
+    logic              write_ctrl, write_coarse, write_fine, write_carry;
+    logic              restart_search, restart_coarse, restart_window, restart_decisions;
+    logic              enter_track, fail;
+    logic signed [7:0] stepped;
+    logic signed [8:0] turn_sum;
+    logic signed [7:0] turn_span;
+    logic [6:0]        carry_found;
 
     assign tested       = written[SEARCH_LATENCY-1];
     assign write_code   = reg_wdata[5:0];
@@ -223,12 +314,16 @@ module deskew_ctrl #(
 
     always_comb begin
         // register port
-        ctrl_enable_next  = ctrl_enable;
-        ctrl_standby_next = ctrl_standby;
-        ctrl_gear_next    = ctrl_gear;
-        carry_next        = carry;
-        if (write_ctrl)  {ctrl_gear_next, ctrl_standby_next, ctrl_enable_next} = 3'(reg_wdata);
-        if (write_carry) carry_next = write_code;
+        ctrl_enable_next    = ctrl_enable;
+        ctrl_standby_next   = ctrl_standby;
+        ctrl_gear_next      = ctrl_gear;
+        carry_next          = carry;
+        carry_measured_next = carry_measured;
+        if (write_ctrl) {ctrl_gear_next, ctrl_standby_next, ctrl_enable_next} = 3'(reg_wdata);
+        if (write_carry) begin
+            carry_next          = write_code;
+            carry_measured_next = 1'b0;
+        end
 
         // Standby is taken from the CTRL bit being written. A release then acts
         // on the edge that registers the write, which a bench can repeat cycle
@@ -238,13 +333,25 @@ module deskew_ctrl #(
         state_next           = state;
         search_done_next     = search_done;
         flush_next           = flush;
-        direction_next       = direction;
-        direction_valid_next = direction_valid;
+        settle_next          = settle;
         coarse_next          = coarse;
         fine_next            = fine;
         coarse_target_next   = coarse_target;
         fine_target_next     = fine_target;
+        anchor_coarse_next   = anchor_coarse;
+        anchor_fine_next     = anchor_fine;
         written_next         = written;
+        coarse_virtual_next  = coarse_virtual;
+        turn_code_next       = turn_code;
+        direction_next       = direction;
+        direction_valid_next = direction_valid;
+        turned_next          = turned;
+        latency_next         = latency;
+        reach_next           = reach;
+        reach_first_next     = reach_first;
+        approach_slow_next   = approach_slow;
+        approach_first_next  = approach_first;
+        calibrate_up_next    = calibrate_up;
         window_position_next = window_position;
         window_span_next     = window_span;
         window_count_next    = window_count;
@@ -252,26 +359,24 @@ module deskew_ctrl #(
         last_up_next         = last_up;
         last_valid_next      = last_valid;
         run_length_next      = run_length;
+        end_pushes_next      = end_pushes;
         lock_next            = lock;
         lol_next             = lol;
         cal_fail_next        = cal_fail;
         restart_search       = 1'b0;
+        restart_coarse       = 1'b0;
         restart_window       = 1'b0;
         restart_decisions    = 1'b0;
+        enter_track          = 1'b0;
         fail                 = 1'b0;
+        stepped              = coarse_virtual;
+        turn_sum             = '0;
+        turn_span            = '0;
+        carry_found          = '0;
 
-        if (!ctrl_enable) begin
-            state_next = STATE_IDLE;
-            lock_next  = 1'b0;
-
-        end else if (state == STATE_IDLE) begin
-            restart_search = 1'b1;
-            lock_next      = 1'b0;
-            lol_next       = 1'b0;
-            cal_fail_next  = 1'b0;
-
-        // standby, codes walk to their targets
-        end else if (held && hold_next) begin
+        // Standby comes first, so that nothing written to CTRL moves the held
+        // codes until the release.
+        if (held && hold_next) begin
             coarse_next = toward(coarse, coarse_target);
             fine_next   = toward(fine, fine_target);
             lock_next   = 1'b0;
@@ -282,23 +387,36 @@ module deskew_ctrl #(
         end else if (hold_next) begin
             lock_next = 1'b0;
 
-        // Release into the search unless a search has passed since reset.
-        // Resuming an unfinished search at another code could lock the loop
-        // one reference period off.
+        // Release. Resuming an unfinished search, or tracking from codes that
+        // were moved far from the last lock, could lock the loop one
+        // reference period off, so both restart the search.
         end else if (held) begin
-            lol_next = 1'b0;
-            if (state == STATE_FAIL) begin
+            if (!ctrl_enable) begin
+                state_next = STATE_IDLE;
+            end else if (state == STATE_FAIL) begin
                 coarse_next = 6'd0;
                 fine_next   = 6'd0;
-            end else if (!search_done) begin
+            end else if (state == STATE_IDLE) begin
+                restart_search = 1'b1;
+                lol_next       = 1'b0;
+                cal_fail_next  = 1'b0;
+            end else if (!search_done || release_far) begin
                 restart_search = 1'b1;
             end else if (state == STATE_TRACK) begin
                 restart_window    = 1'b1;
                 restart_decisions = 1'b1;
             end else begin
-                flush_next           = FLUSH_DECISIONS;
-                direction_valid_next = 1'b0;
+                restart_coarse = 1'b1;
             end
+
+        end else if (!ctrl_enable) begin
+            state_next = STATE_IDLE;
+            lock_next  = 1'b0;
+
+        end else if (state == STATE_IDLE) begin
+            restart_search = 1'b1;
+            lol_next       = 1'b0;
+            cal_fail_next  = 1'b0;
 
         end else begin
             case (state)
@@ -312,14 +430,16 @@ module deskew_ctrl #(
                         if (tested == 6'd0) begin
                             fail = 1'b1;
                         end else begin
-                            coarse_next          = tested - 6'd1;
-                            state_next           = STATE_COARSE;
-                            search_done_next     = 1'b1;
-                            flush_next           = FLUSH_DECISIONS;
-                            direction_valid_next = 1'b0;
+                            coarse_next        = tested - 6'd1;
+                            anchor_coarse_next = coarse_next;
+                            anchor_fine_next   = 6'd0;
+                            search_done_next   = 1'b1;
+                            restart_coarse     = 1'b1;
                         end
                     end else if (tested == CODE_MAX) begin
-                        fail = 1'b1;
+                        // decisions still in flight may yet read 0
+                        if (settle == FLUSH_DECISIONS) fail = 1'b1;
+                        else                           settle_next = settle + 2'd1;
                     end else begin
                         if (coarse != CODE_MAX) coarse_next = coarse + 6'd1;
                         for (int k = SEARCH_LATENCY - 1; k > 0; k--)
@@ -328,40 +448,106 @@ module deskew_ctrl #(
                     end
                 end
 
-                // coarse acquire on REF
+                // Coarse acquire on REF at the middle fine code. The code runs
+                // to the first turn of the decision and back to the second. The
+                // turning codes lie the same distance either side of the
+                // transition, so their mean is the last code that reads 1.
                 STATE_COARSE: begin
                     if (flush != 2'd0) begin
                         flush_next = flush - 2'd1;
                     end else if (!direction_valid || up == direction) begin
                         direction_next       = direction_valid ? direction : up;
                         direction_valid_next = 1'b1;
-                        if (direction_next && coarse != CODE_MAX)
-                            coarse_next = coarse + 6'd1;
-                        else if (!direction_next && coarse != 6'd0)
-                            coarse_next = coarse - 6'd1;
-                        else
-                            state_next = STATE_FINE;
+                        stepped = direction_next ? coarse_virtual + 8'sd1 : coarse_virtual - 8'sd1;
+                        if (stepped > COARSE_CEILING || stepped < COARSE_FLOOR) begin
+                            coarse_next = clamp_signed(coarse_virtual);
+                            state_next  = STATE_FINE;
+                        end else begin
+                            coarse_virtual_next = stepped;
+                            coarse_next         = clamp_signed(stepped);
+                        end
+                    end else if (!turned) begin
+                        turned_next         = 1'b1;
+                        turn_code_next      = coarse_virtual;
+                        direction_next      = !direction;
+                        coarse_virtual_next = direction ? coarse_virtual - 8'sd1 : coarse_virtual + 8'sd1;
+                        coarse_next         = clamp_signed(coarse_virtual_next);
                     end else begin
-                        if (direction && coarse != 6'd0) coarse_next = coarse - 6'd1;
-                        state_next = STATE_FINE;
+                        // the turning codes lie 2 * latency + 1 apart
+                        turn_sum     = 9'(turn_code) + 9'(coarse_virtual);
+                        turn_span    = direction ? coarse_virtual - turn_code : turn_code - coarse_virtual;
+                        coarse_next  = clamp_signed(8'(turn_sum >>> 1));
+                        latency_next = (turn_span > 8'sd5) ? FLUSH_DECISIONS : 2'(turn_span >>> 1);
+                        state_next   = STATE_FINE;
                     end
-                    if (state_next == STATE_FINE) fine_next = 6'd0;
+                    if (state_next == STATE_FINE) begin
+                        reach_next          = {1'b0, FINE_MID};
+                        fine_next           = FINE_MID;
+                        approach_slow_next  = 1'b0;
+                        approach_first_next = 1'b0;
+                        flush_next          = FLUSH_DECISIONS;
+                    end
                 end
 
-                // fine acquire
+                // fine acquire, the first point of the carry calibration
                 STATE_FINE: begin
                     if (flush != 2'd0) begin
                         flush_next = flush - 2'd1;
-                    end else if (up) begin
-                        coarse_next = acquire_coarse;
-                        fine_next   = acquire_fine;
-                        if (acquire_end) lol_next = 1'b1;
+                    end else begin
+                        reach_next          = approach_reach;
+                        approach_slow_next  = approach_slow_step;
+                        approach_first_next = approach_first_step;
+                        if (approach_flush) flush_next = FLUSH_DECISIONS;
+                        if (approach_done) begin
+                            reach_first_next  = reach;
+                            calibrate_up_next = reach >= {1'b0, FINE_MID};
+                            if (calibrate_up_next ? coarse == CODE_MAX : coarse == 6'd0) begin
+                                carry_measured_next = 1'b0;
+                                enter_track         = 1'b1;
+                            end else begin
+                                coarse_next         = calibrate_up_next ? coarse + 6'd1 : coarse - 6'd1;
+                                reach_next          = 7'd0;
+                                approach_slow_next  = 1'b0;
+                                approach_first_next = 1'b0;
+                                flush_next          = FLUSH_DECISIONS;
+                                state_next          = STATE_CALIBRATE;
+                            end
+                        end else if (approach_above || approach_below) begin
+                            carry_measured_next = 1'b0;
+                            enter_track         = 1'b1;
+                        end
                     end
-                    if (flush == 2'd0 && (!up || acquire_end)) begin
-                        state_next        = STATE_TRACK;
-                        restart_window    = 1'b1;
-                        restart_decisions = 1'b1;
+                    fine_next = clamp(reach_next);
+                end
+
+                // second point of the carry calibration, one coarse step away
+                STATE_CALIBRATE: begin
+                    if (flush != 2'd0) begin
+                        flush_next = flush - 2'd1;
+                    end else begin
+                        reach_next          = approach_reach;
+                        approach_slow_next  = approach_slow_step;
+                        approach_first_next = approach_first_step;
+                        if (approach_flush) flush_next = FLUSH_DECISIONS;
+                        if (approach_done) begin
+                            carry_found = calibrate_up ? reach_first - reach : reach - reach_first;
+                            if ((calibrate_up ? reach_first > reach : reach > reach_first)
+                                && carry_found <= 7'd63) begin
+                                carry_next          = 6'(carry_found);
+                                carry_measured_next = 1'b1;
+                            end else begin
+                                carry_measured_next = 1'b0;
+                            end
+                            enter_track = 1'b1;
+                        end else if (approach_above || approach_below) begin
+                            // no transition at this coarse code, back to the first point
+                            coarse_next         = calibrate_up ? coarse - 6'd1 : coarse + 6'd1;
+                            reach_next          = reach_first;
+                            carry_measured_next = 1'b0;
+                            enter_track         = 1'b1;
+                        end
                     end
+                    fine_next = clamp(reach_next);
                 end
 
                 // tracking and lock detection
@@ -371,20 +557,33 @@ module deskew_ctrl #(
                     last_up_next    = up;
                     last_valid_next = 1'b1;
                     run_length_next = run_moved;
-                    if (track_end || (lock && run_moved >= LOL_RUN)) begin
+                    end_pushes_next = !track_end ? 2'd0 :
+                                      (end_pushes == END_PUSHES) ? end_pushes : end_pushes + 2'd1;
+                    if (end_pushes_next == END_PUSHES) begin
+                        // the crossing has left the code range
+                        lol_next       = 1'b1;
+                        lock_next      = 1'b0;
+                        restart_search = 1'b1;
+                    end else if (lock && run_moved >= LOL_RUN) begin
                         lol_next       = 1'b1;
                         lock_next      = 1'b0;
                         restart_window = 1'b1;
                     end else if (window_broken) begin
                         restart_window = 1'b1;
                     end else begin
-                        window_position_next = 2'(position_moved);
-                        window_span_next     = 2'(span_moved);
+                        window_position_next = 3'(position_moved);
+                        window_span_next     = 3'(span_moved);
                         if (window_count != LOCK_UPDATES) window_count_next = window_count + 4'd1;
                         if (decision_changed && sign_changes != LOCK_CHANGES)
                             sign_changes_next = sign_changes + 2'd1;
-                        if (window_count_next == LOCK_UPDATES && sign_changes_next == LOCK_CHANGES)
+                        if (window_count_next == LOCK_UPDATES && sign_changes_next == LOCK_CHANGES) begin
                             lock_next = 1'b1;
+                            lol_next  = 1'b0;
+                        end
+                    end
+                    if (lock_next) begin
+                        anchor_coarse_next = coarse_next;
+                        anchor_fine_next   = fine_next;
                     end
                 end
 
@@ -408,23 +607,43 @@ module deskew_ctrl #(
             state_next       = STATE_SEARCH;
             search_done_next = 1'b0;
             flush_next       = FLUSH_DECISIONS;
+            settle_next      = 2'd0;
             coarse_next      = 6'd0;
             fine_next        = 6'd0;
             written_next     = '0;
+            lock_next        = 1'b0;
+        end
+        if (restart_coarse) begin
+            state_next           = STATE_COARSE;
+            flush_next           = FLUSH_DECISIONS;
+            coarse_virtual_next  = $signed({2'b00, coarse_next});
+            direction_valid_next = 1'b0;
+            turned_next          = 1'b0;
+            latency_next         = FLUSH_DECISIONS;
+            fine_next            = FINE_MID;
+        end
+        if (enter_track) begin
+            state_next         = STATE_TRACK;
+            fine_next          = clamp(reach_next);
+            anchor_coarse_next = coarse_next;
+            anchor_fine_next   = fine_next;
+            restart_window     = 1'b1;
+            restart_decisions  = 1'b1;
         end
         if (restart_window) begin
-            window_position_next = 2'd0;
-            window_span_next     = 2'd0;
+            window_position_next = 3'd0;
+            window_span_next     = 3'd0;
             window_count_next    = 4'd0;
             sign_changes_next    = 2'd0;
         end
         if (restart_decisions) begin
             last_valid_next = 1'b0;
             run_length_next = 5'd0;
+            end_pushes_next = 2'd0;
         end
 
         // targets follow the codes outside standby
-        if (!(held && hold_next && ctrl_enable && state != STATE_IDLE)) begin
+        if (!(held && hold_next)) begin
             coarse_target_next = coarse_next;
             fine_target_next   = fine_next;
         end
@@ -440,25 +659,39 @@ module deskew_ctrl #(
             ctrl_standby    <= 1'b0;
             ctrl_gear       <= 1'b1;
             carry           <= 6'(CARRY_NOMINAL);
+            carry_measured  <= 1'b0;
             state           <= STATE_SEARCH;
             held            <= 1'b0;
             search_done     <= 1'b0;
             flush           <= FLUSH_DECISIONS;
-            direction       <= 1'b0;
-            direction_valid <= 1'b0;
+            settle          <= 2'd0;
             coarse          <= 6'd0;
             fine            <= 6'd0;
             coarse_sel      <= 6'd0;
             coarse_target   <= 6'd0;
             fine_target     <= 6'd0;
+            anchor_coarse   <= 6'd0;
+            anchor_fine     <= 6'd0;
             written         <= '0;
-            window_position <= 2'd0;
-            window_span     <= 2'd0;
+            coarse_virtual  <= 8'sd0;
+            turn_code       <= 8'sd0;
+            direction       <= 1'b0;
+            direction_valid <= 1'b0;
+            turned          <= 1'b0;
+            latency         <= FLUSH_DECISIONS;
+            reach           <= 7'd0;
+            reach_first     <= 7'd0;
+            approach_slow   <= 1'b0;
+            approach_first  <= 1'b0;
+            calibrate_up    <= 1'b0;
+            window_position <= 3'd0;
+            window_span     <= 3'd0;
             window_count    <= 4'd0;
             sign_changes    <= 2'd0;
             last_up         <= 1'b0;
             last_valid      <= 1'b0;
             run_length      <= 5'd0;
+            end_pushes      <= 2'd0;
             search          <= 1'b1;
             lock            <= 1'b0;
             lol             <= 1'b0;
@@ -468,19 +701,32 @@ module deskew_ctrl #(
             ctrl_standby    <= ctrl_standby_next;
             ctrl_gear       <= ctrl_gear_next;
             carry           <= carry_next;
+            carry_measured  <= carry_measured_next;
             state           <= state_next;
             held            <= hold_next;
             search_done     <= search_done_next;
             flush           <= flush_next;
-            direction       <= direction_next;
-            direction_valid <= direction_valid_next;
+            settle          <= settle_next;
             coarse          <= coarse_next;
             fine            <= fine_next;
             // Gray select from its own flops, to keep the tap bus free of glitches
             coarse_sel      <= coarse_next ^ (coarse_next >> 1);
             coarse_target   <= coarse_target_next;
             fine_target     <= fine_target_next;
+            anchor_coarse   <= anchor_coarse_next;
+            anchor_fine     <= anchor_fine_next;
             written         <= written_next;
+            coarse_virtual  <= coarse_virtual_next;
+            turn_code       <= turn_code_next;
+            direction       <= direction_next;
+            direction_valid <= direction_valid_next;
+            turned          <= turned_next;
+            latency         <= latency_next;
+            reach           <= reach_next;
+            reach_first     <= reach_first_next;
+            approach_slow   <= approach_slow_next;
+            approach_first  <= approach_first_next;
+            calibrate_up    <= calibrate_up_next;
             window_position <= window_position_next;
             window_span     <= window_span_next;
             window_count    <= window_count_next;
@@ -488,6 +734,7 @@ module deskew_ctrl #(
             last_up         <= last_up_next;
             last_valid      <= last_valid_next;
             run_length      <= run_length_next;
+            end_pushes      <= end_pushes_next;
             search          <= state_next == STATE_SEARCH;
             lock            <= lock_next;
             lol             <= lol_next;
@@ -502,7 +749,7 @@ module deskew_ctrl #(
     always_comb begin
         case (reg_addr)
             ADDR_CTRL:   reg_rdata = {5'd0, ctrl_gear, ctrl_standby, ctrl_enable};
-            ADDR_STATUS: reg_rdata = {1'b0, state, held, cal_fail, lol, lock};
+            ADDR_STATUS: reg_rdata = {carry_measured, state, held, cal_fail, lol, lock};
             ADDR_COARSE: reg_rdata = {2'd0, coarse};
             ADDR_FINE:   reg_rdata = {2'd0, fine};
             ADDR_CARRY:  reg_rdata = {2'd0, carry};

@@ -87,6 +87,8 @@ module deskew_ctrl_cosim (
             force controller.coarse_sel    = gray_value;
             force controller.coarse_target = coarse_value;
             force controller.fine_target   = fine_value;
+            force controller.anchor_coarse = coarse_value;
+            force controller.anchor_fine   = fine_value;
             force controller.carry         = carry_value;
             force controller.search_done   = 1'b1;
             force controller.state         = controller.STATE_TRACK;
@@ -102,6 +104,8 @@ module deskew_ctrl_cosim (
             release controller.coarse_sel;
             release controller.coarse_target;
             release controller.fine_target;
+            release controller.anchor_coarse;
+            release controller.anchor_fine;
             release controller.carry;
             release controller.search_done;
             release controller.state;

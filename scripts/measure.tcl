@@ -127,6 +127,79 @@ proc measure::edges {times values threshold direction} {
     return $crossings
 }
 
+# Held code minus the lowest of the last final_count codes of a relock.
+# A loop whose codes never left the held code has no error to report.
+proc measure::initial_error {held_code codes final_count} {
+    if {![string is integer -strict $final_count] || $final_count < 1} {
+        error "measure: final code count must be a whole number of at least 1, not \"$final_count\""
+    }
+    if {[llength $codes] < $final_count} {
+        error "measure: [llength $codes] codes after the release, $final_count are needed"
+    }
+    foreach code [concat $held_code $codes] {
+        if {![string is integer -strict $code]} {
+            error "measure: code \"$code\" is not a whole number"
+        }
+    }
+    if {[lsearch -exact -not -integer $codes $held_code] < 0} {
+        error "measure: the codes never moved from $held_code after the release"
+    }
+    return [expr {$held_code - [tcl::mathfunc::min {*}[lrange $codes end-[expr {$final_count - 1}] end]]}]
+}
+
+# REF rises from from_time on, with a whole window inside to_time, that do
+# not have exactly one MID rise within half a period either side. The
+# windows tile the time axis, so a MID rise that dithers across the REF
+# rise lands in one window only and a healthy lock counts nothing.
+proc measure::pulse_misses {ref_edges mid_rises period from_time to_time} {
+    if {![string is double -strict $period] || $period <= 0} {
+        error "measure: pulse period must be a positive number, not \"$period\""
+    }
+    set misses 0
+    set windows 0
+    foreach ref $ref_edges {
+        set start [expr {$ref - $period / 2.0}]
+        set end [expr {$ref + $period / 2.0}]
+        if {$ref < $from_time || $end > $to_time} { continue }
+        incr windows
+        set count 0
+        foreach mid $mid_rises {
+            if {$mid >= $start && $mid < $end} { incr count }
+        }
+        if {$count != 1} { incr misses }
+    }
+    if {$windows == 0} {
+        error "measure: no reference edge between $from_time and $to_time s to count pulses at"
+    }
+    return $misses
+}
+
+# Shortest high and shortest low time of the pulses that start and end
+# at or after from_time, as {high low}.
+proc measure::pulse_widths {times values threshold from_time} {
+    set rises [edges $times $values $threshold rise]
+    set falls [edges $times $values $threshold fall]
+    set marks {}
+    foreach edge $rises { if {$edge >= $from_time} { lappend marks [list $edge rise] } }
+    foreach edge $falls { if {$edge >= $from_time} { lappend marks [list $edge fall] } }
+    set marks [lsort -real -index 0 $marks]
+    set high Inf
+    set low Inf
+    foreach first [lrange $marks 0 end-1] second [lrange $marks 1 end] {
+        lassign $first start kind
+        set width [expr {[lindex $second 0] - $start}]
+        if {$kind eq "rise"} {
+            set high [expr {min($high, $width)}]
+        } else {
+            set low [expr {min($low, $width)}]
+        }
+    }
+    if {$high == Inf || $low == Inf} {
+        error "measure: no whole high and low pulse after $from_time s"
+    }
+    return [list $high $low]
+}
+
 # Skew of every MID edge to the nearest REF edge, positive when MID is
 # late, as a list of {mid_time skew} pairs.
 proc measure::skews {ref_edges mid_edges period} {

@@ -12,13 +12,10 @@
 
 * Both legs are fed from the star point (VDD, VSS) at the control block through
 * equal straps, so a supply difference at the block cannot split the legs.
-* Wire estimate: 1 mm of met4, 10 um wide, 100 sq at the kit's 0.046 ohm/sq.
-* Plain resistors, because the kit's metal resistor model stops the transient
-* at its first step at ss_125C_1v71 under the sign-off tool's compatibility mode.
-Rwire_vdd_fwd VDD vdd_fwd 4.6
-Rwire_vss_fwd VSS vss_fwd 4.6
-Rwire_vdd_ret VDD vdd_ret 4.6
-Rwire_vss_ret VSS vss_ret 4.6
+Xstrap_vdd_fwd VDD vdd_fwd strap
+Xstrap_vss_fwd VSS vss_fwd strap
+Xstrap_vdd_ret VDD vdd_ret strap
+Xstrap_vss_ret VSS vss_ret strap
 
 * ------------------------------------------------------------------
 * Code buffers
@@ -85,8 +82,8 @@ Xret mid vss_ret vss_ret
 + rstrobe rsearch ret_out vdd_ret vss_ret leg
 Xroute_ret ret_out ret VSS route
 
-* dummy of the block's clock pin, 100 fF
-Xret_load ret VSS sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
+* dummy of the block's clock pin
+Xret_load ret VSS block_pin
 
 * ------------------------------------------------------------------
 * Receivers, detector and divider

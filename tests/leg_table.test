@@ -70,4 +70,13 @@ test leg_table-2.5 {mean over a window outside the run fails} -body {
     leg_table::average {0 1 2 3} {0 1 2 3} -1 2
 } -returnCodes error -match glob -result {*outside the run*}
 
+test leg_table-1.5 {simulated delay comes from the runs, not the table} -body {
+    set table [dict create checks {{0 0 1.27 1.20} {63 63 10.16 10.20}}]
+    list [leg_table::simulated $table 0 0] [leg_table::simulated $table 63 63]
+} -result {1.27 10.16}
+
+test leg_table-1.6 {a code that was not simulated fails} -body {
+    leg_table::simulated [dict create checks {{0 0 1.27 1.20}}] 63 0
+} -returnCodes error -match glob -result {*not simulated*}
+
 cleanupTests

@@ -185,7 +185,7 @@ test loop_deck-1.4 {the reference reaches the top through the output buffer and 
 # Top-level elements other than the deskew instance may only be the
 # controller and its bridges, the supply, the reference source, its
 # buffer and route copies, the block pin and the register stimulus.
-test loop_deck-1.5 {the controller meets the analog blocks only at code, search, clk_ctl and up} -body {
+test loop_deck-1.5 {the controller's outputs meet the analog blocks only at code and search} -body {
     set dut [regexp -all -inline {\S+} [lsearch -inline -regexp $top {^Xdut}]]
     set ports [dict get $subckts deskew ports]
     set pins {}
@@ -203,7 +203,31 @@ test loop_deck-1.5 {the controller meets the analog blocks only at code, search,
         if {$node in $bridged} { lappend touching $port }
     }
     lsort $touching
-} -result [lsort {clk_ctl up search code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0}]
+} -result [lsort {search code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0}]
+
+# clk_ctl and up each drive a wire estimate and a kit cell, whose output
+# is what the controller's bridge reads.
+test loop_deck-1.8 {clk_ctl and up reach the controller through a wire and a kit cell} -body {
+    set dut [regexp -all -inline {\S+} [lsearch -inline -regexp $top {^Xdut}]]
+    set ports [dict get $subckts deskew ports]
+    set pins {}
+    foreach node [lrange $dut 1 end-1] port $ports { dict set pins $port $node }
+    set inputs [regexp -all -inline {\S+} [lsearch -inline -regexp $top {ctrl_inputs$}]]
+    set bridge [lsearch -inline -regexp $top {^Actrl_in }]
+    set bridged [string trim [lindex [regexp -all -inline {\[[^\]]*\]} $bridge] 0] {[]}]
+    set body [dict get $subckts ctrl_inputs lines]
+    set reached {}
+    foreach port {clk_ctl up} position {1 2} {
+        if {[lindex $inputs $position] ne [dict get $pins $port]} continue
+        set stub [regexp -all -inline {\S+} [lsearch -inline -regexp $body "^X\\S+\\s+$port\\s+\\S+\\s+VSS\\s+stub$"]]
+        set far [lindex $stub 2]
+        set cell [regexp -all -inline {\S+} [lsearch -inline -regexp $body "^X\\S+\\s+$far\\s+VSS VSS VDD VDD \\S+ sky130_fd_sc_hd__"]]
+        set out [lindex $cell 6]
+        set outer [lindex $inputs [expr {[lsearch -exact [dict get $subckts ctrl_inputs ports] $out] + 1}]]
+        if {$far ne "" && $outer in $bridged} { lappend reached $port }
+    }
+    set reached
+} -result {clk_ctl up}
 
 test loop_deck-1.6 {no behavioural source at the top} -body {
     lsearch -all -inline -regexp $top {^[BEFGHSWTLK]}

@@ -386,4 +386,105 @@ test measure-10.5 {decision latency needs both decisions} -body {
     measure::decision_latency {1 2 3 4} {1 1 1 1} 2
 } -returnCodes error -result {measure: decisions are all 1, so no latency can be found}
 
+# ------------------------------------------------------------------
+# Pulses
+# ------------------------------------------------------------------
+
+# REF rises every 5 ns from 10 ns, MID rises at given offsets from them
+proc mid_rises {offsets} {
+    set rises {}
+    set n 0
+    foreach offset $offsets {
+        if {$offset ne "-"} { lappend rises [expr {10e-9 + $n * 5e-9 + $offset}] }
+        incr n
+    }
+    return $rises
+}
+set ref_rises {}
+for {set n 0} {$n < 8} {incr n} { lappend ref_rises [expr {10e-9 + $n * 5e-9}] }
+
+test measure-11.1 {a dither across the reference edge counts no miss} -body {
+    measure::pulse_misses $ref_rises [mid_rises {-7e-12 8e-12 -7e-12 8e-12 -7e-12 8e-12 -7e-12 8e-12}] 5e-9 0 60e-9
+} -result 0
+
+test measure-11.2 {a dropped MID edge is one miss} -body {
+    measure::pulse_misses $ref_rises [mid_rises {1e-12 1e-12 1e-12 - 1e-12 1e-12 1e-12 1e-12}] 5e-9 0 60e-9
+} -result 1
+
+test measure-11.3 {an extra MID edge is one miss} -body {
+    set rises [lsort -real [concat [mid_rises {1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12}] 21.5e-9]]
+    measure::pulse_misses $ref_rises $rises 5e-9 0 60e-9
+} -result 1
+
+test measure-11.4 {windows before the start or past the end are left out} -body {
+    list [measure::pulse_misses $ref_rises [mid_rises {- - 1e-12 1e-12 1e-12 1e-12 1e-12 -}] 5e-9 19e-9 46e-9] \
+         [measure::pulse_misses $ref_rises [mid_rises {- - 1e-12 1e-12 1e-12 1e-12 1e-12 -}] 5e-9 0 60e-9]
+} -result {0 3}
+
+test measure-11.5 {no window to count fails} -body {
+    measure::pulse_misses $ref_rises {} 5e-9 50e-9 52e-9
+} -returnCodes error -match glob -result {*no reference edge*}
+
+test measure-11.6 {a garbled period fails} -body {
+    measure::pulse_misses $ref_rises {} x 0 60e-9
+} -returnCodes error -match glob -result {*positive number*}
+
+# square wave with a 3 ns high and 2 ns low, then one 1 ns high and 1.5 ns low
+proc pulse_wave {} {
+    set times {0 1e-9 1.01e-9 4e-9 4.01e-9 6e-9 6.01e-9 9e-9 9.01e-9 10e-9 10.01e-9 11.5e-9 11.51e-9 14e-9}
+    set values {0 0 1 1 0 0 1 1 0 0 1 1 0 0}
+    return [list $times $values]
+}
+
+test measure-12.1 {shortest high and low of the whole pulses} -body {
+    lassign [pulse_wave] times values
+    lmap width [measure::pulse_widths $times $values 0.5 0] {format %.4g $width}
+} -result {1.5e-09 1e-09}
+
+test measure-12.2 {a short high ahead of a long one is still the shortest} -body {
+    lassign [pulse_wave] times values
+    set high [lindex [measure::pulse_widths $times $values 0.5 0] 0]
+    set reversed_times {}
+    set reversed_values {}
+    foreach time [lreverse $times] value [lreverse $values] {
+        lappend reversed_times [expr {14e-9 - $time}]
+        lappend reversed_values $value
+    }
+    list [format %.3g $high] [format %.3g [lindex [measure::pulse_widths $reversed_times $reversed_values 0.5 0] 0]]
+} -result {1.5e-09 1.5e-09}
+
+test measure-12.3 {pulses before the start are left out} -body {
+    lassign [pulse_wave] times values
+    lmap width [measure::pulse_widths $times $values 0.5 5e-9] {format %.4g $width}
+} -result {1.5e-09 1e-09}
+
+test measure-12.4 {no whole pulse fails} -body {
+    measure::pulse_widths {0 1e-9 2e-9} {0 0 1} 0.5 0
+} -returnCodes error -match glob -result {*no whole high and low*}
+
+# ------------------------------------------------------------------
+# Initial error of a relock
+# ------------------------------------------------------------------
+
+test measure-13.1 {four codes above the lower code of the final dither} -body {
+    measure::initial_error 640 {640 639 638 637 636 635 636 637 636 635 636 637 636} 8
+} -result 5
+
+test measure-13.2 {the lower code is taken from the end of the run only} -body {
+    list [measure::initial_error 640 {630 631 636 637 636 637 636 637 636 637} 8] \
+         [measure::initial_error 640 {637 636 637 636 637 636 637 636 631 630} 8]
+} -result {4 10}
+
+test measure-13.3 {a loop whose codes never move fails} -body {
+    measure::initial_error 640 {640 640 640 640 640 640 640 640 640} 8
+} -returnCodes error -match glob -result {*never moved*}
+
+test measure-13.4 {too few codes fail} -body {
+    measure::initial_error 640 {639 638} 8
+} -returnCodes error -match glob -result {*8 are needed*}
+
+test measure-13.5 {a garbled code fails} -body {
+    measure::initial_error 640 {639 638 x 636 635 636 637 636} 8
+} -returnCodes error -match glob -result {*not a whole number*}
+
 cleanupTests

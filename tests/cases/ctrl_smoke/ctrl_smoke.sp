@@ -40,6 +40,7 @@ tran 0.1n 2u
 * Every figure starts invalid, because a failed meas keeps its old value.
 let t_search = -1
 let t_fine = -1
+let t_calibrate = -1
 let t_track = -1
 let t_lock = -1
 let coarse_search = -1
@@ -48,8 +49,10 @@ let code_high = 99999
 meas tran t_search when v(search_v)=0.5 fall=1
 let t_after = t_search + 5n
 meas tran coarse_search find v(xloop.coarse) at=$&t_after
-meas tran t_fine  when v(state)=2.5 rise=1
-meas tran t_track when v(state)=3.5 rise=1
+* states run 1, 2, 3, then 6 (calibrate) and 4 (track)
+meas tran t_fine      when v(state)=2.5 rise=1
+meas tran t_calibrate when v(state)=4.5 rise=1
+meas tran t_track     when v(state)=5 fall=1
 meas tran t_lock  when v(lock_v)=0.5 rise=1
 let t_settled = t_lock + 10n
 meas tran code_low  min v(code) from=$&t_settled to=2u
@@ -71,7 +74,7 @@ let failures = 0
 if (coarse_search < 30) | (coarse_search > 32)
   let failures = failures + 1
 end
-if (t_fine < t_search) | (t_track < t_fine) | (t_lock < t_track) | (t_search < 0)
+if (t_fine < t_search) | (t_calibrate < t_fine) | (t_track < t_calibrate) | (t_lock < t_track) | (t_search < 0)
   let failures = failures + 1
 end
 if (t_lock < 0) | (t_lock > 2u) | (dither_lsb > 2) | (dither_lsb < 0)

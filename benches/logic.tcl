@@ -1,0 +1,93 @@
+# ------------------------------------------------------------------
+# logic.tcl: controller's self-checking bench in Icarus Verilog
+# ------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+
+# Every case that logic_tb prints, in its order. A case missing from the
+# log voids the run.
+set cases {
+    reset reset_sweep lock_positions crossing_63 latency_0 latency_1 latency_2
+    release_before_search cal_fail carry_sweep_latency_0 carry_sweep_latency_2
+    relock_carry forced_carry carry_kept enable_in_standby far_writes lol registers
+}
+
+proc fail {message} {
+    puts stderr "logic: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------
+
+if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+    set dir $::env(SIGNOFF_DIR)
+} else {
+    set dir [file join $bench::root build logic]
+}
+file mkdir $dir
+
+set sources [list \
+    [file join $bench::root rtl deskew_ctrl.sv] \
+    [file join $bench::root benches logic_tb.sv]]
+set image [file join $dir logic_tb.vvp]
+set log [file join $dir logic_tb.log]
+file delete -force $image $log
+
+# ------------------------------------------------------------------
+# Compile and run
+# ------------------------------------------------------------------
+
+set start [bench::cpu_seconds]
+
+if {[catch {exec iverilog -g2012 -o $image -s logic_tb {*}$sources 2>@1} message]} {
+    fail "iverilog failed: $message"
+}
+if {![file exists $image]} {
+    fail "iverilog wrote no $image"
+}
+
+# vvp exits non-zero on $fatal or a runtime error; its whole output is
+# kept in the run folder.
+set status [catch {exec vvp -n $image > $log 2>@1} message]
+set handle [open $log]
+set text [read $handle]
+close $handle
+if {$status} {
+    fail "vvp failed: $message"
+}
+
+# ------------------------------------------------------------------
+# Case lines and figures
+# ------------------------------------------------------------------
+
+set failed 0
+foreach name $cases {
+    set lines [regexp -all -inline -line -- "^case [string map {. \\.} $name]: (pass|FAIL) .*$" $text]
+    if {[llength $lines] != 2} {
+        fail "case $name was not printed exactly once"
+    }
+    puts [lindex $lines 0]
+    if {[lindex $lines 1] eq "FAIL"} { incr failed }
+}
+
+# a case that the list does not know is a bench out of step with it
+set printed [llength [regexp -all -inline -line -- {^case [^:]+: } $text]]
+if {$printed != [llength $cases]} {
+    fail "the bench printed $printed cases, [llength $cases] expected"
+}
+
+set figures [bench::values $text {failures cases lock_time_worst_us}]
+set failures [dict get $figures failures]
+if {![string is integer -strict $failures] || $failures != $failed} {
+    fail "the bench counted $failures failures against $failed failed cases"
+}
+if {[dict get $figures cases] != [llength $cases]} {
+    fail "the bench ran [dict get $figures cases] cases, [llength $cases] expected"
+}
+
+bench::figure lock_time_worst_us [dict get $figures lock_time_worst_us] %.3f
+bench::figure cpu_seconds [expr {[bench::cpu_seconds] - $start}] %.1f
+bench::figure failures $failures %d

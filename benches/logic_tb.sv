@@ -1,0 +1,1110 @@
+// ------------------------------------------------------------------
+// logic_tb.sv: controller closed around a behavioural round trip
+// ------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module logic_tb;
+
+    // ------------------------------------------------------------------
+    // Controller
+    // ------------------------------------------------------------------
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       standby_pin = 1'b0;
+    logic       up = 1'b0;
+    logic [2:0] reg_addr = 3'd1;
+    logic [7:0] reg_wdata = 8'd0;
+    logic       reg_we = 1'b0;
+    wire  [7:0] reg_rdata;
+    wire  [5:0] coarse_sel, fine;
+    wire        search, lock, lol, cal_fail;
+
+    deskew_ctrl controller (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .standby    (standby_pin),
+        .up         (up),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_we     (reg_we),
+        .reg_rdata  (reg_rdata),
+        .coarse_sel (coarse_sel),
+        .fine       (fine),
+        .search     (search),
+        .lock       (lock),
+        .lol        (lol),
+        .cal_fail   (cal_fail)
+    );
+
+    // 50 MHz controller clock, REF/4
+    always #10 clk = ~clk;
+
+    localparam logic [2:0] ADDR_CTRL   = 3'd0;
+    localparam logic [2:0] ADDR_STATUS = 3'd1;
+    localparam logic [2:0] ADDR_COARSE = 3'd2;
+    localparam logic [2:0] ADDR_FINE   = 3'd3;
+    localparam logic [2:0] ADDR_CARRY  = 3'd4;
+
+    localparam int  STATE_SEARCH = 1;
+    localparam int  STATE_TRACK  = 4;
+    localparam int  STATE_FAIL   = 5;
+
+    localparam real PERIOD_PS     = 5000.0;
+    localparam int  LOCK_UPDATES  = 150;     // 3 us of controller time
+    localparam int  RELOCK_CYCLES = 40;
+
+    // ------------------------------------------------------------------
+    // Behavioural round trip
+    // ------------------------------------------------------------------
+
+    // Each leg is base + coarse * step + fine * lsb, and both legs take the
+    // same code. phase_ps is added to the round trip to make phase steps.
+    real base_ps, step_ps, range_steps, marker_ps, offset_ps, phase_ps;
+    int  latency;
+
+    function automatic real lsb_ps();
+        return step_ps * range_steps / 63.0;
+    endfunction
+
+    function automatic real carry_true();
+        return 63.0 / range_steps;
+    endfunction
+
+    function automatic int binary_of(input logic [5:0] gray);
+        logic [5:0] value;
+        value[5] = gray[5];
+        for (int k = 4; k >= 0; k--) value[k] = value[k+1] ^ gray[k];
+        return value;
+    endfunction
+
+    function automatic real leg_ps(input int coarse_code, input int fine_code);
+        return base_ps + coarse_code * step_ps + fine_code * lsb_ps();
+    endfunction
+
+    function automatic real round_trip_ps(input int coarse_code, input int fine_code);
+        return 2.0 * leg_ps(coarse_code, fine_code) + phase_ps;
+    endfunction
+
+    function automatic real wrap(input real value, input real span);
+        return value - span * $floor(value / span);
+    endfunction
+
+    // During the search the sample two reference cycles after the marker's
+    // launch reads 1 while the marker, high for 2T, has come back; on REF
+    // the sampled return is high when the round trip is just under 2T.
+    function automatic logic decide(input int coarse_code, input int fine_code, input logic marker);
+        real trip;
+        trip = round_trip_ps(coarse_code, fine_code);
+        if (marker) return wrap(trip + marker_ps, 4.0 * PERIOD_PS) < 2.0 * PERIOD_PS;
+        else        return wrap(trip + offset_ps, PERIOD_PS) >= 0.5 * PERIOD_PS;
+    endfunction
+
+    function automatic int coarse_now();
+        return binary_of(coarse_sel);
+    endfunction
+
+    function automatic real trip_now();
+        return round_trip_ps(binary_of(coarse_sel), fine);
+    endfunction
+
+    // Decision pipeline, written half a cycle after each update. With no
+    // added latency the decision read at update n+1 reflects the codes
+    // written at update n.
+    logic [2:0] decisions = '0;
+
+    always @(negedge clk) begin
+        decisions = {decisions[1:0], decide(binary_of(coarse_sel), fine, search)};
+        up <= decisions[latency];
+    end
+
+    // ------------------------------------------------------------------
+    // Results
+    // ------------------------------------------------------------------
+
+    int  failures = 0;
+    int  cases = 0;
+    real release_ns;
+    real worst_lock_ns = 0.0;
+
+    task automatic report(input string name, input bit passed, input string figures);
+        cases++;
+        if (!passed) failures++;
+        $display("case %s: %s (%s)", name, passed ? "pass" : "FAIL", figures);
+    endtask
+
+    task automatic note(input string text);
+        $display("  %s", text);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------
+
+    task automatic set_line(input real base, input real step, input real range,
+                            input real marker, input real offset, input int decision_latency);
+        base_ps     = base;
+        step_ps     = step;
+        range_steps = range;
+        marker_ps   = marker;
+        offset_ps   = offset;
+        phase_ps    = 0.0;
+        latency     = decision_latency;
+    endtask
+
+    // Base delay that puts the lock point at coarse_code and a fraction of
+    // fine steps.
+    function automatic real base_for(input int coarse_code, input real fine_position);
+        return PERIOD_PS - offset_ps / 2.0 - coarse_code * step_ps - fine_position * lsb_ps();
+    endfunction
+
+    // Reset asserted between clock edges and released between them.
+    task automatic reset_controller();
+        @(negedge clk);
+        #3 rst_n = 1'b0;
+        standby_pin = 1'b0;
+        reg_we      = 1'b0;
+        reg_addr    = ADDR_STATUS;
+        decisions   = {3{decide(0, 0, 1'b1)}};
+        repeat (2) @(negedge clk);
+        #5 rst_n = 1'b1;
+        release_ns = $realtime;
+    endtask
+
+    task automatic write_reg(input logic [2:0] address, input logic [7:0] data);
+        @(negedge clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge clk);
+        reg_we    = 1'b0;
+        reg_addr  = ADDR_STATUS;
+    endtask
+
+    task automatic read_reg(input logic [2:0] address, output logic [7:0] data);
+        logic [2:0] kept;
+        kept     = reg_addr;
+        reg_addr = address;
+        #1 data  = reg_rdata;
+        reg_addr = kept;
+    endtask
+
+    task automatic updates(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    // Waits for LOCK, counting updates; lock_ns is controller time from
+    // the reference instant given, or -1.
+    task automatic wait_lock(input int limit, input real from_ns, output real lock_ns);
+        lock_ns = -1.0;
+        for (int k = 0; k < limit; k++) begin
+            @(negedge clk);
+            if (lock) begin
+                lock_ns = $realtime - 10.0 - from_ns;
+                break;
+            end
+        end
+    endtask
+
+    // Round trip and flags over a number of updates
+    real trip_min, trip_max, trip_mean;
+    int  lock_low, lol_high, fail_high, search_high;
+
+    task automatic observe(input int count);
+        real sum;
+        trip_min = 1.0e9;
+        trip_max = -1.0e9;
+        sum = 0.0;
+        lock_low = 0;
+        lol_high = 0;
+        fail_high = 0;
+        search_high = 0;
+        for (int k = 0; k < count; k++) begin
+            @(negedge clk);
+            if (trip_now() < trip_min) trip_min = trip_now();
+            if (trip_now() > trip_max) trip_max = trip_now();
+            sum += trip_now();
+            if (!lock) lock_low++;
+            if (lol) lol_high++;
+            if (cal_fail) fail_high++;
+            if (search) search_high++;
+        end
+        trip_mean = sum / count;
+    endtask
+
+    // dither in fine steps of one leg, and the round-trip error of its mean
+    function automatic real dither_lsb();
+        return (trip_max - trip_min) / (2.0 * lsb_ps());
+    endfunction
+
+    function automatic real error_ps();
+        return trip_mean + offset_ps - 2.0 * PERIOD_PS;
+    endfunction
+
+    // The mean of a bang-bang dither sits within one code of the crossing
+    // plus the codes that the decisions in flight carry it past.
+    function automatic bit at_period();
+        return error_ps() <= (latency + 1.5) * 2.0 * lsb_ps()
+            && error_ps() >= -(latency + 1.5) * 2.0 * lsb_ps();
+    endfunction
+
+    // Reset to lock and the checks shared by the acquisition cases. A run
+    // passes when LOCK rises within 3 us, holds with LOL and CAL_FAIL low,
+    // the round trip sits at 2T, the dither stays within the codes that the
+    // latency allows, and a measured CARRY is within one LSB.
+    real run_lock_ns, run_dither, run_error;
+    int  run_carry;
+    bit  run_measured;
+
+    task automatic lock_from_reset(output bit passed, output string why);
+        logic [7:0] status, carry_read;
+        reset_controller();
+        wait_lock(LOCK_UPDATES, release_ns, run_lock_ns);
+        passed = 1'b1;
+        why = "";
+        run_dither = -1.0;
+        run_error = 0.0;
+        if (run_lock_ns < 0.0) begin
+            passed = 1'b0;
+            why = $sformatf("no lock within 3 us, state %0d coarse %0d fine %0d",
+                            controller.state, coarse_now(), fine);
+            return;
+        end
+        if (run_lock_ns > worst_lock_ns) worst_lock_ns = run_lock_ns;
+        observe(24);
+        run_dither = dither_lsb();
+        run_error = error_ps();
+        read_reg(ADDR_STATUS, status);
+        read_reg(ADDR_CARRY, carry_read);
+        run_carry = carry_read;
+        run_measured = status[7];
+        if (lock_low != 0 || lol_high != 0 || fail_high != 0) begin
+            passed = 1'b0;
+            why = $sformatf("flags after lock: lock low %0d, lol %0d, cal_fail %0d", lock_low, lol_high, fail_high);
+        end else if (!at_period()) begin
+            passed = 1'b0;
+            why = $sformatf("round trip %.1f ps from 2T", run_error);
+        end else if (run_dither > 2 * latency + 1.5) begin
+            passed = 1'b0;
+            why = $sformatf("dither %.2f LSB", run_dither);
+        end else if (run_measured && (run_carry - carry_true() > 1.0 || carry_true() - run_carry > 1.0)) begin
+            passed = 1'b0;
+            why = $sformatf("CARRY %0d against %.2f", run_carry, carry_true());
+        end
+    endtask
+
+    // ------------------------------------------------------------------
+    // Corners
+    // ------------------------------------------------------------------
+
+    // Leg figures measured by the line bench: minimum code delay, coarse
+    // step and fine range in coarse steps.
+    real corner_base [3] = '{1270.0, 1720.0, 960.0};
+    real corner_step [3] = '{135.3, 181.2, 107.4};
+    real corner_range[3] = '{2.70, 2.35, 2.81};
+    string corner_name[3] = '{"tt", "ss", "ff"};
+
+    task automatic set_corner(input int corner, input real marker_steps, input int decision_latency);
+        set_line(corner_base[corner], corner_step[corner], corner_range[corner],
+                 marker_steps * corner_step[corner], 6.0, decision_latency);
+    endtask
+
+    // Locks at the tt corner with the lock point placed inside a coarse step
+    task automatic lock_tt(input int coarse_code, input real fine_position, input int decision_latency,
+                           output bit passed, output string why);
+        set_corner(0, 1.5, decision_latency);
+        base_ps = base_for(coarse_code, fine_position);
+        lock_from_reset(passed, why);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Reset
+    // ------------------------------------------------------------------
+
+    function automatic bit outputs_unknown();
+        return (^{reg_rdata, coarse_sel, fine, search, lock, lol, cal_fail}) === 1'bx;
+    endfunction
+
+    task automatic case_reset();
+        bit passed = 1'b1;
+        int unknown = 0;
+        int early = 0;
+        string why = "";
+        logic [7:0] value;
+
+        // from power-up, with every input driven and reset asserted
+        set_corner(0, 1.5, 0);
+        #1 rst_n = 1'b0;
+        #1;
+        for (int address = 0; address < 8; address++) begin
+            reg_addr = 3'(address);
+            #1 if (outputs_unknown()) unknown++;
+        end
+        reg_addr = ADDR_STATUS;
+        repeat (3) @(negedge clk);
+        if (outputs_unknown()) unknown++;
+        #5 rst_n = 1'b1;
+        release_ns = $realtime;
+        for (int k = 0; k < 40; k++) begin
+            @(negedge clk);
+            for (int address = 0; address < 8; address++) begin
+                reg_addr = 3'(address);
+                #1 if (outputs_unknown()) unknown++;
+            end
+            reg_addr = ADDR_STATUS;
+        end
+        if (unknown != 0) begin
+            passed = 1'b0;
+            why = $sformatf("%0d samples with an unknown output", unknown);
+        end
+
+        // Asserted between edges, reset acts at once; released between
+        // edges, it holds for two more edges.
+        updates(20);
+        #4 rst_n = 1'b0;
+        #1;
+        read_reg(ADDR_CTRL, value);
+        if (outputs_unknown() || coarse_sel !== 6'd0 || fine !== 6'd0 || search !== 1'b1
+            || lock !== 1'b0 || lol !== 1'b0 || cal_fail !== 1'b0 || value !== 8'h05) begin
+            passed = 1'b0;
+            why = "asynchronous assertion left outputs set";
+        end
+        updates(2);
+        #4 rst_n = 1'b1;
+        decisions = '0;
+        @(posedge clk);
+        #1 if (controller.reset_n !== 1'b0) early++;
+        @(posedge clk);
+        #1 if (controller.reset_n !== 1'b1) early++;
+        if (early != 0) begin
+            passed = 1'b0;
+            why = "reset release is not two edges long";
+        end
+        if (why != "") why = {", ", why};
+        report("reset", passed, $sformatf("unknown samples %0d%s", unknown, why));
+    endtask
+
+    // ------------------------------------------------------------------
+    // Acquisition
+    // ------------------------------------------------------------------
+
+    // stage delay, base delay and marker delay over the three corners
+    task automatic case_reset_sweep();
+        int runs = 0, failed = 0;
+        real worst = 0.0;
+        real marker_steps[3] = '{0.0, 0.75, 1.5};
+        bit passed;
+        string why;
+        for (int stage = 0; stage < 3; stage++)
+            for (int base = 0; base < 3; base++)
+                for (int marker = 0; marker < 3; marker++) begin
+                    set_line(corner_base[base], corner_step[stage], corner_range[stage],
+                             marker_steps[marker] * corner_step[stage], 6.0, 0);
+                    lock_from_reset(passed, why);
+                    runs++;
+                    if (run_lock_ns > worst) worst = run_lock_ns;
+                    if (!passed) begin
+                        failed++;
+                        note($sformatf("step %.1f base %.0f marker %.2f steps: %s",
+                             step_ps, base_ps, marker_steps[marker], why));
+                    end
+                end
+        report("reset_sweep", failed == 0, $sformatf("%0d runs, %0d failed, worst lock %.2f us",
+               runs, failed, worst / 1000.0));
+    endtask
+
+    // Eight lock points across one coarse step, at fine ranges down to the
+    // specification's minimum of 1.2 steps.
+    task automatic case_lock_positions();
+        int runs = 0, failed = 0, measured = 0;
+        real worst = 0.0;
+        real ranges[3] = '{2.70, 1.6, 1.2};
+        bit passed;
+        string why;
+        for (int range = 0; range < 3; range++)
+            for (int position = 0; position < 8; position++) begin
+                set_corner(0, 1.5, 0);
+                range_steps = ranges[range];
+                base_ps = base_for(27, position * carry_true() / 8.0 + 0.3);
+                lock_from_reset(passed, why);
+                runs++;
+                if (run_lock_ns > worst) worst = run_lock_ns;
+                if (run_measured) measured++;
+                // a fine range of two steps or more always has a second crossing
+                if (passed && range_steps >= 2.0 && !run_measured) begin
+                    passed = 1'b0;
+                    why = "CARRY not measured";
+                end
+                if (!passed) begin
+                    failed++;
+                    note($sformatf("range %.2f position %0d: %s", range_steps, position, why));
+                end
+            end
+        report("lock_positions", failed == 0, $sformatf("%0d runs, %0d failed, %0d with CARRY measured, worst lock %.2f us",
+               runs, failed, measured, worst / 1000.0));
+    endtask
+
+    // The search meets its crossing between codes 62 and 63, with and
+    // without decisions in flight.
+    task automatic case_crossing_63();
+        int failed = 0;
+        int tested[2] = '{0, 0};
+        real worst = 0.0;
+        bit passed;
+        string why;
+        for (int run = 0; run < 2; run++) begin
+            set_line(960.0, 0.0, 2.81, 200.0, 6.0, 2 * run);
+            step_ps = (PERIOD_PS - marker_ps / 2.0 - base_ps) / 62.7;
+            reset_controller();
+            // coarse code at the end of the search
+            for (int k = 0; k < 100; k++) begin
+                @(negedge clk);
+                if (!search) break;
+            end
+            tested[run] = coarse_now();
+            wait_lock(LOCK_UPDATES, release_ns, run_lock_ns);
+            if (run_lock_ns > worst) worst = run_lock_ns;
+            if (run_lock_ns > worst_lock_ns) worst_lock_ns = run_lock_ns;
+            observe(24);
+            passed = run_lock_ns > 0.0 && lock_low == 0 && fail_high == 0 && at_period() && tested[run] == 62;
+            if (!passed) begin
+                failed++;
+                note($sformatf("latency %0d: lock %.0f ns, search ended at %0d, error %.1f ps, cal_fail %0d",
+                     latency, run_lock_ns, tested[run], error_ps(), fail_high));
+            end
+        end
+        report("crossing_63", failed == 0, $sformatf("search ended at %0d and %0d, worst lock %.2f us",
+               tested[0], tested[1], worst / 1000.0));
+    endtask
+
+    // decision latency of 0, 1 and 2 updates at every corner
+    task automatic case_latency(input int decision_latency);
+        int failed = 0;
+        real worst_dither = 0.0, worst = 0.0;
+        bit passed;
+        string why;
+        for (int corner = 0; corner < 3; corner++) begin
+            set_corner(corner, 1.0, decision_latency);
+            lock_from_reset(passed, why);
+            if (run_dither > worst_dither) worst_dither = run_dither;
+            if (run_lock_ns > worst) worst = run_lock_ns;
+            if (!passed) begin
+                failed++;
+                note($sformatf("%s latency %0d: %s", corner_name[corner], decision_latency, why));
+            end
+        end
+        report($sformatf("latency_%0d", decision_latency), failed == 0,
+               $sformatf("worst dither %.1f LSB, worst lock %.2f us", worst_dither, worst / 1000.0));
+    endtask
+
+    // ------------------------------------------------------------------
+    // Standby
+    // ------------------------------------------------------------------
+
+    // Holds the codes through CTRL, walks them to a target and releases on
+    // a counted edge. The walk moves coarse and fine one step an update.
+    task automatic hold_and_write(input int coarse_code, input int fine_code);
+        write_reg(ADDR_CTRL, 8'h07);
+        write_reg(ADDR_COARSE, 8'(coarse_code));
+        write_reg(ADDR_FINE, 8'(fine_code));
+        updates(66);
+    endtask
+
+    task automatic release_ctrl();
+        write_reg(ADDR_CTRL, 8'h05);
+        release_ns = $realtime - 10.0;
+    endtask
+
+    // Updates from the release until the round trip enters, and stays in,
+    // the band that it dithers in at the end of the run.
+    int relock_updates;
+
+    task automatic relock_run(input int count);
+        real trips[$];
+        real low, high;
+        trips = {};
+        for (int k = 0; k < count; k++) begin
+            @(negedge clk);
+            trips.push_back(trip_now());
+        end
+        low = 1.0e9;
+        high = -1.0e9;
+        for (int k = count - 16; k < count; k++) begin
+            if (trips[k] < low)  low = trips[k];
+            if (trips[k] > high) high = trips[k];
+        end
+        relock_updates = 0;
+        for (int k = 0; k < count; k++)
+            if (trips[k] < low - 0.5 * lsb_ps() || trips[k] > high + 0.5 * lsb_ps())
+                relock_updates = k + 1;
+    endtask
+
+    // Release before the search has finished: the search starts again from
+    // code 0, whatever was written in standby.
+    task automatic case_release_before_search();
+        bit passed = 1'b1;
+        int restarted_at = -1;
+        real lock_ns, search_lock_ns, search_error;
+        string why = "";
+        logic [7:0] status;
+        set_corner(0, 1.0, 0);
+        reset_controller();
+        updates(12);
+        standby_pin = 1'b1;
+        updates(4);
+        write_reg(ADDR_COARSE, 8'd45);
+        updates(20);
+        standby_pin = 1'b0;
+        for (int k = 0; k < 6; k++) begin
+            @(negedge clk);
+            if (search && coarse_now() == 0 && fine == 0 && restarted_at < 0) restarted_at = k;
+        end
+        wait_lock(LOCK_UPDATES, $realtime, lock_ns);
+        observe(24);
+        if (restarted_at < 0) begin
+            passed = 1'b0;
+            why = ", search did not restart from code 0";
+        end else if (lock_ns < 0.0 || lock_low != 0 || !at_period()) begin
+            passed = 1'b0;
+            why = $sformatf(", lock %.0f ns, error %.1f ps", lock_ns, error_ps());
+        end
+        search_lock_ns = lock_ns;
+        search_error = error_ps();
+
+        // Standby during the carry calibration: the release acquires again
+        // from the coarse step, without a new search.
+        reset_controller();
+        for (int k = 0; k < LOCK_UPDATES && controller.state != 3'd6; k++) @(negedge clk);
+        standby_pin = 1'b1;
+        updates(8);
+        standby_pin = 1'b0;
+        wait_lock(LOCK_UPDATES, $realtime, lock_ns);
+        observe(24);
+        read_reg(ADDR_STATUS, status);
+        if (lock_ns < 0.0 || lock_low != 0 || search_high != 0 || !at_period() || !status[7]) begin
+            passed = 1'b0;
+            why = {why, $sformatf(", release in calibration: lock %.0f ns, error %.1f ps, CARRY measured %0d",
+                   lock_ns, error_ps(), status[7])};
+        end
+        report("release_before_search", passed,
+               $sformatf("restart %0d updates after release, lock %.2f us, error %.1f ps, lock %.2f us after a release in calibration%s",
+               restarted_at, search_lock_ns / 1000.0, search_error, lock_ns / 1000.0, why));
+    endtask
+
+    // Enable toggled while standby is held, by the pin and by CTRL
+    task automatic case_enable_in_standby();
+        bit passed, moved;
+        int held_coarse, held_fine, searched = 0;
+        real lock_ns;
+        string why;
+        logic [7:0] status;
+        lock_tt(27, 20.5, 0, passed, why);
+        if (!passed) begin
+            report("enable_in_standby", 1'b0, $sformatf("no lock to start from: %s", why));
+            return;
+        end
+        held_coarse = coarse_now();
+        held_fine = fine;
+        moved = 1'b0;
+
+        // pin held
+        standby_pin = 1'b1;
+        updates(3);
+        held_coarse = coarse_now();
+        held_fine = fine;
+        write_reg(ADDR_CTRL, 8'h04);
+        updates(3);
+        write_reg(ADDR_CTRL, 8'h05);
+        for (int k = 0; k < 8; k++) begin
+            @(negedge clk);
+            if (coarse_now() != held_coarse || fine != held_fine) moved = 1'b1;
+            if (search) searched++;
+        end
+        read_reg(ADDR_STATUS, status);
+        if (status[6:4] != STATE_TRACK) moved = 1'b1;
+        standby_pin = 1'b0;
+        wait_lock(40, $realtime, lock_ns);
+        observe(16);
+        searched += search_high;
+        passed = !moved && searched == 0 && lock_ns >= 0.0 && at_period();
+
+        // CTRL standby bit held
+        write_reg(ADDR_CTRL, 8'h07);
+        held_coarse = coarse_now();
+        held_fine = fine;
+        write_reg(ADDR_CTRL, 8'h06);
+        updates(3);
+        write_reg(ADDR_CTRL, 8'h07);
+        for (int k = 0; k < 8; k++) begin
+            @(negedge clk);
+            if (coarse_now() != held_coarse || fine != held_fine) moved = 1'b1;
+            if (search) searched++;
+        end
+        release_ctrl();
+        wait_lock(40, release_ns, lock_ns);
+        observe(16);
+        searched += search_high;
+        passed = passed && !moved && searched == 0 && lock_ns >= 0.0 && at_period();
+        why = "held";
+        if (moved) why = "moved";
+        report("enable_in_standby", passed, $sformatf("codes %s, %0d updates in search, relock %.0f ns",
+               why, searched, lock_ns));
+    endtask
+
+    // Far writes in standby never lock a period off: a move of more than
+    // three coarse steps from the last lock restarts the search, and a
+    // nearer one is tracked back.
+    task automatic case_far_writes();
+        int failed = 0;
+        int lock_coarse, lock_fine;
+        int targets[5] = '{-18, 18, 2, -3, 4};
+        int restarted;
+        real lock_ns;
+        bit passed;
+        string why;
+        lock_tt(27, 20.5, 0, passed, why);
+        if (!passed) begin
+            report("far_writes", 1'b0, $sformatf("no lock to start from: %s", why));
+            return;
+        end
+        for (int run = 0; run < 5; run++) begin
+            lock_coarse = coarse_now();
+            lock_fine = fine;
+            standby_pin = 1'b1;
+            updates(3);
+            write_reg(ADDR_COARSE, 8'(lock_coarse + targets[run]));
+            updates(24);
+            standby_pin = 1'b0;
+            restarted = 0;
+            for (int k = 0; k < 6; k++) begin
+                @(negedge clk);
+                if (search) restarted = 1;
+            end
+            wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
+            observe(24);
+            passed = lock_ns >= 0.0 && lock_low == 0 && at_period()
+                  && restarted == (targets[run] > 3 || targets[run] < -3);
+            if (!passed) begin
+                failed++;
+                note($sformatf("coarse %+0d: restart %0d, lock %.0f ns, error %.1f ps",
+                     targets[run], restarted, lock_ns, error_ps()));
+            end
+        end
+
+        // two near moves in a row, the second before the loop relocked
+        lock_coarse = coarse_now();
+        standby_pin = 1'b1;
+        updates(3);
+        write_reg(ADDR_COARSE, 8'(lock_coarse + 3));
+        updates(8);
+        standby_pin = 1'b0;
+        updates(4);
+        standby_pin = 1'b1;
+        updates(3);
+        write_reg(ADDR_COARSE, 8'(lock_coarse + 6));
+        updates(8);
+        standby_pin = 1'b0;
+        restarted = 0;
+        for (int k = 0; k < 6; k++) begin
+            @(negedge clk);
+            if (search) restarted = 1;
+        end
+        wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
+        observe(24);
+        passed = restarted == 1 && lock_ns >= 0.0 && at_period();
+        if (!passed) begin
+            failed++;
+            note($sformatf("chained moves: restart %0d, lock %.0f ns, error %.1f ps", restarted, lock_ns, error_ps()));
+        end
+        report("far_writes", failed == 0, $sformatf("6 moves, %0d failed", failed));
+    endtask
+
+    // ------------------------------------------------------------------
+    // Carry calibration
+    // ------------------------------------------------------------------
+
+    // Lock points a fraction of an LSB apart across a whole coarse step, so
+    // that the acquisition ends on every fine code it can reach.
+    task automatic case_carry_sweep(input int decision_latency);
+        int runs = 0, failed = 0, worst_code = 0;
+        real worst_error = 0.0, carry_error;
+        bit covered[64];
+        int first_code = 64, last_code = -1, count_codes = 0;
+        bit passed;
+        string why;
+        foreach (covered[k]) covered[k] = 1'b0;
+        for (int corner = 0; corner < 3; corner++) begin
+            set_corner(corner, 1.0, decision_latency);
+            for (real position = 0.25; position < carry_true() + 1.0; position += 1.0) begin
+                set_corner(corner, 1.0, decision_latency);
+                base_ps = base_for(25, position);
+                lock_from_reset(passed, why);
+                runs++;
+                carry_error = run_carry - carry_true();
+                if (carry_error < 0.0) carry_error = -carry_error;
+                if (carry_error > worst_error) worst_error = carry_error;
+                if (passed && !run_measured) begin
+                    passed = 1'b0;
+                    why = "CARRY not measured";
+                end
+                if (controller.reach_first >= decision_latency + 1 && controller.reach_first - decision_latency - 1 < 64)
+                    covered[controller.reach_first - decision_latency - 1] = 1'b1;
+                if (!passed) begin
+                    failed++;
+                    note($sformatf("%s position %.2f: %s", corner_name[corner], position, why));
+                end
+            end
+        end
+        foreach (covered[k]) if (covered[k]) begin
+            count_codes++;
+            if (k < first_code) first_code = k;
+            if (k > last_code) last_code = k;
+        end
+        report($sformatf("carry_sweep_latency_%0d", decision_latency), failed == 0,
+               $sformatf("%0d runs, %0d failed, worst CARRY error %.2f LSB, crossings at fine %0d to %0d (%0d codes)",
+               runs, failed, worst_error, first_code, last_code, count_codes));
+    endtask
+
+    // A four-step relock whose path crosses a carry, at every corner
+    task automatic case_relock_carry();
+        int failed = 0, worst = 0, lock_coarse;
+        bit passed, crossed;
+        string why;
+        logic [7:0] carry_read;
+        for (int corner = 0; corner < 3; corner++) begin
+            set_corner(corner, 1.0, 0);
+            base_ps = base_for(25, 20.3);
+            lock_from_reset(passed, why);
+            if (!passed) begin
+                failed++;
+                note($sformatf("%s: no lock to start from: %s", corner_name[corner], why));
+                continue;
+            end
+            read_reg(ADDR_CARRY, carry_read);
+
+            // Move the crossing to a fine code that the coarse code below
+            // cannot reach, and track it there.
+            lock_coarse = coarse_now();
+            base_ps = base_for(lock_coarse, 64.5 - carry_true() + 1.0);
+            hold_and_write(lock_coarse, int'(64.5 - carry_true() + 1.0));
+            release_ctrl();
+            relock_run(40);
+
+            // four steps below on the lower coarse code, so that the relock
+            // carries from fine 63
+            hold_and_write(lock_coarse - 1, fine + carry_read - 4);
+            release_ctrl();
+            crossed = 1'b0;
+            relock_run(48);
+            crossed = coarse_now() == lock_coarse;
+            observe(16);
+            passed = crossed && relock_updates * 4 <= RELOCK_CYCLES && lol_high == 0 && lock_low == 0 && at_period();
+            if (relock_updates > worst) worst = relock_updates;
+            if (!passed) begin
+                failed++;
+                note($sformatf("%s: crossed %0d, relock %0d cycles, lol %0d, error %.1f ps",
+                     corner_name[corner], crossed, relock_updates * 4, lol_high, error_ps()));
+            end
+        end
+        report("relock_carry", failed == 0, $sformatf("worst relock %0d reference cycles", worst * 4));
+    endtask
+
+    // Fine range of 1.2 steps, lock at fine 62, then a drift that forces a
+    // carry: the midpoint moves at most 3 LSB at the carry and LOL stays low.
+    task automatic case_forced_carry();
+        bit passed;
+        string why;
+        int lock_coarse, last_coarse, carries = 0, lol_seen = 0;
+        real jump, worst_jump = 0.0, last_leg;
+        logic [7:0] carry_read;
+        set_corner(0, 1.0, 0);
+        range_steps = 1.2;
+        base_ps = base_for(27, 62.5);
+        lock_from_reset(passed, why);
+        read_reg(ADDR_CARRY, carry_read);
+        if (!passed) begin
+            report("forced_carry", 1'b0, $sformatf("no lock to start from: %s", why));
+            return;
+        end
+        hold_and_write(27, 62);
+        release_ctrl();
+        wait_lock(40, release_ns, run_lock_ns);
+        observe(16);
+        lock_coarse = coarse_now();
+        passed = run_lock_ns >= 0.0 && lock_coarse == 27 && fine >= 60;
+        last_coarse = coarse_now();
+        last_leg = leg_ps(coarse_now(), fine);
+        for (int k = 0; k < 40; k++) begin
+            if (k == 4) phase_ps = -6.0 * lsb_ps();
+            @(negedge clk);
+            if (coarse_now() != last_coarse) begin
+                carries++;
+                jump = leg_ps(coarse_now(), fine) - last_leg;
+                if (jump < 0.0) jump = -jump;
+                if (jump / lsb_ps() > worst_jump) worst_jump = jump / lsb_ps();
+            end
+            if (lol) lol_seen++;
+            last_coarse = coarse_now();
+            last_leg = leg_ps(coarse_now(), fine);
+        end
+        observe(16);
+        passed = passed && carries > 0 && worst_jump <= 3.0 && lol_seen == 0 && lol_high == 0 && at_period();
+        report("forced_carry", passed, $sformatf("CARRY %0d against %.2f, %0d carries, worst midpoint step %.2f LSB, lol %0d",
+               carry_read, carry_true(), carries, worst_jump, lol_seen + lol_high));
+    endtask
+
+    // Calibration with no second crossing in range keeps CARRY at its
+    // reset value and still locks.
+    task automatic case_carry_kept();
+        bit passed;
+        string why;
+        set_corner(0, 1.0, 0);
+        range_steps = 1.2;
+        base_ps = base_for(27, 40.5);
+        lock_from_reset(passed, why);
+        passed = passed && !run_measured && run_carry == 25;
+        if (why != "") why = {", ", why};
+        report("carry_kept", passed, $sformatf("CARRY %0d, measured %0d, lock %.2f us%s",
+               run_carry, run_measured, run_lock_ns / 1000.0, why));
+    endtask
+
+    // ------------------------------------------------------------------
+    // Failures
+    // ------------------------------------------------------------------
+
+    // Lines too short and too long for the search: CAL_FAIL with the codes
+    // parked at minimum, held through standby, and cleared by an enable
+    // restart once the line is right.
+    task automatic case_cal_fail();
+        int failed = 0;
+        real lock_ns;
+        logic [7:0] status;
+        string kinds[2] = '{"short", "long"};
+        for (int run = 0; run < 2; run++) begin
+            set_corner(0, 1.0, 0);
+            if (run == 0) step_ps = 55.0;
+            else          base_ps = 6000.0;
+            reset_controller();
+            updates(90);
+            read_reg(ADDR_STATUS, status);
+            if (!cal_fail || coarse_now() != 0 || fine != 0 || lock || status[6:4] != STATE_FAIL) begin
+                failed++;
+                note($sformatf("%s line: cal_fail %0d, codes %0d/%0d, state %0d", kinds[run],
+                     cal_fail, coarse_now(), fine, status[6:4]));
+            end
+            standby_pin = 1'b1;
+            updates(3);
+            write_reg(ADDR_COARSE, 8'd20);
+            updates(20);
+            standby_pin = 1'b0;
+            updates(4);
+            if (!cal_fail || coarse_now() != 0 || fine != 0) begin
+                failed++;
+                note($sformatf("%s line: codes %0d/%0d after a standby release", kinds[run], coarse_now(), fine));
+            end
+            set_corner(0, 1.0, 0);
+            write_reg(ADDR_CTRL, 8'h04);
+            write_reg(ADDR_CTRL, 8'h05);
+            wait_lock(LOCK_UPDATES, $realtime, lock_ns);
+            observe(16);
+            if (lock_ns < 0.0 || fail_high != 0 || !at_period()) begin
+                failed++;
+                note($sformatf("%s line: no relock after the enable restart", kinds[run]));
+            end
+        end
+        report("cal_fail", failed == 0, $sformatf("2 lines, %0d checks failed", failed));
+    endtask
+
+    // LOL on a phase step, held through a standby release, cleared by the
+    // relock; and LOL when the crossing leaves the code range.
+    task automatic case_lol();
+        int failed = 0, lol_at = -1, relock_at = -1, lol_after_release;
+        bit passed;
+        string why;
+        logic [7:0] status;
+        lock_tt(27, 20.5, 0, passed, why);
+        if (!passed) begin
+            report("lol", 1'b0, $sformatf("no lock to start from: %s", why));
+            return;
+        end
+        phase_ps = 400.0;
+        for (int k = 0; k < 30; k++) begin
+            @(negedge clk);
+            if (lol && lol_at < 0) lol_at = k;
+        end
+        if (lol_at < 0 || lock) begin
+            failed++;
+            note($sformatf("phase step: LOL at %0d, LOCK %0d", lol_at, lock));
+        end
+        standby_pin = 1'b1;
+        updates(4);
+        standby_pin = 1'b0;
+        updates(3);
+        lol_after_release = lol;
+        if (!lol_after_release) begin
+            failed++;
+            note("LOL cleared by a standby release");
+        end
+        for (int k = 0; k < 80; k++) begin
+            @(negedge clk);
+            if (lock && relock_at < 0) relock_at = k;
+            if (relock_at >= 0) break;
+        end
+        #1;
+        observe(16);
+        if (relock_at < 0 || lol || lol_high != 0 || search_high != 0 || !at_period()) begin
+            failed++;
+            note($sformatf("recovery: relock at %0d, LOL %0d, error %.1f ps", relock_at, lol, error_ps()));
+        end
+
+        // crossing pushed past the top of the code range
+        set_line(960.0, 0.0, 2.81, 200.0, 6.0, 0);
+        step_ps = (PERIOD_PS - offset_ps / 2.0 - base_ps) / (63.0 + 30.5 * range_steps / 63.0);
+        lock_from_reset(passed, why);
+        if (!passed) begin
+            failed++;
+            note($sformatf("range end: no lock to start from: %s", why));
+        end else begin
+            phase_ps = -80.0 * lsb_ps();
+            updates(130);
+            read_reg(ADDR_STATUS, status);
+            if (!lol || !cal_fail || coarse_now() != 0 || fine != 0) begin
+                failed++;
+                note($sformatf("range end: LOL %0d, CAL_FAIL %0d, codes %0d/%0d", lol, cal_fail, coarse_now(), fine));
+            end
+        end
+        report("lol", failed == 0, $sformatf("LOL %0d updates after the step, relock %0d updates after release, %0d checks failed",
+               lol_at, relock_at, failed));
+    endtask
+
+    // ------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------
+
+    task automatic expect_reg(input logic [2:0] address, input logic [7:0] value, input string what,
+                              inout int failed);
+        logic [7:0] data;
+        read_reg(address, data);
+        if (data !== value) begin
+            failed++;
+            note($sformatf("%s: read %02h, expected %02h", what, data, value));
+        end
+    endtask
+
+    task automatic case_registers();
+        int failed = 0, lock_coarse, lock_fine;
+        logic [7:0] carry_read, data;
+        bit passed;
+        string why;
+        real lock_ns;
+        lock_tt(27, 20.5, 0, passed, why);
+        if (!passed) begin
+            report("registers", 1'b0, $sformatf("no lock to start from: %s", why));
+            return;
+        end
+
+        // reset values and status while locked
+        expect_reg(ADDR_CTRL, 8'h05, "CTRL after reset", failed);
+        expect_reg(ADDR_STATUS, {1'b1, 3'(STATE_TRACK), 4'b0001}, "STATUS locked", failed);
+        expect_reg(ADDR_COARSE, 8'(coarse_now()), "COARSE", failed);
+        expect_reg(ADDR_FINE, 8'(fine), "FINE", failed);
+        read_reg(ADDR_CARRY, carry_read);
+        if (carry_read - carry_true() > 1.0 || carry_true() - carry_read > 1.0) begin
+            failed++;
+            note($sformatf("CARRY %0d against %.2f", carry_read, carry_true()));
+        end
+        for (int address = 5; address < 8; address++)
+            expect_reg(3'(address), 8'h00, $sformatf("address %0d", address), failed);
+
+        // CARRY written and read back, marked as not measured
+        write_reg(ADDR_CARRY, 8'd30);
+        expect_reg(ADDR_CARRY, 8'd30, "CARRY written", failed);
+        expect_reg(ADDR_STATUS, {1'b0, 3'(STATE_TRACK), 4'b0001}, "STATUS after a CARRY write", failed);
+        write_reg(ADDR_CARRY, carry_read);
+        expect_reg(ADDR_CARRY, carry_read, "CARRY restored", failed);
+
+        // code and status writes outside standby are ignored
+        lock_coarse = coarse_now();
+        write_reg(ADDR_COARSE, 8'(lock_coarse + 10));
+        write_reg(ADDR_STATUS, 8'h00);
+        write_reg(ADDR_FINE, 8'd0);
+        updates(3);
+        if (coarse_now() > lock_coarse + 1 || coarse_now() < lock_coarse - 1 || !lock) begin
+            failed++;
+            note("a code write outside standby moved the codes");
+        end
+
+        // CTRL standby bit, writes walked to in standby, read back
+        write_reg(ADDR_CTRL, 8'h07);
+        expect_reg(ADDR_CTRL, 8'h07, "CTRL standby", failed);
+        lock_coarse = coarse_now();
+        lock_fine = fine;
+        write_reg(ADDR_COARSE, 8'(lock_coarse + 1));
+        write_reg(ADDR_FINE, 8'(lock_fine - 5));
+        updates(8);
+        expect_reg(ADDR_COARSE, 8'(lock_coarse + 1), "COARSE walked", failed);
+        expect_reg(ADDR_FINE, 8'(lock_fine - 5), "FINE walked", failed);
+        expect_reg(ADDR_STATUS, {1'b0, 3'(STATE_TRACK), 4'b1000}, "STATUS in standby", failed);
+        release_ctrl();
+        expect_reg(ADDR_CTRL, 8'h05, "CTRL released", failed);
+        wait_lock(LOCK_UPDATES, release_ns, lock_ns);
+        observe(16);
+        if (lock_ns < 0.0 || !at_period()) begin
+            failed++;
+            note("no relock after the walked write");
+        end
+
+        // gear off: an enable restart acquires in 1-LSB steps
+        write_reg(ADDR_CTRL, 8'h01);
+        expect_reg(ADDR_CTRL, 8'h01, "CTRL gear off", failed);
+        write_reg(ADDR_CTRL, 8'h00);
+        expect_reg(ADDR_CTRL, 8'h00, "CTRL disabled", failed);
+        updates(1);
+        read_reg(ADDR_STATUS, data);
+        if (data[6:4] != 3'd0 || lock) begin
+            failed++;
+            note($sformatf("disabled: state %0d, LOCK %0d", data[6:4], lock));
+        end
+        write_reg(ADDR_CTRL, 8'h01);
+        wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
+        observe(16);
+        read_reg(ADDR_CARRY, data);
+        if (lock_ns < 0.0 || !at_period() || data - carry_true() > 1.0 || carry_true() - data > 1.0) begin
+            failed++;
+            note($sformatf("gear off: lock %.0f ns, CARRY %0d", lock_ns, data));
+        end
+        write_reg(ADDR_CTRL, 8'h05);
+        report("registers", failed == 0, $sformatf("%0d checks failed, gear-off lock %.2f us", failed, lock_ns / 1000.0));
+    endtask
+
+    // ------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------
+
+    initial begin
+        case_reset();
+        case_reset_sweep();
+        case_lock_positions();
+        case_crossing_63();
+        case_latency(0);
+        case_latency(1);
+        case_latency(2);
+        case_release_before_search();
+        case_cal_fail();
+        case_carry_sweep(0);
+        case_carry_sweep(2);
+        case_relock_carry();
+        case_forced_carry();
+        case_carry_kept();
+        case_enable_in_standby();
+        case_far_writes();
+        case_lol();
+        case_registers();
+        $display("cases = %0d", cases);
+        $display("lock_time_worst_us = %.3f", worst_lock_ns / 1000.0);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,567 @@
+# ------------------------------------------------------------------
+# model_lib.tcl: block figures and the behavioural loop model
+# ------------------------------------------------------------------
+
+namespace eval model {
+    variable here             [file dirname [file normalize [info script]]]
+    variable root             [file normalize [file join $here ..]]
+
+    variable period           5e-9
+    variable first_edge       1e-9
+    variable reset_release    0.3e-9
+    variable reset_length     3.2e-6
+    variable count_start      5e-9
+    variable release_edge     2
+    variable updates_after    20
+    variable band_cycles      32
+    variable tolerance        1e-12
+    variable code_delay       15e-9
+    variable lock_updates     16
+    variable fine_points      {0 1 3 7 15 31 63}
+
+    # detector phase search
+    variable first_step       64e-12
+    variable warm_cycles      4
+    variable detector_cycles  18
+    variable resolution       0.5e-12
+}
+
+source [file join $model::here common.tcl]
+source [file join $model::here leg_table.tcl]
+source [file join $model::here .. scripts measure.tcl]
+
+# ------------------------------------------------------------------
+# Measurement procedures
+# ------------------------------------------------------------------
+
+proc model::check_numbers {name values} {
+    if {[llength $values] == 0} {
+        error "model: no $name given"
+    }
+    foreach value $values {
+        if {![regexp $measure::number $value]} {
+            error "model: $name holds \"$value\", which is not a number"
+        }
+    }
+}
+
+# Phase of RET against REF (s) at which the detector's decision turns
+# from 1 (add delay) to 0. Returns the middle of the transition and its
+# width, the gap between the latest phase that read 1 and the earliest
+# that read 0, or their overlap where the decisions interleave.
+proc model::transition {phases decisions} {
+    check_numbers phases $phases
+    if {[llength $decisions] != [llength $phases]} {
+        error "model: [llength $phases] phases against [llength $decisions] decisions"
+    }
+    set ones {}
+    set zeros {}
+    foreach phase $phases decision $decisions {
+        switch -- $decision {
+            1 { lappend ones $phase }
+            0 { lappend zeros $phase }
+            default { error "model: decision \"$decision\" is neither 0 nor 1" }
+        }
+    }
+    if {![llength $ones] || ![llength $zeros]} {
+        error "model: the sweep never crossed the decision transition"
+    }
+    set last_one [tcl::mathfunc::max {*}$ones]
+    set first_zero [tcl::mathfunc::min {*}$zeros]
+    return [dict create \
+        phase [expr {($last_one + $first_zero) / 2.0}] \
+        width [expr {abs($first_zero - $last_one)}]]
+}
+
+# Delays of the marker and of clk_ctl after the REF rise that launches
+# them, and the number of reference edges from clk_ctl's launch to the
+# marker's. Every edge must follow its REF edge within half a period by
+# the same delay to within a picosecond.
+proc model::divider_timing {ref_edges clock_edges marker_edges period} {
+    foreach name {ref_edges clock_edges marker_edges} {
+        check_numbers $name [set $name]
+    }
+    set result {}
+    foreach name {clock marker} edges [list $clock_edges $marker_edges] {
+        set delays {}
+        set indices {}
+        foreach edge $edges {
+            set index [expr {[lsearch -sorted -increasing -real -bisect $ref_edges $edge]}]
+            if {$index < 0 || [lindex $ref_edges $index] == $edge} {
+                error "model: $name edge at $edge s has no REF edge before it"
+            }
+            set delay [expr {$edge - [lindex $ref_edges $index]}]
+            if {$delay >= $period / 2} {
+                error "model: $name edge at $edge s is [format %.4g $delay] s after its REF edge, half a period or more"
+            }
+            lappend delays $delay
+            lappend indices $index
+        }
+        if {[measure::peak_to_peak $delays] > 1e-12} {
+            error "model: $name delays spread over [format %.3g [measure::peak_to_peak $delays]] s"
+        }
+        dict set result ${name}_delay [measure::mean $delays]
+        dict set result ${name}_indices $indices
+    }
+
+    # each marker rise against the latest clk_ctl rise before it
+    set phases {}
+    foreach marker [dict get $result marker_indices] {
+        set before {}
+        foreach clock [dict get $result clock_indices] {
+            if {$clock <= $marker} { set before $clock }
+        }
+        if {$before ne ""} { lappend phases [expr {$marker - $before}] }
+    }
+    if {![llength $phases]} {
+        error "model: no clk_ctl rise comes before a marker rise"
+    }
+    if {[llength [lsort -unique $phases]] != 1 || [lindex $phases 0] > 3} {
+        error "model: the marker is launched at varying edges after clk_ctl ($phases)"
+    }
+    return [dict create \
+        marker_delay [dict get $result marker_delay] \
+        clock_delay  [dict get $result clock_delay] \
+        marker_phase [lindex $phases 0]]
+}
+
+# Time from the reset release to the LOCK rise after which LOCK stays
+# high to the end of the run, or an empty string where it never does.
+proc model::lock_time {times values release} {
+    check_numbers times $times
+    check_numbers values $values
+    if {[llength $times] != [llength $values]} {
+        error "model: [llength $times] times against [llength $values] LOCK values"
+    }
+    if {[lindex $values end] < 0.5} {
+        return ""
+    }
+    set rises [measure::edges $times $values 0.5 rise]
+    set falls [measure::edges $times $values 0.5 fall]
+    if {![llength $rises]} {
+        error "model: LOCK is high from the start of the run"
+    }
+    set rise [lindex $rises end]
+    if {[llength $falls] && [lindex $falls end] > $rise} {
+        error "model: LOCK fell after its last rise but ends high"
+    }
+    if {$rise < $release} {
+        error "model: LOCK rose before the reset release"
+    }
+    return [expr {$rise - $release}]
+}
+
+# Lowest and highest code of the last count updates, each as written
+# (coarse and fine) and as coarse * carry + fine.
+proc model::dither_pair {codes carry count} {
+    if {![string is integer -strict $carry] || $carry < 1 || $carry > 63} {
+        error "model: CARRY must be an integer from 1 to 63, not \"$carry\""
+    }
+    if {[llength $codes] < $count} {
+        error "model: [llength $codes] updates, the dither pair needs $count"
+    }
+    set lower {}
+    set upper {}
+    foreach code [lrange $codes end-[expr {$count - 1}] end] {
+        if {[llength $code] != 2} {
+            error "model: code \"$code\" is not a coarse and fine pair"
+        }
+        lassign $code coarse fine
+        foreach value [list $coarse $fine] {
+            if {![string is integer -strict $value] || $value < 0 || $value > 63} {
+                error "model: code \"$code\" is out of range"
+            }
+        }
+        set value [expr {$coarse * $carry + $fine}]
+        if {$lower eq "" || $value < [lindex $lower 2]} { set lower [list $coarse $fine $value] }
+        if {$upper eq "" || $value > [lindex $upper 2]} { set upper [list $coarse $fine $value] }
+    }
+    return [dict create lower [lrange $lower 0 1] upper [lrange $upper 0 1] \
+        span [expr {[lindex $upper 2] - [lindex $lower 2]}]]
+}
+
+# Detector offset and preset for a relock across a carry. The offset
+# places lock 1.5 fine steps below coarse + 1 at fine 0, which lies in
+# coarse, and the preset is coarse + 1 at fine 2, about four steps
+# above. The relock then steps down through fine 0 and borrows, so the
+# number of steps it takes depends on CARRY.
+proc model::carry_case {coarse_delays fine_delays coarse period} {
+    if {[llength $coarse_delays] != 64 || [llength $fine_delays] != 64} {
+        error "model: the leg table needs 64 coarse and 64 fine delays"
+    }
+    check_numbers "coarse delays" $coarse_delays
+    check_numbers "fine delays" $fine_delays
+    if {![string is integer -strict $coarse] || $coarse < 0 || $coarse > 62} {
+        error "model: a relock across a carry needs a coarse code from 0 to 62, not \"$coarse\""
+    }
+    set lsb [expr {[lindex $fine_delays 63] / 63.0}]
+    if {$lsb <= 0} {
+        error "model: the fine range is not positive"
+    }
+    set target [expr {[lindex $coarse_delays $coarse+1] - 1.5 * $lsb}]
+    if {$target < [lindex $coarse_delays $coarse]} {
+        error "model: coarse step $coarse is under 1.5 fine steps"
+    }
+    return [dict create \
+        offset_ps [expr {2 * ($target - $period * 1e9) * 1e3}] \
+        preset    [list [expr {$coarse + 1}] 2]]
+}
+
+# ------------------------------------------------------------------
+# Detector and divider deck
+# ------------------------------------------------------------------
+
+# REF and RET come from two sources through copies of the output buffer
+# and route. RET's source leads or lags REF's by the voltage on node
+# phase (1 V a picosecond), which a successive approximation on the
+# detector's decisions moves once a cycle, by first_step and then half
+# the step before, starting after the warm-up cycles.
+proc model::detector_deck {title warm cycles} {
+    variable period
+    variable first_edge
+    variable first_step
+    set stop [expr {$first_edge + ($cycles + 1) * $period}]
+    set search_start [expr {$first_edge + $warm * $period}]
+
+    set text "* $title\n\n"
+    append text [bench::includes]
+    foreach file {route.spice block_pin.spice ctrl_inputs.spice} {
+        append text ".include [bench::spice $file]\n"
+    }
+    append text "\n"
+    append text ".option method=trap klu\n\n"
+
+    append text "* ------------------------------------------------------------------\n"
+    append text "* Supply, REF and RET\n"
+    append text "* ------------------------------------------------------------------\n\n"
+    append text [format ".param period = %.6gn\n" [expr {$period * 1e9}]]
+    append text ".param edge = 100p\n"
+    append text [format ".param first_edge = %.6gn\n" [expr {$first_edge * 1e9}]]
+    append text [format ".param search_start = %.6gn\n" [expr {$search_start * 1e9}]]
+    append text [format ".param first_step = %.6g\n\n" [expr {$first_step * 1e12}]]
+    append text ".func wrap(x, span) {x - span * floor(x / span)}\n"
+    append text ".func clock(x) {max(0, min(1, min(wrap(x + edge/2, period), period/2 + edge - wrap(x + edge/2, period)) / edge))}\n\n"
+    append text "Vdd           vdd         0  {vdd}\n"
+    append text "Vref_source   ref_source  0  pulse(0 {vdd} {first_edge - edge/2} {edge} {edge} {period/2 - edge} {period})\n"
+    append text "Bret_source   ret_source  0  V = vdd * clock(time - first_edge - v(phase) * 1p)\n"
+    append text "Xref_buffer   ref_source ref_drive vdd 0  outbuf\n"
+    append text "Xref_route    ref_drive ref 0             route\n"
+    append text "Xret_buffer   ret_source ret_drive vdd 0  outbuf\n"
+    append text "Xret_route    ret_drive ret 0             route\n\n"
+
+    append text "* The phase moves in a 1 ns window that starts 3.5 ns after each REF\n"
+    append text "* edge, once the retimed decision has settled and before RET's next rise.\n"
+    append text "Vwindow       window 0 pulse(0 1 {search_start + 3.5n} 10p 10p 1n {period})\n"
+    append text "Bstep         0 phase I = v(window) * first_step * pow(2, -floor((time - search_start) / period))\n"
+    append text "+                         * (v(up) > vdd/2 ? 1 : -1) * 1p / 1.01n\n"
+    append text "Cphase        phase 0 1p\n"
+    append text ".ic v(phase)=0\n\n"
+
+    append text "* search held high through a code line buffer, so the marker passes\n"
+    append text "Vsearch       search_source 0 {vdd}\n"
+    append text "Xsearch       search_source 0 0 vdd vdd search sky130_fd_sc_hd__buf_2\n\n"
+
+    append text "* ------------------------------------------------------------------\n"
+    append text "* Pins, receivers, detector and divider as in the deskew top\n"
+    append text "* ------------------------------------------------------------------\n\n"
+    append text "* forward leg input on REF, with one inverter as the coarse line's first stage\n"
+    append text "Xref_mux      ref marker_gated search line_in vdd 0 inmux\n"
+    append text "Xline_load    line_in 0 0 vdd vdd line_load sky130_fd_sc_hd__inv_2\n"
+    append text "Xret_load     ret 0 block_pin\n\n"
+    append text "Xrx_a         ref ref_rx vdd 0 rx\n"
+    append text "Xrx_b         ret ret_rx vdd 0 rx\n"
+    append text "Xclkbuf_a     ref_rx 0 0 vdd vdd div_clk sky130_fd_sc_hd__clkbuf_2\n"
+    append text "Xclkbuf_b     ret_rx 0 0 vdd vdd dummy_clk sky130_fd_sc_hd__clkbuf_2\n"
+    append text "Xbbpd         ret_rx ref_rx up vdd 0 bbpd\n"
+    append text "Xload_match   ret_rx 0 0 vdd vdd load_match_out sky130_fd_sc_hd__inv_2\n"
+    append text "Xdiv4         div_clk clk_ctl marker strobe vdd 0 div4\n"
+    append text "Xmarker_gate  marker search 0 0 vdd vdd marker_gated sky130_fd_sc_hd__and2_1\n\n"
+
+    append text "* controller inputs and the strobe buffers of both legs\n"
+    append text "Xctrl_inputs  clk_ctl up clk_ctl_in up_in vdd 0 ctrl_inputs\n"
+    append text "Xstrobe_fwd   strobe 0 0 vdd vdd strobe_fwd sky130_fd_sc_hd__buf_2\n"
+    append text "Xstrobe_ret   strobe 0 0 vdd vdd strobe_near sky130_fd_sc_hd__buf_2\n"
+    append text "Xstrobe_wire  strobe_near strobe_ret 0 route\n\n"
+
+    set vectors {v(ref) v(ret) v(up) v(clk_ctl) v(marker_gated) v(phase)}
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+    append text "save [join $vectors]\n"
+    append text [format "tran 1p %.6gn 0 10p\n" [expr {$stop * 1e9}]]
+    append text "wrdata [file join [bench::env SIGNOFF_DIR] detector.txt] [join $vectors]\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Pin phases of RET against REF and the decisions read for them, from
+# the first searching cycle on, and the edges of REF, clk_ctl and the
+# gated marker after the warm-up.
+proc model::detector_run {warm cycles} {
+    variable period
+    bench::ngspice detector [detector_deck "detector offset and divider timing" $warm $cycles] {detector.txt}
+    set data [measure::read_table [file join [bench::env SIGNOFF_DIR] detector.txt]]
+    set times [measure::column $data time]
+    set half [expr {[bench::vdd] / 2}]
+    set refs [measure::edges $times [measure::column $data v(ref)] $half rise]
+    set rets [measure::edges $times [measure::column $data v(ret)] $half rise]
+    set up [measure::column $data v(up)]
+    if {[llength $refs] < $cycles + 1} {
+        error "model: the detector run has [llength $refs] REF edges, [expr {$cycles + 1}] are needed"
+    }
+
+    set phases {}
+    set decisions {}
+    for {set k $warm} {$k < $cycles} {incr k} {
+        set ref [lindex $refs $k]
+        set ret {}
+        foreach edge $rets {
+            if {abs($edge - $ref) < $period / 2} { set ret $edge }
+        }
+        if {$ret eq ""} {
+            error "model: the detector run has no RET edge near REF edge $k"
+        }
+        lappend phases [expr {$ret - $ref}]
+        set level [lindex [measure::sample_at $times $up [list [lindex $refs $k+1]] -0.5e-9] 0]
+        lappend decisions [expr {$level > $half ? 1 : 0}]
+    }
+
+    set first [lindex $refs $warm]
+    set clocks {}
+    foreach edge [measure::edges $times [measure::column $data v(clk_ctl)] $half rise] {
+        if {$edge > $first} { lappend clocks $edge }
+    }
+    set markers {}
+    foreach edge [measure::edges $times [measure::column $data v(marker_gated)] $half rise] {
+        if {$edge > $first} { lappend markers $edge }
+    }
+    return [dict create phases $phases decisions $decisions \
+        refs [lrange $refs $warm end] clocks $clocks markers $markers]
+}
+
+# ------------------------------------------------------------------
+# Block figures at this corner
+# ------------------------------------------------------------------
+
+proc model::measure_blocks {} {
+    variable period
+    variable warm_cycles
+    variable detector_cycles
+    variable resolution
+
+    set table [leg_table::measure]
+
+    set run [detector_run $warm_cycles $detector_cycles]
+    set divider [divider_timing [dict get $run refs] [dict get $run clocks] [dict get $run markers] $period]
+    set found [transition [dict get $run phases] [dict get $run decisions]]
+    if {[dict get $found width] > $resolution} {
+        error "model: the detector transition is [format %.2f [expr {[dict get $found width] * 1e12}]] ps wide, over [expr {$resolution * 1e12}] ps"
+    }
+    set sweep [lmap phase [dict get $run phases] decision [dict get $run decisions] {
+        list [expr {$phase * 1e12}] $decision
+    }]
+
+    return [dict create \
+        table            $table \
+        offset_ps        [expr {[dict get $found phase] * 1e12}] \
+        offset_width_ps  [expr {[dict get $found width] * 1e12}] \
+        sweep            $sweep \
+        marker_delay_ns  [expr {[dict get $divider marker_delay] * 1e9}] \
+        marker_phase     [dict get $divider marker_phase] \
+        clk_ctl_delay_ns [expr {[dict get $divider clock_delay] * 1e9}]]
+}
+
+# ------------------------------------------------------------------
+# Behavioural loop
+# ------------------------------------------------------------------
+
+# Parameter file of the deck. settings: offset_ps, preset (empty or a
+# dict of coarse fine carry), count_start and run_length in s, vvp.
+proc model::corner_include {blocks settings title} {
+    variable reset_release
+    variable fine_points
+    set table [dict get $blocks table]
+
+    set text "* ------------------------------------------------------------------\n"
+    append text "* loop_corner.inc: $title\n"
+    append text "* ------------------------------------------------------------------\n\n"
+    append text [format ".param offset        = %.3fp\n" [dict get $settings offset_ps]]
+    append text [format ".param marker_delay  = %.4fn\n" [dict get $blocks marker_delay_ns]]
+    append text [format ".param marker_phase  = %d\n" [dict get $blocks marker_phase]]
+    append text [format ".param clk_ctl_delay = %.4fn\n" [dict get $blocks clk_ctl_delay_ns]]
+    append text [format ".param reset_release = %.4gn\n" [expr {$reset_release * 1e9}]]
+    append text [format ".param count_start   = %.6gn\n" [expr {[dict get $settings count_start] * 1e9}]]
+    append text [format ".param run_length    = %.6gn\n\n" [expr {[dict get $settings run_length] * 1e9}]]
+
+    append text "* leg delay in ns at fine 0, by coarse code\n"
+    append text ".func coarse_delay(code) \{pwl(code,\n"
+    set coarse [dict get $table coarse]
+    for {set first 0} {$first < 64} {incr first 8} {
+        set pairs {}
+        for {set code $first} {$code < $first + 8} {incr code} {
+            lappend pairs [format "%d,%.5f" $code [lindex $coarse $code]]
+        }
+        append text "+ [join $pairs {, }][expr {$first < 56 ? "," : ")\}"}]\n"
+    }
+    append text "\n* delay added by the fine code in ns, at the simulated fine codes\n"
+    set pairs {}
+    foreach code $fine_points {
+        lappend pairs [format "%d,%.5f" $code [lindex [dict get $table fine] $code]]
+    }
+    append text ".func fine_delay(code) {pwl(code, [join $pairs {, }])}\n\n"
+
+    set arguments [list "\"[dict get $settings vvp]\""]
+    set preset [dict get $settings preset]
+    if {[dict size $preset]} {
+        foreach key {coarse fine carry} {
+            lappend arguments "\"+preset_$key=[dict get $preset $key]\""
+        }
+    }
+    append text ".model controller d_cosim simulation=\"ivlng\" sim_args=\[[join $arguments { }]\]\n"
+    return $text
+}
+
+# Runs the deck in its own folder under SIGNOFF_DIR, so that its
+# parameter file and waveform table sit beside it.
+proc model::simulate {name include} {
+    variable root
+    set folder [file join [bench::env SIGNOFF_DIR] $name]
+    file mkdir $folder
+    set handle [open [file join $folder loop_corner.inc] w]
+    puts -nonewline $handle $include
+    close $handle
+    set handle [open [file join $root model loop_model.cir]]
+    set deck [read $handle]
+    close $handle
+
+    set previous [pwd]
+    cd $folder
+    try {
+        bench::ngspice [file join $name loop_model] $deck [list [file join $name loop_model.txt]]
+    } finally {
+        cd $previous
+    }
+    return [file join $folder loop_model.txt]
+}
+
+# Figures of one model run from its waveform table. settings: mode
+# (reset or relock) and count_start in s.
+proc model::analyse {path settings} {
+    variable period
+    variable reset_release
+    variable release_edge
+    variable code_delay
+    variable lock_updates
+    variable band_cycles
+    variable tolerance
+
+    set data [measure::read_table $path]
+    set times [measure::column $data time]
+    set end [lindex $times end]
+    set refs [measure::edges $times [measure::column $data v(ref)] 0.5 rise]
+    set mids [measure::edges $times [measure::column $data v(mid)] 0.5 rise]
+    set clocks [measure::edges $times [measure::column $data v(clk_ctl)] 0.5 rise]
+    set skews [measure::skews $refs $mids $period]
+
+    # controller updates whose code has loaded into the legs by the end
+    set mode [dict get $settings mode]
+    if {$mode eq "relock"} {
+        set counted {}
+        foreach edge $clocks {
+            if {$edge > [dict get $settings count_start]} { lappend counted $edge }
+        }
+        if {[llength $counted] < $release_edge + 8} {
+            error "model: only [llength $counted] controller edges after the count start"
+        }
+        set release [lindex $counted $release_edge-1]
+        set updates [lrange $counted $release_edge end]
+    } elseif {$mode eq "reset"} {
+        set release $reset_release
+        set updates $clocks
+    } else {
+        error "model: run mode must be reset or relock, not \"$mode\""
+    }
+    set loaded {}
+    foreach edge $updates {
+        if {$edge + $code_delay < $end} { lappend loaded $edge }
+    }
+    set updates $loaded
+
+    set codes {}
+    foreach coarse [measure::sample_at $times [measure::column $data v(coarse)] $updates $code_delay] \
+            fine [measure::sample_at $times [measure::column $data v(fine)] $updates $code_delay] {
+        lappend codes [list [expr {round($coarse)}] [expr {round($fine)}]]
+    }
+    set decisions [lmap value [measure::sample_at $times [measure::column $data v(up)] $updates -0.3e-9] {
+        expr {$value > 0.5 ? 1 : 0}
+    }]
+    set locks [lmap value [measure::sample_at $times [measure::column $data v(lock)] $updates 1e-9] {
+        expr {$value > 0.5 ? 1 : 0}
+    }]
+    set carry [expr {round([lindex [measure::column $data v(carry)] end])}]
+
+    set result [dict create release_time $release updates $updates codes $codes \
+        decisions $decisions locks $locks skews $skews carry $carry]
+
+    if {$mode eq "relock"} {
+        dict set result relock_cycles [measure::relock_cycles $skews $release $period $band_cycles $tolerance]
+    }
+
+    # lock, dither pair and latency over the updates from LOCK on
+    set lock [lock_time $times [measure::column $data v(lock)] $release]
+    dict set result locked [expr {$lock ne ""}]
+    if {$lock eq ""} {
+        return $result
+    }
+    dict set result lock_time_us [expr {$lock * 1e6}]
+    set first [lsearch -exact $locks 1]
+    set tracked [lrange $codes $first end]
+    set pair [dither_pair $tracked $carry [expr {min($lock_updates, [llength $tracked])}]]
+    dict set result dither $pair
+    lassign [dict get $pair lower] lock_coarse lock_fine
+    dict set result lock_coarse $lock_coarse
+    dict set result lock_fine $lock_fine
+    set values [lmap code $tracked {expr {[lindex $code 0] * $carry + [lindex $code 1]}}]
+    dict set result latency [measure::decision_latency $values [lrange $decisions $first end] 3]
+    return $result
+}
+
+# options: mode (reset or relock), name (run folder), offset_ps (in
+# place of the measured offset), preset (dict coarse fine carry, for a
+# relock), updates_after (relock length in updates after the release).
+proc model::run {blocks options} {
+    variable root
+    variable period
+    variable reset_length
+    variable count_start
+    variable release_edge
+    variable updates_after
+
+    set mode [expr {[dict exists $options mode] ? [dict get $options mode] : "reset"}]
+    set name [expr {[dict exists $options name] ? [dict get $options name] : "model_$mode"}]
+    set offset [expr {[dict exists $options offset_ps] ? [dict get $options offset_ps] : [dict get $blocks offset_ps]}]
+    set vvp [file join $root build rtl deskew_ctrl_cosim.vvp]
+    if {![file readable $vvp]} { error "model: $vvp is missing; run make rtl" }
+
+    set settings [dict create mode $mode offset_ps $offset vvp $vvp preset {}]
+    if {$mode eq "reset"} {
+        # count_start beyond the run, so CTRL is never written
+        dict set settings count_start [expr {2 * $reset_length}]
+        dict set settings run_length $reset_length
+    } elseif {$mode eq "relock"} {
+        if {![dict exists $options preset]} { error "model: a relock needs a preset" }
+        set after [expr {[dict exists $options updates_after] ? [dict get $options updates_after] : $updates_after}]
+        dict set settings preset [dict get $options preset]
+        dict set settings count_start $count_start
+        dict set settings run_length [expr {$count_start + ($release_edge + $after + 1) * 4 * $period}]
+    } else {
+        error "model: run mode must be reset or relock, not \"$mode\""
+    }
+
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "this corner"}]
+    set include [corner_include $blocks $settings "model parameters, $mode run at $corner"]
+    set result [analyse [simulate $name $include] $settings]
+    dict set result folder [file join [bench::env SIGNOFF_DIR] $name]
+    return $result
+}

@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------
+* ctrl_inputs.spice: the controller's input cells and their wires
+* ------------------------------------------------------------------
+
+.subckt ctrl_inputs clk_ctl up clk_ctl_in up_in VDD VSS
+
+* clock tree root
+Xstub_clk clk_ctl clk_ctl_far VSS stub
+Xroot_clk clk_ctl_far VSS VSS VDD VDD clk_ctl_in sky130_fd_sc_hd__clkbuf_2
+
+* decision input buffer
+Xstub_up up up_far VSS stub
+Xinput_up up_far VSS VSS VDD VDD up_in sky130_fd_sc_hd__buf_2
+
+.ends ctrl_inputs
