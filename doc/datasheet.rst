@@ -18,7 +18,7 @@ reference pin (REF). Both legs always take the same code. The loop cannot
 observe a difference between the legs, so every skew figure is untrimmed.
 
 Each leg contains an input multiplexer, 64 coarse stages of about 136 ps at
-tt (line bench, ``.ci/run`` of commit decf2c7), a balanced 64-way tap multiplexer in reflected Gray order, a fine
+tt (line bench, ``.ci/run`` of commit 670c9a6), a balanced 64-way tap multiplexer in reflected Gray order, a fine
 section of 63 switched unit loads spanning more than two coarse steps, an
 output buffer and its own RC rail filter. A code register in each leg loads
 the coarse and fine codes together on the leg's own output edge, or on a

@@ -108,16 +108,20 @@ in the ``.ci/run`` of commit decf2c7.
        the 25-minute budget.
      - About 3 minutes to read the deck and 3.3 s a simulated nanosecond for
        about 2,450 transistors, for a 465 ns run.
-     - Not fixed. The overrun stands in ``signoff/pending``, and the two-run
-       form that the specification allows is the next step.
+     - The run was cut to 385 ns from an exact four-code error, which takes
+       32.7, 30.6 and 38.5 minutes at tt, ss and ff (``.ci/run`` of commit
+       670c9a6). That is still over, so the overrun stands in
+       ``signoff/pending`` and the two-run form that the specification
+       allows is the next step.
 
 2. Making the loop exact
 ========================
 
 The controller was given carry calibration and its own testbench, the model
 was fitted to the blocks at each corner, and the relock run was made to start
-from an exact four-code error. The failures met are below, with the run that
-showed each.
+from an exact four-code error. The failures met are below. Their figures
+come from ``signoff sim`` runs of the working tree made while the benches
+were changed, ahead of commit 670c9a6, which CI does not repeat.
 
 .. list-table::
    :header-rows: 1

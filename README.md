@@ -30,37 +30,63 @@ into midpoint skew that the loop cannot see.
 ## 2. Results
 
 The table gives each figure of the specification with the run that made it
-and whether it comes from the model, the schematic (transistors from the
-xschem netlists with estimated wire loads) or an extracted layout. No block
-is drawn yet. Rows not yet met or not yet built are in `signoff/pending`.
+and whether it comes from the model, the schematic (kit transistors from the
+xschem netlists with junction areas and estimated wire loads) or an
+extracted layout. No block is drawn yet. Rows not yet met or not yet built
+are in `signoff/pending`.
 
-The figures below come from one `.ci/run` on a clean clone of commit decf2c7
-(`signoff run signoff/deskew.toml`, 2026-12-20), all on the schematic: kit
-transistors from the xschem netlists with junction areas and estimated wire
-loads. The line bench measures one leg with its real source and load, and
-the loop bench runs the whole loop on transistors with the controller
-co-simulated, from standby four fine steps off lock.
+Every figure below comes from one `.ci/run` on a clean clone of commit
+670c9a6 (`signoff run signoff/deskew.toml`, 2026-12-20). The line bench
+measures one leg with its real source and load. The model bench fits the
+behavioural loop to the leg, detector and divider simulated at the same
+corner and runs it from reset. The loop bench runs the whole loop on
+transistors with the controller co-simulated, released from standby four
+codes above the dither code where it settles, and runs the model's
+four-code relock beside it.
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench | source |
 |---|---|---|---|---|---|---|
-| leg delay, minimum code | at most 4.25 ns | 1.27 ns | 1.72 ns | 0.96 ns | line | schematic |
-| leg delay, maximum code | at least 5.75 ns | 10.16 ns | 13.56 ns | 8.03 ns | line | schematic |
+| leg delay, minimum code | at most 4.25 ns | 1.27 ns | 1.74 ns | 0.94 ns | line | schematic |
+| leg delay, maximum code | at least 5.75 ns | 10.17 ns | 13.62 ns | 8.01 ns | line | schematic |
 | fine range | at least 1.2 coarse steps (own row 2.3) | 2.70 | 2.35 | 2.81 | line | schematic |
+| lock time from reset | at most 3 us | 1.34 us | 1.28 us | 1.56 us | model | model |
+| relock across a carry (own row) | at most 40 cycles | 14 | 18 | 18 | model | model |
 | lock | reaches and holds lock | locked (1) | locked (1) | locked (1) | loop | schematic |
-| midpoint skew, mean at lock | within ±25 ps | -8.2 ps | -8.2 ps | -0.8 ps | loop | schematic |
-| relock from a four-step error | at most 40 cycles | 26 | 31 | 13 | loop | schematic |
-| dither at the midpoint | at most 30 ps pp | 12.4 ps | 16.0 ps | 13.7 ps | loop | schematic |
+| initial error of the relock (own row) | exactly 4 codes | 4 | 4 | 4 | loop | schematic |
+| midpoint skew, mean at lock | within ±25 ps | -9.4 ps | -13.1 ps | -2.8 ps | loop | schematic |
+| relock from a four-step error | at most 40 cycles | 14 | 14 | 14 | loop | schematic |
+| dither at the midpoint | at most 30 ps pp | 12.5 ps | 4.7 ps | 8.5 ps | loop | schematic |
+| model against transistors on the relock | at most 20% | 0% (14 and 14) | 0% (14 and 14) | 0% (14 and 14) | loop | model and schematic |
+| MID rises missing or extra (own row) | none | 0 | 0 | 0 | loop | schematic |
+| shortest MID high and low time (own rows) | at least 2 ns | 2.67, 2.31 ns | 2.58, 2.41 ns | 2.43, 2.56 ns | loop | schematic |
 | decision latency | one update | 1 | 1 | 1 | loop | schematic |
-| loop bench CPU time | 25 minutes (budget) | 36.9 min | 35.1 min | 44.3 min | loop | |
+| controller testbench failures | none | 0 | | | logic | RTL |
+| loop bench CPU time | 25 minutes (budget) | 32.7 min | 30.6 min | 38.5 min | loop | |
 
-The behavioural loop (`make model`) locks from reset in 1.20 us at tt. Its
-leg delays are the architecture's first-cut estimates, not tables fitted to
-the line bench, so it does not yet stand for the lock-time row. Supply
-jitter, mismatch skew, power, lock time, model agreement, the controller's
-bench and flow, and random jitter have no bench yet.
+The controller's own testbench (`logic`, 18 cases in Icarus around a
+behavioural round trip, with the reset test) reports no failure. Its planted
+fault, a carry calibration that takes one LSB too many off CARRY, is caught
+by that bench.
+
+Supply jitter, mismatch skew, power, the controller's flow and random
+jitter have no bench yet. The loop bench takes over 30 minutes of CPU a
+corner, so the two-run form that the specification allows is still to be
+built (`loop_cpu` in `signoff/pending`). The same relock at tt run 80 ns
+longer (`make loop-long`, 465 ns, a working-tree run ahead of commit
+670c9a6 whose transistor deck and preset equal the committed ones) gave the
+same skew (-9.35 ps), dither (12.51 ps) and relock (14 cycles).
+
+The loop bench's preset sits four codes above the code where the
+transistors settle. That code lies 2 and 3 codes below the model's at tt
+and ss and 1 code above it at ff (`loop.preset_correction_codes`). The
+model holds no difference between the two legs' loads, which is the likely
+cause, not yet shown by a run. In the model's relock across a carry the
+path is 5 codes at ss and ff instead of 4, because the calibrated CARRY is
+one step off there.
 
 The tuning curve and the relock transient at tt are plotted below. Both
-plots are made by `scripts/plots.tcl` (`make plots`) from that run.
+plots are made by `scripts/plots.tcl` (`make plots`, which needs gnuplot)
+from the same CI run.
 
 ![Leg delay against code at tt](doc/tuning_tt_027C_1v80.png)
 
@@ -71,6 +97,9 @@ plots are made by `scripts/plots.tcl` (`make plots`) from that run.
 | command | what it does |
 |---|---|
 | `make demo` | runs the transistor loop bench at the typical corner and prints its figures |
+| `make logic` | runs the controller's self-checking testbench |
+| `make model` | runs the behavioural loop from reset with the parameters in `model/loop_corner.inc` |
+| `make loop-long` | runs the loop bench at tt 80 ns longer than in CI |
 | `make test` | builds the netlists and the co-simulation image from source, runs the unit tests, the controller smoke runs and the behavioural loop, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what CI runs) |
 
 The project needs the `signoff` command of this machine. It judges every
@@ -92,18 +121,18 @@ one coarse step at every corner. The codes hold exactly in standby and do not
 droop with leakage, they can be read and written through registers, and the
 behavioural model can use code tables measured on the transistors. The price
 is a quantised phase (one fine step is a few picoseconds) and a bang-bang
-loop that dithers over one or two steps.
+loop that dithers over one to three steps.
 
 ## 5. Files
 
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics (rx, bbpd, div4, inmux, coarse_line, tap_mux, code_reg, fine_load, outbuf, rail) |
-| `spice/` | SPICE levels: route, leg and the deskew top |
+| `spice/` | SPICE levels and estimated wires: route and controller stub, supply strap, block pin, controller input cells, leg and the deskew top |
 | `rtl/` | controller and its co-simulation wrapper |
 | `model/` | behavioural loop with the co-simulated controller |
-| `benches/` | line and loop benches |
+| `benches/` | line, model, loop and logic benches |
 | `scripts/` | measurement procedures |
-| `tests/` | unit tests and the controller smoke decks |
+| `tests/` | unit tests, the controller smoke decks and the planted faults |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `doc/` | datasheet, design review table and design failure notes |
