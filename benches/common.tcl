@@ -86,6 +86,25 @@ proc bench::standalone {bench arguments cells} {
         SIGNOFF_TEMP       $temp]
 }
 
+# Controller co-simulation
+
+# The d_cosim model of the controller image, with a relock preset (dict
+# of coarse, fine and carry) when one is given. ngspice folds the string
+# parameters of a model to lower case, so a path with a capital letter
+# would leave the controller dead with only a warning.
+proc bench::cosim_model {name vvp preset} {
+    if {$vvp ne [string tolower $vvp]} {
+        error "bench: the co-simulation image path $vvp has a capital letter, which ngspice folds away"
+    }
+    set arguments [list "\"$vvp\""]
+    if {[dict size $preset]} {
+        foreach key {coarse fine carry} {
+            lappend arguments "\"+preset_$key=[dict get $preset $key]\""
+        }
+    }
+    return ".model $name d_cosim simulation=\"ivlng\" sim_args=\[[join $arguments { }]\]\n"
+}
+
 # ngspice run
 
 # Runs one deck in batch mode and returns its log. Any ngspice error, a

@@ -592,6 +592,16 @@ module logic_tb;
                restarted_at, search_lock_ns / 1000.0, search_error, lock_ns / 1000.0, why));
     endtask
 
+    // eight updates with the codes held and no search
+    task automatic watch_held(input int held_coarse, input int held_fine,
+                              inout bit moved, inout int searched);
+        for (int k = 0; k < 8; k++) begin
+            @(negedge clk);
+            if (coarse_now() != held_coarse || fine != held_fine) moved = 1'b1;
+            if (search) searched++;
+        end
+    endtask
+
     // Enable toggled while standby is held, by the pin and by CTRL
     task automatic case_enable_in_standby();
         bit passed, moved;
@@ -604,8 +614,6 @@ module logic_tb;
             report("enable_in_standby", 1'b0, $sformatf("no lock to start from: %s", why));
             return;
         end
-        held_coarse = coarse_now();
-        held_fine = fine;
         moved = 1'b0;
 
         // pin held
@@ -616,11 +624,7 @@ module logic_tb;
         write_reg(ADDR_CTRL, 8'h04);
         updates(3);
         write_reg(ADDR_CTRL, 8'h05);
-        for (int k = 0; k < 8; k++) begin
-            @(negedge clk);
-            if (coarse_now() != held_coarse || fine != held_fine) moved = 1'b1;
-            if (search) searched++;
-        end
+        watch_held(held_coarse, held_fine, moved, searched);
         read_reg(ADDR_STATUS, status);
         if (status[6:4] != STATE_TRACK) moved = 1'b1;
         standby_pin = 1'b0;
@@ -636,11 +640,7 @@ module logic_tb;
         write_reg(ADDR_CTRL, 8'h06);
         updates(3);
         write_reg(ADDR_CTRL, 8'h07);
-        for (int k = 0; k < 8; k++) begin
-            @(negedge clk);
-            if (coarse_now() != held_coarse || fine != held_fine) moved = 1'b1;
-            if (search) searched++;
-        end
+        watch_held(held_coarse, held_fine, moved, searched);
         release_ctrl();
         wait_lock(40, release_ns, lock_ns);
         observe(16);

@@ -66,7 +66,9 @@ proc preset_of {count coarse} {
 # The model's dither pair and CARRY after a lock from reset set the held
 # code. The model relocks from four codes above its own dither pair and
 # the transistors from four above theirs, which lies the correction away,
-# so both settling times are of a four-code relock.
+# so both settling times are of a four-code relock. The model needs no
+# wait for its rails and is released on the second controller edge, in
+# the same divider phase as the fourth.
 set first [model::run $blocks [dict create mode reset name model_first]]
 if {![dict get $first locked]} { error "loop: the model did not lock from reset" }
 set model_low [dict get $first dither lower]

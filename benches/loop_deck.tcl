@@ -19,13 +19,7 @@ proc loop_deck::controller {vvp preset} {
     append text "* ------------------------------------------------------------------\n\n"
     append text ".model ctrl_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)\n"
     append text ".model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)\n"
-    set args [list \"$vvp\"]
-    if {[dict size $preset]} {
-        foreach key {coarse fine carry} {
-            lappend args "\"+preset_$key=[dict get $preset $key]\""
-        }
-    }
-    append text ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[[join $args { }]\]\n\n"
+    append text "[bench::cosim_model ctrl $vvp $preset]\n"
 
     set analog_in {rst_a standby_a up_in clk_ctl_in we_a addr2_a addr1_a addr0_a
         data7_a data6_a data5_a data4_a data3_a data2_a data1_a data0_a}

@@ -411,14 +411,7 @@ proc model::corner_include {blocks settings title} {
     }
     append text ".func fine_delay(code) {pwl(code, [join $pairs {, }])}\n\n"
 
-    set arguments [list "\"[dict get $settings vvp]\""]
-    set preset [dict get $settings preset]
-    if {[dict size $preset]} {
-        foreach key {coarse fine carry} {
-            lappend arguments "\"+preset_$key=[dict get $preset $key]\""
-        }
-    }
-    append text ".model controller d_cosim simulation=\"ivlng\" sim_args=\[[join $arguments { }]\]\n"
+    append text [bench::cosim_model controller [dict get $settings vvp] [dict get $settings preset]]
     return $text
 }
 

@@ -157,14 +157,17 @@ cancels. During calibration the fine code saturates at 0 and 63 and never
 carries. Tracking starts at the second point and moves the fine code one LSB
 per update. At either end of the fine range the coarse code steps and the
 fine code moves by CARRY. The loop dithers over 1 LSB with no decision
-latency, 3 LSB with one update and 5 LSB with two.
+latency, 3 LSB with one update and 5 LSB with two (logic bench, ``.ci/run``
+of commit 670c9a6).
 
 In standby the codes hold and LOCK is cleared, whatever CTRL's enable bit
 does until the release. COARSE and FINE can be written, and the codes walk
 to them one step per update. A release through CTRL acts on the CLK_CTL edge
 that registers the write. It resumes tracking only if a search has passed
-since reset and the codes lie within 3 CARRY steps (at most 1.09 ns of round
-trip at ss, under a quarter period) of those of the last locked update.
+since reset and the codes lie within 3 CARRY steps of those of the last
+locked update. Three of the largest coarse steps at ss (183.6 ps, line
+bench, ``.ci/run`` of commit 670c9a6) in both legs are 1.1 ns of round
+trip, under a quarter period.
 Otherwise the search restarts from code 0, so a release can never lock the
 loop one period off.
 

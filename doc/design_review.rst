@@ -14,7 +14,7 @@ specification, working concrete cases through it at the worst corner. A second
 reading of the plan added the cases numbered C1 to C5, which were not
 simulated by the readers and are checked here by the shortest run that shows
 them. The first landing was then read against its own runs (R1 to R10), and
-the changed plan once more (P1 to P5). Each row gives the failing case, its severity, the fix in the design and
+the changed plan once more (P1 to P5). AS is what that reading also saw. Each row gives the failing case, its severity, the fix in the design and
 the test or run that covers it. A run named as later work is not built yet and
 its item stands in ``signoff/pending``.
 
@@ -173,9 +173,10 @@ its item stands in ``signoff/pending``.
        release: LOCK rises at a 5.0 ns round trip.
      - serious
      - At the release the codes are compared with those of the last locked
-       update. A move of more than 3 CARRY steps either way (at most 1.09 ns
-       of round trip at ss, under a quarter period) restarts the search from
-       code 0.
+       update. A move of more than 3 CARRY steps either way restarts the
+       search from code 0. Three of the largest coarse steps at ss (183.6 ps,
+       line bench, ``.ci/run`` of commit 670c9a6) in both legs are 1.1 ns of
+       round trip, under a quarter period.
      - Logic bench case ``far_writes`` (moves of -18, +18, +2, -3, +4 and two
        +3 in a row, none locks a period off).
    * - R4
@@ -282,3 +283,16 @@ its item stands in ``signoff/pending``.
      - During calibration the fine code saturates at 0 and 63 and never
        carries.
      - Logic bench case ``carry_sweep_latency_2``.
+   * - AS
+     - The relock run took 35 to 44 minutes of CPU a corner, and the loop
+       bench measured the whole code table where the relock needs only the
+       codes near lock.
+     - serious
+     - The run was cut to 385 ns. The whole table is kept, because the
+       model's lock from reset, which sets the held code, needs every coarse
+       code, and the 64 coarse delays come from one run at coarse 63. The
+       run is still over 30 minutes a corner, and the two-run form is not
+       built.
+     - Loop bench ``loop.cpu_s`` at every corner (32.7, 30.6 and 38.5
+       minutes, ``.ci/run`` of commit 670c9a6). Listed as ``loop_cpu`` in
+       ``signoff/pending``.

@@ -142,8 +142,9 @@ were changed, ahead of commit 670c9a6, which CI does not repeat.
        only warned.
      - ngspice folds a model's string parameters to lower case, so the
        co-simulation image was not found.
-     - ``bench::ngspice`` fails a run whose log says the image could not be
-       opened or that the co-simulator's port counts do not match.
+     - ``bench::cosim_model`` refuses an image path with a capital letter,
+       and ``bench::ngspice`` fails a run whose log says the image could not
+       be opened or that the co-simulator's port counts do not match.
    * - The first exact relock run at tt (held at 27/16 from the code table's
        lock code 27/12) settled at 27/9, an initial error of 7 codes.
      - The code table leaves out the detector and receivers' offset and the
@@ -161,3 +162,10 @@ were changed, ahead of commit 670c9a6, which CI does not repeat.
      - The warm run at the held code starts from the rail level that the
        code table's warm run found, and the release waits for the fourth
        controller edge (about 82 ns) instead of the second.
+   * - The model relocked in 6, 1 and 18 cycles at tt, ss and ff against 14
+       on transistors (57, 93 and 29% apart).
+     - The model was preset at the transistors' held code, which for the
+       model was a relock of 2, 1 and 5 codes, not 4.
+     - The model relocks from four codes above its own dither code and the
+       transistors from four above theirs, 14 cycles in both at every
+       corner (``.ci/run`` of commit 670c9a6).

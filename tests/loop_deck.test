@@ -242,4 +242,12 @@ test loop_deck-1.7 {the deck co-simulates the controller with the preset} -body 
 } -result {1 1}
 
 file delete -force $cases
+test loop_deck-2.1 {the controller model carries the preset in order} -body {
+    bench::cosim_model ctrl /work/build/d.vvp [dict create carry 23 fine 13 coarse 27]
+} -result ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"/work/build/d.vvp\" \"+preset_coarse=27\" \"+preset_fine=13\" \"+preset_carry=23\"\]\n"
+
+test loop_deck-2.2 {an image path with a capital letter fails} -body {
+    bench::cosim_model ctrl /work/Build/d.vvp {}
+} -returnCodes error -match glob -result {*capital letter*}
+
 cleanupTests
