@@ -3,11 +3,15 @@
 # ------------------------------------------------------------------
 
 PDK_ROOT  ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD     := build
 
 LEAVES    := rx bbpd div4 inmux coarse_line tap_mux code_reg fine_load outbuf rail
 NETLISTS  := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+DETECTOR  := $(BUILD)/detector/detector.spice
+LAYOUT    := $(BUILD)/detector/detector.gds
 
 RTL       := rtl/deskew_ctrl.sv rtl/deskew_ctrl_cosim.sv
 COSIM     := $(BUILD)/rtl/deskew_ctrl_cosim.vvp
@@ -15,9 +19,9 @@ COSIM     := $(BUILD)/rtl/deskew_ctrl_cosim.vvp
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl logic unit smoke model signoff test demo loop-long plots clean
+.PHONY: all netlists layout rtl logic unit smoke model signoff test demo loop-long crossings plots clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # ------------------------------------------------------------------
 # Leaf netlists
@@ -32,6 +36,25 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# ------------------------------------------------------------------
+# Detector cell
+# ------------------------------------------------------------------
+
+netlists: $(DETECTOR)
+
+# schematic of the drawn cell: its leaves, then the SPICE level
+$(DETECTOR): $(BUILD)/xschem/rx.spice $(BUILD)/xschem/bbpd.spice spice/detector.spice
+	@mkdir -p $(@D)
+	{ echo "* detector.spice: written by make from rx, bbpd and spice/detector.spice"; cat $^; } > $@
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/detector.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/detector.tcl > magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
+	@test -s $@
 
 # ------------------------------------------------------------------
 # Controller co-simulation image
@@ -84,6 +107,18 @@ demo: all
 loop-long: all
 	LOOP_UPDATES_AFTER=18 signoff sim signoff/deskew.toml loop --corner tt_027C_1v80
 
+# each block's shortest bench once at the crossings of the ranges; a
+# bench that fails there is kept in the table
+CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rc_low,ff_n40C_1v89_rc_high
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	-signoff sim benches/crossings/deskew.toml line --corner $(CROSSINGS) \
+	  --out $(BUILD)/crossings/deskew > $(BUILD)/crossings/deskew.log 2>&1
+	-signoff sim benches/crossings/detector.toml detector --corner $(CROSSINGS) \
+	  --out $(BUILD)/crossings/detector > $(BUILD)/crossings/detector.log 2>&1
+	tclsh scripts/crossings.tcl $(BUILD)/crossings $(CROSSINGS) > doc/crossings.rst
+
 clean:
 	rm -rf $(BUILD)
 
@@ -91,3 +126,4 @@ clean:
 plots:
 	tclsh scripts/plots.tcl $(BUILD)/signoff/deskew/spec/line/tt_027C_1v80/leg_table.txt \
 	  $(BUILD)/signoff/deskew/spec/loop/tt_027C_1v80/loop.txt tt_027C_1v80 doc
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/detector_layout.png

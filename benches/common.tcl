@@ -65,6 +65,9 @@ proc bench::standalone {bench arguments cells} {
     puts $handle ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     foreach cell $cells {
         set path [file join $bench::root build xschem $cell.spice]
+        if {$cell eq "detector"} {
+            set path [file join $bench::root build detector detector.spice]
+        }
         if {![file readable $path]} { error "$bench: $path is missing; run make netlists" }
         set source [open $path]
         puts $handle [read $source]

@@ -5,7 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_lib.tcl]
 
-set cells {rx bbpd div4 inmux coarse_line tap_mux code_reg fine_load outbuf rail}
+set cells {detector div4 inmux coarse_line tap_mux code_reg fine_load outbuf rail}
 
 if {![info exists ::env(SIGNOFF_HEADER)]} {
     bench::standalone model $argv $cells

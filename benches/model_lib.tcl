@@ -211,12 +211,16 @@ proc model::carry_case {coarse_delays fine_delays coarse period} {
 # Detector and divider deck
 # ------------------------------------------------------------------
 
-# REF and RET come from two sources through copies of the output buffer
-# and route. RET's source leads or lags REF's by the voltage on node
-# phase (1 V a picosecond), which a successive approximation on the
-# detector's decisions moves once a cycle, by first_step and then half
-# the step before, starting after the warm-up cycles.
-proc model::detector_deck {title warm cycles} {
+# The fixture is benches/detector.cir. Its cells come from the sign-off
+# netlist, and fixtures (a list of SPICE files) adds the cells that a
+# configuration without them needs. With no phases, a successive
+# approximation on the decisions moves the phase once a cycle, by
+# first_step and then half the step before. Otherwise the phase takes
+# each of phases (s) in turn, one a cycle. Either moves in a 1 ns window
+# that starts 3.5 ns after each REF edge, once the retimed decision has
+# settled and before RET's next rise.
+proc model::detector_deck {title warm cycles fixtures {phases {}}} {
+    variable here
     variable period
     variable first_edge
     variable first_step
@@ -225,63 +229,38 @@ proc model::detector_deck {title warm cycles} {
 
     set text "* $title\n\n"
     append text [bench::includes]
+    foreach path $fixtures {
+        append text ".include $path\n"
+    }
     foreach file {route.spice block_pin.spice ctrl_inputs.spice} {
         append text ".include [bench::spice $file]\n"
     }
     append text "\n"
-    append text ".option method=trap klu\n\n"
-
-    append text "* ------------------------------------------------------------------\n"
-    append text "* Supply, REF and RET\n"
-    append text "* ------------------------------------------------------------------\n\n"
-    append text [format ".param period = %.6gn\n" [expr {$period * 1e9}]]
-    append text ".param edge = 100p\n"
-    append text [format ".param first_edge = %.6gn\n" [expr {$first_edge * 1e9}]]
+    append text [format ".param period       = %.6gn\n" [expr {$period * 1e9}]]
+    append text ".param edge         = 100p\n"
+    append text [format ".param first_edge   = %.6gn\n" [expr {$first_edge * 1e9}]]
     append text [format ".param search_start = %.6gn\n" [expr {$search_start * 1e9}]]
-    append text [format ".param first_step = %.6g\n\n" [expr {$first_step * 1e12}]]
-    append text ".func wrap(x, span) {x - span * floor(x / span)}\n"
-    append text ".func clock(x) {max(0, min(1, min(wrap(x + edge/2, period), period/2 + edge - wrap(x + edge/2, period)) / edge))}\n\n"
-    append text "Vdd           vdd         0  {vdd}\n"
-    append text "Vref_source   ref_source  0  pulse(0 {vdd} {first_edge - edge/2} {edge} {edge} {period/2 - edge} {period})\n"
-    append text "Bret_source   ret_source  0  V = vdd * clock(time - first_edge - v(phase) * 1p)\n"
-    append text "Xref_buffer   ref_source ref_drive vdd 0  outbuf\n"
-    append text "Xref_route    ref_drive ref 0             route\n"
-    append text "Xret_buffer   ret_source ret_drive vdd 0  outbuf\n"
-    append text "Xret_route    ret_drive ret 0             route\n\n"
+    append text [format ".param first_step   = %.6g\n\n" [expr {$first_step * 1e12}]]
+    append text ".include [file join $here detector.cir]\n\n"
 
-    append text "* The phase moves in a 1 ns window that starts 3.5 ns after each REF\n"
-    append text "* edge, once the retimed decision has settled and before RET's next rise.\n"
-    append text "Vwindow       window 0 pulse(0 1 {search_start + 3.5n} 10p 10p 1n {period})\n"
-    append text "Bstep         0 phase I = v(window) * first_step * pow(2, -floor((time - search_start) / period))\n"
-    append text "+                         * (v(up) > vdd/2 ? 1 : -1) * 1p / 1.01n\n"
-    append text "Cphase        phase 0 1p\n"
-    append text ".ic v(phase)=0\n\n"
-
-    append text "* search held high through a code line buffer, so the marker passes\n"
-    append text "Vsearch       search_source 0 {vdd}\n"
-    append text "Xsearch       search_source 0 0 vdd vdd search sky130_fd_sc_hd__buf_2\n\n"
-
-    append text "* ------------------------------------------------------------------\n"
-    append text "* Pins, receivers, detector and divider as in the deskew top\n"
-    append text "* ------------------------------------------------------------------\n\n"
-    append text "* forward leg input on REF, with one inverter as the coarse line's first stage\n"
-    append text "Xref_mux      ref marker_gated search line_in vdd 0 inmux\n"
-    append text "Xline_load    line_in 0 0 vdd vdd line_load sky130_fd_sc_hd__inv_2\n"
-    append text "Xret_load     ret 0 block_pin\n\n"
-    append text "Xrx_a         ref ref_rx vdd 0 rx\n"
-    append text "Xrx_b         ret ret_rx vdd 0 rx\n"
-    append text "Xclkbuf_a     ref_rx 0 0 vdd vdd div_clk sky130_fd_sc_hd__clkbuf_2\n"
-    append text "Xclkbuf_b     ret_rx 0 0 vdd vdd dummy_clk sky130_fd_sc_hd__clkbuf_2\n"
-    append text "Xbbpd         ret_rx ref_rx up vdd 0 bbpd\n"
-    append text "Xload_match   ret_rx 0 0 vdd vdd load_match_out sky130_fd_sc_hd__inv_2\n"
-    append text "Xdiv4         div_clk clk_ctl marker strobe vdd 0 div4\n"
-    append text "Xmarker_gate  marker search 0 0 vdd vdd marker_gated sky130_fd_sc_hd__and2_1\n\n"
-
-    append text "* controller inputs and the strobe buffers of both legs\n"
-    append text "Xctrl_inputs  clk_ctl up clk_ctl_in up_in vdd 0 ctrl_inputs\n"
-    append text "Xstrobe_fwd   strobe 0 0 vdd vdd strobe_fwd sky130_fd_sc_hd__buf_2\n"
-    append text "Xstrobe_ret   strobe 0 0 vdd vdd strobe_near sky130_fd_sc_hd__buf_2\n"
-    append text "Xstrobe_wire  strobe_near strobe_ret 0 route\n\n"
+    if {![llength $phases]} {
+        append text "Vwindow window 0 pulse(0 1 {search_start + 3.5n} 10p 10p 1n {period})\n"
+        append text "Bstep   0 phase I = v(window) * first_step * pow(2, -floor((time - search_start) / period))\n"
+        append text "+                   * (v(up) > vdd/2 ? 1 : -1) * 1p / 1.01n\n"
+        append text "Cphase  phase 0 1p\n"
+        append text ".ic v(phase)=0\n\n"
+    } else {
+        set points [list 0 [format %.4g [expr {[lindex $phases 0] * 1e12}]]]
+        set previous [lindex $phases 0]
+        set change [expr {$search_start + 3.5e-9}]
+        foreach phase [lrange $phases 1 end] {
+            lappend points [format %.6gn [expr {$change * 1e9}]] [format %.4g [expr {$previous * 1e12}]]
+            lappend points [format %.6gn [expr {($change + 1e-9) * 1e9}]] [format %.4g [expr {$phase * 1e12}]]
+            set previous $phase
+            set change [expr {$change + $period}]
+        }
+        append text "Vphase  phase 0 pwl([join $points])\n\n"
+    }
 
     set vectors {v(ref) v(ret) v(up) v(clk_ctl) v(marker_gated) v(phase)}
     append text ".control\n"
@@ -290,18 +269,23 @@ proc model::detector_deck {title warm cycles} {
     append text "set wr_vecnames\n"
     append text "save [join $vectors]\n"
     append text [format "tran 1p %.6gn 0 10p\n" [expr {$stop * 1e9}]]
-    append text "wrdata [file join [bench::env SIGNOFF_DIR] detector.txt] [join $vectors]\n"
+    append text "wrdata [file join [bench::env SIGNOFF_DIR] [run_name $phases].txt] [join $vectors]\n"
     append text ".endc\n.end\n"
     return $text
+}
+
+proc model::run_name {phases} {
+    return [expr {[llength $phases] ? "detector_sweep" : "detector"}]
 }
 
 # Pin phases of RET against REF and the decisions read for them, from
 # the first searching cycle on, and the edges of REF, clk_ctl and the
 # gated marker after the warm-up.
-proc model::detector_run {warm cycles} {
+proc model::detector_run {warm cycles {fixtures {}} {phases {}}} {
     variable period
-    bench::ngspice detector [detector_deck "detector offset and divider timing" $warm $cycles] {detector.txt}
-    set data [measure::read_table [file join [bench::env SIGNOFF_DIR] detector.txt]]
+    set name [run_name $phases]
+    bench::ngspice $name [detector_deck "detector offset and divider timing" $warm $cycles $fixtures $phases] [list $name.txt]
+    set data [measure::read_table [file join [bench::env SIGNOFF_DIR] $name.txt]]
     set times [measure::column $data time]
     set half [expr {[bench::vdd] / 2}]
     set refs [measure::edges $times [measure::column $data v(ref)] $half rise]
@@ -344,32 +328,33 @@ proc model::detector_run {warm cycles} {
 # Block figures at this corner
 # ------------------------------------------------------------------
 
+# Decision transition of the detector run, held to the resolution.
+proc model::detector_offset {run} {
+    variable resolution
+    set found [transition [dict get $run phases] [dict get $run decisions]]
+    if {[dict get $found width] > $resolution} {
+        error "model: the detector transition is [format %.2f [expr {[dict get $found width] * 1e12}]] ps wide, over [expr {$resolution * 1e12}] ps"
+    }
+    return [dict create \
+        offset_ps       [expr {[dict get $found phase] * 1e12}] \
+        offset_width_ps [expr {[dict get $found width] * 1e12}]]
+}
+
 proc model::measure_blocks {} {
     variable period
     variable warm_cycles
     variable detector_cycles
-    variable resolution
 
     set table [leg_table::measure]
 
     set run [detector_run $warm_cycles $detector_cycles]
     set divider [divider_timing [dict get $run refs] [dict get $run clocks] [dict get $run markers] $period]
-    set found [transition [dict get $run phases] [dict get $run decisions]]
-    if {[dict get $found width] > $resolution} {
-        error "model: the detector transition is [format %.2f [expr {[dict get $found width] * 1e12}]] ps wide, over [expr {$resolution * 1e12}] ps"
-    }
-    set sweep [lmap phase [dict get $run phases] decision [dict get $run decisions] {
-        list [expr {$phase * 1e12}] $decision
-    }]
 
-    return [dict create \
+    return [dict merge [detector_offset $run] [dict create \
         table            $table \
-        offset_ps        [expr {[dict get $found phase] * 1e12}] \
-        offset_width_ps  [expr {[dict get $found width] * 1e12}] \
-        sweep            $sweep \
         marker_delay_ns  [expr {[dict get $divider marker_delay] * 1e9}] \
         marker_phase     [dict get $divider marker_phase] \
-        clk_ctl_delay_ns [expr {[dict get $divider clock_delay] * 1e9}]]
+        clk_ctl_delay_ns [expr {[dict get $divider clock_delay] * 1e9}]]]
 }
 
 # ------------------------------------------------------------------

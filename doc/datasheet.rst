@@ -178,3 +178,41 @@ Both rail filters and both leg grounds must be fed from one star point at the
 control block, through equal straps. The block's clock pin is expected to
 load MID with about 100 fF, which a kit capacitor on RET matches. The return
 leg and its route must mirror the forward ones in length, layer and load.
+
+6. Detector layout
+==================
+
+Receivers A and B, the bang-bang detector, the divider's clock buffer and
+the loads that match it on receiver B are drawn as one cell, ``detector``,
+by ``layout/detector.tcl`` in Magic. The receivers are mirror images at the
+two ends of the cell, with equal wires to the detector's clock and data
+inputs. The detector's sampler and its set-reset latch are mirrored about
+the tail device. Every figure of the loop, mismatch and search benches uses
+the cell's extracted netlist (capacitance only).
+
+The cell's size and its offset at each corner are given below. The offset is
+the phase of RET against REF at the cell's pins at which the decision turns,
+positive when RET must arrive late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - size
+     - 63.18 × 10.34 um (659.0 um²)
+     -
+     -
+   * - offset, extracted
+     - -5.32 ps
+     - -9.71 ps
+     - -2.54 ps
+   * - offset, schematic
+     - -5.99 ps
+     - -9.45 ps
+     - -3.67 ps
+
+.. image:: detector_layout.png
+   :width: 100%

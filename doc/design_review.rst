@@ -63,9 +63,11 @@ its item stands in ``signoff/pending``.
      - Each leg's code register loads coarse and fine together, on its own
        edge in tracking and on the common strobe in the search. Written codes
        are applied one step per update.
-     - Line bench loads every code on the leg's own edge. The code-step and
-       carry runs of the line bench and the search-mode transistor run are
-       later work.
+     - Line bench loads every code on the leg's own edge. The search bench
+       loads five codes on the common strobe at every corner and reads both
+       legs' registers at each marker launch and capture edge (own row
+       ``search_register_errors``). The code-step and carry runs of the
+       line bench are later work.
    * - DR5
      - A locked leg is 5 ns of CMOS gates, so 20 mV of ripple gives 80 to
        117 ps of jitter against the 100 ps limit.
@@ -104,7 +106,13 @@ its item stands in ``signoff/pending``.
      - Kit cells are slowest cold, a corner that CI does not run.
      - minor
      - Blocks with kit cells also run at the slow and cold crossing.
-     - Crossing runs are later work.
+     - ``make crossings`` runs the line bench and the detector bench (with
+       the divider in its fixture) at ss_n40C_1v71, ff_125C_1v71 and with
+       the passives against the transistors. Its table is
+       ``doc/crossings.rst``, and every row held there. The smallest fine
+       step there is -0.44 ps at ff_n40C_1v89_rc_high, from the fitted bit
+       weights, so the fine code is not monotonic at that crossing by a
+       tenth of an LSB. No row bounds it.
    * - C1
      - With a fine range of 1.5 coarse steps, carry calibration has no
        solution for fine codes 22 to 41, and a later carry jumps the midpoint
@@ -139,7 +147,10 @@ its item stands in ``signoff/pending``.
      - serious
      - A short transistor run in search mode with div4, both legs and the
        detector, codes either side of 2T loaded by strobe.
-     - Later work, listed in ``signoff/pending``.
+     - Search bench at every corner, with the extracted detector: own rows
+       ``search_decision_below`` (1), ``search_decision_above`` (0),
+       ``search_capture_margin`` (at least 1 ns),
+       ``search_register_errors`` and ``search_marker_misses`` (none).
    * - C5
      - CARRY measured in 4-LSB steps can be 6 too large, so relock across a
        carry takes 44 cycles.

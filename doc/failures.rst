@@ -169,3 +169,53 @@ were changed, ahead of commit 670c9a6, which CI does not repeat.
      - The model relocks from four codes above its own dither code and the
        transistors from four above theirs, 14 cycles in both at every
        corner (``.ci/run`` of commit 670c9a6).
+
+3. Drawing the detector
+=======================
+
+The receivers, the detector and their matching loads were drawn in Magic as
+one cell, and its extracted netlist went back into the loop. The failures met
+are below. Their figures come from ``signoff sim`` runs of the working tree
+while the layout was drawn, ahead of the commit that adds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first drawn cell, clean in DRC and LVS, gave an offset of
+       -26.7 ps at tt against -6.0 ps for the schematic, outside the
+       row's ±18 ps.
+     - The sampler's two sides saw different wiring. The clock coupled
+       1.28 fF into the data side's drain node and 0.73 fF into the clock
+       side's, the data wire ran past the retiming latches, and sample and
+       sample_b differed by 0.34 fF to ground.
+     - The sampler and its set-reset latch are drawn as mirror images about
+       the tail device's gate, the master latch on the clock side and the
+       slave on the data side so both wires pass the same length of latch,
+       and the nets that cross the sampler run on met3 at equal distance
+       from both halves. The offset is -5.3, -9.7 and -2.5 ps at tt, ss and
+       ff (extracted), within 1.1 ps of the schematic's.
+   * - With that first cell the transistor loop at tt never turned: the
+       decision stayed 0 and the midpoint walked 75 ps early in 385 ns.
+     - A run with the phase stepped 10 ps a cycle from 60 ps late to 180 ps
+       early and back showed the first cell reading 1 only between 29 and
+       119 ps early, and 0 again beyond. The phase search of the offset
+       bench stays within 128 ps of zero and never reached that region.
+     - The mirrored cell reads 1 at every early phase of the same run. The
+       detector bench now also steps the phase from 1 ns early to 1 ns
+       late, one phase a cycle, and counts the decisions on the wrong side
+       of the transition (own row ``decision_sweep``, none allowed).
+   * - The first mismatch samples failed their own checks: the two cycles
+       measured differed by 2.5 ps, and a register read at the launch of
+       the first measured edge found the code still loading.
+     - Both legs start from an operating point with unloaded rails, whose
+       slow settling moves the leg difference by a few picoseconds a cycle
+       when the legs are mismatched. The register loads on the leg's own
+       edge, which leaves the line just after the next reference edge.
+     - Both legs take the same reference edge so that a common drift drops
+       out, the two measured cycles are averaged and a spread over 5 ps
+       voids the sample, and the register is read a nanosecond ahead of each
+       measured MID edge.

@@ -238,6 +238,69 @@ proc measure::skews {ref_edges mid_edges period} {
     return $pairs
 }
 
+# Mean time by which each of the last count edges of a follows the
+# nearest edge of b, within a quarter period. The differences must agree
+# to within spread.
+proc measure::paired_difference {a_edges b_edges period count spread} {
+    foreach name {a_edges b_edges} {
+        foreach edge [set $name] {
+            if {![string is double -strict $edge]} {
+                error "measure: $name holds \"$edge\", which is not a time"
+            }
+        }
+    }
+    if {[llength $a_edges] < $count} {
+        error "measure: [llength $a_edges] edges to pair, $count are needed"
+    }
+    set differences {}
+    foreach a [lrange $a_edges end-[expr {$count - 1}] end] {
+        set nearest {}
+        foreach b $b_edges {
+            if {abs($b - $a) < $period / 4 && ($nearest eq "" || abs($b - $a) < abs($nearest - $a))} {
+                set nearest $b
+            }
+        }
+        if {$nearest eq ""} {
+            error "measure: no edge within a quarter period of the edge at $a s"
+        }
+        lappend differences [expr {$a - $nearest}]
+    }
+    if {[peak_to_peak $differences] > $spread} {
+        error "measure: the paired differences ([join $differences {, }] s) spread over more than $spread s"
+    }
+    return [mean $differences]
+}
+
+# Decisions on the wrong side of a transition: each phase below it must
+# read 1 and each phase above it 0.
+proc measure::decision_errors {phases decisions transition} {
+    if {[llength $phases] == 0 || [llength $phases] != [llength $decisions]} {
+        error "measure: [llength $phases] phases against [llength $decisions] decisions"
+    }
+    set errors 0
+    foreach phase $phases decision $decisions {
+        if {![string is double -strict $phase] || $decision ni {0 1}} {
+            error "measure: phase \"$phase\" with decision \"$decision\" is not a reading"
+        }
+        if {$decision != ($phase < $transition)} { incr errors }
+    }
+    return $errors
+}
+
+# Mean spacing of clock edges in reference periods.
+proc measure::divide_ratio {clock_edges period} {
+    if {[llength $clock_edges] < 2} {
+        error "measure: [llength $clock_edges] clock edges, 2 or more are needed for a ratio"
+    }
+    foreach edge $clock_edges {
+        if {![string is double -strict $edge]} {
+            error "measure: clock edge \"$edge\" is not a time"
+        }
+    }
+    set span [expr {[lindex $clock_edges end] - [lindex $clock_edges 0]}]
+    return [expr {$span / ([llength $clock_edges] - 1) / $period}]
+}
+
 # ------------------------------------------------------------------
 # Statistics
 # ------------------------------------------------------------------
@@ -452,4 +515,226 @@ proc measure::decision_latency {codes decisions max_lag} {
         }
     }
     error "measure: no lag from 0 to $max_lag explains the decisions by one code threshold"
+}
+
+# ------------------------------------------------------------------
+# Search mode
+# ------------------------------------------------------------------
+
+proc measure::require_numbers {name values} {
+    variable number
+    foreach value $values {
+        if {![regexp $number $value]} {
+            error "measure: $name holds \"$value\", which is not a number"
+        }
+    }
+}
+
+# Logic level of each sample, 1 above three quarters of vdd and 0 below
+# a quarter. A sample in between is no decision at all.
+proc measure::logic_levels {values vdd} {
+    require_numbers samples $values
+    require_numbers vdd [list $vdd]
+    if {![llength $values]} {
+        error "measure: no samples to read logic levels from"
+    }
+    set levels {}
+    foreach value $values {
+        if {$value > 0.75 * $vdd} {
+            lappend levels 1
+        } elseif {$value < 0.25 * $vdd} {
+            lappend levels 0
+        } else {
+            error "measure: a sample of [format %.3f $value] V lies between the logic levels"
+        }
+    }
+    return $levels
+}
+
+# Least time between a capture edge and a change of the captured signal.
+# The ends of the run count as changes, because nothing is known of the
+# signal beyond them.
+proc measure::capture_margin {captures changes start end} {
+    require_numbers "capture edges" $captures
+    require_numbers changes $changes
+    require_numbers "run limits" [list $start $end]
+    if {![llength $captures]} {
+        error "measure: no capture edges to take a margin at"
+    }
+    if {$end <= $start} {
+        error "measure: the run ends at [format %.4g $end] s, not after its start at [format %.4g $start] s"
+    }
+    set margin Inf
+    foreach capture $captures {
+        if {$capture < $start || $capture > $end} {
+            error "measure: capture edge at [format %.4g $capture] s lies outside the run"
+        }
+        foreach change [concat $start $changes $end] {
+            set margin [expr {min($margin, abs($capture - $change))}]
+        }
+    }
+    return $margin
+}
+
+# The 1-to-0 step of decisions read at codes that rise by one a cycle.
+# The decisions must read 1 up to the step and 0 after it.
+proc measure::search_step {codes decisions} {
+    if {[llength $codes] != [llength $decisions]} {
+        error "measure: [llength $codes] codes against [llength $decisions] decisions"
+    }
+    if {[llength $codes] < 2} {
+        error "measure: a search step needs at least 2 codes"
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code]} {
+            error "measure: code \"$code\" is not a whole number"
+        }
+    }
+    foreach previous [lrange $codes 0 end-1] code [lrange $codes 1 end] {
+        if {$code != $previous + 1} {
+            error "measure: code $code follows $previous, not one above it"
+        }
+    }
+    foreach decision $decisions {
+        if {$decision ni {0 1}} {
+            error "measure: decision \"$decision\" is neither 0 nor 1"
+        }
+    }
+    set first_zero [lsearch -exact $decisions 0]
+    if {$first_zero < 0 || 1 ni $decisions} {
+        error "measure: the decisions show no 1-to-0 step ($decisions)"
+    }
+    if {1 in [lrange $decisions $first_zero end]} {
+        error "measure: the decisions are not monotone ($decisions)"
+    }
+    return [dict create last_one [lindex $codes $first_zero-1] first_zero [lindex $codes $first_zero]]
+}
+
+# Time from the reference edge that launches each marker to the first
+# return rise after it. A marker must follow its reference edge within
+# half a period, and its return must arrive within span.
+proc measure::round_trips {ref_edges launches returns period span} {
+    foreach name {ref_edges launches returns} {
+        require_numbers [string map {_ " "} $name] [set $name]
+    }
+    require_numbers "period and span" [list $period $span]
+    if {![llength $launches]} {
+        error "measure: no marker launches to time"
+    }
+    set trips {}
+    foreach launch $launches {
+        set index [lsearch -sorted -increasing -real -bisect $ref_edges $launch]
+        if {$index < 0 || $launch - [lindex $ref_edges $index] >= $period / 2.0} {
+            error "measure: the marker at [format %.4g $launch] s has no reference edge within half a period before it"
+        }
+        set ref [lindex $ref_edges $index]
+        set trip {}
+        foreach edge $returns {
+            if {$edge > $launch} {
+                if {$edge - $launch <= $span} { set trip [expr {$edge - $ref}] }
+                break
+            }
+        }
+        if {$trip eq ""} {
+            error "measure: the marker at [format %.4g $launch] s does not return within [format %.4g $span] s"
+        }
+        lappend trips $trip
+    }
+    return $trips
+}
+
+# Indices of the last value under limit - band and the first over
+# limit + band in a rising list. A value inside the band is passed over.
+proc measure::either_side {values limit band} {
+    require_numbers values $values
+    require_numbers "limit and band" [list $limit $band]
+    if {$band < 0} {
+        error "measure: the band must not be negative, not $band"
+    }
+    if {[llength $values] < 2} {
+        error "measure: at least 2 values are needed either side of a limit"
+    }
+    foreach previous [lrange $values 0 end-1] value [lrange $values 1 end] {
+        if {$value <= $previous} {
+            error "measure: the values do not rise ($previous then $value)"
+        }
+    }
+    set below -1
+    set above -1
+    set index 0
+    foreach value $values {
+        if {$value < $limit - $band} { set below $index }
+        if {$value > $limit + $band && $above < 0} { set above $index }
+        incr index
+    }
+    if {$below < 0 || $above < 0} {
+        error "measure: the values do not lie more than $band either side of $limit"
+    }
+    return [list $below $above]
+}
+
+# Windows from every divide-th reference edge, starting at edge first,
+# to the next such edge, that do not hold exactly one MID rise.
+proc measure::marker_misses {ref_edges mid_rises first divide} {
+    require_numbers "reference edges" $ref_edges
+    require_numbers "MID rises" $mid_rises
+    if {![string is integer -strict $divide] || $divide < 1} {
+        error "measure: the division must be a whole number of at least 1, not \"$divide\""
+    }
+    if {![string is integer -strict $first] || $first < 0} {
+        error "measure: the first launch edge must be a whole number of at least 0, not \"$first\""
+    }
+    set misses 0
+    set windows 0
+    for {set index $first} {$index + $divide < [llength $ref_edges]} {incr index $divide} {
+        set start [lindex $ref_edges $index]
+        set end [lindex $ref_edges $index+$divide]
+        incr windows
+        set count 0
+        foreach rise $mid_rises {
+            if {$rise >= $start && $rise < $end} { incr count }
+        }
+        if {$count != 1} { incr misses }
+    }
+    if {$windows == 0} {
+        error "measure: no whole window of $divide reference cycles from edge $first"
+    }
+    return $misses
+}
+
+# Words whose sampled bits differ from the word sent or lie between the
+# logic levels. bit_value_lists holds one list a bit, MSB first, with one
+# sample for each word sent.
+proc measure::register_errors {sent bit_value_lists vdd} {
+    require_numbers vdd [list $vdd]
+    if {![llength $sent]} {
+        error "measure: no words sent to compare"
+    }
+    set width [llength $bit_value_lists]
+    foreach word $sent {
+        if {![string is integer -strict $word] || $word < 0 || $word >= (1 << $width)} {
+            error "measure: word \"$word\" does not fit in $width bits"
+        }
+    }
+    foreach bit $bit_value_lists {
+        require_numbers "bit samples" $bit
+        if {[llength $bit] != [llength $sent]} {
+            error "measure: [llength $bit] samples of a bit against [llength $sent] words"
+        }
+    }
+    set errors 0
+    set index 0
+    foreach word $sent {
+        set position [expr {$width - 1}]
+        set wrong 0
+        foreach bit $bit_value_lists {
+            set value [lindex $bit $index]
+            set want [expr {($word >> $position) & 1}]
+            if {$want ? $value < 0.75 * $vdd : $value > 0.25 * $vdd} { set wrong 1 }
+            incr position -1
+        }
+        incr errors $wrong
+        incr index
+    }
+    return $errors
 }

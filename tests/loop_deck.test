@@ -10,6 +10,12 @@ source [file join $root benches common.tcl]
 source [file join $root benches loop_deck.tcl]
 
 set leaves {rx bbpd div4 inmux coarse_line tap_mux code_reg fine_load outbuf rail}
+
+# The detector's schematic file holds rx and bbpd below its SPICE level.
+set files [list [file join $root build detector detector.spice]]
+foreach leaf [lrange $leaves 2 end] {
+    lappend files [file join $root build xschem $leaf.spice]
+}
 set cases [file join $root tests cases loop_deck]
 file mkdir $cases
 
@@ -124,8 +130,7 @@ proc walk {subckts name reached_var foreign_var} {
 
 set netlist [file join $cases cells.spice]
 set handle [open $netlist w]
-foreach leaf $leaves {
-    set path [file join $root build xschem $leaf.spice]
+foreach path $files {
     if {![file readable $path]} { error "loop_deck.test: $path is missing; run make netlists" }
     set source [open $path]
     puts $handle [read $source]

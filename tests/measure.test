@@ -487,4 +487,54 @@ test measure-13.5 {a garbled code fails} -body {
     measure::initial_error 640 {639 638 x 636 635 636 637 636} 8
 } -returnCodes error -match glob -result {*not a whole number*}
 
+# ------------------------------------------------------------------
+# Paired edge difference and divide ratio
+# ------------------------------------------------------------------
+
+test measure-14.1 {a late by 30 ps on the last two edges} -body {
+    measure::paired_difference {5.03e-9 10.03e-9 15.031e-9} {5e-9 10e-9 15e-9 15.5e-9} 5e-9 2 2e-12
+} -match approx -result 3.05e-11
+
+test measure-14.2 {b late gives a negative difference} -body {
+    measure::paired_difference {5e-9 10e-9} {5.02e-9 10.02e-9} 5e-9 2 1e-12
+} -match approx -result -2e-11
+
+test measure-14.3 {differences that spread too far fail} -body {
+    measure::paired_difference {5.01e-9 10.03e-9} {5e-9 10e-9} 5e-9 2 5e-12
+} -returnCodes error -match glob -result {*spread over*}
+
+test measure-14.4 {an edge with no partner fails} -body {
+    measure::paired_difference {5e-9 10e-9} {5e-9 11.5e-9} 5e-9 2 5e-12
+} -returnCodes error -match glob -result {*no edge within*}
+
+test measure-14.5 {too few edges or a garbled time fail} -body {
+    list [catch {measure::paired_difference {5e-9} {5e-9} 5e-9 2 5e-12}] \
+         [catch {measure::paired_difference {5e-9 x} {5e-9 10e-9} 5e-9 2 5e-12}]
+} -result {1 1}
+
+test measure-14.6 {four reference periods between clock edges} -body {
+    list [measure::divide_ratio {1e-9 21e-9 41e-9 61e-9} 5e-9] \
+         [measure::divide_ratio {1e-9 11e-9 21e-9} 5e-9]
+} -match approx -result {4 2}
+
+test measure-14.7 {one clock edge or a garbled one fails} -body {
+    list [catch {measure::divide_ratio {1e-9} 5e-9}] [catch {measure::divide_ratio {1e-9 x} 5e-9}]
+} -result {1 1}
+
+test measure-14.8 {decisions on the right side of the transition} -body {
+    list [measure::decision_errors {-80e-12 -40e-12 40e-12 80e-12} {1 1 0 0} -5e-12] \
+         [measure::decision_errors {-80e-12 -40e-12 40e-12 80e-12} {1 0 0 1} -5e-12] \
+         [measure::decision_errors {-80e-12 -40e-12 40e-12 80e-12} {0 0 1 1} -5e-12]
+} -result {0 2 4}
+
+test measure-14.9 {the transition sets the side} -body {
+    list [measure::decision_errors {-30e-12 -20e-12} {1 1} -25e-12] \
+         [measure::decision_errors {-30e-12 -20e-12} {1 0} -25e-12]
+} -result {1 0}
+
+test measure-14.10 {unequal lists or a garbled decision fail} -body {
+    list [catch {measure::decision_errors {-1e-12 1e-12} {1} 0}] \
+         [catch {measure::decision_errors {-1e-12 1e-12} {1 x} 0}]
+} -result {1 1}
+
 cleanupTests

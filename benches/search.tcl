@@ -1,0 +1,251 @@
+# ------------------------------------------------------------------
+# search.tcl: transistor search run across the 2T crossing
+# ------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $here leg_table.tcl]
+source [file join $here loop_deck.tcl]
+source [file join $here .. scripts measure.tcl]
+
+set cells {detector div4 inmux coarse_line tap_mux code_reg fine_load outbuf rail}
+
+if {![info exists ::env(SIGNOFF_HEADER)]} {
+    bench::standalone search $argv $cells
+}
+
+# reference as in search.sp
+set period_ns      5.0
+set first_edge_ns  1.0
+set divide         4
+
+set code_delay_ns  1.0
+set codes_below    2
+set codes_above    2
+
+# A round trip closer to 2T than the specification's detector offset
+# limit may read either way, so the codes either side are taken outside
+# that band.
+set offset_band    18e-12
+
+# Last code reading 1 in the standalone runs of this bench at each corner
+# (tclsh benches/search.tcl --corner NAME, nominal passives). The scan
+# runs from codes_below under it to codes_above over it.
+set crossing_estimate {
+    tt_027C_1v80  26
+    ss_125C_1v71  16
+    ff_n40C_1v89  36
+}
+
+# ------------------------------------------------------------------
+# Codes and timing
+# ------------------------------------------------------------------
+
+set corner [bench::env SIGNOFF_CORNER]
+if {![dict exists $crossing_estimate $corner]} {
+    error "search: no crossing estimate for corner $corner"
+}
+set estimate [dict get $crossing_estimate $corner]
+set codes {}
+for {set code [expr {$estimate - $codes_below}]} {$code <= $estimate + $codes_above} {incr code} {
+    lappend codes $code
+}
+set cycles [llength $codes]
+set vdd [bench::vdd]
+set half [expr {$vdd / 2}]
+set period [expr {$period_ns * 1e-9}]
+
+# The run ends half a nanosecond after the reference edge that closes
+# the last marker window, which also leaves about 4 ns after the last
+# capture for the margin.
+set stop_ns [expr {$first_edge_ns + ($divide * $cycles + 1) * $period_ns + 0.5}]
+
+proc word_of {coarse} {
+    return [expr {[leg_table::gray $coarse] << 6}]
+}
+
+# A new code is driven code_delay_ns after the reference edge that raises
+# the controller clock, just after the controller has read the previous
+# decision, as the controller writes it. The first code is driven from
+# the start.
+proc code_sources {codes} {
+    global period_ns first_edge_ns divide code_delay_ns
+    set text ""
+    for {set bit 11} {$bit >= 0} {incr bit -1} {
+        set points {}
+        set previous {}
+        set cycle 0
+        foreach code $codes {
+            set level [expr {([word_of $code] >> $bit) & 1 ? "{vdd}" : "0"}]
+            if {$previous eq ""} {
+                lappend points 0 $level
+            } elseif {$level ne $previous} {
+                set change [expr {$first_edge_ns + $cycle * $divide * $period_ns + $code_delay_ns}]
+                lappend points [format %.3fn [expr {$change - 0.05}]] $previous
+                lappend points [format %.3fn [expr {$change + 0.05}]] $level
+            }
+            set previous $level
+            incr cycle
+        }
+        append text [format "Vcode%-3d code%-3d 0  pwl(%s)\n" $bit $bit [join $points]]
+    }
+    return $text
+}
+
+# ------------------------------------------------------------------
+# Starting state
+# ------------------------------------------------------------------
+
+# Both legs start from the operating point of one leg at code 0/0, with
+# the rail unloaded. The marker loads the rail with a quarter of the
+# reference's edges, so the rail settles near that point, not at the
+# loaded level of the code table.
+set runs [list [dict create name leg_start coarse 0 fine 0 stop 0]]
+set start [leg_table::operating_point \
+    [bench::ngspice leg_start [leg_table::deck "search bench, leg starting state" $runs {} {}]]]
+set initial [concat [loop_deck::divider_phase] \
+    [loop_deck::leg_state [dict create start $start rail {start {}}]]]
+
+# ------------------------------------------------------------------
+# Search run
+# ------------------------------------------------------------------
+
+set dir [bench::env SIGNOFF_DIR]
+set text "* ------------------------------------------------------------------\n"
+append text "* search_corner.inc: search run at $corner\n"
+append text "* ------------------------------------------------------------------\n\n"
+append text [bench::includes]
+foreach file {route.spice strap.spice block_pin.spice ctrl_inputs.spice leg.spice deskew.spice} {
+    append text ".include [bench::spice $file]\n"
+}
+append text [format "\n.param stop_time = %.3fn\n\n" $stop_ns]
+append text "* coarse codes [join $codes {, }] at fine 0, Gray coded\n"
+append text [code_sources $codes]
+append text "\n"
+foreach line $initial {
+    append text "$line\n"
+}
+set handle [open [file join $dir search_corner.inc] w]
+puts -nonewline $handle $text
+close $handle
+
+set handle [open [file join $here search.sp]]
+set deck [read $handle]
+close $handle
+set previous [pwd]
+cd $dir
+try {
+    bench::ngspice search $deck {search.txt}
+} finally {
+    cd $previous
+}
+
+# ------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------
+
+set data [measure::read_table [file join $dir search.txt]]
+set time [measure::column $data time]
+foreach {name column} {
+    ref_edges     v(ref)
+    mid_rises     v(mid)
+    ret_rises     v(xdut.ret)
+    launches      v(xdut.marker_gated)
+    strobes       v(xdut.strobe)
+    clock_rises   v(clk_ctl_in)
+} {
+    set $name [measure::edges $time [measure::column $data $column] $half rise]
+}
+set up_in [measure::column $data v(up_in)]
+set up_changes [lsort -real [concat \
+    [measure::edges $time $up_in $half rise] [measure::edges $time $up_in $half fall]]]
+
+# Cycle k loads its code on strobe k, launches its marker on the next
+# reference edge and is read on the next controller edge.
+if {[llength $strobes] < $cycles} {
+    error "search: [llength $strobes] strobes in the run, $cycles are needed"
+}
+set strobes [lrange $strobes 0 $cycles-1]
+set captures {}
+set cycle_launches {}
+foreach strobe $strobes {
+    set capture {}
+    foreach edge $clock_rises {
+        if {$edge > $strobe} { set capture $edge; break }
+    }
+    if {$capture eq "" || $capture - $strobe < 3 * $period || $capture - $strobe > $divide * $period} {
+        error "search: no controller edge three to four periods after the strobe at [format %.4g $strobe] s"
+    }
+    lappend captures $capture
+    set launch {}
+    foreach edge $launches {
+        if {$edge > $strobe} { set launch $edge; break }
+    }
+    if {$launch eq "" || $launch - $strobe > $period} {
+        error "search: no marker within a period after the strobe at [format %.4g $strobe] s"
+    }
+    lappend cycle_launches $launch
+}
+
+# ------------------------------------------------------------------
+# Decisions and the crossing
+# ------------------------------------------------------------------
+
+set decisions [measure::logic_levels [measure::sample_at $time $up_in $captures 0] $vdd]
+set trips [measure::round_trips $ref_edges $cycle_launches $ret_rises $period [expr {$divide * $period}]]
+
+puts "code  round trip (ns)  decision"
+foreach code $codes trip $trips decision $decisions {
+    puts [format "%4d  %15.4f  %8d" $code [expr {$trip * 1e9}] $decision]
+}
+
+set step [measure::search_step $codes $decisions]
+set margin [measure::capture_margin $captures $up_changes [lindex $time 0] [lindex $time end]]
+
+# every code under the crossing must read 1 and every code over it 0
+lassign [measure::either_side $trips [expr {2 * $period}] $offset_band] below above
+set decision_below [tcl::mathfunc::min {*}[lrange $decisions 0 $below]]
+set decision_above [tcl::mathfunc::max {*}[lrange $decisions $above end]]
+
+# ------------------------------------------------------------------
+# Code registers and marker
+# ------------------------------------------------------------------
+
+# Both legs' registers are read as the marker is launched and again at
+# the controller edge that reads the decision, before the next load. The
+# return leg's strobe comes over the route, so its register settles up to
+# 1.9 ns after the strobe (ss), only 0.8 ns before the launch.
+set sent {}
+set moments {}
+foreach code $codes launch $cycle_launches capture $captures {
+    lappend sent [word_of $code] [word_of $code]
+    lappend moments $launch $capture
+}
+set register_errors 0
+foreach leg {xfwd xret} {
+    set bits {}
+    foreach side {coarse fine} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend bits [measure::sample_at $time [measure::column $data v(xdut.$leg.${side}_q$bit)] $moments 0]
+        }
+    }
+    incr register_errors [measure::register_errors $sent $bits $vdd]
+}
+
+set first_launch [lsearch -sorted -increasing -real -bisect $ref_edges [lindex $cycle_launches 0]]
+set marker_misses [measure::marker_misses $ref_edges $mid_rises $first_launch $divide]
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+bench::figure estimate_code        $estimate                                %d
+bench::figure crossing_code        [dict get $step last_one]                %d
+bench::figure decision_below       $decision_below                          %d
+bench::figure decision_above       $decision_above                          %d
+bench::figure round_trip_below_ns  [expr {[lindex $trips $below] * 1e9}]    %.4f
+bench::figure round_trip_above_ns  [expr {[lindex $trips $above] * 1e9}]    %.4f
+bench::figure capture_margin_ns    [expr {$margin * 1e9}]                   %.3f
+bench::figure register_errors      $register_errors                         %d
+bench::figure marker_misses        $marker_misses                           %d
+bench::figure cpu_s                [bench::cpu_seconds]                     %.1f

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------
+# crossings.tcl: result table of the crossing runs
+# ------------------------------------------------------------------
+
+# usage: tclsh scripts/crossings.tcl RUNS CORNERS
+# RUNS holds, for each configuration, the folder that signoff sim wrote
+# (--out RUNS/NAME) and its printed output RUNS/NAME.log. CORNERS is the
+# comma-separated list of crossing corners.
+
+lassign $argv runs corner_list
+if {$corner_list eq ""} { error "usage: crossings.tcl RUNS CORNERS" }
+set corners [split $corner_list ,]
+set configurations {deskew detector}
+
+proc read_lines {path} {
+    if {![file readable $path]} { error "crossings: $path is missing; run make crossings" }
+    set handle [open $path]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    return $lines
+}
+
+# ------------------------------------------------------------------
+# Figures and verdicts
+# ------------------------------------------------------------------
+
+set rows {}
+set figures {}
+foreach configuration $configurations {
+    set log [read_lines [file join $runs $configuration.log]]
+
+    # a row that no run measured still has its verdict in the log
+    foreach line $log {
+        if {[regexp {^row (\S+), ([^:]+)} $line -> row verdict]} {
+            dict set rows $configuration/$row verdict $verdict
+            dict set rows $configuration/$row values {}
+        }
+    }
+    foreach line $log {
+        if {[regexp {^(\S+) (\S+): (.*failed.*)$} $line -> bench corner message]} {
+            lappend failures "$configuration, $bench at $corner: $message"
+        } elseif {[regexp {^(\S+) (\S+): ([a-z_]+=\S+(, [a-z_]+=\S+)*)$} $line -> bench corner printed]} {
+            foreach pair [split $printed ,] {
+                lassign [split [string trim $pair] =] name value
+                if {![string is double -strict $value]} {
+                    error "crossings: $bench at $corner printed $name as \"$value\""
+                }
+                dict set figures $bench.$name $corner $value
+            }
+        }
+    }
+
+    set table [file join $runs $configuration spec values.csv]
+    set lines [read_lines $table]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "crossings: $table has an unknown header"
+    }
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] row corner value unit netlist
+        if {![dict exists $rows $configuration/$row]} {
+            error "crossings: row $row of $table has no verdict in the log"
+        }
+        if {![string is double -strict $value]} {
+            error "crossings: row $row at $corner has the value \"$value\""
+        }
+        dict set rows $configuration/$row values $corner $value
+        dict set rows $configuration/$row unit $unit
+        dict set rows $configuration/$row netlist $netlist
+    }
+}
+if {![dict size $rows]} { error "crossings: no row in the runs under $runs" }
+
+# ------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------
+
+puts ".. ------------------------------------------------------------------"
+puts ".. crossings.rst: results at the crossings, written by make crossings"
+puts ".. ------------------------------------------------------------------"
+puts ""
+puts "========================"
+puts "Results at the crossings"
+puts "========================"
+puts ""
+puts "This file is written by \`\`make crossings\`\` (scripts/crossings.tcl) from the"
+puts "runs in build/crossings, and is replaced each time the target runs."
+puts ""
+puts "Each block's shortest bench ran once at the crossings of the supply and"
+puts "temperature ranges and with the passives against the transistors: the line"
+puts "bench for the legs, and the detector bench for the receivers, the detector"
+puts "and the divider in its fixture. The verdict is the one that signoff sim"
+puts "printed for the row over these corners."
+puts ""
+puts ".. list-table::"
+puts "   :header-rows: 1"
+puts ""
+puts "   * - row"
+foreach corner $corners { puts "     - $corner" }
+puts "     - unit"
+puts "     - verdict"
+dict for {key row} $rows {
+    set name [lindex [split $key /] 1]
+    puts "   * - $name"
+    foreach corner $corners {
+        if {[dict exists $row values $corner]} {
+            puts "     - [dict get $row values $corner]"
+        } else {
+            puts "     - no value"
+        }
+    }
+    puts "     - [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]"
+    puts "     - [dict get $row verdict]"
+}
+puts ""
+puts "Every figure that the benches printed at the crossings:"
+puts ""
+puts ".. list-table::"
+puts "   :header-rows: 1"
+puts ""
+puts "   * - figure"
+foreach corner $corners { puts "     - $corner" }
+dict for {name values} $figures {
+    puts "   * - $name"
+    foreach corner $corners {
+        puts "     - [expr {[dict exists $values $corner] ? [dict get $values $corner] : "no value"}]"
+    }
+}
+puts ""
+if {[info exists failures]} {
+    puts "Runs that failed:"
+    puts ""
+    foreach failure $failures { puts "- $failure" }
+} else {
+    puts "No run failed."
+}

@@ -100,6 +100,8 @@ from the same CI run.
 | `make logic` | runs the controller's self-checking testbench |
 | `make model` | runs the behavioural loop from reset with the parameters in `model/loop_corner.inc` |
 | `make loop-long` | runs the loop bench at tt 80 ns longer than in CI |
+| `make layout` | draws the detector cell in Magic from `layout/detector.tcl` (`build/detector/detector.gds`) |
+| `make crossings` | runs the line and detector benches at the crossings of the ranges and writes `doc/crossings.rst` |
 | `make test` | builds the netlists and the co-simulation image from source, runs the unit tests, the controller smoke runs and the behavioural loop, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what CI runs) |
 
 The project needs the `signoff` command of this machine. It judges every
@@ -108,7 +110,8 @@ figure against the specification's limits. Only a last line of
 failed is listed in `signoff/pending`.
 
 The EDA tools (ngspice 45 with its Icarus bridge, xschem, Icarus Verilog,
-Yosys, Magic, the `signoff` command) and the SKY130 kit under `$PDK_ROOT`
+Yosys, Magic, Netgen, KLayout with its Python module for the layout plot,
+the `signoff` command) and the SKY130 kit under `$PDK_ROOT`
 come with the machine. `.ci/run` installs the Debian packages that it uses
 and checks for the rest.
 
@@ -128,11 +131,12 @@ loop that dithers over one to three steps.
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics (rx, bbpd, div4, inmux, coarse_line, tap_mux, code_reg, fine_load, outbuf, rail) |
-| `spice/` | SPICE levels and estimated wires: route and controller stub, supply strap, block pin, controller input cells, leg and the deskew top |
+| `spice/` | SPICE levels and estimated wires: route and controller stub, supply strap, block pin, controller input cells, detector, leg and the deskew top |
+| `layout/` | Magic script of the detector cell |
 | `rtl/` | controller and its co-simulation wrapper |
 | `model/` | behavioural loop with the co-simulated controller |
-| `benches/` | line, model, loop and logic benches |
-| `scripts/` | measurement procedures |
+| `benches/` | line, model, loop, mismatch, search and logic benches, the detector bench, and the configurations of the crossing runs |
+| `scripts/` | measurement procedures, the crossing table, the layout and datasheet plots |
 | `tests/` | unit tests, the controller smoke decks and the planted faults |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
-| `doc/` | datasheet, design review table and design failure notes |
+| `doc/` | datasheet, design review table, design failure notes and the crossing table |
