@@ -12,8 +12,8 @@ if {![info exists ::env(SIGNOFF_HEADER)]} {
 
 set period     5e-9
 set first_edge 1e-9
-set cycles     3
-set spread     5e-12
+set cycles     5
+set spread     10e-12
 
 # Lock codes (coarse, fine) of the model from reset in the sign-off run
 # of commit ebe3c4f.
@@ -86,9 +86,12 @@ set half [expr {[bench::vdd] / 2}]
 set mids [measure::edges $times [measure::column $data v(mid)] $half rise]
 set rets [measure::edges $times [measure::column $data v(ret)] $half rise]
 
-# The difference still moves by a few picoseconds a cycle while the
-# rails settle (2.5 ps in sample 1 at tt), so the last two cycles are
-# averaged and a larger spread voids the sample.
+# The register may come out of the operating point holding any code, and
+# its first edge can then load the lock code too late for the next
+# reference edge, so only the last two of five cycles count. The
+# difference still moves by a few picoseconds a cycle while the rails
+# settle (5.8 ps in one sample at tt), so the two are averaged and a
+# spread over 10 ps voids the sample.
 set legs [expr {[measure::paired_difference $mids $rets $period 2 $spread] * 1e12}]
 
 # Both registers must hold the lock code while the measured edges cross

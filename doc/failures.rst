@@ -208,14 +208,16 @@ while the layout was drawn, ahead of the commit that adds it.
        detector bench now also steps the phase from 1 ns early to 1 ns
        late, one phase a cycle, and counts the decisions on the wrong side
        of the transition (own row ``decision_sweep``, none allowed).
-   * - The first mismatch samples failed their own checks: the two cycles
-       measured differed by 2.5 ps, and a register read at the launch of
-       the first measured edge found the code still loading.
+   * - The first mismatch samples failed their own checks. In the first
+       30-sample run, 6 samples measured two cycles that differed by 5.1 to
+       37 ps, and two of them by a whole code (249 and 281 ps).
      - Both legs start from an operating point with unloaded rails, whose
        slow settling moves the leg difference by a few picoseconds a cycle
-       when the legs are mismatched. The register loads on the leg's own
-       edge, which leaves the line just after the next reference edge.
+       when the legs are mismatched. The register can also come out of the
+       operating point holding any code, and its first edge may then load
+       the lock code after the next reference edge has left.
      - Both legs take the same reference edge so that a common drift drops
-       out, the two measured cycles are averaged and a spread over 5 ps
-       voids the sample, and the register is read a nanosecond ahead of each
-       measured MID edge.
+       out, only the last two of five cycles count, the two are averaged
+       and a spread over 10 ps voids the sample, and the register is read a
+       nanosecond ahead of each measured MID edge. All 30 samples then
+       passed their checks.
