@@ -192,7 +192,10 @@ the cell's extracted netlist (capacitance only).
 
 The cell's size and its offset at each corner are given below. The offset is
 the phase of RET against REF at the cell's pins at which the decision turns,
-positive when RET must arrive late.
+positive when RET must arrive late. The extracted figures come from
+``signoff run signoff/detector.toml`` in the ``.ci/run`` of commit c202a0d,
+and the schematic's from the model bench of the ``.ci/run`` of commit
+670c9a6, before the cell was drawn.
 
 .. list-table::
    :header-rows: 1

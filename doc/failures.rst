@@ -197,7 +197,8 @@ while the layout was drawn, ahead of the commit that adds it.
        slave on the data side so both wires pass the same length of latch,
        and the nets that cross the sampler run on met3 at equal distance
        from both halves. The offset is -5.3, -9.7 and -2.5 ps at tt, ss and
-       ff (extracted), within 1.1 ps of the schematic's.
+       ff (extracted, ``.ci/run`` of commit c202a0d), within 1.2 ps of the
+       schematic's.
    * - With that first cell the transistor loop at tt never turned: the
        decision stayed 0 and the midpoint walked 75 ps early in 385 ns.
      - A run with the phase stepped 10 ps a cycle from 60 ps late to 180 ps
@@ -220,4 +221,4 @@ while the layout was drawn, ahead of the commit that adds it.
        out, only the last two of five cycles count, the two are averaged
        and a spread over 10 ps voids the sample, and the register is read a
        nanosecond ahead of each measured MID edge. All 30 samples then
-       passed their checks.
+       passed their checks (``.ci/run`` of commit c202a0d).

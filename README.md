@@ -32,49 +32,65 @@ into midpoint skew that the loop cannot see.
 The table gives each figure of the specification with the run that made it
 and whether it comes from the model, the schematic (kit transistors from the
 xschem netlists with junction areas and estimated wire loads) or an
-extracted layout. No block is drawn yet. Rows not yet met or not yet built
-are in `signoff/pending`.
+extracted layout. The detector cell (receivers A and B, the bang-bang
+detector and their matching loads) is drawn, and every bench that holds it
+simulates its extracted netlist. The legs, the divider and the other blocks
+are still schematics. Rows not yet met or not yet built are in
+`signoff/pending`.
 
 Every figure below comes from one `.ci/run` on a clean clone of commit
-670c9a6 (`signoff run signoff/deskew.toml`, 2026-12-20). The line bench
-measures one leg with its real source and load. The model bench fits the
-behavioural loop to the leg, detector and divider simulated at the same
-corner and runs it from reset. The loop bench runs the whole loop on
-transistors with the controller co-simulated, released from standby four
-codes above the dither code where it settles, and runs the model's
-four-code relock beside it.
+c202a0d (`signoff run` of `signoff/deskew.toml` and `signoff/detector.toml`,
+2026-12-20). The line bench measures one leg with its real source and load.
+The model bench fits the behavioural loop to the leg, detector and divider
+simulated at the same corner and runs it from reset. The loop bench runs
+the whole loop on transistors with the controller co-simulated, released
+from standby four codes above the dither code where it settles, and runs
+the model's four-code relock beside it. The mismatch bench runs both legs
+and the detector with 30 fixed seeds at tt. The search bench steps the
+coarse code across the 2T crossing in search mode on transistors.
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | bench | source |
 |---|---|---|---|---|---|---|
 | leg delay, minimum code | at most 4.25 ns | 1.27 ns | 1.74 ns | 0.94 ns | line | schematic |
 | leg delay, maximum code | at least 5.75 ns | 10.17 ns | 13.62 ns | 8.01 ns | line | schematic |
 | fine range | at least 1.2 coarse steps (own row 2.3) | 2.70 | 2.35 | 2.81 | line | schematic |
-| lock time from reset | at most 3 us | 1.34 us | 1.28 us | 1.56 us | model | model |
-| relock across a carry (own row) | at most 40 cycles | 14 | 18 | 18 | model | model |
-| lock | reaches and holds lock | locked (1) | locked (1) | locked (1) | loop | schematic |
-| initial error of the relock (own row) | exactly 4 codes | 4 | 4 | 4 | loop | schematic |
-| midpoint skew, mean at lock | within ±25 ps | -9.4 ps | -13.1 ps | -2.8 ps | loop | schematic |
-| relock from a four-step error | at most 40 cycles | 14 | 14 | 14 | loop | schematic |
-| dither at the midpoint | at most 30 ps pp | 12.5 ps | 4.7 ps | 8.5 ps | loop | schematic |
-| model against transistors on the relock | at most 20% | 0% (14 and 14) | 0% (14 and 14) | 0% (14 and 14) | loop | model and schematic |
-| MID rises missing or extra (own row) | none | 0 | 0 | 0 | loop | schematic |
-| shortest MID high and low time (own rows) | at least 2 ns | 2.67, 2.31 ns | 2.58, 2.41 ns | 2.43, 2.56 ns | loop | schematic |
-| decision latency | one update | 1 | 1 | 1 | loop | schematic |
+| detector offset | within ±18 ps | -5.32 ps | -9.71 ps | -2.54 ps | detector | extracted |
+| detector decisions on the wrong side (own row) | none | 0 | 0 | 0 | detector | extracted |
+| lock time from reset | at most 3 us | 1.34 us | 1.28 us | 1.56 us | model | model, extracted detector |
+| relock across a carry (own row) | at most 40 cycles | 14 | 18 | 18 | model | model, extracted detector |
+| lock | reaches and holds lock | locked (1) | locked (1) | locked (1) | loop | schematic, extracted detector |
+| initial error of the relock (own row) | exactly 4 codes | 4 | 4 | 4 | loop | schematic, extracted detector |
+| midpoint skew, mean at lock | within ±25 ps | -8.7 ps | -12.7 ps | -0.6 ps | loop | schematic, extracted detector |
+| relock from a four-step error | at most 40 cycles | 14 | 14 | 14 | loop | schematic, extracted detector |
+| dither at the midpoint | at most 30 ps pp | 11.6 ps | 4.7 ps | 13.8 ps | loop | schematic, extracted detector |
+| model against transistors on the relock | at most 20% | 0% (14 and 14) | 0% (14 and 14) | 0% (14 and 14) | loop | model and transistors |
+| MID rises missing or extra (own row) | none | 0 | 0 | 0 | loop | schematic, extracted detector |
+| shortest MID high and low time (own rows) | at least 2 ns | 2.67, 2.31 ns | 2.58, 2.41 ns | 2.43, 2.55 ns | loop | schematic, extracted detector |
+| mismatch skew, mean ± 3 sigma of 30 samples | within ±40 ps | -39.3 to 35.8 ps | | | mismatch | schematic legs, extracted detector |
+| search decision below and above 2T (own rows) | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | search | schematic, extracted detector |
+| search capture margin (own row) | at least 1 ns | 2.40 ns | 2.35 ns | 2.43 ns | search | schematic, extracted detector |
+| search register errors and marker misses (own rows) | none | 0, 0 | 0, 0 | 0, 0 | search | schematic, extracted detector |
 | controller testbench failures | none | 0 | | | logic | RTL |
-| loop bench CPU time | 25 minutes (budget) | 32.7 min | 30.6 min | 38.5 min | loop | |
+| loop bench CPU time | 25 minutes (budget) | 28.4 min | 26.4 min | 31.9 min | loop | |
+
+In the mismatch run, half the legs' difference has a sigma of 12.0 ps
+against a budget of 8 ps, and half the detector-and-receiver offset 1.75 ps
+against 7 ps, so the legs take nearly all of the row's margin. The drawn
+detector passes its own sign-off (`signoff run signoff/detector.toml`: DRC
+and LVS clean, 659 um²), and its planted layout fault, an n-tap left off
+under the VDD rail, is caught by LVS. The crossings of the ranges
+(`make crossings`) are in `doc/crossings.rst`, and every row held there.
 
 The controller's own testbench (`logic`, 18 cases in Icarus around a
 behavioural round trip, with the reset test) reports no failure. Its planted
 fault, a carry calibration that takes one LSB too many off CARRY, is caught
 by that bench.
 
-Supply jitter, mismatch skew, power, the controller's flow and random
-jitter have no bench yet. The loop bench takes over 30 minutes of CPU a
-corner, so the two-run form that the specification allows is still to be
-built (`loop_cpu` in `signoff/pending`). The same relock at tt run 80 ns
-longer (`make loop-long`, 465 ns, a working-tree run ahead of commit
-670c9a6 whose transistor deck and preset equal the committed ones) gave the
-same skew (-9.35 ps), dither (12.51 ps) and relock (14 cycles).
+Supply jitter, power, the controller's flow and random jitter have no bench
+yet. The loop bench takes 26 to 32 minutes of CPU a corner, over its
+25-minute budget and at ff over the specification's 30 minutes, so the
+two-run form that the specification allows is still to be built
+(`loop_cpu` in `signoff/pending`). The whole `.ci/run` took 54 minutes.
 
 The loop bench's preset sits four codes above the code where the
 transistors settle. That code lies 2 and 3 codes below the model's at tt
