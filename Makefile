@@ -16,10 +16,13 @@ LAYOUT    := $(BUILD)/detector/detector.gds
 RTL       := rtl/deskew_ctrl.sv rtl/deskew_ctrl_cosim.sv
 COSIM     := $(BUILD)/rtl/deskew_ctrl_cosim.vvp
 
+ROUTED    := $(BUILD)/flow/results/sky130hd/deskew_ctrl/base/6_final.odb
+FLOW_CORES ?= 2
+
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout rtl logic unit smoke model signoff test demo loop-long crossings plots clean
+.PHONY: all netlists layout rtl flow logic unit smoke model signoff test demo loop-long crossings plots clean
 
 all: netlists layout rtl
 
@@ -66,6 +69,16 @@ $(COSIM): $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s deskew_ctrl_cosim $(RTL)
 
+# ------------------------------------------------------------------
+# Routed controller
+# ------------------------------------------------------------------
+
+# The flow bench reads its reports and the power bench its netlist.
+flow: $(ROUTED)
+
+$(ROUTED): rtl/deskew_ctrl.sv flow/run.tcl flow/config.mk flow/constraint.sdc
+	FLOW_CORES=$(FLOW_CORES) tclsh flow/run.tcl
+
 # self-checking controller bench around a behavioural round trip
 logic:
 	tclsh benches/logic.tcl
@@ -92,15 +105,20 @@ model: rtl
 	@cat $(BUILD)/model/lock_report.txt
 	@grep -q '^locked = 1' $(BUILD)/model/lock_report.txt
 
-signoff: all
+signoff: all flow
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: all unit smoke model signoff
+test: all unit smoke model signoff plots
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
+# The bench's log is followed while it runs, which takes about half an hour.
+DEMO_LOG := $(BUILD)/demo/spec/loop/tt_027C_1v80/command.log
 demo: all
-	signoff sim signoff/deskew.toml loop --corner tt_027C_1v80
+	@echo "demo: transistor loop at tt_027C_1v80, about 30 minutes"
+	@signoff sim signoff/deskew.toml loop --corner tt_027C_1v80 --out $(BUILD)/demo > $(BUILD)/demo.log 2>&1 & \
+	  sim=$$!; tail --pid=$$sim -F $(DEMO_LOG) 2>/dev/null; wait $$sim; status=$$?; \
+	  cat $(BUILD)/demo.log; exit $$status
 
 # the same relock at tt run 80 ns longer, to show that the stop changes
 # no figure
@@ -122,8 +140,15 @@ crossings: all
 clean:
 	rm -rf $(BUILD)
 
-# datasheet plots from the last sign-off run at the typical corner
+# datasheet plots and characteristics from the last sign-off run
+SIGNOFF_RUN := $(BUILD)/signoff/deskew/spec
+# The table goes first, because it names the commit only while no
+# tracked file differs from it.
 plots:
-	tclsh scripts/plots.tcl $(BUILD)/signoff/deskew/spec/line/tt_027C_1v80/leg_table.txt \
-	  $(BUILD)/signoff/deskew/spec/loop/tt_027C_1v80/loop.txt tt_027C_1v80 doc
+	$(PYTHON_EXE) scripts/characteristics.py signoff/deskew.toml $(SIGNOFF_RUN)/values.csv \
+	  signoff/detector.toml $(BUILD)/signoff/detector/spec/values.csv > $(BUILD)/characteristics.rst
+	tclsh scripts/plots.tcl $(SIGNOFF_RUN)/line/tt_027C_1v80/leg_table.txt \
+	  $(SIGNOFF_RUN)/loop/tt_027C_1v80/loop.txt $(SIGNOFF_RUN)/noise/tt_027C_1v80/noise_table.txt \
+	  tt_027C_1v80 doc
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/detector_layout.png
+	mv $(BUILD)/characteristics.rst doc/characteristics.rst

@@ -49,6 +49,7 @@ proc bench::standalone {bench arguments cells} {
     if {![regexp {^(tt|ss|ff)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $corner -> process minus temp volts decimals]} {
         error "$bench: unknown corner $corner"
     }
+    scan $temp %d temp
     set temp [expr {$minus eq "n" ? -$temp : $temp}]
     set vdd $volts.$decimals
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -119,6 +120,7 @@ proc bench::ngspice {deck_name deck_text {outputs {}}} {
     set handle [open $deck w]
     puts $handle $deck_text
     close $handle
+    puts stderr "[clock format [clock seconds] -format %H:%M:%S] ngspice $deck_name"
     set status [catch {exec ngspice -b $deck >& $log} message]
     set handle [open $log]
     set text [read $handle]

@@ -223,14 +223,57 @@ proc leg_table::load_wave {name} {
     return [dict create data $data rises $rises]
 }
 
-# Node voltages of the first operating point that a log prints, which
-# must hold code 0/0.
-proc leg_table::operating_point {log} {
+# Register code lines of coarse and fine as node to volts.
+proc leg_table::code_levels {coarse fine} {
+    set levels [dict create]
+    foreach bit {11 10 9 8 7 6 5 4 3 2 1 0} value [bits $coarse $fine] {
+        dict set levels code$bit [expr {$value * [bench::vdd]}]
+    }
+    return $levels
+}
+
+# Starting lines of a transient: a hint for each node of guess that no
+# source drives, unless start holds it or it matches a pattern of skip,
+# and the nodes of start held.
+proc leg_table::start_lines {guess start {skip {}}} {
+    set text ""
+    dict for {node volts} $guess {
+        if {$node in {vdd leg_supply ref_source} || [string match code_source* $node]
+                || [dict exists $start $node]} {
+            continue
+        }
+        set hinted 1
+        foreach pattern $skip {
+            if {[string match $pattern $node]} { set hinted 0 }
+        }
+        if {$hinted} {
+            append text [format ".nodeset v(%s)=%.6f\n" $node $volts]
+        }
+    }
+    dict for {node volts} $start {
+        append text [format ".ic v(%s)=%.6f\n" $node $volts]
+    }
+    return $text
+}
+
+# One transient of a deck to stop with the given largest step, which
+# writes and returns the vectors.
+proc leg_table::transient {name text vectors stop step_max} {
+    append text "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save [join $vectors]\n"
+    append text [format "tran 5p %.6gn 0 %.6gp\n" [expr {$stop * 1e9}] [expr {$step_max * 1e12}]]
+    append text "wrdata [file join [bench::env SIGNOFF_DIR] $name.txt] [join $vectors]\n"
+    append text ".endc\n.end\n"
+    bench::ngspice $name $text [list $name.txt]
+    return [measure::read_table [file join [bench::env SIGNOFF_DIR] $name.txt]]
+}
+
+# Node voltages of the first operating point that a log prints.
+proc leg_table::solution {log} {
     set start [string first "Initial Transient Solution" $log]
     if {$start < 0} {
         error "leg_table: the starting run printed no operating point"
     }
-    set vdd [bench::vdd]
     set solution {}
     foreach line [lrange [split [string range $log $start end] \n] 4 end] {
         set words [regexp -all -inline {\S+} $line]
@@ -239,6 +282,16 @@ proc leg_table::operating_point {log} {
         if {[string first # $node] >= 0 || ![string is double -strict $volts]} { continue }
         dict set solution $node $volts
     }
+    if {![dict size $solution]} {
+        error "leg_table: the starting run printed an empty operating point"
+    }
+    return $solution
+}
+
+# The operating point of the starting run, which must hold code 0/0.
+proc leg_table::operating_point {log} {
+    set solution [solution $log]
+    set vdd [bench::vdd]
     for {set bit 0} {$bit < 6} {incr bit} {
         foreach node [list xleg.coarse_q$bit xleg.fine_q$bit] {
             if {![dict exists $solution $node] || [dict get $solution $node] > 0.25 * $vdd} {

@@ -1,67 +1,215 @@
 # ------------------------------------------------------------------
-# line.tcl: delay range, fine range and current of one leg
+# line.tcl: delay range, fine range, current and code steps of one leg
 # ------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $here leg_table.tcl]
+source [file join $here lock_codes.tcl]
 
 set period_ns 5.0
 set cells {inmux coarse_line tap_mux code_reg fine_load outbuf rail}
 
+# The code steps run as a bench of their own (argument steps), so that a
+# register fault that stops the code table cannot take them down too.
+set part [expr {"steps" in $argv ? "steps" : "table"}]
 if {![info exists ::env(SIGNOFF_HEADER)]} {
-    bench::standalone line $argv $cells
+    bench::standalone [expr {$part eq "steps" ? "line_steps" : "line"}] $argv $cells
 }
 
 # ------------------------------------------------------------------
 # Table and figures
 # ------------------------------------------------------------------
 
-set table [leg_table::measure]
+proc line_table {period_ns} {
+    set table [leg_table::measure]
 
-set coarse [dict get $table coarse]
-set step_max 0.0
-for {set k 1} {$k < 64} {incr k} {
-    set step_max [expr {max($step_max, [lindex $coarse $k] - [lindex $coarse $k-1])}]
-}
-set range_min Inf
-foreach {code range} [dict get $table fine_ranges] {
-    set range_min [expr {min($range_min, $range)}]
+    set coarse [dict get $table coarse]
+    set step_max 0.0
+    for {set k 1} {$k < 64} {incr k} {
+        set step_max [expr {max($step_max, [lindex $coarse $k] - [lindex $coarse $k-1])}]
+    }
+    set range_min Inf
+    foreach {code range} [dict get $table fine_ranges] {
+        set range_min [expr {min($range_min, $range)}]
+    }
+
+    set fine [dict get $table fine]
+    set fine_step_min Inf
+    set fine_step_max 0.0
+    for {set code 1} {$code < 64} {incr code} {
+        set step [expr {[lindex $fine $code] - [lindex $fine $code-1]}]
+        set fine_step_min [expr {min($fine_step_min, $step)}]
+        set fine_step_max [expr {max($fine_step_max, $step)}]
+    }
+
+    set check_error 0.0
+    foreach check [dict get $table checks] {
+        lassign $check coarse_code fine_code measured predicted
+        set check_error [expr {max($check_error, abs($measured - $predicted))}]
+    }
+    lassign [leg_table::lock_code $table $period_ns] lock_coarse lock_fine
+
+    # code table, kept in the run folder for the tuning-curve plot
+    set handle [open [file join [bench::env SIGNOFF_DIR] leg_table.txt] w]
+    puts $handle "code coarse_ns fine_ns"
+    for {set code 0} {$code < 64} {incr code} {
+        puts $handle [format "%d %.5f %.5f" $code [lindex $coarse $code] [lindex $fine $code]]
+    }
+    close $handle
+
+    bench::figure delay_min_ns       [leg_table::simulated $table 0 0]       %.4f
+    bench::figure delay_max_ns       [leg_table::simulated $table 63 63]     %.4f
+    bench::figure fine_range_steps   [expr {$range_min / $step_max}]         %.3f
+    bench::figure coarse_step_max_ps [expr {$step_max * 1e3}]                %.2f
+    bench::figure fine_lsb_ps        [expr {[lindex $fine 63] / 63.0 * 1e3}] %.3f
+    bench::figure fine_step_min_ps   [expr {$fine_step_min * 1e3}]           %.3f
+    bench::figure fine_step_max_ps   [expr {$fine_step_max * 1e3}]           %.3f
+    bench::figure table_error_ps     [expr {$check_error * 1e3}]             %.2f
+    bench::figure lock_coarse        $lock_coarse                            %d
+    bench::figure lock_fine          $lock_fine                              %d
+    bench::figure leg_current_ma     [dict get $table current_ma]            %.4f
 }
 
-set fine [dict get $table fine]
-set fine_step_min Inf
-set fine_step_max 0.0
-for {set code 1} {$code < 64} {incr code} {
-    set step [expr {[lindex $fine $code] - [lindex $fine $code-1]}]
-    set fine_step_min [expr {min($fine_step_min, $step)}]
-    set fine_step_max [expr {max($fine_step_max, $step)}]
+# ------------------------------------------------------------------
+# Code steps
+# ------------------------------------------------------------------
+
+proc code_steps {here period_ns} {
+    # Steps come once every period plus one launch step, so the launch
+    # walks through the whole period and every step still meets a loading
+    # edge of its own. Between loading edges the leg holds no state but its
+    # slow rail, so this spacing stands for the controller's 20 ns updates.
+    set launch_step  1e-9
+    set launches     5
+    set settle_edges 3
+    set walk_steps   15
+    set code_edge    100e-12
+    set step_tail    3
+    set tran_step    25e-12
+
+    # Coarse steps down, carries both ways and a 15-step write up, each
+    # group taking every launch. They run at fine 0, where the register
+    # loads soonest after the tap edge, except for the carries to fine 63.
+    lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
+    set codes [list [list [expr {$base + 1 + $launches}] 0]]
+    for {set k [expr {$launches - 1}]} {$k >= 0} {incr k -1} {
+        lappend codes [list [expr {$base + 1 + $k}] 0]
+    }
+    for {set k 0} {$k < 2 * $launches} {incr k} {
+        lappend codes [expr {$k % 2 ? [list [expr {$base + 1}] 0] : [list $base 63]}]
+    }
+    for {set k 1} {$k <= $walk_steps} {incr k} {
+        lappend codes [list [expr {$base + 1 + $k}] 0]
+    }
+
+    set ref_delay [set leg_table::ref_delay]
+    set steps {}
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        set time [expr {$ref_delay + ($settle_edges + $k - 1) * $period_ns * 1e-9 + ($k - 1) * $launch_step}]
+        lappend steps [list $time [expr {(($k - 1) % $launches) * $launch_step}]]
+    }
+    set stop [expr {[lindex $steps end 0] + $step_tail * $period_ns * 1e-9}]
+
+    # ---- starting state
+    # The register may come out of the operating point holding any code.
+    # The settling periods outlast the longest leg delay, so the first
+    # code is loaded before the first step.
+    set runs [list [dict create name steps_start coarse 0 fine 0 stop 0]]
+    set guess [leg_table::solution \
+        [bench::ngspice steps_start [leg_table::deck "leg starting state" $runs {} {}]]]
+
+    # ---- deck
+    set vdd [bench::vdd]
+    set text "* one leg taking code steps\n\n"
+    append text [bench::includes]
+    foreach file {route.spice strap.spice block_pin.spice leg.spice} {
+        append text ".include [bench::spice $file]\n"
+    }
+    append text [format ".param period = %.6gn ref_delay = %.6gn\n" $period_ns [expr {$ref_delay * 1e9}]]
+    append text ".include [file join $here code_steps.cir]\n\n"
+    set words [lmap code $codes {leg_table::bits {*}$code}]
+    for {set bit 11} {$bit >= 0} {incr bit -1} {
+        set level [lindex $words 0 11-$bit]
+        set points [list 0 [expr {$level * $vdd}]]
+        foreach step $steps word [lrange $words 1 end] {
+            set next [lindex $word 11-$bit]
+            if {$next != $level} {
+                set time [lindex $step 0]
+                lappend points [format %.6gn [expr {($time - $code_edge / 2) * 1e9}]] [expr {$level * $vdd}]
+                lappend points [format %.6gn [expr {($time + $code_edge / 2) * 1e9}]] [expr {$next * $vdd}]
+                set level $next
+            }
+        }
+        append text "Vcode$bit code_source$bit 0 pwl([join $points])\n"
+    }
+
+    # The rail is held at its unloaded level for the operating point,
+    # which spares the source stepping and pseudo-transient that Newton
+    # otherwise needs at ff_n40C_1v89.
+    set rail [concat xleg.vddl [lmap node [leg_table::rail_nodes] {string cat xleg.xrail. $node}]]
+    dict for {node volts} $guess {
+        if {[string match xleg.* $node] && $node ni $rail} {
+            append text [format ".nodeset v(%s)=%.6f\n" $node $volts]
+        }
+    }
+    foreach node $rail {
+        append text [format ".ic v(%s)=%.6f\n" $node [dict get $guess $node]]
+    }
+
+    set vectors {v(ref) v(leg_out) v(mid) v(xleg.mux_out) v(xleg.fine_out)}
+    foreach side {coarse fine} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend vectors v(xleg.${side}_q$bit) }
+    }
+    # Time points near a source corner can lie closer together than the
+    # default digits of wrdata resolve, so the table is written with 15.
+    append text "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+    append text "save [join $vectors]\n"
+    append text [format "tran 5p %.6gn 0 %.6gp\n" [expr {$stop * 1e9}] [expr {$tran_step * 1e12}]]
+    append text "wrdata [file join [bench::env SIGNOFF_DIR] code_steps.txt] [join $vectors]\n"
+    append text ".endc\n.end\n"
+    bench::ngspice code_steps $text {code_steps.txt}
+
+    # ---- figures
+    set data [measure::read_table [file join [bench::env SIGNOFF_DIR] code_steps.txt]]
+    set times [measure::column $data time]
+    set out [measure::column $data v(leg_out)]
+    set from [lindex $steps 0 0]
+    set rises [measure::edges $times $out [expr {$vdd / 2}] rise]
+    set falls [measure::edges $times $out [expr {$vdd / 2}] fall]
+    set misses [measure::step_misses $rises [expr {$period_ns * 1e-9}] $from]
+    set pulses [measure::step_pulses $rises $falls $steps]
+
+    # Each code must be in the register when the next one is launched.
+    set moments [lrange [lmap step $steps {lindex $step 0}] 1 end]
+    lappend moments [lindex $times end]
+    set bit_values {}
+    foreach side {coarse fine} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend bit_values [measure::sample_at $times [measure::column $data v(xleg.${side}_q$bit)] $moments 0]
+        }
+    }
+    set sent [lmap code [lrange $codes 1 end] {
+        lassign $code code_coarse code_fine
+        expr {([leg_table::gray $code_coarse] << 6) | $code_fine}
+    }]
+    set register_errors [measure::register_errors $sent $bit_values $vdd]
+
+    bench::figure code_step_count           [llength $steps]                               %d
+    bench::figure code_step_misses          $misses                                        %d
+    bench::figure code_step_register_errors $register_errors                               %d
+    bench::figure code_step_high_min_ns     [expr {[dict get $pulses high_min] * 1e9}]     %.4f
+    bench::figure code_step_low_min_ns      [expr {[dict get $pulses low_min] * 1e9}]      %.4f
+    bench::figure code_step_worst_launch_ns [expr {[dict get $pulses worst_launch] * 1e9}] %.0f
 }
 
-set check_error 0.0
-foreach check [dict get $table checks] {
-    lassign $check coarse_code fine_code measured predicted
-    set check_error [expr {max($check_error, abs($measured - $predicted))}]
-}
-lassign [leg_table::lock_code $table $period_ns] lock_coarse lock_fine
+# ------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------
 
-# code table, kept in the run folder for the tuning-curve plot
-set handle [open [file join [bench::env SIGNOFF_DIR] leg_table.txt] w]
-puts $handle "code coarse_ns fine_ns"
-for {set code 0} {$code < 64} {incr code} {
-    puts $handle [format "%d %.5f %.5f" $code [lindex $coarse $code] [lindex $fine $code]]
+if {$part eq "steps"} {
+    code_steps $here $period_ns
+} else {
+    line_table $period_ns
 }
-close $handle
-
-bench::figure delay_min_ns       [leg_table::simulated $table 0 0]       %.4f
-bench::figure delay_max_ns       [leg_table::simulated $table 63 63]     %.4f
-bench::figure fine_range_steps   [expr {$range_min / $step_max}]         %.3f
-bench::figure coarse_step_max_ps [expr {$step_max * 1e3}]                %.2f
-bench::figure fine_lsb_ps        [expr {[lindex $fine 63] / 63.0 * 1e3}] %.3f
-bench::figure fine_step_min_ps   [expr {$fine_step_min * 1e3}]           %.3f
-bench::figure fine_step_max_ps   [expr {$fine_step_max * 1e3}]           %.3f
-bench::figure table_error_ps     [expr {$check_error * 1e3}]             %.2f
-bench::figure lock_coarse        $lock_coarse                            %d
-bench::figure lock_fine          $lock_fine                              %d
-bench::figure leg_current_ma     [dict get $table current_ma]            %.4f
-bench::figure cpu_s              [bench::cpu_seconds]                    %.1f
+bench::figure cpu_s [bench::cpu_seconds] %.1f

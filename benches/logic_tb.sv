@@ -1079,10 +1079,52 @@ module logic_tb;
     endtask
 
     // ------------------------------------------------------------------
+    // Switching activity at lock
+    // ------------------------------------------------------------------
+
+    // +activity=FILE runs no case. It locks at tt with the crossing half a
+    // fine step above the code given by +activity_coarse and
+    // +activity_fine, then writes a VCD of the controller over
+    // ACTIVITY_UPDATES updates of tracking, from one falling clock edge to
+    // another, so the dump spans exactly that many clock periods.
+    localparam int ACTIVITY_UPDATES = 200;
+
+    task automatic dump_activity(input string file);
+        int  coarse_code, fine_code;
+        real start_ns;
+        bit  passed;
+        string why;
+        if (!$value$plusargs("activity_coarse=%d", coarse_code) || !$value$plusargs("activity_fine=%d", fine_code))
+            $fatal(1, "logic_tb: +activity needs +activity_coarse and +activity_fine");
+        lock_tt(coarse_code, fine_code + 0.5, 0, passed, why);
+        if (!passed)
+            $fatal(1, "logic_tb: no lock for the activity dump: %s", why);
+        @(negedge clk);
+        start_ns = $realtime;
+        $dumpfile(file);
+        $dumpvars(0, controller);
+        observe(ACTIVITY_UPDATES);
+        if (lock_low != 0 || lol_high != 0 || fail_high != 0 || search_high != 0)
+            $fatal(1, "logic_tb: the activity dump left lock (lock low %0d, lol %0d, cal_fail %0d, search %0d)",
+                   lock_low, lol_high, fail_high, search_high);
+        $dumpflush;
+        $display("activity_updates = %0d", ACTIVITY_UPDATES);
+        $display("activity_start_ns = %.1f", start_ns);
+        $display("activity_end_ns = %.1f", $realtime);
+        $display("activity_coarse = %0d", coarse_now());
+        $display("activity_dither_lsb = %.1f", dither_lsb());
+    endtask
+
+    // ------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------
 
     initial begin
+        string activity_file;
+        if ($value$plusargs("activity=%s", activity_file)) begin
+            dump_activity(activity_file);
+            $finish;
+        end
         case_reset();
         case_reset_sweep();
         case_lock_positions();

@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_lib.tcl]
+source [file join $here lock_codes.tcl]
 
 set cells {detector div4 inmux coarse_line tap_mux code_reg fine_load outbuf rail}
 if {![info exists ::env(SIGNOFF_HEADER)]} {
@@ -15,19 +16,7 @@ set first_edge 1e-9
 set cycles     5
 set spread     10e-12
 
-# Lock codes (coarse, fine) of the model from reset in the sign-off run
-# of commit ebe3c4f.
-set lock_codes {
-    tt_027C_1v80 {27 11}
-    ss_125C_1v71 {17 23}
-    ff_n40C_1v89 {37 16}
-}
-
-set corner [bench::env SIGNOFF_CORNER]
-if {![dict exists $lock_codes $corner]} {
-    error "mismatch: no lock code for corner $corner"
-}
-lassign [dict get $lock_codes $corner] coarse fine
+lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] coarse fine
 
 # ------------------------------------------------------------------
 # Detector and receivers

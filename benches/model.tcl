@@ -31,8 +31,15 @@ bench::figure clk_ctl_delay_ns [dict get $blocks clk_ctl_delay_ns]              
 
 set reset [model::run $blocks {mode reset}]
 bench::figure locked [dict get $reset locked] %d
+
+# A loop that never locks gets the length of its run as the lock time.
+# That bound lies above the lock-time limit, so the row fails on a
+# figure rather than on a missing one, and the relock is not run.
 if {![dict get $reset locked]} {
-    error "model: the loop did not lock from reset"
+    bench::figure lock_time_us [expr {$model::reset_length * 1e6}] %.3f
+    puts stderr "model: the loop did not lock from reset, so the relock across a carry was not run"
+    bench::figure cpu_s [bench::cpu_seconds] %.1f
+    exit 0
 }
 bench::figure lock_time_us     [dict get $reset lock_time_us]     %.3f
 bench::figure lock_coarse      [dict get $reset lock_coarse]      %d

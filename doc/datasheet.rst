@@ -171,51 +171,108 @@ trip, under a quarter period.
 Otherwise the search restarts from code 0, so a release can never lock the
 loop one period off.
 
-5. Integration
-==============
+5. Electrical characteristics
+=============================
+
+The table below gives every row of the specification and every own row of
+the project, with its limit and its figure at each corner. A corner left
+blank is not run for that row, because the row is set at one corner or its
+bench has no corner. The netlist column says whether a figure comes from the
+behavioural model, from the schematic (kit transistors from the xschem
+netlists with estimated wire loads), from the extracted detector cell, or
+from the routed controller.
+
+.. include:: characteristics.rst
+
+The conditions behind some rows are given below.
+
+- Supply jitter: one leg at its corner's lock code behind its rail filter,
+  the reference clean, 20 mV peak to peak at 20 MHz on the IP supply, and
+  the peak-to-peak deviation of MID from its mean period over 200 ns (four
+  ripple periods) with a 25 ps largest time step (200 steps a reference
+  cycle).
+- Power: the transistor loop at tt released from the lock code and run
+  until the means over two controller periods agree within 1%, plus the
+  routed controller in OpenSTA at the tt Liberty with its parasitics and
+  the switching activity of the logic bench over 4 us of tracking at lock.
+  The controller figure is conservative, because OpenSTA spreads activity
+  through the gates that the dump does not name as if their inputs were
+  independent.
+- Random jitter: an estimate from the device noise of each stage (.noise
+  at its bias point in the cycle) and the impulse sensitivity of MID to it
+  (charge kicks in one transient), integrated from 1 MHz, below which the
+  loop follows the phase, to 100 MHz, half the reference. It is never the
+  jitter of a noiseless run.
+- Controller timing: the routed controller at the kit's ss_n40C_1v60 and
+  ff_n40C_1v95 Liberty with a 5% derate. The kit has no Liberty at 1.71 V,
+  and its cells are slower cold than hot at 1.60 V.
+- Mismatch: 30 fixed seeds at tt. The figure is the mean ± 3 sigma of half
+  the leg difference combined with half the detector-and-receiver offset.
+
+6. Integration rules
+====================
 
 Both rail filters and both leg grounds must be fed from one star point at the
 control block, through equal straps. The block's clock pin is expected to
 load MID with about 100 fF, which a kit capacitor on RET matches. The return
 leg and its route must mirror the forward ones in length, layer and load.
 
-6. Detector layout
-==================
+The controller is placed and routed as its own block by the kit's stock
+flow (``make flow``). Its decision input must change at least 1 ns away
+from every CLK_CTL edge. Its code bus must settle within 1.8 ns of a
+CLK_CTL edge, ahead of the legs' strobe, and hold for 0.2 ns after it. The
+flow's constraints carry both windows at the slow and fast Liberty of the
+kit (ss_n40C_1v60 and ff_n40C_1v95) with a 5% derate. The register port is
+timed to CLK_CTL with 4 ns of input and output delay.
+
+7. Plots
+========
+
+The plots below come from the sign-off run named in section 5 and are
+drawn by ``make plots`` (``scripts/plots.tcl`` with gnuplot, and
+``scripts/layout_png.py`` with KLayout), which CI runs after sign-off.
+
+7.1 Tuning curve
+----------------
+
+The leg delay from the REF pin to MID against the coarse code at the two
+ends of the fine code, and the fine delay against the fine code, at tt (line
+bench, schematic).
+
+.. image:: tuning_tt_027C_1v80.png
+
+7.2 Relock transient
+--------------------
+
+MID minus REF through the relock from four fine steps above the dither code
+at tt (loop bench, schematic with the extracted detector).
+
+.. image:: relock_tt_027C_1v80.png
+
+7.3 Random jitter by source
+---------------------------
+
+The random jitter at MID by block at tt, from the noise bench. It is an
+estimate from the device noise of each stage at its bias points in the
+cycle and from the impulse sensitivity of MID to each stage, never the
+jitter of a noiseless run. Stages of one block add in power. The return
+leg, the receivers and the detector act through the decision, which the
+loop follows only below about 2.65 MHz.
+
+.. image:: jitter_tt_027C_1v80.png
+
+7.4 Detector layout
+-------------------
 
 Receivers A and B, the bang-bang detector, the divider's clock buffer and
 the loads that match it on receiver B are drawn as one cell, ``detector``,
 by ``layout/detector.tcl`` in Magic. The receivers are mirror images at the
 two ends of the cell, with equal wires to the detector's clock and data
 inputs. The detector's sampler and its set-reset latch are mirrored about
-the tail device. Every figure of the loop, mismatch and search benches uses
-the cell's extracted netlist (capacitance only).
-
-The cell's size and its offset at each corner are given below. The offset is
-the phase of RET against REF at the cell's pins at which the decision turns,
-positive when RET must arrive late. The extracted figures come from
-``signoff run signoff/detector.toml`` in the ``.ci/run`` of commit c202a0d,
-and the schematic's from the model bench of the ``.ci/run`` of commit
-670c9a6, before the cell was drawn.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt_027C_1v80
-     - ss_125C_1v71
-     - ff_n40C_1v89
-   * - size
-     - 63.18 × 10.34 um (659.0 um²)
-     -
-     -
-   * - offset, extracted
-     - -5.32 ps
-     - -9.71 ps
-     - -2.54 ps
-   * - offset, schematic
-     - -5.99 ps
-     - -9.45 ps
-     - -3.67 ps
+the tail device. Every figure of the loop, mismatch, search and noise
+benches uses the cell's extracted netlist (capacitance only). The cell is
+63.18 × 10.34 um (659.0 um²), and its offset is the row ``offset`` of the
+table in section 5.
 
 .. image:: detector_layout.png
    :width: 100%

@@ -62,12 +62,19 @@ its item stands in ``signoff/pending``.
      - serious
      - Each leg's code register loads coarse and fine together, on its own
        edge in tracking and on the common strobe in the search. Written codes
-       are applied one step per update.
+       are applied one step per update. Each tap-select complement is sized
+       for its load, so the selection settles before the falling edge.
      - Line bench loads every code on the leg's own edge. The search bench
        loads five codes on the common strobe at every corner and reads both
        legs' registers at each marker launch and capture edge (own row
-       ``search_register_errors``). The code-step and carry runs of the
-       line bench are later work.
+       ``search_register_errors``). The line bench's code-step half
+       (``line_steps``) runs coarse steps, carries both ways and a 15-step
+       write, each launched 0 to 4 ns after a REF edge, at every corner (own
+       rows ``code_step_misses``, ``code_step_register_errors``,
+       ``code_step_high_min`` and ``code_step_low_min``). Its planted fault,
+       a code register loading on the wrong clock edge, is caught by
+       ``code_step_low_min``. Its figures are in the datasheet's
+       characteristics table.
    * - DR5
      - A locked leg is 5 ns of CMOS gates, so 20 mV of ripple gives 80 to
        117 ps of jitter against the 100 ps limit.
@@ -75,7 +82,10 @@ its item stands in ``signoff/pending``.
      - Each leg runs from its own RC rail filter of kit parts, pole at most
        10 MHz, drop at most 40 mV.
      - ``tests/loop_deck.test`` shows every leg block on the rail in the loop
-       deck. The ripple bench is later work.
+       deck. The ripple bench runs one leg at its corner's lock code behind
+       its rail filter, with 20 mV peak to peak at 20 MHz on the IP supply
+       (row ``supply_jitter``). Its figures are in the datasheet's
+       characteristics table.
    * - DR6
      - The planned relock sequence takes 26 to 31 minutes a corner.
      - serious

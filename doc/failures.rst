@@ -222,3 +222,59 @@ while the layout was drawn, ahead of the commit that adds it.
        and a spread over 10 ps voids the sample, and the register is read a
        nanosecond ahead of each measured MID edge. All 30 samples then
        passed their checks (``.ci/run`` of commit c202a0d).
+
+4. Finishing the specification
+==============================
+
+The failures below were met while the controller went through the stock
+flow and the code-step, ripple and noise benches were built. Their figures
+come from standalone bench runs and flow runs of the working tree on
+2026-12-21, before the commit that lands them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The routed controller missed setup by 6.19 ns at the slow Liberty
+       (ss_n40C_1v60).
+     - The decision ``up`` may change as late as 1 ns before the edge that
+       captures it, and it ran through about 23 cells into the registers.
+       With the next state written once for each value of the decision,
+       synthesis still pushed ``up`` 4 to 7 cells deep (-1.46 ns after the
+       clock tree), and the kit's mux2 takes 0.7 to 0.9 ns at slow.
+     - The next state is evaluated for a decision of 1 and of 0, and ``up``
+       selects between the two through two levels of NAND gates, kept as
+       small modules through synthesis. Both evaluations are the old logic,
+       proven equivalent to it cycle for cycle by Yosys. The flops take
+       their clock one buffer (code flops) or two (the others) after the
+       tree, which gives the decision paths their time. Setup slack is +0.055 ns at slow and
+       +0.745 ns at fast, after eleven flow runs between -1.46 and
+       +0.065 ns.
+   * - The code bus missed its window by 1.19 ns at slow.
+     - The legs load a new code on the common strobe, 2.3 to 2.4 ns after
+       CLK_CTL in the search, so the code must settle within 1.8 ns. Output
+       buffers cost about 0.3 ns, and the kit's set flop behind ``search``
+       rises about 0.6 ns later than its reset flop at slow.
+     - The outputs are left unbuffered, ``search`` is held inverted in a
+       reset flop, and the code flops sit one clock buffer nearer the tree
+       than the other flops.
+       The code bus meets its window with +0.08 ns at slow.
+   * - After a coarse step down that raises select bit 0, the leg's low
+       time was 1.975 ns at ss, under the 2 ns of the code-step rows.
+     - The select complements were minimum inverters for every bit. Bit
+       0's drives 64 enable gates (53 fF), and it fell 0.62 ns after the
+       true bit, so the new tap's leaf could not pass the falling edge,
+       which left the tap mux about 0.5 ns late.
+     - Each select complement is sized for its load (bit 0 at 5.04/2.52
+       um, bit 1 at 3.36/1.68 um, bit 2 at 1.68/0.84 um). A first try one
+       size larger at bits 0 and 1 stopped the line bench's starting state
+       at ss (time step too small at the leg's rail). The low time is then
+       2.35 ns at ss.
+   * - The ripple bench's operating point at ff fell back to a
+       pseudo-transient that dropped the rail's initial condition.
+     - Only the nodes inside the leg had starting hints.
+     - The code lines, the routes and the MID load get hints too, from the
+       line bench's operating point.

@@ -98,6 +98,7 @@ module deskew_ctrl #(
     // codes
     logic [5:0]        coarse,          coarse_next;
     logic [5:0]                         fine_next;
+    logic [5:0]                         coarse_sel_next;
     logic [5:0]        coarse_target,   coarse_target_next;
     logic [5:0]        fine_target,     fine_target_next;
     logic [5:0]        anchor_coarse,   anchor_coarse_next;
@@ -136,6 +137,27 @@ module deskew_ctrl #(
     logic              lol_next;
     logic              cal_fail_next;
 
+    // The search flag is held inverted so that its flop resets to 0. In the
+    // ss_n40C_1v60 Liberty the kit's set flops rise about 0.6 ns later than
+    // its reset flops, which the code bus cannot afford.
+    logic              not_search,      not_search_next;
+
+    assign search = !not_search;
+
+    // every next value, as one vector for the decision select
+    `define DESKEW_CTRL_NEXT { \
+        ctrl_enable_next, ctrl_standby_next, ctrl_gear_next, carry_next, carry_measured_next, \
+        state_next, hold_next, search_done_next, flush_next, settle_next, not_search_next, \
+        coarse_next, coarse_sel_next, fine_next, coarse_target_next, fine_target_next, \
+        anchor_coarse_next, anchor_fine_next, written_next, coarse_virtual_next, \
+        turn_code_next, direction_next, direction_valid_next, turned_next, latency_next, \
+        reach_next, reach_first_next, approach_slow_next, approach_first_next, \
+        calibrate_up_next, window_position_next, window_span_next, window_count_next, \
+        sign_changes_next, last_up_next, last_valid_next, run_length_next, end_pushes_next, \
+        lock_next, lol_next, cal_fail_next}
+
+    localparam int NEXT_WIDTH = $bits(`DESKEW_CTRL_NEXT);
+
     // ------------------------------------------------------------------
     // Code steps
     // ------------------------------------------------------------------
@@ -155,123 +177,6 @@ module deskew_ctrl #(
         else if (value > 8'sd63) return CODE_MAX;
         else                     return 6'(value);
     endfunction
-
-    // The decision is used as sampled, with no synchroniser. The detector
-    // retimes it at least 1 ns away from every clk edge.
-
-    // tracking, one LSB with carries
-    logic [5:0] track_coarse, track_fine;
-    logic       track_end;
-
-    always_comb begin
-        track_coarse = coarse;
-        track_fine   = fine;
-        track_end    = 1'b0;
-        if (up) begin
-            if (fine != CODE_MAX) begin
-                track_fine = fine + 6'd1;
-            end else if (coarse != CODE_MAX) begin
-                track_coarse = coarse + 6'd1;
-                track_fine   = clamp(7'd64 - {1'b0, carry});
-            end else begin
-                track_end = 1'b1;
-            end
-        end else begin
-            if (fine != 6'd0) begin
-                track_fine = fine - 6'd1;
-            end else if (coarse != 6'd0) begin
-                track_coarse = coarse - 6'd1;
-                track_fine   = (carry == 6'd0) ? 6'd0 : carry - 6'd1;
-            end else begin
-                track_end = 1'b1;
-            end
-        end
-    end
-
-    // fine approach without carries
-    //
-    // Steps of the gear size run until a 0, back off by the steps that the
-    // decisions in flight can hide, then 1-LSB steps run until the next 0.
-    // The approach ends on the code where that 0 was read, which lies the
-    // same distance past the transition whatever the decision latency.
-    // The back-off follows the latency seen in the coarse acquisition. If
-    // that was too short, the first 1-LSB decision reads 0 and the approach
-    // backs off again.
-    logic [6:0] stride, backoff, backed_off, approach_reach;
-    logic       approach_slow_step, approach_first_step, approach_flush;
-    logic       approach_done, approach_above, approach_below;
-
-    always_comb begin
-        stride     = ctrl_gear ? 7'd4 : 7'd1;
-        backoff    = stride * (7'(latency) + 7'd1);
-        backed_off = (reach > backoff) ? reach - backoff : 7'd0;
-
-        approach_reach      = reach;
-        approach_slow_step  = approach_slow;
-        approach_first_step = approach_first;
-        approach_flush      = 1'b0;
-        approach_done       = 1'b0;
-        approach_above      = 1'b0;
-        approach_below      = 1'b0;
-
-        if (!approach_slow) begin
-            if (up && reach >= 7'd63 + stride * 7'd3) begin
-                approach_above = 1'b1;
-            end else if (up) begin
-                approach_reach = reach + stride;
-            end else begin
-                approach_reach      = backed_off;
-                approach_slow_step  = 1'b1;
-                approach_first_step = 1'b1;
-                approach_flush      = 1'b1;
-            end
-        end else begin
-            if (up && reach >= REACH_SLOW_MAX) begin
-                approach_above = 1'b1;
-            end else if (up) begin
-                approach_reach      = reach + 7'd1;
-                approach_first_step = 1'b0;
-            end else if (approach_first && reach == 7'd0) begin
-                approach_below = 1'b1;
-            end else if (approach_first) begin
-                approach_reach = backed_off;
-                approach_flush = 1'b1;
-            end else begin
-                approach_done = 1'b1;
-            end
-        end
-    end
-
-    // ------------------------------------------------------------------
-    // Lock window
-    // ------------------------------------------------------------------
-
-    // A tracking step, carry or not, moves coarse * CARRY + fine by one LSB.
-    // The window is therefore held as a position above its lowest code and a
-    // span, with no multiplier.
-    logic [3:0] position_moved, span_moved;
-    logic       window_broken;
-    logic       decision_changed;
-    logic [4:0] run_moved;
-
-    always_comb begin
-        position_moved = {1'b0, window_position};
-        span_moved     = {1'b0, window_span};
-        if (!track_end && up) begin
-            position_moved = window_position + 4'd1;
-            if (position_moved > span_moved) span_moved = position_moved;
-        end else if (!track_end) begin
-            if (window_position == 3'd0) span_moved     = window_span + 4'd1;
-            else                         position_moved = window_position - 4'd1;
-        end
-        window_broken = span_moved > {1'b0, WINDOW_SPAN_MAX};
-
-        decision_changed = last_valid && (up != last_up);
-        if (last_valid && !decision_changed)
-            run_moved = (run_length == 5'd31) ? run_length : run_length + 5'd1;
-        else
-            run_moved = 5'd1;
-    end
 
     // ------------------------------------------------------------------
     // Release distance
@@ -293,17 +198,11 @@ module deskew_ctrl #(
     end
 
     // ------------------------------------------------------------------
-    // Sequencer
+    // Register port
     // ------------------------------------------------------------------
 
     logic [5:0]        tested, write_code;
     logic              write_ctrl, write_coarse, write_fine, write_carry;
-    logic              restart_search, restart_coarse, restart_window, restart_decisions;
-    logic              enter_track, fail;
-    logic signed [7:0] stepped;
-    logic signed [8:0] turn_sum;
-    logic signed [7:0] turn_span;
-    logic [6:0]        carry_found;
 
     assign tested       = written[SEARCH_LATENCY-1];
     assign write_code   = reg_wdata[5:0];
@@ -312,342 +211,563 @@ module deskew_ctrl #(
     assign write_fine   = reg_we && reg_addr == ADDR_FINE;
     assign write_carry  = reg_we && reg_addr == ADDR_CARRY;
 
-    always_comb begin
-        // register port
-        ctrl_enable_next    = ctrl_enable;
-        ctrl_standby_next   = ctrl_standby;
-        ctrl_gear_next      = ctrl_gear;
-        carry_next          = carry;
-        carry_measured_next = carry_measured;
-        if (write_ctrl) {ctrl_gear_next, ctrl_standby_next, ctrl_enable_next} = 3'(reg_wdata);
-        if (write_carry) begin
-            carry_next          = write_code;
-            carry_measured_next = 1'b0;
+    // ------------------------------------------------------------------
+    // Next state for each decision
+    // ------------------------------------------------------------------
+
+    // The decision is used as sampled, with no synchroniser. The detector
+    // retimes it at least 1 ns away from every clk edge, which leaves too
+    // little time for the sequencer behind it. The whole next state is
+    // therefore evaluated for both decisions, and the decision selects one
+    // of the two just ahead of the registers. Each branch holds its own
+    // copy of every next value under the module's name for it.
+    for (genvar value = 0; value < 2; value++) begin : branch
+
+        localparam logic decision = 1'(value);
+
+        // control and calibration registers
+        logic              ctrl_enable_next;
+        logic              ctrl_standby_next;
+        logic              ctrl_gear_next;
+        logic [5:0]        carry_next;
+        logic              carry_measured_next;
+
+        // sequencer
+        logic [2:0]        state_next;
+        logic              hold_next;
+        logic              search_done_next;
+        logic [1:0]        flush_next;
+        logic [1:0]        settle_next;
+        logic              not_search_next;
+
+        // codes
+        logic [5:0]        coarse_next;
+        logic [5:0]        coarse_sel_next;
+        logic [5:0]        fine_next;
+        logic [5:0]        coarse_target_next;
+        logic [5:0]        fine_target_next;
+        logic [5:0]        anchor_coarse_next;
+        logic [5:0]        anchor_fine_next;
+
+        // codes written during the search, newest first
+        logic [SEARCH_LATENCY-1:0][5:0] written_next;
+
+        // coarse acquisition
+        logic signed [7:0] coarse_virtual_next;
+        logic signed [7:0] turn_code_next;
+        logic              direction_next;
+        logic              direction_valid_next;
+        logic              turned_next;
+        logic [1:0]        latency_next;
+
+        // fine approaches of acquisition and calibration
+        logic [6:0]        reach_next;
+        logic [6:0]        reach_first_next;
+        logic              approach_slow_next;
+        logic              approach_first_next;
+        logic              calibrate_up_next;
+
+        // lock detector
+        logic [2:0]        window_position_next;
+        logic [2:0]        window_span_next;
+        logic [3:0]        window_count_next;
+        logic [1:0]        sign_changes_next;
+        logic              last_up_next;
+        logic              last_valid_next;
+        logic [4:0]        run_length_next;
+        logic [1:0]        end_pushes_next;
+
+        // flags
+        logic              lock_next;
+        logic              lol_next;
+        logic              cal_fail_next;
+
+        // tracking, one LSB with carries
+        logic [5:0] track_coarse, track_fine;
+        logic       track_end;
+
+        always_comb begin
+            track_coarse = coarse;
+            track_fine   = fine;
+            track_end    = 1'b0;
+            if (decision) begin
+                if (fine != CODE_MAX) begin
+                    track_fine = fine + 6'd1;
+                end else if (coarse != CODE_MAX) begin
+                    track_coarse = coarse + 6'd1;
+                    track_fine   = clamp(7'd64 - {1'b0, carry});
+                end else begin
+                    track_end = 1'b1;
+                end
+            end else begin
+                if (fine != 6'd0) begin
+                    track_fine = fine - 6'd1;
+                end else if (coarse != 6'd0) begin
+                    track_coarse = coarse - 6'd1;
+                    track_fine   = (carry == 6'd0) ? 6'd0 : carry - 6'd1;
+                end else begin
+                    track_end = 1'b1;
+                end
+            end
         end
 
-        // Standby is taken from the CTRL bit being written. A release then acts
-        // on the edge that registers the write, which a bench can repeat cycle
-        // for cycle.
-        hold_next = standby_synced | ctrl_standby_next;
+        // fine approach without carries
+        //
+        // Steps of the gear size run until a 0, back off by the steps that the
+        // decisions in flight can hide, then 1-LSB steps run until the next 0.
+        // The approach ends on the code where that 0 was read, which lies the
+        // same distance past the transition whatever the decision latency.
+        // The back-off follows the latency seen in the coarse acquisition. If
+        // that was too short, the first 1-LSB decision reads 0 and the approach
+        // backs off again.
+        logic [6:0] stride, backoff, backed_off, approach_reach;
+        logic       approach_slow_step, approach_first_step, approach_flush;
+        logic       approach_done, approach_above, approach_below;
 
-        state_next           = state;
-        search_done_next     = search_done;
-        flush_next           = flush;
-        settle_next          = settle;
-        coarse_next          = coarse;
-        fine_next            = fine;
-        coarse_target_next   = coarse_target;
-        fine_target_next     = fine_target;
-        anchor_coarse_next   = anchor_coarse;
-        anchor_fine_next     = anchor_fine;
-        written_next         = written;
-        coarse_virtual_next  = coarse_virtual;
-        turn_code_next       = turn_code;
-        direction_next       = direction;
-        direction_valid_next = direction_valid;
-        turned_next          = turned;
-        latency_next         = latency;
-        reach_next           = reach;
-        reach_first_next     = reach_first;
-        approach_slow_next   = approach_slow;
-        approach_first_next  = approach_first;
-        calibrate_up_next    = calibrate_up;
-        window_position_next = window_position;
-        window_span_next     = window_span;
-        window_count_next    = window_count;
-        sign_changes_next    = sign_changes;
-        last_up_next         = last_up;
-        last_valid_next      = last_valid;
-        run_length_next      = run_length;
-        end_pushes_next      = end_pushes;
-        lock_next            = lock;
-        lol_next             = lol;
-        cal_fail_next        = cal_fail;
-        restart_search       = 1'b0;
-        restart_coarse       = 1'b0;
-        restart_window       = 1'b0;
-        restart_decisions    = 1'b0;
-        enter_track          = 1'b0;
-        fail                 = 1'b0;
-        stepped              = coarse_virtual;
-        turn_sum             = '0;
-        turn_span            = '0;
-        carry_found          = '0;
+        always_comb begin
+            stride     = ctrl_gear ? 7'd4 : 7'd1;
+            backoff    = stride * (7'(latency) + 7'd1);
+            backed_off = (reach > backoff) ? reach - backoff : 7'd0;
 
-        // Standby comes first, so that nothing written to CTRL moves the held
-        // codes until the release.
-        if (held && hold_next) begin
-            coarse_next = toward(coarse, coarse_target);
-            fine_next   = toward(fine, fine_target);
-            lock_next   = 1'b0;
-            if (write_coarse) coarse_target_next = write_code;
-            if (write_fine)   fine_target_next   = write_code;
+            approach_reach      = reach;
+            approach_slow_step  = approach_slow;
+            approach_first_step = approach_first;
+            approach_flush      = 1'b0;
+            approach_done       = 1'b0;
+            approach_above      = 1'b0;
+            approach_below      = 1'b0;
 
-        // standby entry
-        end else if (hold_next) begin
-            lock_next = 1'b0;
+            if (!approach_slow) begin
+                if (decision && reach >= 7'd63 + stride * 7'd3) begin
+                    approach_above = 1'b1;
+                end else if (decision) begin
+                    approach_reach = reach + stride;
+                end else begin
+                    approach_reach      = backed_off;
+                    approach_slow_step  = 1'b1;
+                    approach_first_step = 1'b1;
+                    approach_flush      = 1'b1;
+                end
+            end else begin
+                if (decision && reach >= REACH_SLOW_MAX) begin
+                    approach_above = 1'b1;
+                end else if (decision) begin
+                    approach_reach      = reach + 7'd1;
+                    approach_first_step = 1'b0;
+                end else if (approach_first && reach == 7'd0) begin
+                    approach_below = 1'b1;
+                end else if (approach_first) begin
+                    approach_reach = backed_off;
+                    approach_flush = 1'b1;
+                end else begin
+                    approach_done = 1'b1;
+                end
+            end
+        end
 
-        // Release. Resuming an unfinished search, or tracking from codes that
-        // were moved far from the last lock, could lock the loop one
-        // reference period off, so both restart the search.
-        end else if (held) begin
-            if (!ctrl_enable) begin
+        // ------------------------------------------------------------------
+        // Lock window
+        // ------------------------------------------------------------------
+
+        // A tracking step, carry or not, moves coarse * CARRY + fine by one LSB.
+        // The window is therefore held as a position above its lowest code and a
+        // span, with no multiplier.
+        logic [3:0] position_moved, span_moved;
+        logic       window_broken;
+        logic       decision_changed;
+        logic [4:0] run_moved;
+
+        always_comb begin
+            position_moved = {1'b0, window_position};
+            span_moved     = {1'b0, window_span};
+            if (!track_end && decision) begin
+                position_moved = window_position + 4'd1;
+                if (position_moved > span_moved) span_moved = position_moved;
+            end else if (!track_end) begin
+                if (window_position == 3'd0) span_moved     = window_span + 4'd1;
+                else                         position_moved = window_position - 4'd1;
+            end
+            window_broken = span_moved > {1'b0, WINDOW_SPAN_MAX};
+
+            decision_changed = last_valid && (decision != last_up);
+            if (last_valid && !decision_changed)
+                run_moved = (run_length == 5'd31) ? run_length : run_length + 5'd1;
+            else
+                run_moved = 5'd1;
+        end
+
+        // ------------------------------------------------------------------
+        // Sequencer
+        // ------------------------------------------------------------------
+
+        logic              restart_search, restart_coarse, restart_window, restart_decisions;
+        logic              enter_track, fail;
+        logic signed [7:0] stepped;
+        logic signed [8:0] turn_sum;
+        logic signed [7:0] turn_span;
+        logic [6:0]        carry_found;
+
+        always_comb begin
+            // register port
+            ctrl_enable_next    = ctrl_enable;
+            ctrl_standby_next   = ctrl_standby;
+            ctrl_gear_next      = ctrl_gear;
+            carry_next          = carry;
+            carry_measured_next = carry_measured;
+            if (write_ctrl) {ctrl_gear_next, ctrl_standby_next, ctrl_enable_next} = 3'(reg_wdata);
+            if (write_carry) begin
+                carry_next          = write_code;
+                carry_measured_next = 1'b0;
+            end
+
+            // Standby is taken from the CTRL bit being written. A release then acts
+            // on the edge that registers the write, which a bench can repeat cycle
+            // for cycle.
+            hold_next = standby_synced | ctrl_standby_next;
+
+            state_next           = state;
+            search_done_next     = search_done;
+            flush_next           = flush;
+            settle_next          = settle;
+            coarse_next          = coarse;
+            fine_next            = fine;
+            coarse_target_next   = coarse_target;
+            fine_target_next     = fine_target;
+            anchor_coarse_next   = anchor_coarse;
+            anchor_fine_next     = anchor_fine;
+            written_next         = written;
+            coarse_virtual_next  = coarse_virtual;
+            turn_code_next       = turn_code;
+            direction_next       = direction;
+            direction_valid_next = direction_valid;
+            turned_next          = turned;
+            latency_next         = latency;
+            reach_next           = reach;
+            reach_first_next     = reach_first;
+            approach_slow_next   = approach_slow;
+            approach_first_next  = approach_first;
+            calibrate_up_next    = calibrate_up;
+            window_position_next = window_position;
+            window_span_next     = window_span;
+            window_count_next    = window_count;
+            sign_changes_next    = sign_changes;
+            last_up_next         = last_up;
+            last_valid_next      = last_valid;
+            run_length_next      = run_length;
+            end_pushes_next      = end_pushes;
+            lock_next            = lock;
+            lol_next             = lol;
+            cal_fail_next        = cal_fail;
+            restart_search       = 1'b0;
+            restart_coarse       = 1'b0;
+            restart_window       = 1'b0;
+            restart_decisions    = 1'b0;
+            enter_track          = 1'b0;
+            fail                 = 1'b0;
+            stepped              = coarse_virtual;
+            turn_sum             = '0;
+            turn_span            = '0;
+            carry_found          = '0;
+
+            // Standby comes first, so that nothing written to CTRL moves the held
+            // codes until the release.
+            if (held && hold_next) begin
+                coarse_next = toward(coarse, coarse_target);
+                fine_next   = toward(fine, fine_target);
+                lock_next   = 1'b0;
+                if (write_coarse) coarse_target_next = write_code;
+                if (write_fine)   fine_target_next   = write_code;
+
+            // standby entry
+            end else if (hold_next) begin
+                lock_next = 1'b0;
+
+            // Release. Resuming an unfinished search, or tracking from codes that
+            // were moved far from the last lock, could lock the loop one
+            // reference period off, so both restart the search.
+            end else if (held) begin
+                if (!ctrl_enable) begin
+                    state_next = STATE_IDLE;
+                end else if (state == STATE_FAIL) begin
+                    coarse_next = 6'd0;
+                    fine_next   = 6'd0;
+                end else if (state == STATE_IDLE) begin
+                    restart_search = 1'b1;
+                    lol_next       = 1'b0;
+                    cal_fail_next  = 1'b0;
+                end else if (!search_done || release_far) begin
+                    restart_search = 1'b1;
+                end else if (state == STATE_TRACK) begin
+                    restart_window    = 1'b1;
+                    restart_decisions = 1'b1;
+                end else begin
+                    restart_coarse = 1'b1;
+                end
+
+            end else if (!ctrl_enable) begin
                 state_next = STATE_IDLE;
-            end else if (state == STATE_FAIL) begin
-                coarse_next = 6'd0;
-                fine_next   = 6'd0;
+                lock_next  = 1'b0;
+
             end else if (state == STATE_IDLE) begin
                 restart_search = 1'b1;
                 lol_next       = 1'b0;
                 cal_fail_next  = 1'b0;
-            end else if (!search_done || release_far) begin
-                restart_search = 1'b1;
-            end else if (state == STATE_TRACK) begin
-                restart_window    = 1'b1;
-                restart_decisions = 1'b1;
+
             end else begin
-                restart_coarse = 1'b1;
-            end
+                case (state)
 
-        end else if (!ctrl_enable) begin
-            state_next = STATE_IDLE;
-            lock_next  = 1'b0;
-
-        end else if (state == STATE_IDLE) begin
-            restart_search = 1'b1;
-            lol_next       = 1'b0;
-            cal_fail_next  = 1'b0;
-
-        end else begin
-            case (state)
-
-                // coarse search on the marker
-                STATE_SEARCH: begin
-                    fine_next = 6'd0;
-                    if (flush != 2'd0) begin
-                        flush_next = flush - 2'd1;
-                    end else if (!up) begin
-                        if (tested == 6'd0) begin
-                            fail = 1'b1;
+                    // coarse search on the marker
+                    STATE_SEARCH: begin
+                        fine_next = 6'd0;
+                        if (flush != 2'd0) begin
+                            flush_next = flush - 2'd1;
+                        end else if (!decision) begin
+                            if (tested == 6'd0) begin
+                                fail = 1'b1;
+                            end else begin
+                                coarse_next        = tested - 6'd1;
+                                anchor_coarse_next = coarse_next;
+                                anchor_fine_next   = 6'd0;
+                                search_done_next   = 1'b1;
+                                restart_coarse     = 1'b1;
+                            end
+                        end else if (tested == CODE_MAX) begin
+                            // decisions still in flight may yet read 0
+                            if (settle == FLUSH_DECISIONS) fail = 1'b1;
+                            else                           settle_next = settle + 2'd1;
                         end else begin
-                            coarse_next        = tested - 6'd1;
-                            anchor_coarse_next = coarse_next;
-                            anchor_fine_next   = 6'd0;
-                            search_done_next   = 1'b1;
-                            restart_coarse     = 1'b1;
+                            if (coarse != CODE_MAX) coarse_next = coarse + 6'd1;
+                            for (int k = SEARCH_LATENCY - 1; k > 0; k--)
+                                written_next[k] = written[k-1];
+                            written_next[0] = coarse_next;
                         end
-                    end else if (tested == CODE_MAX) begin
-                        // decisions still in flight may yet read 0
-                        if (settle == FLUSH_DECISIONS) fail = 1'b1;
-                        else                           settle_next = settle + 2'd1;
-                    end else begin
-                        if (coarse != CODE_MAX) coarse_next = coarse + 6'd1;
-                        for (int k = SEARCH_LATENCY - 1; k > 0; k--)
-                            written_next[k] = written[k-1];
-                        written_next[0] = coarse_next;
                     end
-                end
 
-                // Coarse acquire on REF at the middle fine code. The code runs
-                // to the first turn of the decision and back to the second. The
-                // turning codes lie the same distance either side of the
-                // transition, so their mean is the last code that reads 1.
-                STATE_COARSE: begin
-                    if (flush != 2'd0) begin
-                        flush_next = flush - 2'd1;
-                    end else if (!direction_valid || up == direction) begin
-                        direction_next       = direction_valid ? direction : up;
-                        direction_valid_next = 1'b1;
-                        stepped = direction_next ? coarse_virtual + 8'sd1 : coarse_virtual - 8'sd1;
-                        if (stepped > COARSE_CEILING || stepped < COARSE_FLOOR) begin
-                            coarse_next = clamp_signed(coarse_virtual);
-                            state_next  = STATE_FINE;
+                    // Coarse acquire on REF at the middle fine code. The code runs
+                    // to the first turn of the decision and back to the second. The
+                    // turning codes lie the same distance either side of the
+                    // transition, so their mean is the last code that reads 1.
+                    STATE_COARSE: begin
+                        if (flush != 2'd0) begin
+                            flush_next = flush - 2'd1;
+                        end else if (!direction_valid || decision == direction) begin
+                            direction_next       = direction_valid ? direction : decision;
+                            direction_valid_next = 1'b1;
+                            stepped = direction_next ? coarse_virtual + 8'sd1 : coarse_virtual - 8'sd1;
+                            if (stepped > COARSE_CEILING || stepped < COARSE_FLOOR) begin
+                                coarse_next = clamp_signed(coarse_virtual);
+                                state_next  = STATE_FINE;
+                            end else begin
+                                coarse_virtual_next = stepped;
+                                coarse_next         = clamp_signed(stepped);
+                            end
+                        end else if (!turned) begin
+                            turned_next         = 1'b1;
+                            turn_code_next      = coarse_virtual;
+                            direction_next      = !direction;
+                            coarse_virtual_next = direction ? coarse_virtual - 8'sd1 : coarse_virtual + 8'sd1;
+                            coarse_next         = clamp_signed(coarse_virtual_next);
                         end else begin
-                            coarse_virtual_next = stepped;
-                            coarse_next         = clamp_signed(stepped);
+                            // the turning codes lie 2 * latency + 1 apart
+                            turn_sum     = 9'(turn_code) + 9'(coarse_virtual);
+                            turn_span    = direction ? coarse_virtual - turn_code : turn_code - coarse_virtual;
+                            coarse_next  = clamp_signed(8'(turn_sum >>> 1));
+                            latency_next = (turn_span > 8'sd5) ? FLUSH_DECISIONS : 2'(turn_span >>> 1);
+                            state_next   = STATE_FINE;
                         end
-                    end else if (!turned) begin
-                        turned_next         = 1'b1;
-                        turn_code_next      = coarse_virtual;
-                        direction_next      = !direction;
-                        coarse_virtual_next = direction ? coarse_virtual - 8'sd1 : coarse_virtual + 8'sd1;
-                        coarse_next         = clamp_signed(coarse_virtual_next);
-                    end else begin
-                        // the turning codes lie 2 * latency + 1 apart
-                        turn_sum     = 9'(turn_code) + 9'(coarse_virtual);
-                        turn_span    = direction ? coarse_virtual - turn_code : turn_code - coarse_virtual;
-                        coarse_next  = clamp_signed(8'(turn_sum >>> 1));
-                        latency_next = (turn_span > 8'sd5) ? FLUSH_DECISIONS : 2'(turn_span >>> 1);
-                        state_next   = STATE_FINE;
+                        if (state_next == STATE_FINE) begin
+                            reach_next          = {1'b0, FINE_MID};
+                            fine_next           = FINE_MID;
+                            approach_slow_next  = 1'b0;
+                            approach_first_next = 1'b0;
+                            flush_next          = FLUSH_DECISIONS;
+                        end
                     end
-                    if (state_next == STATE_FINE) begin
-                        reach_next          = {1'b0, FINE_MID};
-                        fine_next           = FINE_MID;
-                        approach_slow_next  = 1'b0;
-                        approach_first_next = 1'b0;
-                        flush_next          = FLUSH_DECISIONS;
-                    end
-                end
 
-                // fine acquire, the first point of the carry calibration
-                STATE_FINE: begin
-                    if (flush != 2'd0) begin
-                        flush_next = flush - 2'd1;
-                    end else begin
-                        reach_next          = approach_reach;
-                        approach_slow_next  = approach_slow_step;
-                        approach_first_next = approach_first_step;
-                        if (approach_flush) flush_next = FLUSH_DECISIONS;
-                        if (approach_done) begin
-                            reach_first_next  = reach;
-                            calibrate_up_next = reach >= {1'b0, FINE_MID};
-                            if (calibrate_up_next ? coarse == CODE_MAX : coarse == 6'd0) begin
+                    // fine acquire, the first point of the carry calibration
+                    STATE_FINE: begin
+                        if (flush != 2'd0) begin
+                            flush_next = flush - 2'd1;
+                        end else begin
+                            reach_next          = approach_reach;
+                            approach_slow_next  = approach_slow_step;
+                            approach_first_next = approach_first_step;
+                            if (approach_flush) flush_next = FLUSH_DECISIONS;
+                            if (approach_done) begin
+                                reach_first_next  = reach;
+                                calibrate_up_next = reach >= {1'b0, FINE_MID};
+                                if (calibrate_up_next ? coarse == CODE_MAX : coarse == 6'd0) begin
+                                    carry_measured_next = 1'b0;
+                                    enter_track         = 1'b1;
+                                end else begin
+                                    coarse_next         = calibrate_up_next ? coarse + 6'd1 : coarse - 6'd1;
+                                    reach_next          = 7'd0;
+                                    approach_slow_next  = 1'b0;
+                                    approach_first_next = 1'b0;
+                                    flush_next          = FLUSH_DECISIONS;
+                                    state_next          = STATE_CALIBRATE;
+                                end
+                            end else if (approach_above || approach_below) begin
                                 carry_measured_next = 1'b0;
                                 enter_track         = 1'b1;
-                            end else begin
-                                coarse_next         = calibrate_up_next ? coarse + 6'd1 : coarse - 6'd1;
-                                reach_next          = 7'd0;
-                                approach_slow_next  = 1'b0;
-                                approach_first_next = 1'b0;
-                                flush_next          = FLUSH_DECISIONS;
-                                state_next          = STATE_CALIBRATE;
                             end
-                        end else if (approach_above || approach_below) begin
-                            carry_measured_next = 1'b0;
-                            enter_track         = 1'b1;
                         end
+                        fine_next = clamp(reach_next);
                     end
-                    fine_next = clamp(reach_next);
-                end
 
-                // second point of the carry calibration, one coarse step away
-                STATE_CALIBRATE: begin
-                    if (flush != 2'd0) begin
-                        flush_next = flush - 2'd1;
-                    end else begin
-                        reach_next          = approach_reach;
-                        approach_slow_next  = approach_slow_step;
-                        approach_first_next = approach_first_step;
-                        if (approach_flush) flush_next = FLUSH_DECISIONS;
-                        if (approach_done) begin
-                            carry_found = calibrate_up ? reach_first - reach : reach - reach_first;
-                            if ((calibrate_up ? reach_first > reach : reach > reach_first)
-                                && carry_found <= 7'd63) begin
-                                carry_next          = 6'(carry_found);
-                                carry_measured_next = 1'b1;
-                            end else begin
+                    // second point of the carry calibration, one coarse step away
+                    STATE_CALIBRATE: begin
+                        if (flush != 2'd0) begin
+                            flush_next = flush - 2'd1;
+                        end else begin
+                            reach_next          = approach_reach;
+                            approach_slow_next  = approach_slow_step;
+                            approach_first_next = approach_first_step;
+                            if (approach_flush) flush_next = FLUSH_DECISIONS;
+                            if (approach_done) begin
+                                carry_found = calibrate_up ? reach_first - reach : reach - reach_first;
+                                if ((calibrate_up ? reach_first > reach : reach > reach_first)
+                                    && carry_found <= 7'd63) begin
+                                    carry_next          = 6'(carry_found);
+                                    carry_measured_next = 1'b1;
+                                end else begin
+                                    carry_measured_next = 1'b0;
+                                end
+                                enter_track = 1'b1;
+                            end else if (approach_above || approach_below) begin
+                                // no transition at this coarse code, back to the first point
+                                coarse_next         = calibrate_up ? coarse - 6'd1 : coarse + 6'd1;
+                                reach_next          = reach_first;
                                 carry_measured_next = 1'b0;
+                                enter_track         = 1'b1;
                             end
-                            enter_track = 1'b1;
-                        end else if (approach_above || approach_below) begin
-                            // no transition at this coarse code, back to the first point
-                            coarse_next         = calibrate_up ? coarse - 6'd1 : coarse + 6'd1;
-                            reach_next          = reach_first;
-                            carry_measured_next = 1'b0;
-                            enter_track         = 1'b1;
+                        end
+                        fine_next = clamp(reach_next);
+                    end
+
+                    // tracking and lock detection
+                    STATE_TRACK: begin
+                        coarse_next     = track_coarse;
+                        fine_next       = track_fine;
+                        last_up_next    = decision;
+                        last_valid_next = 1'b1;
+                        run_length_next = run_moved;
+                        end_pushes_next = !track_end ? 2'd0 :
+                                          (end_pushes == END_PUSHES) ? end_pushes : end_pushes + 2'd1;
+                        if (end_pushes_next == END_PUSHES) begin
+                            // the crossing has left the code range
+                            lol_next       = 1'b1;
+                            lock_next      = 1'b0;
+                            restart_search = 1'b1;
+                        end else if (lock && run_moved >= LOL_RUN) begin
+                            lol_next       = 1'b1;
+                            lock_next      = 1'b0;
+                            restart_window = 1'b1;
+                        end else if (window_broken) begin
+                            restart_window = 1'b1;
+                        end else begin
+                            window_position_next = 3'(position_moved);
+                            window_span_next     = 3'(span_moved);
+                            if (window_count != LOCK_UPDATES) window_count_next = window_count + 4'd1;
+                            if (decision_changed && sign_changes != LOCK_CHANGES)
+                                sign_changes_next = sign_changes + 2'd1;
+                            if (window_count_next == LOCK_UPDATES && sign_changes_next == LOCK_CHANGES) begin
+                                lock_next = 1'b1;
+                                lol_next  = 1'b0;
+                            end
+                        end
+                        if (lock_next) begin
+                            anchor_coarse_next = coarse_next;
+                            anchor_fine_next   = fine_next;
                         end
                     end
-                    fine_next = clamp(reach_next);
-                end
 
-                // tracking and lock detection
-                STATE_TRACK: begin
-                    coarse_next     = track_coarse;
-                    fine_next       = track_fine;
-                    last_up_next    = up;
-                    last_valid_next = 1'b1;
-                    run_length_next = run_moved;
-                    end_pushes_next = !track_end ? 2'd0 :
-                                      (end_pushes == END_PUSHES) ? end_pushes : end_pushes + 2'd1;
-                    if (end_pushes_next == END_PUSHES) begin
-                        // the crossing has left the code range
-                        lol_next       = 1'b1;
-                        lock_next      = 1'b0;
-                        restart_search = 1'b1;
-                    end else if (lock && run_moved >= LOL_RUN) begin
-                        lol_next       = 1'b1;
-                        lock_next      = 1'b0;
-                        restart_window = 1'b1;
-                    end else if (window_broken) begin
-                        restart_window = 1'b1;
-                    end else begin
-                        window_position_next = 3'(position_moved);
-                        window_span_next     = 3'(span_moved);
-                        if (window_count != LOCK_UPDATES) window_count_next = window_count + 4'd1;
-                        if (decision_changed && sign_changes != LOCK_CHANGES)
-                            sign_changes_next = sign_changes + 2'd1;
-                        if (window_count_next == LOCK_UPDATES && sign_changes_next == LOCK_CHANGES) begin
-                            lock_next = 1'b1;
-                            lol_next  = 1'b0;
-                        end
+                    // failed, codes parked
+                    default: begin
+                        coarse_next = 6'd0;
+                        fine_next   = 6'd0;
                     end
-                    if (lock_next) begin
-                        anchor_coarse_next = coarse_next;
-                        anchor_fine_next   = fine_next;
-                    end
-                end
 
-                // failed, codes parked
-                default: begin
-                    coarse_next = 6'd0;
-                    fine_next   = 6'd0;
-                end
+                endcase
+            end
 
-            endcase
+            // shared restarts
+            if (fail) begin
+                state_next    = STATE_FAIL;
+                cal_fail_next = 1'b1;
+                coarse_next   = 6'd0;
+                fine_next     = 6'd0;
+            end
+            if (restart_search) begin
+                state_next       = STATE_SEARCH;
+                search_done_next = 1'b0;
+                flush_next       = FLUSH_DECISIONS;
+                settle_next      = 2'd0;
+                coarse_next      = 6'd0;
+                fine_next        = 6'd0;
+                written_next     = '0;
+                lock_next        = 1'b0;
+            end
+            if (restart_coarse) begin
+                state_next           = STATE_COARSE;
+                flush_next           = FLUSH_DECISIONS;
+                coarse_virtual_next  = $signed({2'b00, coarse_next});
+                direction_valid_next = 1'b0;
+                turned_next          = 1'b0;
+                latency_next         = FLUSH_DECISIONS;
+                fine_next            = FINE_MID;
+            end
+            if (enter_track) begin
+                state_next         = STATE_TRACK;
+                fine_next          = clamp(reach_next);
+                anchor_coarse_next = coarse_next;
+                anchor_fine_next   = fine_next;
+                restart_window     = 1'b1;
+                restart_decisions  = 1'b1;
+            end
+            if (restart_window) begin
+                window_position_next = 3'd0;
+                window_span_next     = 3'd0;
+                window_count_next    = 4'd0;
+                sign_changes_next    = 2'd0;
+            end
+            if (restart_decisions) begin
+                last_valid_next = 1'b0;
+                run_length_next = 5'd0;
+                end_pushes_next = 2'd0;
+            end
+
+            // targets follow the codes outside standby
+            if (!(held && hold_next)) begin
+                coarse_target_next = coarse_next;
+                fine_target_next   = fine_next;
+            end
+
+            // Gray select from its own flops, to keep the tap bus free of glitches
+            coarse_sel_next = coarse_next ^ (coarse_next >> 1);
+            not_search_next = state_next != STATE_SEARCH;
         end
 
-        // shared restarts
-        if (fail) begin
-            state_next    = STATE_FAIL;
-            cal_fail_next = 1'b1;
-            coarse_next   = 6'd0;
-            fine_next     = 6'd0;
-        end
-        if (restart_search) begin
-            state_next       = STATE_SEARCH;
-            search_done_next = 1'b0;
-            flush_next       = FLUSH_DECISIONS;
-            settle_next      = 2'd0;
-            coarse_next      = 6'd0;
-            fine_next        = 6'd0;
-            written_next     = '0;
-            lock_next        = 1'b0;
-        end
-        if (restart_coarse) begin
-            state_next           = STATE_COARSE;
-            flush_next           = FLUSH_DECISIONS;
-            coarse_virtual_next  = $signed({2'b00, coarse_next});
-            direction_valid_next = 1'b0;
-            turned_next          = 1'b0;
-            latency_next         = FLUSH_DECISIONS;
-            fine_next            = FINE_MID;
-        end
-        if (enter_track) begin
-            state_next         = STATE_TRACK;
-            fine_next          = clamp(reach_next);
-            anchor_coarse_next = coarse_next;
-            anchor_fine_next   = fine_next;
-            restart_window     = 1'b1;
-            restart_decisions  = 1'b1;
-        end
-        if (restart_window) begin
-            window_position_next = 3'd0;
-            window_span_next     = 3'd0;
-            window_count_next    = 4'd0;
-            sign_changes_next    = 2'd0;
-        end
-        if (restart_decisions) begin
-            last_valid_next = 1'b0;
-            run_length_next = 5'd0;
-            end_pushes_next = 2'd0;
-        end
+        logic [NEXT_WIDTH-1:0] next;
 
-        // targets follow the codes outside standby
-        if (!(held && hold_next)) begin
-            coarse_target_next = coarse_next;
-            fine_target_next   = fine_next;
-        end
+        assign next = `DESKEW_CTRL_NEXT;
+
     end
+
+    // ------------------------------------------------------------------
+    // Decision select
+    // ------------------------------------------------------------------
+
+    logic [NEXT_WIDTH-1:0] next_selected;
+
+    deskew_ctrl_select #(NEXT_WIDTH) select (
+        .up     (up),
+        .one    (branch[1].next),
+        .zero   (branch[0].next),
+        .chosen (next_selected)
+    );
+
+    assign `DESKEW_CTRL_NEXT = next_selected;
 
     // ------------------------------------------------------------------
     // Registers
@@ -692,7 +812,7 @@ module deskew_ctrl #(
             last_valid      <= 1'b0;
             run_length      <= 5'd0;
             end_pushes      <= 2'd0;
-            search          <= 1'b1;
+            not_search      <= 1'b0;
             lock            <= 1'b0;
             lol             <= 1'b0;
             cal_fail        <= 1'b0;
@@ -709,8 +829,7 @@ module deskew_ctrl #(
             settle          <= settle_next;
             coarse          <= coarse_next;
             fine            <= fine_next;
-            // Gray select from its own flops, to keep the tap bus free of glitches
-            coarse_sel      <= coarse_next ^ (coarse_next >> 1);
+            coarse_sel      <= coarse_sel_next;
             coarse_target   <= coarse_target_next;
             fine_target     <= fine_target_next;
             anchor_coarse   <= anchor_coarse_next;
@@ -735,7 +854,7 @@ module deskew_ctrl #(
             last_valid      <= last_valid_next;
             run_length      <= run_length_next;
             end_pushes      <= end_pushes_next;
-            search          <= state_next == STATE_SEARCH;
+            not_search      <= not_search_next;
             lock            <= lock_next;
             lol             <= lol_next;
             cal_fail        <= cal_fail_next;
@@ -756,5 +875,60 @@ module deskew_ctrl #(
             default:     reg_rdata = 8'd0;
         endcase
     end
+
+endmodule
+
+`undef DESKEW_CTRL_NEXT
+
+// ------------------------------------------------------------------
+// Select cell
+// ------------------------------------------------------------------
+
+// Two levels of NAND gates, each level kept as a module of its own through
+// synthesis. Left to itself, synthesis maps the selection to the kit's
+// mux2, which takes 0.7 to 0.9 ns to fall in the ss_n40C_1v60 Liberty. The
+// gates for the 0 side take the decision on an inverted input, so that no
+// inverted copy of it needs a fanout tree of its own.
+module deskew_ctrl_select #(
+    parameter int WIDTH = 1
+) (
+    input  logic             up,
+    input  logic [WIDTH-1:0] one,
+    input  logic [WIDTH-1:0] zero,
+    output logic [WIDTH-1:0] chosen
+);
+
+    logic [WIDTH-1:0] one_n, zero_n;
+
+    deskew_ctrl_nand       #(WIDTH) gate_one  ({WIDTH{up}}, one,    one_n);
+    deskew_ctrl_nand_first #(WIDTH) gate_zero ({WIDTH{up}}, zero,   zero_n);
+    deskew_ctrl_nand       #(WIDTH) gate_out  (one_n,       zero_n, chosen);
+
+endmodule
+
+(* keep_hierarchy *)
+module deskew_ctrl_nand #(
+    parameter int WIDTH = 1
+) (
+    input  logic [WIDTH-1:0] a,
+    input  logic [WIDTH-1:0] b,
+    output logic [WIDTH-1:0] y
+);
+
+    assign y = ~(a & b);
+
+endmodule
+
+// NAND with its first input inverted
+(* keep_hierarchy *)
+module deskew_ctrl_nand_first #(
+    parameter int WIDTH = 1
+) (
+    input  logic [WIDTH-1:0] a_n,
+    input  logic [WIDTH-1:0] b,
+    output logic [WIDTH-1:0] y
+);
+
+    assign y = ~(~a_n & b);
 
 endmodule

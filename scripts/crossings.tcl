@@ -70,6 +70,15 @@ foreach configuration $configurations {
 }
 if {![dict size $rows]} { error "crossings: no row in the runs under $runs" }
 
+# commit of the runs
+if {[catch {exec git rev-parse --short HEAD} commit]} {
+    error "crossings: the commit of the runs can't be read from git"
+}
+if {[catch {exec git status --porcelain --untracked-files=no} changes]} {
+    error "crossings: the state of the working tree can't be read from git"
+}
+set run_source [expr {$changes eq "" ? "commit $commit" : "the working tree after commit $commit"}]
+
 # ------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------
@@ -83,7 +92,8 @@ puts "Results at the crossings"
 puts "========================"
 puts ""
 puts "This file is written by \`\`make crossings\`\` (scripts/crossings.tcl) from the"
-puts "runs in build/crossings, and is replaced each time the target runs."
+puts "runs in build/crossings, and is replaced each time the target runs. The"
+puts "runs were made on $run_source."
 puts ""
 puts "Each block's shortest bench ran once at the crossings of the supply and"
 puts "temperature ranges and with the passives against the transistors: the line"

@@ -738,3 +738,89 @@ proc measure::register_errors {sent bit_value_lists vdd} {
     }
     return $errors
 }
+
+# ------------------------------------------------------------------
+# Code steps
+# ------------------------------------------------------------------
+
+# Missing and extra pulses among the rises from from_time on. A rise
+# under three quarters of a period after the last counted one is an
+# extra pulse and is passed over. A gap of n periods holds n - 1
+# missing pulses. Code steps move the edges by far less than a quarter
+# period, so a slow drift of the delay counts nothing.
+proc measure::step_misses {rises period from_time} {
+    require_numbers rises $rises
+    require_numbers "period and start" [list $period $from_time]
+    if {$period <= 0} {
+        error "measure: the period must be positive, not $period"
+    }
+    set counted {}
+    foreach rise $rises {
+        if {$rise >= $from_time} { lappend counted $rise }
+    }
+    if {[llength $counted] < 2} {
+        error "measure: [llength $counted] rises after [format %.4g $from_time] s, 2 or more are needed"
+    }
+    set misses 0
+    set last [lindex $counted 0]
+    foreach rise [lrange $counted 1 end] {
+        if {$rise <= $last} {
+            error "measure: the rises are not in increasing order at [format %.4g $rise] s"
+        }
+        set gap [expr {double($rise - $last) / $period}]
+        if {$gap < 0.75} {
+            incr misses
+            continue
+        }
+        incr misses [expr {round($gap) - 1}]
+        set last $rise
+    }
+    return $misses
+}
+
+# Shortest high and low pulse after the first step, and the launch of
+# the step in force when the shortest of them began. steps holds one
+# {time launch} pair a step in time order, and each pulse belongs to the
+# last step at or before its start. Of equal pulses the first is kept.
+proc measure::step_pulses {rises falls steps} {
+    require_numbers rises $rises
+    require_numbers falls $falls
+    if {![llength $steps]} {
+        error "measure: no code steps to take pulses after"
+    }
+    set previous {}
+    foreach step $steps {
+        if {[llength $step] != 2} {
+            error "measure: a step must be a time and a launch, not \"$step\""
+        }
+        require_numbers "step time and launch" $step
+        if {$previous ne "" && [lindex $step 0] <= $previous} {
+            error "measure: the steps are not in time order at [lindex $step 0] s"
+        }
+        set previous [lindex $step 0]
+    }
+    set from [lindex $steps 0 0]
+    set marks {}
+    foreach edge $rises { if {$edge >= $from} { lappend marks [list $edge high] } }
+    foreach edge $falls { if {$edge >= $from} { lappend marks [list $edge low] } }
+    set marks [lsort -real -index 0 $marks]
+    set result [dict create high_min Inf high_launch {} low_min Inf low_launch {}]
+    foreach first [lrange $marks 0 end-1] second [lrange $marks 1 end] {
+        lassign $first start level
+        if {[lindex $second 1] eq $level} {
+            error "measure: two [expr {$level eq "high" ? "rises" : "falls"}] in a row at [format %.4g $start] s"
+        }
+        set width [expr {[lindex $second 0] - $start}]
+        if {$width < [dict get $result ${level}_min]} {
+            set index [lsearch -sorted -increasing -real -bisect -index 0 $steps $start]
+            dict set result ${level}_min $width
+            dict set result ${level}_launch [lindex $steps $index 1]
+        }
+    }
+    if {[dict get $result high_min] == Inf || [dict get $result low_min] == Inf} {
+        error "measure: no whole high and low pulse after the first step at [format %.4g $from] s"
+    }
+    set worst [expr {[dict get $result low_min] < [dict get $result high_min] ? "low" : "high"}]
+    dict set result worst_launch [dict get $result ${worst}_launch]
+    return $result
+}

@@ -79,4 +79,44 @@ test leg_table-1.6 {a code that was not simulated fails} -body {
     leg_table::simulated [dict create checks {{0 0 1.27 1.20}}] 63 0
 } -returnCodes error -match glob -result {*not simulated*}
 
+# ------------------------------------------------------------------
+# Starting operating point
+# ------------------------------------------------------------------
+
+# The operating point of a starting run as ngspice prints it, with the
+# register holding coarse bit 0 high.
+set start_log [join {
+    "Initial Transient Solution"
+    "--------------------------"
+    ""
+    "Node                                   Voltage"
+    "----                                   -------"
+    "vdd                                        1.8"
+    "xleg.coarse_q0                         1.79998"
+    "xleg.tap0                          1.2e-07"
+    "vdd#branch                         -2.5e-09"
+    ""
+    " Reference value :  0.00000e+00"
+} \n]
+
+test leg_table-3.1 {the starting solution holds node voltages, not branch currents} -body {
+    leg_table::solution $start_log
+} -result {vdd 1.8 xleg.coarse_q0 1.79998 xleg.tap0 1.2e-07}
+
+test leg_table-3.2 {the starting run must hold code 0/0 for the table} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    leg_table::operating_point $start_log
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -returnCodes error -match glob -result {*does not hold code 0/0 (xleg.coarse_q0)*}
+
+test leg_table-3.3 {a log without an operating point fails} -body {
+    leg_table::solution "Transient analysis\n"
+} -returnCodes error -match glob -result {*printed no operating point*}
+
+test leg_table-3.4 {an operating point with no node fails} -body {
+    leg_table::solution "Initial Transient Solution\n---\n\nNode Voltage\n---- -------\n\n"
+} -returnCodes error -match glob -result {*empty operating point*}
+
 cleanupTests

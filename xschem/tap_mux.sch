@@ -13,19 +13,55 @@ C {ipin.sym} -400 -160 0 0 {name=p2 lab=sel[5:0]}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=y}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=VSS}
-T {select complements} -400 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 200 0 0 {name=MPS[5:0] L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -380 170 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -420 200 0 0 {name=l2 lab=sel[5:0]}
-C {lab_pin.sym} -380 230 0 1 {name=l3 lab=sel_b[5:0]}
-C {lab_pin.sym} -380 200 0 1 {name=l4 lab=VDD}
-T {static select complement, drives 64 enable gates} -330 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=MNS[5:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -380 370 0 1 {name=l5 lab=sel_b[5:0]}
-C {lab_pin.sym} -420 400 0 0 {name=l6 lab=sel[5:0]}
-C {lab_pin.sym} -380 430 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} -380 400 0 1 {name=l8 lab=VSS}
-T {static select complement, drives 64 enable gates} -330 420 0 0 0.2 0.2 {}
+T {select complements} -1600 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 200 0 0 {name=MPS[0] L=0.15 W=5.04 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1580 170 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} -1620 200 0 0 {name=l154 lab=sel[0]}
+C {lab_pin.sym} -1580 230 0 1 {name=l155 lab=sel_b[0]}
+C {lab_pin.sym} -1580 200 0 1 {name=l156 lab=VDD}
+T {drives 64 enable gates, about 53 fF at tt} -1530 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 400 0 0 {name=MNS[0] L=0.15 W=2.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1580 370 0 1 {name=l157 lab=sel_b[0]}
+C {lab_pin.sym} -1620 400 0 0 {name=l158 lab=sel[0]}
+C {lab_pin.sym} -1580 430 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} -1580 400 0 1 {name=l160 lab=VSS}
+T {drives 64 enable gates, about 53 fF at tt} -1530 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 200 0 0 {name=MPS[1] L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 170 0 1 {name=l161 lab=VDD}
+C {lab_pin.sym} -1220 200 0 0 {name=l162 lab=sel[1]}
+C {lab_pin.sym} -1180 230 0 1 {name=l163 lab=sel_b[1]}
+C {lab_pin.sym} -1180 200 0 1 {name=l164 lab=VDD}
+T {drives 32 pass gates, about 42 fF at tt} -1130 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 400 0 0 {name=MNS[1] L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 370 0 1 {name=l165 lab=sel_b[1]}
+C {lab_pin.sym} -1220 400 0 0 {name=l166 lab=sel[1]}
+C {lab_pin.sym} -1180 430 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} -1180 400 0 1 {name=l168 lab=VSS}
+T {drives 32 pass gates, about 42 fF at tt} -1130 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 200 0 0 {name=MPS[2] L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 170 0 1 {name=l169 lab=VDD}
+C {lab_pin.sym} -820 200 0 0 {name=l170 lab=sel[2]}
+C {lab_pin.sym} -780 230 0 1 {name=l171 lab=sel_b[2]}
+C {lab_pin.sym} -780 200 0 1 {name=l172 lab=VDD}
+T {drives 16 pass gates, about 21 fF at tt} -730 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -800 400 0 0 {name=MNS[2] L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 370 0 1 {name=l173 lab=sel_b[2]}
+C {lab_pin.sym} -820 400 0 0 {name=l174 lab=sel[2]}
+C {lab_pin.sym} -780 430 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} -780 400 0 1 {name=l176 lab=VSS}
+T {drives 16 pass gates, about 21 fF at tt} -730 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 200 0 0 {name=MPS[5:3] L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 170 0 1 {name=l177 lab=VDD}
+C {lab_pin.sym} -420 200 0 0 {name=l178 lab=sel[5:3]}
+C {lab_pin.sym} -380 230 0 1 {name=l179 lab=sel_b[5:3]}
+C {lab_pin.sym} -380 200 0 1 {name=l180 lab=VDD}
+T {drives 8 pass gates or fewer, up to 11 fF at tt} -330 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=MNS[5:3] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 370 0 1 {name=l181 lab=sel_b[5:3]}
+C {lab_pin.sym} -420 400 0 0 {name=l182 lab=sel[5:3]}
+C {lab_pin.sym} -380 430 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} -380 400 0 1 {name=l184 lab=VSS}
+T {drives 8 pass gates or fewer, up to 11 fF at tt} -330 420 0 0 0.2 0.2 {}
 T {level 0, select bit 0} 400 -300 0 0 0.3 0.3 {}
 T {Leaf position p carries tap k with p = k ^ (k >> 1), so one coarse step changes one select bit.} 400 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPDA[31:0] L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------
+# flow.tcl: controller's routed slack and layout violations
+# ------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $bench::root scripts flow_report.tcl]
+
+set corners {slow fast}
+
+proc fail {message} {
+    puts stderr "flow: $message"
+    exit 1
+}
+
+# The routed controller is a build product (make runs flow/run.tcl). The
+# bench only reads that run's reports, from the folder given as its one
+# argument or else from build/flow.
+if {[llength $argv] > 1} {
+    fail "usage: tclsh benches/flow.tcl ?FLOW_FOLDER?"
+}
+set work [file join $bench::root build flow]
+if {[llength $argv] == 1} {
+    set work [file normalize [lindex $argv 0]]
+}
+set reports [file join $work reports sky130hd deskew_ctrl base]
+set logs    [file join $work logs sky130hd deskew_ctrl base]
+
+# ------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------
+
+if {[catch {
+    set corner_report [flow_report::file_text [file join $reports 6_corners.rpt]]
+    set slacks [flow_report::corner_slacks $corner_report $corners]
+    lassign [flow_report::worst $slacks] setup hold
+    set unconstrained [flow_report::unconstrained_endpoints $corner_report]
+
+    set route_log [flow_report::file_text [file join $logs 5_2_route.log]]
+    set drc_report [flow_report::file_text [file join $reports 5_route_drc.rpt]]
+    set drc [flow_report::drc_violations $route_log $drc_report]
+    set antenna [flow_report::antenna_violations $route_log]
+
+    # the corners must agree with the flow's own worst slack, to its two decimals
+    set final [flow_report::final_setup_slack \
+        [flow_report::file_text [file join $reports 6_finish.rpt]]]
+    if {abs($final - $setup) > 0.006} {
+        error "the corner report's setup slack $setup differs from the final report's $final"
+    }
+
+    lassign [flow_report::run_time [flow_report::file_text [file join $reports 6_run.rpt]]] \
+        cores wall cpu
+} message]} {
+    fail $message
+}
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+dict for {corner pair} $slacks {
+    bench::figure setup_slack_${corner}_ns [lindex $pair 0] %.4f
+    bench::figure hold_slack_${corner}_ns [lindex $pair 1] %.4f
+}
+bench::figure drc_violations $drc %d
+bench::figure antenna_violations $antenna %d
+bench::figure unconstrained_endpoints $unconstrained %d
+
+bench::figure setup_slack_ns $setup %.4f
+bench::figure hold_slack_ns $hold %.4f
+bench::figure violations [expr {$drc + $antenna + $unconstrained}] %d
+
+bench::figure flow_cores $cores %d
+bench::figure flow_wall_s $wall %.0f
+bench::figure flow_cpu_s $cpu %.0f

@@ -1,0 +1,301 @@
+# ------------------------------------------------------------------
+# run.tcl: controller from RTL to routed layout in ORFS
+# ------------------------------------------------------------------
+
+set root      [file normalize [file join [file dirname [info script]] ..]]
+set work      [file join $root build flow]
+set config    [file join $root flow config.mk]
+set flow_home /opt/orfs/flow
+if {[info exists env(FLOW_HOME)] && $env(FLOW_HOME) ne ""} {
+    set flow_home $env(FLOW_HOME)
+}
+set cores 2
+if {[info exists env(FLOW_CORES)] && $env(FLOW_CORES) ne ""} {
+    set cores $env(FLOW_CORES)
+}
+
+proc fail {message} {
+    puts stderr "flow: $message"
+    exit 1
+}
+
+if {![string is integer -strict $cores] || $cores < 1} {
+    fail "FLOW_CORES must be a positive whole number, not '$cores'"
+}
+
+# Runs one make target of the stock flow with its output in LOG. The tail
+# of the log is shown when it fails.
+proc flow_make {log args} {
+    global flow_home config work cores
+    set command [list make -C $flow_home DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=$cores {*}$args]
+    if {[catch {exec {*}$command > $log 2>@1} message]} {
+        set handle [open $log]
+        set lines [split [string trimright [read $handle]] \n]
+        close $handle
+        puts stderr [join [lrange $lines end-30 end] \n]
+        fail "make [lindex $args end] failed, see $log"
+    }
+}
+
+proc write_script {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+proc cpu_seconds {} {
+    set handle [open /proc/self/stat]
+    set stat [read $handle]
+    close $handle
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    set ticks 0
+    foreach index {11 12 13 14} {
+        incr ticks [lindex $fields $index]
+    }
+    return [expr {$ticks / 100.0}]
+}
+
+set wall_start [clock milliseconds]
+set cpu_start  [cpu_seconds]
+
+# ------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------
+
+# Yosys's ABC puts its scratch files in TMPDIR. KLayout writes its settings
+# under HOME, which therefore points into the run folder.
+set env(TMPDIR) /tmp
+set env(HOME)   [file join $work home]
+
+file delete -force $work
+file mkdir $env(HOME)
+
+# ------------------------------------------------------------------
+# Clock tree skew
+# ------------------------------------------------------------------
+
+# The code bus must settle 1.8 ns after CLK_CTL at the slow corner, which
+# the two levels of the built tree and a flop overrun. Two clock buffers
+# are therefore put between the root buffer and the rest of the tree, and
+# the flops that drive the bus are clocked after the first of them. The
+# other flops, clocked after both, give the decision, captured 1 ns after
+# its last change, the time to pass its fanout tree and selection. Paths
+# between registers have most of the 20 ns period to spare. Timing repair
+# runs after the moves.
+set env(POST_CTS_TCL) [file join $work code_clock.tcl]
+write_script $env(POST_CTS_TCL) {
+set block [ord::get_db_block]
+
+# netlist walks
+proc driver_of {net} {
+    foreach iterm [$net getITerms] {
+        if {[$iterm isOutputSignal]} { return [$iterm getInst] }
+    }
+    return {}
+}
+proc input_iterms {inst} {
+    set result {}
+    foreach iterm [$inst getITerms] {
+        if {[$iterm isInputSignal] && [$iterm getNet] ne "NULL"} { lappend result $iterm }
+    }
+    return $result
+}
+proc output_net {inst} {
+    foreach iterm [$inst getITerms] {
+        if {[$iterm isOutputSignal]} { return [$iterm getNet] }
+    }
+    return {}
+}
+proc loads_of {net} {
+    set result {}
+    foreach iterm [$net getITerms] {
+        if {[$iterm isInputSignal]} { lappend result $iterm }
+    }
+    return $result
+}
+
+# flop behind a port, through at most two buffers or inverters
+proc code_flop {net} {
+    for {set depth 0} {$depth < 3} {incr depth} {
+        set driver [driver_of $net]
+        if {$driver eq {}} { return {} }
+        if {[[$driver getMaster] isSequential]} { return $driver }
+        set inputs [input_iterms $driver]
+        if {[llength $inputs] != 1} { return {} }
+        set net [[lindex $inputs 0] getNet]
+    }
+    return {}
+}
+
+# root buffer, the only load of the clock port
+set roots [loads_of [[$block findBTerm clk] getNet]]
+if {[llength $roots] != 1} {
+    error "the clock port drives [llength $roots] cells, one root buffer expected"
+}
+set root [[lindex $roots 0] getInst]
+set root_net [output_net $root]
+
+# code flops
+set code_pins {}
+foreach bterm [$block getBTerms] {
+    set name [$bterm getName]
+    if {![regexp {^(coarse_sel\[[0-9]+\]|fine\[[0-9]+\]|search)$} $name]} { continue }
+    set flop [code_flop [$bterm getNet]]
+    if {$flop eq {}} { error "no flop found behind port $name" }
+    lappend code_pins [$flop findITerm CLK]
+}
+if {[llength $code_pins] != 13} {
+    error "[llength $code_pins] code flops found, 13 expected"
+}
+
+# The rest of the tree goes behind the delay chain. insert_buffer makes
+# its names unique, so each new net is found from a pin it drives.
+set tree_iterms [loads_of $root_net]
+set tree_pins [lmap iterm $tree_iterms {
+    get_pins [[$iterm getInst] getName]/[[$iterm getMTerm] getName]
+}]
+set location [lmap dbu [$root getLocation] {ord::dbu_to_microns $dbu}]
+set net $root_net
+set delayed_nets {}
+for {set stage 0} {$stage < 2} {incr stage} {
+    insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_16 -net [get_nets [$net getName]] \
+        -load_pins $tree_pins -location $location -buffer_name clock_delay \
+        -net_name clock_delayed
+    set net [[lindex $tree_iterms 0] getNet]
+    lappend delayed_nets $net
+}
+if {[llength [lsort -unique [lmap net [concat $root_net $delayed_nets] {$net getName}]]] != 3} {
+    error "the delay chain did not give three distinct clock nets"
+}
+
+set code_net [lindex $delayed_nets 0]
+foreach clock_pin $code_pins {
+    $clock_pin disconnect
+    $clock_pin connect $code_net
+}
+puts "code flops after the first delay stage: [llength $code_pins]"
+
+# The code flops, clocked early, get the decision straight from the input
+# buffer of UP, ahead of its fanout tree.
+set port_loads [loads_of [[$block findBTerm up] getNet]]
+if {[llength $port_loads] != 1} {
+    error "UP drives [llength $port_loads] cells, one input buffer expected"
+}
+set trunk [output_net [[lindex $port_loads 0] getInst]]
+
+set tree [list [$trunk getName]]
+set queue [list $trunk]
+while {[llength $queue] > 0} {
+    set queue [lassign $queue net]
+    foreach iterm [loads_of $net] {
+        set inst [$iterm getInst]
+        if {[regexp {__buf_[0-9]+$} [[$inst getMaster] getName]]} {
+            set next [output_net $inst]
+            lappend tree [$next getName]
+            lappend queue $next
+        }
+    }
+}
+
+set moved {}
+foreach clock_pin $code_pins {
+    set flop [$clock_pin getInst]
+    set select_out [driver_of [[$flop findITerm D] getNet]]
+    foreach gate_pin [input_iterms $select_out] {
+        foreach pin [input_iterms [driver_of [$gate_pin getNet]]] {
+            if {[lsearch -exact $tree [[$pin getNet] getName]] >= 0} {
+                lappend moved $pin
+            }
+        }
+    }
+}
+if {[llength $moved] != 26} {
+    error "[llength $moved] decision pins found in front of the code flops, 26 expected"
+}
+foreach pin $moved {
+    $pin disconnect
+    $pin connect $trunk
+}
+puts "decision pins of the code selections on the input buffer: [llength $moved]"
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
+}
+
+# ------------------------------------------------------------------
+# Global routing layers
+# ------------------------------------------------------------------
+
+# The platform's script takes 20% off every layer's capacity. With that,
+# global routing put about half of the wire on met1, between the cells'
+# pins and rails, and the detailed router started from about 1,600
+# violations. With 80% off met1 it carried about a quarter of the wire
+# and the router started from about 800 (working-tree runs, 30% core).
+set env(FASTROUTE_TCL) [file join $work fastroute.tcl]
+write_script $env(FASTROUTE_TCL) {
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.2
+set_global_routing_layer_adjustment met1 0.8
+set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+}
+
+# ------------------------------------------------------------------
+# Synthesis to routed layout
+# ------------------------------------------------------------------
+
+# The flow's make lvs fails as installed, so the detailed router's own DRC
+# and check_antennas stand as the layout checks.
+flow_make [file join $work flow.log] all
+
+# ------------------------------------------------------------------
+# Slack at each corner
+# ------------------------------------------------------------------
+
+# The flow's final report gives only the worst slack over both corners.
+# This session reloads the final layout with its extracted parasitics and
+# writes each corner's slack and the unconstrained endpoints.
+set corners_script [file join $work corners.tcl]
+write_script $corners_script {
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 6_final.odb 6_final.sdc
+read_spef $::env(RESULTS_DIR)/6_final.spef
+set_propagated_clock [all_clocks]
+
+set report [open $::env(REPORTS_DIR)/6_corners.rpt w]
+foreach corner $::env(CORNERS) {
+    foreach {name min_max} {setup_slack_ns max hold_slack_ns min} {
+        set slack [sta::worst_slack_scene [sta::find_scene $corner] $min_max]
+        puts $report [format "%s.%s = %.4f" $corner $name [sta::time_sta_ui $slack]]
+    }
+}
+
+# check_setup is silent when every endpoint is constrained
+sta::redirect_string_begin
+check_setup -unconstrained_endpoints
+set check [sta::redirect_string_end]
+set unconstrained 0
+regexp {There (?:is|are) ([0-9]+) unconstrained endpoints?} $check -> unconstrained
+puts $report "unconstrained_endpoints = $unconstrained"
+close $report
+
+# worst paths for the reader
+report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
+report_checks -path_delay min -group_path_count 3 -digits 3
+}
+
+flow_make [file join $work corners.log] run RUN_SCRIPT=$corners_script RUN_LOG_NAME_STEM=6_corners
+
+# ------------------------------------------------------------------
+# Run time
+# ------------------------------------------------------------------
+
+set wall [expr {([clock milliseconds] - $wall_start) / 1000.0}]
+set cpu  [expr {[cpu_seconds] - $cpu_start}]
+set handle [open [file join $work reports sky130hd deskew_ctrl base 6_run.rpt] w]
+puts $handle "cores = $cores"
+puts $handle [format "wall_s = %.1f" $wall]
+puts $handle [format "cpu_s = %.1f" $cpu]
+close $handle
+puts [format "flow: %.0f s wall, %.0f s CPU on %d cores" $wall $cpu $cores]
