@@ -126,7 +126,9 @@ loop-long: all
 	LOOP_UPDATES_AFTER=18 signoff sim signoff/deskew.toml loop --corner tt_027C_1v80
 
 # each block's shortest bench once at the crossings of the ranges; a
-# bench that fails there is kept in the table
+# bench that fails there is kept in the table, which is written beside
+# the runs first because it names the commit only while no tracked file
+# differs from it
 CROSSINGS := ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rc_low,ff_n40C_1v89_rc_high
 
 crossings: all
@@ -135,7 +137,8 @@ crossings: all
 	  --out $(BUILD)/crossings/deskew > $(BUILD)/crossings/deskew.log 2>&1
 	-signoff sim benches/crossings/detector.toml detector --corner $(CROSSINGS) \
 	  --out $(BUILD)/crossings/detector > $(BUILD)/crossings/detector.log 2>&1
-	tclsh scripts/crossings.tcl $(BUILD)/crossings $(CROSSINGS) > doc/crossings.rst
+	tclsh scripts/crossings.tcl $(BUILD)/crossings $(CROSSINGS) > $(BUILD)/crossings/crossings.rst
+	mv $(BUILD)/crossings/crossings.rst doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)
