@@ -12,17 +12,18 @@ CORNERS = ["tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
 
 # netlist behind each bench's figures
 SOURCES = {
-    "line":     "schematic",
-    "ripple":   "schematic",
-    "detector": "extracted",
-    "model":    "model, extracted detector",
-    "loop":     "schematic, extracted detector",
-    "mismatch": "schematic legs, extracted detector",
-    "search":   "schematic, extracted detector",
-    "noise":    "schematic, estimate",
-    "power":    "schematic, extracted detector, routed controller",
-    "logic":    "RTL",
-    "flow":     "routed controller",
+    "line":       "schematic",
+    "line_steps": "schematic",
+    "ripple":     "schematic",
+    "detector":   "extracted",
+    "model":      "model, extracted detector",
+    "loop":       "schematic, extracted detector",
+    "mismatch":   "schematic legs, extracted detector",
+    "search":     "schematic, extracted detector",
+    "noise":      "schematic, estimate",
+    "power":      "schematic, extracted detector, routed controller",
+    "logic":      "RTL",
+    "flow":       "routed controller",
 }
 
 
