@@ -315,5 +315,6 @@ its item stands in ``signoff/pending``.
        run is still over 30 minutes a corner, and the two-run form is not
        built.
      - Loop bench ``loop.cpu_s`` at every corner (32.7, 30.6 and 38.5
-       minutes, ``.ci/run`` of commit 670c9a6). Listed as ``loop_cpu`` in
+       minutes, ``.ci/run`` of commit 670c9a6, and 31.7 minutes at tt in
+       the ``.ci/run`` of commit 9513d4e). Listed as ``loop_cpu`` in
        ``signoff/pending``.

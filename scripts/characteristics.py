@@ -125,6 +125,11 @@ def table(configurations):
                 raise Garbled(f"row {row['name']} comes from an unknown bench {bench}")
             texts, verdict = cells(row, values.get(row["name"], {}))
             status = {True: "met", False: "not met", None: "not measured"}[verdict]
+            # a sampled row runs at tt alone
+            expected = row.get("corners") or (CORNERS[:1] if row.get("samples") else CORNERS)
+            missing = [corner for corner in expected if not texts[corner]]
+            if verdict is not None and missing:
+                status = f"{status}, not measured at {', '.join(missing)}"
             if row.get("stretch"):
                 status += " (stretch)"
             lines.append([row["name"], row["about"], limit_text(row)]

@@ -45,6 +45,20 @@ test characteristics-1.3 {a row with no figure is not measured} -body {
     file delete [file join $cases empty.csv]
 } -result {skew {mismatch skew} {within ±40 ps} {} {} {} mismatch {schematic legs, extracted detector} {not measured}}
 
+test characteristics-1.4 {a corner without a figure is named in the status} -body {
+    lindex [table $cases/rows.toml $cases/partial.csv] 17
+} -result {met, not measured at ff_n40C_1v89}
+
+test characteristics-1.5 {a row from a bench with no netlist entry fails} -body {
+    table $cases/unknown.toml $cases/values.csv
+} -setup {
+    set handle [open [file join $cases unknown.toml] w]
+    puts $handle "\[\[spec\]\]\nname = \"delay\"\nfigure = \"nobench.delay_ns\"\nmax = 1\nabout = \"delay\""
+    close $handle
+} -cleanup {
+    file delete [file join $cases unknown.toml]
+} -returnCodes error -match glob -result {*unknown bench nobench*}
+
 # ------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------

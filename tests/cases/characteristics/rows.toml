@@ -10,6 +10,7 @@ about  = "leg delay"
 [[spec]]
 name      = "skew"
 figure    = "mismatch.skew_ps"
+samples   = 30
 min       = -40
 max       = 40
 unit      = "ps"

@@ -1,0 +1,331 @@
+.. Written by scripts/characteristics.py (make plots). Do not edit.
+
+Every figure in the table below comes from the sign-off run of commit 9513d4e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - description
+     - limit
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - bench
+     - netlist
+     - status
+   * - leg_delay_min
+     - leg delay at the minimum code (transistors, line bench)
+     - at most 4.25 ns
+     - 1.268
+     - 1.738
+     - 0.939
+     - line
+     - schematic
+     - met
+   * - leg_delay_max
+     - leg delay at the maximum code (transistors, line bench)
+     - at least 5.75 ns
+     - 10.17
+     - 13.62
+     - 8.013
+     - line
+     - schematic
+     - met
+   * - fine_range
+     - fine range over the largest coarse step (transistors, line bench)
+     - at least 1.2 coarse steps
+     - 2.692
+     - 2.351
+     - 2.817
+     - line
+     - schematic
+     - met
+   * - supply_jitter
+     - peak-to-peak midpoint jitter for 20 mV peak-to-peak ripple at 20 MHz, at the locked code (transistors, line bench)
+     - at most 100 ps
+     - 30.6
+     - 23.41
+     - 31.14
+     - ripple
+     - schematic
+     - met
+   * - mismatch_skew
+     - half the leg difference combined with half the detector-and-receiver offset (transistors, block benches)
+     - within ±40 ps
+     - 
+     - 
+     - 
+     - mismatch
+     - schematic legs, extracted detector
+     - not measured
+   * - lock_typical
+     - the loop reaches and holds lock (1) or not (0) (transistors, loop)
+     - at least 1
+     - 1
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - met
+   * - lock_corners
+     - the loop reaches and holds lock (1) or not (0) at every corner (transistors, loop)
+     - at least 1
+     - 
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - not measured
+   * - midpoint_skew
+     - midpoint skew to the reference at lock, mean over the run (transistors, loop)
+     - within ±25 ps
+     - 
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - not measured
+   * - relock_cycles
+     - relock from held codes with a four-fine-step error, into the dither band (transistors, loop)
+     - at most 40 reference cycles
+     - 
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - not measured
+   * - dither
+     - peak-to-peak midpoint dither after relock (transistors, loop)
+     - at most 30 ps
+     - 
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - not measured
+   * - model_agreement
+     - model against transistors on the settling time of the four-step relock
+     - at most 20 %
+     - 
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - not measured
+   * - power
+     - total power, controller included (transistors, controller from its routed netlist)
+     - at most 6 mW
+     - 4.569
+     - 
+     - 
+     - power
+     - schematic, extracted detector, routed controller
+     - met
+   * - lock_time
+     - lock time from reset (model)
+     - at most 3 us
+     - 1.362
+     - 1.362
+     - 1.562
+     - model
+     - model, extracted detector
+     - met
+   * - logic_bench
+     - failed checks of the self-checking controller bench around the model, the calibration-failure case and the Icarus reset test
+     - at most 0
+     - 0
+     - 
+     - 
+     - logic
+     - RTL
+     - met
+   * - logic_setup_slack
+     - worst setup slack of the routed controller at the slow and fast corners with a 5% derate
+     - at least 0 ns
+     - 0.0553
+     - 
+     - 
+     - flow
+     - routed controller
+     - met
+   * - logic_hold_slack
+     - worst hold slack of the routed controller at the slow and fast corners with a 5% derate
+     - at least 0 ns
+     - 0.0845
+     - 
+     - 
+     - flow
+     - routed controller
+     - met
+   * - logic_violations
+     - routing, antenna and design-rule violations of the routed controller
+     - at most 0
+     - 0
+     - 
+     - 
+     - flow
+     - routed controller
+     - met
+   * - random_jitter
+     - random jitter at the midpoint, rms, estimated from .noise sensitivities
+     - at most 8 ps
+     - 
+     - 
+     - 
+     - noise
+     - schematic, estimate
+     - not measured (stretch)
+   * - fine_range_carry
+     - fine range wide enough that one coarse step is worth at most 27 fine steps, so carry calibration always has a solution
+     - at least 2.3 coarse steps
+     - 2.692
+     - 2.351
+     - 2.817
+     - line
+     - schematic
+     - met
+   * - relock_across_carry
+     - four-step relock whose path borrows through a carry with the calibrated CARRY (model)
+     - at most 40 reference cycles
+     - 18
+     - 18
+     - 18
+     - model
+     - model, extracted detector
+     - met
+   * - relock_initial_error
+     - held code minus the lower code of the final dither pair at the release of the relock run (transistors, loop)
+     - exactly 4 codes
+     - 
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - not measured
+   * - mid_pulse_misses
+     - reference edges after the release without exactly one MID rise within half a period (transistors, loop)
+     - at most 0
+     - 
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - not measured
+   * - mid_high_min
+     - shortest MID high time after the release (transistors, loop)
+     - at least 2 ns
+     - 
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - not measured
+   * - mid_low_min
+     - shortest MID low time after the release (transistors, loop)
+     - at least 2 ns
+     - 
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - not measured
+   * - search_decision_below
+     - decision at the controller's capture edge for every coarse code whose marker round trip is under 2T by more than 18 ps, search mode (transistors, search)
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - search
+     - schematic, extracted detector
+     - met
+   * - search_decision_above
+     - decision at the controller's capture edge for every coarse code whose marker round trip is over 2T by more than 18 ps, search mode (transistors, search)
+     - exactly 0
+     - 0
+     - 0
+     - 0
+     - search
+     - schematic, extracted detector
+     - met
+   * - search_capture_margin
+     - least time between a capture edge of clk_ctl_in and a change of up_in over the search run (transistors, search)
+     - at least 1 ns
+     - 2.396
+     - 2.354
+     - 2.432
+     - search
+     - schematic, extracted detector
+     - met
+   * - search_register_errors
+     - registered codes of either leg that differ from the code sent, read at each marker launch and capture edge after the common strobe (transistors, search)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - search
+     - schematic, extracted detector
+     - met
+   * - search_marker_misses
+     - four-cycle windows from each marker launch without exactly one MID rise (transistors, search)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - search
+     - schematic, extracted detector
+     - met
+   * - code_step_misses
+     - missing or extra pulses at the leg output over coarse steps down, carries both ways and a 15-step write up, each launched 0 to 4 ns after a REF edge (transistors, line_steps)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - line_steps
+     - schematic
+     - met
+   * - code_step_register_errors
+     - codes that the leg's register does not hold when the next code is launched (transistors, line_steps)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - line_steps
+     - schematic
+     - met
+   * - code_step_high_min
+     - shortest high time at the leg output over the code steps (transistors, line_steps)
+     - at least 2 ns
+     - 2.434
+     - 2.316
+     - 2.205
+     - line_steps
+     - schematic
+     - met
+   * - code_step_low_min
+     - shortest low time at the leg output over the code steps (transistors, line_steps)
+     - at least 2 ns
+     - 2.247
+     - 2.348
+     - 2.494
+     - line_steps
+     - schematic
+     - met
+   * - offset
+     - systematic offset of receivers A and B with the detector, return input against reference input, extracted layout; the skew budget gives the detector 12 ps and the receivers 6 ps
+     - within ±18 ps
+     - -5.32
+     - -9.71
+     - -2.54
+     - detector
+     - extracted
+     - met
+   * - decision_sweep
+     - decisions on the wrong side of the transition with RET from 1 ns early to 1 ns late, one phase a cycle (extracted)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - detector
+     - extracted
+     - met

@@ -37,6 +37,29 @@ the commit of the run. It also draws the datasheet's plots: the tuning
 curve, the relock transient, the random jitter by source and the detector
 layout. CI runs it after sign-off, so a broken generator fails CI.
 
+The table and plots in the datasheet now come from the clean-clone
+`.ci/run` of commit 9513d4e (2026-12-21, 84 minutes). That run ended
+`SIGNOFF FAIL` for `deskew`: the machine ran out of memory, because a
+second sign-off run and the crossing runs shared it, and the loop runs at
+ss and ff and 9 of the 30 mismatch samples were killed. No row failed on a
+figure. The supply jitter is at most 31.1 ps peak to peak (limit 100), the
+power 4.57 mW at tt (3.00 mW analog, 1.57 mW for the routed controller),
+the routed controller's worst slack +0.055 ns setup and +0.085 ns hold with
+no violation, and the shortest high and low times over the code steps
+2.20 and 2.25 ns. The random jitter is estimated at 0.68 ps rms at tt and
+0.92 ps at ss. At ff the noise bench stops on its own check, and that
+miss is listed in `signoff/pending`. All three planted faults of `deskew`
+were caught in that run (the logic fault, the code register loading on the
+wrong edge, and the divider's marker taken from the wrong flop). The
+detector's layout fault was caught in the release run of its configuration.
+
+`signoff run --release` ended `SIGNOFF PASS` for `signoff/detector.toml`
+on commit 9513d4e. The release run of `signoff/deskew.toml` on the same
+commit was stopped before it ended, so its result is not known. A
+clean-clone `.ci/run` of commit a9002b0, which adds only a generator fix
+and the pending list to 9513d4e and the crossing target's fix, was started
+at the end of the work and its result is not recorded here.
+
 ## 3. Commands
 
 | command | what it does |
