@@ -55,10 +55,10 @@ detector's layout fault was caught in the release run of its configuration.
 
 `signoff run --release` ended `SIGNOFF PASS` for `signoff/detector.toml`
 on commit 9513d4e. The release run of `signoff/deskew.toml` on the same
-commit was stopped before it ended, so its result is not known. A
-clean-clone `.ci/run` of commit a9002b0, which adds only a generator fix
-and the pending list to 9513d4e and the crossing target's fix, was started
-at the end of the work and its result is not recorded here.
+commit was stopped before it ended, so its result is not known. The
+commits after 9513d4e change the crossing and characteristics generators,
+the pending list and the documents. No clean-clone `.ci/run` of them had
+ended when this was written.
 
 ## 3. Commands
 
