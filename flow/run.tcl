@@ -43,20 +43,10 @@ proc write_script {path text} {
     close $handle
 }
 
-proc cpu_seconds {} {
-    set handle [open /proc/self/stat]
-    set stat [read $handle]
-    close $handle
-    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
-    set ticks 0
-    foreach index {11 12 13 14} {
-        incr ticks [lindex $fields $index]
-    }
-    return [expr {$ticks / 100.0}]
-}
+source [file join $root benches common.tcl]
 
 set wall_start [clock milliseconds]
-set cpu_start  [cpu_seconds]
+set cpu_start  [bench::cpu_seconds]
 
 # ------------------------------------------------------------------
 # Run folder
@@ -292,7 +282,7 @@ flow_make [file join $work corners.log] run RUN_SCRIPT=$corners_script RUN_LOG_N
 # ------------------------------------------------------------------
 
 set wall [expr {([clock milliseconds] - $wall_start) / 1000.0}]
-set cpu  [expr {[cpu_seconds] - $cpu_start}]
+set cpu  [expr {[bench::cpu_seconds] - $cpu_start}]
 set handle [open [file join $work reports sky130hd deskew_ctrl base 6_run.rpt] w]
 puts $handle "cores = $cores"
 puts $handle [format "wall_s = %.1f" $wall]
