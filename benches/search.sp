@@ -9,7 +9,11 @@
 * in that folder and writes its waveform table there.
 .include search_corner.inc
 
-.option method=trap klu
+* Device bypass is off by default in ngspice. With it on, a transistor
+* whose terminal voltages have not moved is not evaluated again. At tt
+* this cut the bench from 410 s to 339 s of CPU and moved the round
+* trips by under 5 ps (signoff sim, working tree of 2026-12-21).
+.option method=trap klu bypass=1
 
 .csparam stop_time = {stop_time}
 
