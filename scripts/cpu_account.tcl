@@ -77,8 +77,8 @@ proc cpu_account::children_cpu {stat {ticks_per_second 100}} {
 
 # Every bench run under a sign-off output folder, as a list of
 # {group bench corner seconds}. The group is `spec`, or `fault NAME`
-# for a run inside a planted fault's copy. Samples of one corner sit in
-# folders below the corner's, and each counts as a run of its own.
+# for a run inside a planted fault's copy. Each mismatch sample has a
+# folder of its own, CORNER_sample_N, and counts as a run of its corner.
 proc cpu_account::bench_runs {folder} {
     if {![file isdirectory [file join $folder spec]]} {
         error "cpu_account: $folder has no spec folder"
@@ -94,10 +94,11 @@ proc cpu_account::bench_runs {folder} {
     foreach {group root} $roots {
         foreach log [logs_under $root] {
             set parts [file split [string range $log [string length $root]+1 end]]
-            if {[llength $parts] < 3} {
+            if {[llength $parts] != 3} {
                 error "cpu_account: $log lies outside a bench and corner folder"
             }
             lassign $parts bench corner
+            regsub {_sample_[0-9]+$} $corner "" corner
             lappend runs [list $group $bench $corner [cpu_of [file_text $log] $log]]
         }
     }

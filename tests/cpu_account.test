@@ -113,6 +113,13 @@ test runs-3 {a fault run that printed no cpu_s fails too} -body {
         faults/code_reg_wrong_edge/run/spec/line_steps/tt_027C_1v80/command.log "Error\n"]
 } -returnCodes error -match glob -result {*prints no cpu_s}
 
+test runs-5 {a log below a corner folder fails} -body {
+    set folder [edited_run deep spec/loop/tt_027C_1v80/command.log "cpu_s = 1200.0\n"]
+    file mkdir [file join $folder spec loop tt_027C_1v80 extra]
+    file rename [file join $folder spec loop tt_027C_1v80 command.log] [file join $folder spec loop tt_027C_1v80 extra command.log]
+    cpu_account::bench_runs $folder
+} -returnCodes error -match glob -result {*outside a bench and corner folder}
+
 test runs-4 {a folder without a spec folder fails} -body {
     cpu_account::bench_runs [file join $cases run spec]
 } -returnCodes error -match glob -result {*has no spec folder}
