@@ -47,12 +47,12 @@ set vdd [bench::vdd]
 lassign [lock_codes::at $corner] coarse fine
 
 # routed controller, checked ahead of the long transistor run
-set netlist     [file join $flow_results 6_final.v]
+set netlist     [file join $flow_results 6_final_extracted.v]
 set parasitics  [file join $flow_results 6_final.spef]
 set constraints [file join $flow_results 6_final.sdc]
 foreach path [list $netlist $parasitics $constraints] {
     if {![file readable $path]} {
-        fail "$path is missing; the routed controller comes from the flow bench (benches/flow.tcl)"
+        fail "$path is missing; the routed controller comes from make flow"
     }
 }
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -280,10 +280,11 @@ if {[catch {exec sta -no_init -no_splash -exit $script > $sta_log 2>@1} message]
 set handle [open $sta_log]
 set report [read $handle]
 close $handle
-foreach pattern {{^Error} {Warning 145[0-3]} {Warning 820}} {
-    if {[regexp -line -- $pattern $report line]} {
-        fail "sta reported a fault: $line"
-    }
+if {[catch {power_report::sta_fault $report} fault]} {
+    fail $fault
+}
+if {$fault ne ""} {
+    fail "sta reported a fault: $fault"
 }
 if {![regexp -line {^Annotated ([0-9]+) pin activities\.$} $report -> port_pins]} {
     fail "read_vcd reported no annotation (see $sta_log)"

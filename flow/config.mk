@@ -31,6 +31,12 @@ export CORE_UTILIZATION                   =  30
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT =  2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT =  1
 
+# The padded cells fill about 57% of the core, so the density is set at
+# 0.60 and the placer spreads them over all of it. At 0.70 the detailed
+# router needed about 60% more CPU time and hold slack fell to 0.082 ns
+# (working-tree flow runs of 2026-12-21).
+export PLACE_DENSITY                      =  0.60
+
 # Ports
 # Inputs get a buffer each, the root of the decision's fanout tree. Outputs
 # get none, because a buffer would cost the code bus about 0.3 ns at the

@@ -215,6 +215,40 @@ check_placement -verbose
 }
 
 # ------------------------------------------------------------------
+# Pin access
+# ------------------------------------------------------------------
+
+# Global routing finds the pin access points and keeps them in the
+# database, so the first detailed routing takes them as they are. The stock
+# script routes again after each antenna repair, and those runs find the
+# access points afresh because the new diodes have none (the router aborts
+# on such a cell). One access point is asked of each pin instead of three,
+# which cut pin access from 195 s to 47 s of CPU while the detailed router
+# started from 888 violations instead of 825 (flow run 2). Both routing
+# steps run on one thread, which costs less CPU time than two on a design
+# this small. With one thread and this pin access, detailed routing took
+# 219 s of CPU instead of 496 s (flow run 2).
+set env(PRE_GLOBAL_ROUTE_TCL) [file join $work global_access.tcl]
+write_script $env(PRE_GLOBAL_ROUTE_TCL) {
+set_thread_count 1
+rename pin_access stock_pin_access
+proc pin_access {args} {
+    stock_pin_access {*}$args -min_access_points 1
+}
+}
+
+set env(PRE_DETAIL_ROUTE_TCL) [file join $work route_access.tcl]
+write_script $env(PRE_DETAIL_ROUTE_TCL) {
+set_thread_count 1
+rename detailed_route stock_detailed_route
+proc detailed_route {args} {
+    rename detailed_route {}
+    rename stock_detailed_route detailed_route
+    detailed_route {*}$args -no_pin_access
+}
+}
+
+# ------------------------------------------------------------------
 # Global routing layers
 # ------------------------------------------------------------------
 
@@ -269,6 +303,18 @@ set unconstrained 0
 regexp {There (?:is|are) ([0-9]+) unconstrained endpoints?} $check -> unconstrained
 puts $report "unconstrained_endpoints = $unconstrained"
 close $report
+
+# netlist of the extraction
+# The flow's 6_final.v leaves out the antenna diodes with the other
+# physical-only cells, yet the SPEF names their pins. This netlist keeps
+# the diodes, which have a Liberty model, so that it matches the SPEF.
+set removed {}
+foreach name [find_physical_only_masters] {
+    if {[[[ord::get_db] findMaster $name] getType] ne "CORE_ANTENNACELL"} {
+        lappend removed $name
+    }
+}
+write_verilog -remove_cells $removed $::env(RESULTS_DIR)/6_final_extracted.v
 
 # worst paths for the reader
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3

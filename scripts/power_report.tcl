@@ -349,3 +349,27 @@ proc power_report::total_power {text} {
     }
     return $values
 }
+
+# First line of an OpenSTA log that makes its power figure unsound, or
+# the empty string. Besides errors these are the VCD warnings that leave
+# activity unread and every warning of the SPEF reader, which names a pin
+# or instance that the netlist does not hold.
+proc power_report::sta_fault {text} {
+    if {[string trim $text] eq ""} {
+        error "power_report: the STA log is empty"
+    }
+    set patterns {
+        {^Error}
+        {Warning 145[0-3]}
+        {Warning 820}
+        {Warning [0-9]+: \S+\.spef line [0-9]+}
+    }
+    foreach line [split $text \n] {
+        foreach pattern $patterns {
+            if {[regexp -- $pattern $line]} {
+                return [string trimright $line]
+            }
+        }
+    }
+    return ""
+}

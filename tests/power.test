@@ -277,4 +277,37 @@ test power-7.6 {power report fails on a short Total row} -body {
     power_report::total_power [string map {"7.8870e-09 1.5171e-03" "1.5171e-03"} [case_text report.txt]]
 } -returnCodes error -match glob -result {power_report: the Total row cannot be read*}
 
+# ------------------------------------------------------------------
+# STA log
+# ------------------------------------------------------------------
+
+set clean_log "Annotated 48 pin activities.\nactivity_nets = 210\n"
+set spef_warning {Warning 1648: 6_final.spef line 2204, instance ANTENNA_1:DIODE not found.}
+set vcd_warning {Warning 1451: activity.vcd, scope logic_tb/controller not found.}
+
+test power-8.1 {a clean STA log has no fault} -body {
+    power_report::sta_fault $clean_log
+} -result {}
+
+test power-8.2 {a SPEF pin that the netlist lacks is a fault} -body {
+    power_report::sta_fault "$clean_log$spef_warning\n"
+} -result $spef_warning
+
+test power-8.3 {the first fault is taken, in both orders} -body {
+    list [power_report::sta_fault "$spef_warning\n$vcd_warning\n"] \
+        [power_report::sta_fault "$vcd_warning\n$spef_warning\n"]
+} -result [list $spef_warning $vcd_warning]
+
+test power-8.4 {an error is a fault} -body {
+    power_report::sta_fault "${clean_log}Error: power_sta.tcl, 4 cannot open '6_final.spef'.\n"
+} -result {Error: power_sta.tcl, 4 cannot open '6_final.spef'.}
+
+test power-8.5 {a warning of another kind is no fault} -body {
+    power_report::sta_fault "${clean_log}Warning 2: unknown option ignored.\n"
+} -result {}
+
+test power-8.6 {an empty STA log fails} -body {
+    power_report::sta_fault " \n"
+} -returnCodes error -result {power_report: the STA log is empty}
+
 cleanupTests
