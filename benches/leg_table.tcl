@@ -199,7 +199,9 @@ proc leg_table::deck {title runs rail_start guess} {
             append text "wrdata [file join [bench::env SIGNOFF_DIR] [dict get $run name].txt] $vectors\n"
         } else {
             append text "option temp=$start_temp\n"
-            append text "tran 1p 2p\n"
+            append text "op\n"
+            append text "echo Starting operating point\n"
+            append text "print all\n"
         }
         append text "destroy all\n"
     }
@@ -268,19 +270,22 @@ proc leg_table::transient {name text vectors stop step_max} {
     return [measure::read_table [file join [bench::env SIGNOFF_DIR] $name.txt]]
 }
 
-# Node voltages of the first operating point that a log prints.
+# Node voltages of the operating point that a starting run prints, as
+# name = value lines after its title, to six digits. Branch currents are
+# left out.
 proc leg_table::solution {log} {
-    set start [string first "Initial Transient Solution" $log]
+    set start [string first "Starting operating point" $log]
     if {$start < 0} {
         error "leg_table: the starting run printed no operating point"
     }
     set solution {}
-    foreach line [lrange [split [string range $log $start end] \n] 4 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2} { break }
-        lassign $words node volts
-        if {[string first # $node] >= 0 || ![string is double -strict $volts]} { continue }
-        dict set solution $node $volts
+    foreach line [lrange [split [string range $log $start end] \n] 1 end] {
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> node volts]} { break }
+        if {[string first # $node] >= 0} { continue }
+        if {![string is double -strict $volts] || [string tolower $volts] in {nan -nan inf -inf}} {
+            error "leg_table: the starting operating point gives $node as \"$volts\", which is not a number"
+        }
+        dict set solution $node [format %g $volts]
     }
     if {![dict size $solution]} {
         error "leg_table: the starting run printed an empty operating point"
@@ -405,6 +410,37 @@ proc leg_table::settled_level {levels} {
         return $level_3
     }
     return [expr {$level_3 - ($level_3 - $level_2) ** 2 / $curve}]
+}
+
+# Time constant (s) of a rail whose cycle means approach its loaded
+# level geometrically.
+proc leg_table::rail_time {levels} {
+    variable period
+    measure::require_numbers "cycle means" $levels
+    lassign $levels level_1 level_2 level_3
+    set ratio 0.0
+    if {[llength $levels] == 3 && $level_2 != $level_1} {
+        set ratio [expr {($level_3 - $level_2) / ($level_2 - $level_1)}]
+    }
+    if {!($ratio > 0 && $ratio < 1)} {
+        error "leg_table: cycle means $levels V give no rail time constant"
+    }
+    return [expr {-$period / log($ratio)}]
+}
+
+# A leg that starts from rest draws less current while its line fills,
+# which leaves the rail an offset that decays with the rail time
+# constant. The decay of the last cycle mean of a run ending at end,
+# traced back to time 0, exceeds the true start offset (from start) by
+# that much.
+proc leg_table::fill_offset {levels start end} {
+    variable period
+    measure::require_numbers "rail start and run end" [list $start $end]
+    set time [rail_time $levels]
+    set loaded [settled_level $levels]
+    set gain [expr {$period / $time / (1 - exp(-$period / $time))}]
+    set traced [expr {([lindex $levels 2] - $loaded) * exp(($end - $period) / $time) * $gain}]
+    return [expr {$traced - ($start - $loaded)}]
 }
 
 # Runs the leg at one code for warm_cycles from the starting guess and

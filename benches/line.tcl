@@ -82,7 +82,7 @@ proc code_steps {here period_ns} {
     # slow rail, so this spacing stands for the controller's 20 ns updates.
     set launch_step  1e-9
     set launches     5
-    set settle_edges 3
+    set settle_edges 2
     set walk_steps   15
     set code_edge    100e-12
     set step_tail    3
@@ -157,7 +157,7 @@ proc code_steps {here period_ns} {
         append text [format ".ic v(%s)=%.6f\n" $node [dict get $guess $node]]
     }
 
-    set vectors {v(ref) v(leg_out) v(mid) v(xleg.mux_out) v(xleg.fine_out)}
+    set vectors {v(leg_out)}
     foreach side {coarse fine} {
         for {set bit 5} {$bit >= 0} {incr bit -1} { lappend vectors v(xleg.${side}_q$bit) }
     }

@@ -16,10 +16,21 @@ set period           5e-9
 set first_edge       $leg_table::ref_delay
 set ripple           20e-3
 set ripple_frequency 20e6
-set settle_time      60e-9
-set window_time      200e-9
+set settle_time      7.5e-9
+set window_time      60e-9
 set step_max         25e-12
 set period_tolerance 1e-12
+set rail_tolerance   2e-3
+
+# Loaded rail at the lock code: the levels (V) of the rail nodes, the
+# start offset of VDDL (V) and the rail time constant (s), from the warm
+# runs of signoff sim at each corner (working tree of 2026-12-21). A
+# corner without an entry, or a run with --warm, measures them first.
+set rail_table {
+    tt_027C_1v80 {levels {xleg.vddl 1.771666 leg_vss 0.003584} offset 0.00250 time 23.14e-9}
+    ss_125C_1v71 {levels {xleg.vddl 1.672868 leg_vss 0.005848} offset 0.00386 time 30.81e-9}
+    ff_n40C_1v89 {levels {xleg.vddl 1.867143 leg_vss 0.002314} offset 0.00125 time 17.74e-9}
+}
 
 # A control run with a clean IP supply shows how far the rail still
 # drifts over the window.
@@ -79,37 +90,64 @@ set guess [leg_table::operating_point \
 
 # The rail takes tens of cycles to charge to its loaded level, which
 # would read as jitter. A short run on a clean supply gives the cycle
-# means that the loaded level is extrapolated from.
-set warm_stop [expr {$first_edge + $leg_table::warm_cycles * $period}]
-set warm [ripple_deck ripple_warm 0 0 $warm_stop {} [lmap node $rail_nodes {string cat v( $node )}]]
-set warm_times [measure::column $warm time]
-set rail_start {}
-set rail_levels {}
-foreach node $rail_nodes {
-    set levels [leg_table::cycle_levels $warm_times [measure::column $warm v($node)] $warm_stop]
-    dict set rail_levels $node $levels
-    dict set rail_start $node [leg_table::settled_level $levels]
+# means that the loaded level, the rail time constant and the line-fill
+# offset are taken from. The ripple run starts VDDL that offset below its
+# loaded level, so the rail sits at that level once the line has filled.
+proc rail_warm {rail_nodes} {
+    global first_edge period
+    set warm_stop [expr {$first_edge + $leg_table::warm_cycles * $period}]
+    set warm [ripple_deck ripple_warm 0 0 $warm_stop {} [lmap node $rail_nodes {string cat v( $node )}]]
+    set warm_times [measure::column $warm time]
+    set levels {}
+    foreach node $rail_nodes {
+        set values [measure::column $warm v($node)]
+        set means [leg_table::cycle_levels $warm_times $values $warm_stop]
+        dict set levels $node [leg_table::settled_level $means]
+        if {$node eq "xleg.vddl"} {
+            set offset [leg_table::fill_offset $means [lindex $values 0] $warm_stop]
+            set rail_time [leg_table::rail_time $means]
+        }
+    }
+    return [dict create levels $levels offset $offset time $rail_time]
 }
 
-# The ripple source starts at a phase of atan(2 pi f tau), with tau the
-# rail time constant from the warm run's last cycles. The steady ripple
-# of a first-order rail then passes through its mean at the start, where
-# the rail is held, so no offset is left to decay through the window.
-lassign [dict get $rail_levels xleg.vddl] level_1 level_2 level_3
-set ratio [expr {($level_3 - $level_2) / ($level_2 - $level_1)}]
-if {!($ratio > 0 && $ratio < 1)} {
-    error "ripple: the warm run's rail gives no time constant (cycle means $level_1, $level_2, $level_3 V)"
+set corner [bench::env SIGNOFF_CORNER]
+if {"--warm" in $argv || ![dict exists $rail_table $corner]} {
+    set rail_entry [rail_warm $rail_nodes]
+    puts stderr [format "ripple: rail entry %s {levels {%s} offset %.5f time %.2fe-9}" $corner \
+        [dict map {node volts} [dict get $rail_entry levels] {format %.6f $volts}] \
+        [dict get $rail_entry offset] [expr {[dict get $rail_entry time] * 1e9}]]
+} else {
+    set rail_entry [dict get $rail_table $corner]
 }
-set rail_time [expr {-$period / log($ratio)}]
+set rail_levels [dict get $rail_entry levels]
+if {[lsort [dict keys $rail_levels]] ne [lsort $rail_nodes]} {
+    error "ripple: the rail entry of $corner holds [dict keys $rail_levels], the rail has $rail_nodes"
+}
+set rail_start [dict replace $rail_levels xleg.vddl [expr {[dict get $rail_levels xleg.vddl] - [dict get $rail_entry offset]}]]
+
+# The ripple source starts at a phase of atan(2 pi f tau), with tau the
+# rail time constant. The steady ripple of a first-order rail then
+# passes through its mean at the start, so the ripple leaves no offset to
+# decay through the window.
+set rail_time [dict get $rail_entry time]
 set ripple_phase [expr {atan(2 * acos(-1) * $ripple_frequency * $rail_time) * 180 / acos(-1)}]
 
 # ------------------------------------------------------------------
 # Ripple run
 # ------------------------------------------------------------------
 
+# The window opens with the MID rise of the second reference edge,
+# because the first one still finds code 0/0 in the register.
+if {$window_time * $ripple_frequency < 1.0} {
+    error "ripple: a window of $window_time s is shorter than one ripple period"
+}
 set window_edges [expr {int(round($window_time / $period)) + 1}]
 set window_start [expr {$first_edge + $settle_time}]
-set stop [expr {$window_start + ($window_edges + 0.5) * $period}]
+
+# The last window edge comes within window_edges periods of the window
+# start, and ten more steps let it be read.
+set stop [expr {$window_start + $window_edges * $period + 10 * $step_max}]
 set vectors [concat {v(ref) v(mid) v(ip_supply) v(xleg.vddl)} $registers]
 set data [ripple_deck ripple $ripple $ripple_phase $stop $rail_start $vectors]
 
@@ -168,6 +206,12 @@ foreach node $registers want [leg_table::bits $coarse $fine] {
 set span [expr {1.0 / $ripple_frequency}]
 set rail_first [leg_table::average $times $rail [lindex $window 0] [expr {[lindex $window 0] + $span}]]
 set rail_last [leg_table::average $times $rail [expr {[lindex $window end] - $span}] [lindex $window end]]
+
+# A stale rail entry leaves an offset that decays through the window.
+set rail_offset [expr {$rail_first - [dict get $rail_levels xleg.vddl]}]
+if {abs($rail_offset) > $rail_tolerance} {
+    error "ripple: the rail runs [format %.2f [expr {$rail_offset * 1e3}]] mV from the loaded level of $corner over the first ripple period; measure the rail entry again (--warm, or a run without the entry)"
+}
 
 # ------------------------------------------------------------------
 # Figures

@@ -70,6 +70,44 @@ test leg_table-2.5 {mean over a window outside the run fails} -body {
     leg_table::average {0 1 2 3} {0 1 2 3} -1 2
 } -returnCodes error -match glob -result {*outside the run*}
 
+# Cycle means over the last three 5 ns cycles of a run ending at 30.2 ns
+# of a rail that settles at loaded with a 25 ns time constant and starts
+# at start, with a line-fill offset that lifts it by lift.
+proc warm_means {loaded start lift} {
+    set time 25e-9
+    set amplitude [expr {$start - $loaded + $lift}]
+    set means {}
+    foreach from {15.2e-9 20.2e-9 25.2e-9} {
+        lappend means [expr {$loaded + $amplitude * $time / 5e-9 * (exp(-$from / $time) - exp(-($from + 5e-9) / $time))}]
+    }
+    return $means
+}
+
+test leg_table-2.6 {rail time constant of a geometric approach} -body {
+    format %.3f [expr {[leg_table::rail_time [warm_means 1.77 1.80 0.0]] * 1e9}]
+} -result 25.000
+
+test leg_table-2.7 {a rail that does not settle has no time constant} -body {
+    leg_table::rail_time {1.77 1.78 1.80}
+} -returnCodes error -match glob -result {*give no rail time constant*}
+
+test leg_table-2.8 {a flat rail has no time constant} -body {
+    leg_table::rail_time {1.77 1.77 1.77}
+} -returnCodes error -match glob -result {*give no rail time constant*}
+
+test leg_table-2.9 {line-fill offset of a rail charging down, and none without a lift} -body {
+    list [format %.5f [leg_table::fill_offset [warm_means 1.77 1.80 0.002] 1.80 30.2e-9]] \
+         [format %.5f [leg_table::fill_offset [warm_means 1.77 1.80 0.0] 1.80 30.2e-9]]
+} -result {0.00200 0.00000}
+
+test leg_table-2.10 {line-fill offset of a rail charging up has the other sign} -body {
+    format %.5f [leg_table::fill_offset [warm_means 1.77 1.74 -0.003] 1.74 30.2e-9]
+} -result -0.00300
+
+test leg_table-2.11 {a garbled start fails} -body {
+    leg_table::fill_offset [warm_means 1.77 1.80 0.002] nan 30.2e-9
+} -returnCodes error -match glob -result {*not a number*}
+
 test leg_table-1.5 {simulated delay comes from the runs, not the table} -body {
     set table [dict create checks {{0 0 1.27 1.20} {63 63 10.16 10.20}}]
     list [leg_table::simulated $table 0 0] [leg_table::simulated $table 63 63]
@@ -86,22 +124,20 @@ test leg_table-1.6 {a code that was not simulated fails} -body {
 # The operating point of a starting run as ngspice prints it, with the
 # register holding coarse bit 0 high.
 set start_log [join {
-    "Initial Transient Solution"
-    "--------------------------"
-    ""
-    "Node                                   Voltage"
-    "----                                   -------"
-    "vdd                                        1.8"
-    "xleg.coarse_q0                         1.79998"
-    "xleg.tap0                          1.2e-07"
-    "vdd#branch                         -2.5e-09"
-    ""
-    " Reference value :  0.00000e+00"
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+    "No. of Data Rows : 1"
+    "Starting operating point"
+    "vdd = 1.800000000e+00"
+    "xleg.coarse_q0 = 1.799980000e+00"
+    "xleg.xline.half\[3\] = 1.800000000e+00"
+    "xleg.tap0 = 1.200000000e-07"
+    "vdd#branch = -2.500000000e-09"
+    "Note: Simulation executed from .control section"
 } \n]
 
 test leg_table-3.1 {the starting solution holds node voltages, not branch currents} -body {
     leg_table::solution $start_log
-} -result {vdd 1.8 xleg.coarse_q0 1.79998 xleg.tap0 1.2e-07}
+} -result [list vdd 1.8 xleg.coarse_q0 1.79998 xleg.xline.half\[3\] 1.8 xleg.tap0 1.2e-07]
 
 test leg_table-3.2 {the starting run must hold code 0/0 for the table} -setup {
     set ::env(SIGNOFF_VDD) 1.8
@@ -116,7 +152,31 @@ test leg_table-3.3 {a log without an operating point fails} -body {
 } -returnCodes error -match glob -result {*printed no operating point*}
 
 test leg_table-3.4 {an operating point with no node fails} -body {
-    leg_table::solution "Initial Transient Solution\n---\n\nNode Voltage\n---- -------\n\n"
+    leg_table::solution "Starting operating point\nNote: Simulation executed from .control section\n"
 } -returnCodes error -match glob -result {*empty operating point*}
+
+test leg_table-3.5 {a node printed as no number fails} -body {
+    leg_table::solution "Starting operating point\nvdd = 1.8\nxleg.tap0 = nan\n"
+} -returnCodes error -match glob -result {*xleg.tap0 as "nan", which is not a number*}
+
+test leg_table-3.6 {a register low in both bits passes with its levels} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    set log "Starting operating point\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append log "xleg.coarse_q$bit = 1.0e-07\nxleg.fine_q$bit = 2.0e-07\n"
+    }
+    dict get [leg_table::operating_point $log] xleg.fine_q5
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -result 2e-07
+
+test leg_table-3.7 {a register bit missing from the solution fails} -setup {
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    leg_table::operating_point "Starting operating point\nxleg.coarse_q0 = 0.0\n"
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -returnCodes error -match glob -result {*does not hold code 0/0 (xleg.fine_q0)*}
 
 cleanupTests
