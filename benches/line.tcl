@@ -10,11 +10,16 @@ source [file join $here lock_codes.tcl]
 set period_ns 5.0
 set cells {inmux coarse_line tap_mux code_reg fine_load outbuf rail}
 
-# The code steps run as a bench of their own (argument steps), so that a
-# register fault that stops the code table cannot take them down too.
-set part [expr {"steps" in $argv ? "steps" : "table"}]
+# The code steps run as benches of their own (argument steps, or carries
+# for the carries), so that a register fault that stops the code table
+# cannot take them down too, and a fault on the carries reruns the
+# shorter run alone.
+set part table
+foreach name {steps carries} {
+    if {$name in $argv} { set part $name }
+}
 if {![info exists ::env(SIGNOFF_HEADER)]} {
-    bench::standalone [expr {$part eq "steps" ? "line_steps" : "line"}] $argv $cells
+    bench::standalone [dict get {table line steps line_steps carries line_carries} $part] $argv $cells
 }
 
 # ------------------------------------------------------------------
@@ -75,7 +80,7 @@ proc line_table {period_ns} {
 # Code steps
 # ------------------------------------------------------------------
 
-proc code_steps {here period_ns} {
+proc code_steps {here period_ns group} {
     # Steps come once every period plus one launch step, so the launch
     # walks through the whole period and every step still meets a loading
     # edge of its own. Between loading edges the leg holds no state but its
@@ -88,19 +93,31 @@ proc code_steps {here period_ns} {
     set step_tail    3
     set tran_step    25e-12
 
-    # Coarse steps down, carries both ways and a 15-step write up, each
-    # group taking every launch. They run at fine 0, where the register
-    # loads soonest after the tap edge, except for the carries to fine 63.
+    # Coarse steps down, then a 15-step write up (group steps) or carries
+    # both ways (group carries), each kind taking every launch. They run
+    # at fine 0, where the register loads soonest after the tap edge,
+    # except for the carries to fine 63. Both groups start with the steps
+    # down, so that the carries meet the rail as they did in one run of
+    # all three kinds. Without the steps down, a carry launched at 0 ns
+    # met the tap edge while its code lines moved at ss, and the register
+    # took the fine code without the coarse code (line_carries, working
+    # tree of 2026-12-21).
+    if {$group ni {steps carries}} {
+        error "line: code step group must be steps or carries, not \"$group\""
+    }
     lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
     set codes [list [list [expr {$base + 1 + $launches}] 0]]
     for {set k [expr {$launches - 1}]} {$k >= 0} {incr k -1} {
         lappend codes [list [expr {$base + 1 + $k}] 0]
     }
-    for {set k 0} {$k < 2 * $launches} {incr k} {
-        lappend codes [expr {$k % 2 ? [list [expr {$base + 1}] 0] : [list $base 63]}]
-    }
-    for {set k 1} {$k <= $walk_steps} {incr k} {
-        lappend codes [list [expr {$base + 1 + $k}] 0]
+    if {$group eq "carries"} {
+        for {set k 0} {$k < 2 * $launches} {incr k} {
+            lappend codes [expr {$k % 2 ? [list [expr {$base + 1}] 0] : [list $base 63]}]
+        }
+    } else {
+        for {set k 1} {$k <= $walk_steps} {incr k} {
+            lappend codes [list [expr {$base + 1 + $k}] 0]
+        }
     }
 
     set ref_delay [set leg_table::ref_delay]
@@ -207,9 +224,9 @@ proc code_steps {here period_ns} {
 # Run
 # ------------------------------------------------------------------
 
-if {$part eq "steps"} {
-    code_steps $here $period_ns
-} else {
+if {$part eq "table"} {
     line_table $period_ns
+} else {
+    code_steps $here $period_ns $part
 }
 bench::figure cpu_s [bench::cpu_seconds] %.1f

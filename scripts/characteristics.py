@@ -14,6 +14,7 @@ CORNERS = ["tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
 SOURCES = {
     "line":       "schematic",
     "line_steps": "schematic",
+    "line_carries": "schematic",
     "ripple":     "schematic",
     "detector":   "extracted",
     "model":      "model, extracted detector",

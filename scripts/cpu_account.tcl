@@ -7,18 +7,19 @@ namespace eval cpu_account {
 
     # CPU budget of one run in minutes (a corner, or a sample)
     variable budgets {
-        line        4
-        line_steps  3
-        ripple      3
-        mismatch    1.5
-        search      5
-        detector    3
-        model       6
-        loop        25
-        power       10
-        noise       4
-        logic       1
-        flow        6
+        line          4
+        line_steps    3
+        line_carries  3
+        ripple        3
+        mismatch      1.5
+        search        5
+        detector      3
+        model         6
+        loop          25
+        power         10
+        noise         4
+        logic         1
+        flow          6
     }
 }
 
