@@ -123,7 +123,7 @@ demo: all
 # the same relock at tt run 80 ns longer, to show that the stop changes
 # no figure
 loop-long: all
-	LOOP_UPDATES_AFTER=18 signoff sim signoff/deskew.toml loop --corner tt_027C_1v80
+	LOOP_UPDATES_AFTER=16 signoff sim signoff/deskew.toml loop --corner tt_027C_1v80
 
 # each block's shortest bench once at the crossings of the ranges; a
 # bench that fails there is kept in the table, which is written beside

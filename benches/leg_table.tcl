@@ -507,8 +507,9 @@ proc leg_table::warm {coarse fine guess name {rail_start {}}} {
 # code, fine bit weights from codes 0, 1, 3, 7, 15, 31 and 63 at
 # fine_coarse, the offset from fine 0 at both coarse codes, the top code
 # as a check of the fine range away from fine_coarse, and code 0/0 for
-# the least delay.
-proc leg_table::measure {} {
+# the least delay. A table for the model (checks 0) leaves out the last
+# two, which the fitted delays do not use.
+proc leg_table::measure {{checks 1}} {
     variable ref_delay
     variable warm_code
     variable fine_coarse
@@ -535,7 +536,7 @@ proc leg_table::measure {} {
     set warm_taps [dict get $warm_edge taps]
     set step [expr {([lindex $warm_taps end] - [lindex $warm_taps 0]) / double($warm_coarse)}]
     set fine_bound [expr {4.0 * $step}]
-    set codes [list {0 0} [list $top_coarse 0] [list $top_coarse 63]]
+    set codes [expr {$checks ? [list {0 0} [list $top_coarse 0] [list $top_coarse 63]] : [list [list $top_coarse 0]]}]
     foreach fine $fine_codes { lappend codes [list $fine_coarse $fine] }
     set runs {}
     foreach code $codes {
@@ -594,16 +595,17 @@ proc leg_table::measure {} {
     }
     set table [dict create coarse $coarse_delays fine $fine_deltas weights $weights]
 
-    set checks {}
+    set check_list {}
     dict for {code edge} $measured {
         lassign [split $code ,] coarse fine
-        lappend checks [list $coarse $fine [expr {[dict get $edge delay] * 1e9}] [delay $table $coarse $fine]]
+        lappend check_list [list $coarse $fine [expr {[dict get $edge delay] * 1e9}] [delay $table $coarse $fine]]
     }
     set ranges {}
     foreach coarse [list $fine_coarse $top_coarse] {
+        if {![dict exists $measured $coarse,63]} { continue }
         lappend ranges $coarse [expr {([dict get $measured $coarse,63 delay] - [dict get $measured $coarse,0 delay]) * 1e9}]
     }
-    dict set table checks $checks
+    dict set table checks $check_list
     dict set table fine_ranges $ranges
     dict set table current_ma [expr {$current * 1e3}]
     dict set table rail [dict create levels $rail_levels start $rail_start]

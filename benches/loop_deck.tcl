@@ -7,7 +7,8 @@ namespace eval loop_deck {
     # first reference edge, after the start-up from initial conditions
     variable first_edge_ns 1.0
     variable saved {ref mid clk_ctl up lock search
-        code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0}
+        code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+        xdut.xfwd.vddl xdut.xret.vddl}
 }
 
 # Nodes of a vector are listed most significant bit first in the
@@ -74,13 +75,16 @@ proc loop_deck::register_write {release_edge count_start_ns} {
 
 # The divider starts in the state before clk_ctl rises (both counter
 # outputs low, reference low), as the model's divider does, so the first
-# reference edge raises clk_ctl.
+# reference edge raises clk_ctl. A port of the divider is no node of its
+# own inside the instance, so its outputs are set on the nets that they
+# drive in the deskew top (clk_ctl leaves the top as a port).
 proc loop_deck::divider_phase {} {
     set high {a1 a1_stack b1 b1_stack b2 q1_b q2_b clk_b strobe_b strobe_stack1}
-    set low {q1 q1_stack a2 a2_stack b2_stack q2 q2_stack clk_ctl marker strobe strobe_stack2}
+    set low {q1 q1_stack a2 a2_stack b2_stack q2 q2_stack strobe_stack2}
     set lines {}
     foreach node $high { lappend lines ".ic v(xdut.xdiv4.$node)={vdd}" }
     foreach node $low { lappend lines ".ic v(xdut.xdiv4.$node)=0" }
+    foreach net {clk_ctl xdut.marker xdut.strobe} { lappend lines ".ic v($net)=0" }
     return $lines
 }
 

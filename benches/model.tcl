@@ -18,8 +18,6 @@ if {![info exists ::env(SIGNOFF_HEADER)]} {
 set blocks [model::measure_blocks]
 set table [dict get $blocks table]
 
-bench::figure delay_min_ns     [leg_table::simulated $table 0 0]                %.4f
-bench::figure delay_max_ns     [leg_table::simulated $table 63 63]              %.4f
 bench::figure fine_lsb_ps      [expr {[lindex [dict get $table fine] 63] / 63.0 * 1e3}] %.3f
 bench::figure offset_ps        [dict get $blocks offset_ps]                     %.2f
 bench::figure marker_delay_ns  [dict get $blocks marker_delay_ns]               %.4f

@@ -345,7 +345,7 @@ proc model::measure_blocks {} {
     variable warm_cycles
     variable detector_cycles
 
-    set table [leg_table::measure]
+    set table [leg_table::measure 0]
 
     set run [detector_run $warm_cycles $detector_cycles]
     set divider [divider_timing [dict get $run refs] [dict get $run clocks] [dict get $run markers] $period]

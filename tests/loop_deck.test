@@ -124,6 +124,42 @@ proc walk {subckts name reached_var foreign_var} {
     }
 }
 
+# Nets that the element lines of a body connect, in lower case.
+proc nets {lines} {
+    set nets {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set pins {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} break
+            lappend pins $word
+        }
+        if {[string index [lindex $words 0] 0] eq "x"} { set pins [lrange $pins 0 end-1] }
+        foreach pin $pins {
+            if {$pin ni $nets} { lappend nets $pin }
+        }
+    }
+    return $nets
+}
+
+# Whether a dotted node name (xdut.xdiv4.a1) is a net of the deck below
+# the instances it names, and not a port there.
+proc inner_node {top subckts path} {
+    set parts [split [string tolower $path] .]
+    set lines $top
+    set ports {}
+    foreach instance [lrange $parts 0 end-1] {
+        set line [lsearch -inline -regexp -nocase $lines "^$instance\\s"]
+        if {$line eq ""} { return 0 }
+        set callee [called [regexp -all -inline {\S+} $line]]
+        if {![dict exists $subckts $callee]} { return 0 }
+        set lines [dict get $subckts $callee lines]
+        set ports [string tolower [dict get $subckts $callee ports]]
+    }
+    set node [lindex $parts end]
+    return [expr {$node in [nets $lines] && $node ni $ports}]
+}
+
 # ------------------------------------------------------------------
 # Deck of the typical corner
 # ------------------------------------------------------------------
@@ -245,6 +281,28 @@ test loop_deck-1.7 {the deck co-simulates the controller with the preset} -body 
     list [regexp {d_cosim simulation="ivlng"} $text] \
         [regexp {\+preset_coarse=31.*\+preset_fine=20.*\+preset_carry=25} $text]
 } -result {1 1}
+
+# The divider's ports are nodes of the nets they drive, not of the
+# instance, and ngspice ignores an initial condition on a port name.
+test loop_deck-1.9 {every node of the divider's start exists, and every inner node is set} -body {
+    set nodes {}
+    foreach line [loop_deck::divider_phase] {
+        if {![regexp {^\.ic v\(([^)]+)\)=} $line -> node]} { error "not an initial condition: $line" }
+        lappend nodes [string tolower $node]
+    }
+    set missing [lmap node $nodes { expr {[inner_node $top $subckts $node] ? [continue] : $node} }]
+    set inner [lmap net [nets [dict get $subckts div4 lines]] {
+        expr {$net in [string tolower [dict get $subckts div4 ports]] ? [continue] : $net}
+    }]
+    set unset [lmap net $inner { expr {"xdut.xdiv4.$net" in $nodes ? [continue] : $net} }]
+    list $missing $unset [lsort [lsearch -all -inline -not -glob $nodes xdut.xdiv4.*]]
+} -result {{} {} {clk_ctl xdut.marker xdut.strobe}}
+
+test loop_deck-1.10 {a port of the divider is not taken for a node of its own} -body {
+    list [inner_node $top $subckts xdut.xdiv4.marker] [inner_node $top $subckts xdut.xdiv4.q1] \
+        [inner_node $top $subckts xdut.marker] [inner_node $top $subckts xdut.clk_ctl] \
+        [inner_node $top $subckts clk_ctl] [inner_node $top $subckts xnone.q1]
+} -result {0 1 1 0 1 0}
 
 file delete -force $cases
 test loop_deck-2.1 {the controller model carries the preset in order} -body {
