@@ -10,15 +10,15 @@ source [file join $here model_lib.tcl]
 source [file join $here .. scripts measure.tcl]
 
 set period_ns     5.0
-set release_edge  4
-set updates_after 14
+set release_edge  $model::release_edge
+set updates_after 12
 set band_cycles   32
 set tolerance_ps  1.0
 set error_codes   4
 set final_updates 8
 
-# The long run of the same relock (make loop-long) shows that stopping
-# after updates_after updates changes no figure.
+# A longer run of the same relock (make loop-long) checks that stopping
+# after updates_after updates changes no figure. Each update is 20 ns.
 if {[info exists ::env(LOOP_UPDATES_AFTER)]} {
     set updates_after $::env(LOOP_UPDATES_AFTER)
     if {![string is integer -strict $updates_after] || $updates_after < $final_updates} {
@@ -66,9 +66,9 @@ proc preset_of {count coarse} {
 # The model's dither pair and CARRY after a lock from reset set the held
 # code. The model relocks from four codes above its own dither pair and
 # the transistors from four above theirs, which lies the correction away,
-# so both settling times are of a four-code relock. The model needs no
-# wait for its rails and is released on the second controller edge, in
-# the same divider phase as the fourth.
+# so both settling times are of a four-code relock. Both runs are
+# released on the same controller edge and stopped after the same
+# number of updates.
 set first [model::run $blocks [dict create mode reset name model_first]]
 if {![dict get $first locked]} { error "loop: the model did not lock from reset" }
 set model_low [dict get $first dither lower]
@@ -91,18 +91,33 @@ bench::figure preset_fine             [dict get $preset fine]                  %
 bench::figure model_relock_cycles     [dict get $model_relock relock_cycles]   %d
 
 # rails at their loaded level for the held code
+# The line draws less current while it fills after the start, which
+# lifts VDDL by a few millivolts that then decay with the rail filter's
+# time constant of about 20 ns. VDDL therefore starts below its loaded
+# level by the offset that the warm run shows, so that the held skew is
+# steady by the release.
+set rail_from [dict get $table rail start]
 set warm [leg_table::warm [dict get $preset coarse] [dict get $preset fine] \
-    [dict get $table start] leg_held [dict get $table rail start]]
-dict set table rail start [dict get $warm rail_start]
+    [dict get $table start] leg_held $rail_from]
+set rail_start [dict get $warm rail_start]
+set warm_stop [expr {$leg_table::ref_delay + $leg_table::warm_cycles * $leg_table::period}]
+set fill [leg_table::fill_offset [dict get $warm rail_levels xleg.vddl] \
+    [dict get $rail_from xleg.vddl] $warm_stop]
+dict set rail_start xleg.vddl [expr {[dict get $rail_start xleg.vddl] - $fill}]
+dict set table rail start $rail_start
+bench::figure rail_fill_mv [expr {$fill * 1e3}] %.2f
 
 # ------------------------------------------------------------------
 # Relock run
 # ------------------------------------------------------------------
 
 # Controller edges are counted from count_start_ns, after the start-up,
-# and the release is registered on edge release_edge. The rail filter
-# has a slow part that its initial condition does not set, so the held
-# skew is left about 80 ns to settle before the release.
+# and the release is registered on edge release_edge (about 42 ns). The
+# rails start at the loaded level of the held code but rise by a few
+# millivolts in the first nanosecond, and that step decays with the rail
+# filter's time constant of about 20 ns. The held skew therefore still
+# moves by 2 to 3 ps a cycle at the release (loop.held_drift_ps, signoff
+# sim at tt and ss, working tree of 2026-12-21).
 set count_start_ns 5.0
 set stop_ns [expr {$count_start_ns + ($release_edge + $updates_after + 1) * 4 * $period_ns}]
 set vvp [file join $bench::root build rtl deskew_ctrl_cosim.vvp]

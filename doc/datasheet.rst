@@ -203,9 +203,10 @@ The conditions behind some rows are given below.
 
 - Supply jitter: one leg at its corner's lock code behind its rail filter,
   the reference clean, 20 mV peak to peak at 20 MHz on the IP supply, and
-  the peak-to-peak deviation of MID from its mean period over 200 ns (four
-  ripple periods) with a 25 ps largest time step (200 steps a reference
-  cycle).
+  the peak-to-peak deviation of MID from its mean period over 60 ns (13
+  edges, more than one ripple period, whose ten reference edges sample every
+  phase of the ripple) with a 25 ps largest time step (200 steps a reference
+  cycle). The rail starts at its loaded level for the lock code.
 - Power: the transistor loop at tt released from the lock code and run
   until the means over two controller periods agree within 1%, plus the
   routed controller in OpenSTA at the tt Liberty with its parasitics and

@@ -14,7 +14,9 @@ specification, working concrete cases through it at the worst corner. A second
 reading of the plan added the cases numbered C1 to C5, which were not
 simulated by the readers and are checked here by the shortest run that shows
 them. The first landing was then read against its own runs (R1 to R10), and
-the changed plan once more (P1 to P5). AS is what that reading also saw. Each row gives the failing case, its severity, the fix in the design and
+the changed plan once more (P1 to P5). AS is what that reading also saw.
+The landed design was then read as a designer would (Q1 to Q12), and the
+changed plan once more (V1 to V4). Each row gives the failing case, its severity, the fix in the design and
 the test or run that covers it. A run named as later work is not built yet and
 its item stands in ``signoff/pending``.
 
@@ -215,8 +217,9 @@ its item stands in ``signoff/pending``.
      - serious
      - The loop bench presets four codes above the model's final dither
        code, moved by a printed correction where the transistors settle on
-       another code. The rails start from a warm run at the held code, and
-       the release waits about 80 ns for the slow part of the rail filter.
+       another code. The rails start from a warm run at the held code, VDDL
+       less the offset that the filling line leaves, so the held skew is
+       steady by the release on the second controller edge (about 42 ns).
        The run fails unless the held code minus the lower code of the final
        dither is exactly 4 and the codes move.
      - Loop bench ``loop.initial_error_codes`` (own row, exactly 4),
@@ -291,10 +294,10 @@ its item stands in ``signoff/pending``.
    * - P4
      - 360 ns leaves little room at ss.
      - moderate
-     - The run is 385 ns: rails started at their level for the held code,
-       release on the fourth controller edge (about 82 ns, once the held
-       skew has settled) and 14 updates after it. ``make loop-long`` runs
-       the same relock at tt 80 ns longer.
+     - The run is 305 ns: rails started at their level for the held code,
+       release on the second controller edge (about 42 ns) and 12 updates
+       after it. LOCK rises on the ninth update after the release at every
+       corner. ``make loop-long`` runs the same relock at tt 80 ns longer.
      - Loop bench ``loop.relock_cycles`` and ``loop.locked`` at ss_125C_1v71.
    * - P5
      - At ss one coarse step is about 27 fine steps, and a 4-LSB
@@ -318,3 +321,124 @@ its item stands in ``signoff/pending``.
        minutes, ``.ci/run`` of commit 670c9a6, and 31.7 minutes at tt in
        the ``.ci/run`` of commit 9513d4e). Listed as ``loop_cpu`` in
        ``signoff/pending``.
+   * - Q1
+     - One 0 read at a search update before the crossing ends the search
+       early, and the loop locks at a round trip of T with LOCK high. A
+       burst of 16 (latency 0) or 20 (latency 2) equal decisions in the
+       coarse acquisition does the same.
+     - serious
+     - Open. The search is to confirm its crossing by reading both codes
+       again, and the settled coarse code is to lie in a band around it
+       that holds the marker delay at every corner (V1).
+     - Not built yet. Listed as ``controller_period_off`` in
+       ``signoff/pending``.
+   * - Q2
+     - CARRY written 0 or 1, COARSE written 18 codes up in standby: the
+       release guard sees no move and LOCK rises at a round trip of 3T.
+     - serious
+     - Open. The guard is to count the move as the coarse change plus a
+       sixteenth of the fine change, whatever CARRY holds, and CARRY writes
+       outside 16 to 53 are to be refused (V2, V4).
+     - Not built yet (``controller_period_off``).
+   * - Q3
+     - A phase step or a burst of wrong decisions during calibration stores
+       CARRY 41 to 46 where 23 to 27 is right.
+     - moderate
+     - Open. A measured CARRY is to be taken only when a re-read of both
+       transitions still straddles them, within 16 to 53.
+     - Not built yet (``controller_period_off``).
+   * - Q4
+     - In FAIL with STANDBY high, written codes walk the legs to them and
+       jump back to 0/0 at the release.
+     - moderate
+     - Open. The codes are to stay at 0/0 through standby writes in FAIL.
+     - Not built yet (``controller_period_off``).
+   * - Q5
+     - With a fine range of 2.0 or 2.1 coarse steps the crossing lies above
+       fine 63, tracking starts there with CARRY unmeasured, and the first
+       carry moves the midpoint 7 LSB.
+     - moderate
+     - The fine range stays at least 2.3 coarse steps at every corner (2.69
+       at tt today). The resize of Q9 must keep it.
+     - Own row ``fine_range_carry`` at every corner. The logic bench cases
+       at 2.0 and 1.9 steps are not built yet (``controller_period_off``).
+   * - Q6
+     - The routed controller misses setup by 0.041 ns at the kit's
+       ss_100C_1v60 Liberty, which the flow does not time, because many
+       hd arcs are slower hot at 1.60 V.
+     - serious
+     - Open. The flow is to time ss and ff both cold and hot, with RST_N
+       and STANDBY as false paths and the decision buffered.
+     - Not built yet. Listed as ``flow_hot_corners`` in
+       ``signoff/pending``.
+   * - Q7
+     - With the input delay of ``up`` removed, the flow bench still passes.
+     - serious
+     - Open. ``check_setup`` warnings are to count as violations, with
+       own slack rows for the paths from ``up`` and into the code bus.
+     - Not built yet (``flow_hot_corners``).
+   * - Q8
+     - The controller's input model loads CLK_CTL and ``up`` with lighter
+       cells than the routed netlist puts there.
+     - moderate
+     - Open. The input model is to take the routed input cells, and the
+       strobe offsets are to be measured again.
+     - Not built yet (``flow_hot_corners``).
+   * - Q9
+     - Mean ± 3 sigma of the mismatch skew reached -39.3 ps against the
+       specification's 40 ps, and the coarse pull-down sets most of the
+       leg difference.
+     - serious
+     - Open. The coarse pull-down is to take four times its area at the
+       same W/L, with the fine section resized to keep Q5.
+     - Mismatch bench, 30 samples. Listed as ``mismatch_margin`` in
+       ``signoff/pending``.
+   * - Q10
+     - At ff the noise bench stops on its own additivity check, because its
+       kicks move MID by only 0.14 ps each.
+     - moderate
+     - Open. The kick charges are to be sized at each corner.
+     - Listed as ``random_jitter_ff`` in ``signoff/pending``.
+   * - Q11
+     - CI took 75 minutes and about 350 minutes of CPU on eight cores, which
+       a two-core machine cannot finish in its 120 minutes.
+     - serious
+     - The loop rows come first in the limits file, so the loop runs start
+       first. Each bench was cut to its CPU budget where it could be,
+       without a check dropped (section 5 of the failure notes), and
+       ``.ci/run`` prints the CPU of every bench run, the flow and the
+       whole run.
+     - The CPU account that ``.ci/run`` prints (CI_RUN_PLACEHOLDER).
+   * - Q12
+     - The README lost its table of results, and the datasheet's table came
+       from a run that ran out of memory.
+     - moderate
+     - Open. The README is to open with its results and the datasheet's
+       table is to come from one complete clean-clone run.
+     - Listed as ``documents_one_run`` in ``signoff/pending``.
+   * - V1
+     - A band of two codes checked on every written code restarts a clean
+       start for ever at latency 1 and 2, because the marker delay is 1.9
+       codes of round trip.
+     - serious
+     - Open, with Q1.
+     - Not built yet (``controller_period_off``).
+   * - V2
+     - No CARRY window holds both the specification's 52.5 at 1.2 steps and
+       refuses the 41 to 46 that a disturbed calibration stores.
+     - serious
+     - Open. CARRY is to be bounded to 16 to 53 and checked by a re-read.
+     - Not built yet (``controller_period_off``).
+   * - V3
+     - A carry in the fine acquisition leaves calibration no room, and the
+       first tracking carry moves the midpoint 8 LSB.
+     - moderate
+     - Open. The fine range is to stay at least 2.3 coarse steps, and an
+       estimated CARRY is to be flagged.
+     - Not built yet (``controller_period_off``).
+   * - V4
+     - A coarse-only release guard passes a fine move of 59 LSB, which can
+       lock the loop at T.
+     - moderate
+     - Open, with Q2.
+     - Not built yet (``controller_period_off``).

@@ -278,3 +278,91 @@ come from standalone bench runs and flow runs of the working tree on
      - Only the nodes inside the leg had starting hints.
      - The code lines, the routes and the MID load get hints too, from the
        line bench's operating point.
+
+5. Fitting CI on two cores
+==========================
+
+The failures below were met while each bench was cut to its CPU budget.
+Their figures come from ``signoff sim`` runs of single benches and from flow
+runs of the working tree on 2026-12-21, with other runs sharing the machine,
+so single CPU readings vary by 10 to 25 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The mismatch bench took 180 to 246 s of CPU a sample, and at seed 1
+       its leg difference was still climbing by about 2.2 ps a cycle in the
+       cycles that it counted.
+     - The two-leg deck's operating point fell back to gmin stepping (about
+       120 s) because the receivers' latch in it settled at a metastable
+       0.86 to 0.89 V. The registers came out of it at arbitrary codes, so
+       each leg loaded the lock code on its first edge and the rails were
+       still moving when the edges were timed.
+     - Both legs start from an operating point with the lock code in every
+       register stage, and the receivers take their levels from the
+       detector run's operating point. Two edges are timed, and the
+       detector's search ends one halving below its 0.5 ps resolution.
+       70 to 79 s a sample, and six edges give the same difference as two
+       at seeds 1 and 2.
+   * - Released on the second controller edge (about 42 ns) instead of the
+       fourth, the transistor relock run's held skew still moved by 3.5 to
+       8.9 ps over its last three cycles before the release.
+     - The line draws less current while it fills after the start, which
+       lifts the leg rails by 4 to 6 mV in the first nanosecond. That step
+       decays with the rail filter's time constant of about 20 ns.
+     - VDDL starts below its loaded level by the offset that the held-code
+       warm run shows (``loop.rail_fill_mv``), as in the ripple bench. The
+       run is 305 ns with 12 updates after the release, and LOCK rises on
+       the ninth. At 10 updates the 32-cycle band of the relock count
+       reached back into the settling, which gave an easier count (10
+       cycles instead of 14), so the stop stays at 12.
+   * - The ripple bench took 8 to 10 minutes a corner.
+     - A six-cycle warm run and a 60 ns settle charged the rail before a
+       200 ns window.
+     - The rail starts from its loaded level, measured once for each corner
+       and kept in the bench with a check that the rail runs within 2 mV of
+       it, less the offset that the filling line leaves. The window is one
+       ripple period (13 edges). 104 to 144 s a corner, with 28.9, 23.0 and
+       29.1 ps at tt, ss and ff.
+   * - The leg's starting state hung on the first step of a 2 ps transient.
+     - The operating point was printed by the transient's initial solution.
+     - A plain operating point is printed and read instead.
+   * - The flow took 997 s of CPU after placement density and one pin access
+       pass, against 360 s.
+     - Pin access looked for three access points on every pin (195 s), and
+       each detailed-routing pass on two threads took about two minutes.
+     - Pin access looks for one point a pin, once, and both routing steps
+       run on one thread. 531 s of CPU with the same slack, and no
+       violation.
+   * - The power bench's timing run warned three times about an antenna
+       diode.
+     - The flow's final netlist leaves out physical-only cells, the diodes
+       included, while the SPEF names their pins.
+     - The flow also writes a netlist that keeps the diodes, and the power
+       bench reads it.
+   * - The code-register fault was caught by the code-step run, whose 30
+       steps take 5 to 7 minutes a corner, and a fault reruns its row at
+       every corner.
+     - The carries, which the fault shortens (the low time after a carry to
+       fine 0), ran in the same transient as the coarse steps and the
+       walk up.
+     - The carries run as a bench of their own (``line_carries``) with their
+       own rows, and the fault is aimed at ``carry_step_low_min``.
+   * - Run on their own straight after the settling periods, the carries
+       left one register error at ss: a carry launched 0 ns after a REF
+       edge loaded fine 63 but kept the old coarse code. Started at a
+       launch of 1 ns, the carry at 0 ns failed the same way later in the
+       run.
+     - The leg's tap edge came within the code lines' own transition. The
+       launch sweep reaches the loading edge at ss, where a leg one code
+       above lock is about one period long, and only the rail's state
+       decides which code is taken. The controller's code-bus window of
+       0.5 ns keeps the loop clear of that edge.
+     - Both code-step benches start with the coarse steps down, so the
+       carries meet the rail as they did in the single run, with the same
+       figures at every corner. The sweep's launch at 0 ns is listed as
+       ``code_step_launch_zero`` in ``signoff/pending``.

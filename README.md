@@ -74,6 +74,13 @@ ended when this was written.
 | `make plots` | writes the datasheet's characteristics table and plots from the last sign-off run (needs gnuplot) |
 | `make test` | builds the netlists, the detector layout, the co-simulation image and the routed controller from source, runs the unit tests, the controller smoke runs and the behavioural loop, then `signoff run` on every configuration in `signoff/` and `make plots`, and prints `signoff/pending` (this is what CI runs) |
 
+`.ci/run` runs `make test` and then prints its CPU account
+(`scripts/cpu_account.tcl`): the CPU minutes of every bench at every
+corner, of each planted fault's reruns and of the flow, each against its
+budget, and the total CPU and wall time of the whole run. A bench run that
+printed no `cpu_s` fails the account. CI must fit a two-core machine in
+120 minutes, so the whole run is budgeted at 200 minutes of CPU.
+
 The project needs the `signoff` command of this machine. It judges every
 figure against the specification's limits. Only a last line of
 `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
