@@ -8,8 +8,11 @@ source [file join $bench::root scripts flow_report.tcl]
 
 set corners {slow fast}
 
+# The CPU time is printed on every way out, so that CI can account for
+# a failed run too.
 proc fail {message} {
     puts stderr "flow: $message"
+    bench::figure cpu_s [bench::cpu_seconds] %.1f
     exit 1
 }
 
@@ -73,3 +76,4 @@ bench::figure violations [expr {$drc + $antenna + $unconstrained}] %d
 bench::figure flow_cores $cores %d
 bench::figure flow_wall_s $wall %.0f
 bench::figure flow_cpu_s $cpu %.0f
+bench::figure cpu_s [bench::cpu_seconds] %.1f

@@ -13,8 +13,11 @@ set cases {
     relock_carry forced_carry carry_kept enable_in_standby far_writes lol registers
 }
 
+# The CPU time is printed on every way out, so that CI can account for
+# a failed run too.
 proc fail {message} {
     puts stderr "logic: $message"
+    bench::figure cpu_s [bench::cpu_seconds] %.1f
     exit 1
 }
 
@@ -39,8 +42,6 @@ file delete -force $image $log
 # ------------------------------------------------------------------
 # Compile and run
 # ------------------------------------------------------------------
-
-set start [bench::cpu_seconds]
 
 if {[catch {exec iverilog -g2012 -o $image -s logic_tb {*}$sources 2>@1} message]} {
     fail "iverilog failed: $message"
@@ -89,5 +90,5 @@ if {[dict get $figures cases] != [llength $cases]} {
 }
 
 bench::figure lock_time_worst_us [dict get $figures lock_time_worst_us] %.3f
-bench::figure cpu_seconds [expr {[bench::cpu_seconds] - $start}] %.1f
 bench::figure failures $failures %d
+bench::figure cpu_s [bench::cpu_seconds] %.1f

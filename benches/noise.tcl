@@ -1221,6 +1221,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {noise::run} figures]} {
         puts stderr $figures
+        bench::figure cpu_s [bench::cpu_seconds] %.1f
         exit 1
     }
     puts "noise: the figures below are estimates from .noise device noise and simulated impulse sensitivities"

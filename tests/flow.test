@@ -29,8 +29,13 @@ proc case_text {name} {
 }
 
 # Runs the bench on FOLDER and returns its exit status and output.
+# The bench's own CPU time varies from run to run, so its line is checked
+# and then taken out of the output.
 proc run_bench {folder} {
     set status [catch {exec tclsh $::bench $folder 2>@1} output]
+    if {[regsub -line {\n?^cpu_s = [0-9.]+$} $output "" output] != 1} {
+        return [list $status "no single cpu_s line in: $output"]
+    }
     return [list $status $output]
 }
 
