@@ -312,14 +312,14 @@ its item stands in ``signoff/pending``.
        bench measured the whole code table where the relock needs only the
        codes near lock.
      - serious
-     - The run was cut to 385 ns. The whole table is kept, because the
-       model's lock from reset, which sets the held code, needs every coarse
-       code, and the 64 coarse delays come from one run at coarse 63. The
-       run is still over 30 minutes a corner, and the two-run form is not
-       built.
-     - Loop bench ``loop.cpu_s`` at every corner (32.7, 30.6 and 38.5
-       minutes, ``.ci/run`` of commit 670c9a6, and 31.7 minutes at tt in
-       the ``.ci/run`` of commit 9513d4e). Listed as ``loop_cpu`` in
+     - The run was cut to 305 ns, released on the second controller edge.
+       The whole table is kept, because the model's lock from reset, which
+       sets the held code, needs every coarse code, and the 64 coarse
+       delays come from one run at coarse 63. The two check runs of the
+       table are left out in the model and loop benches.
+     - Loop bench ``loop.cpu_s`` at every corner: 25.6, 23.4 and 28.7
+       minutes in the clean-clone CI of commit c3c5be8, which ran up to
+       eight benches at once on eight cores. Listed as ``loop_cpu`` in
        ``signoff/pending``.
    * - Q1
      - One 0 read at a search update before the crossing ends the search
@@ -408,7 +408,11 @@ its item stands in ``signoff/pending``.
        without a check dropped (section 5 of the failure notes), and
        ``.ci/run`` prints the CPU of every bench run, the flow and the
        whole run.
-     - The CPU account that ``.ci/run`` prints (CI_RUN_PLACEHOLDER).
+     - The CPU account that ``.ci/run`` prints. The clean-clone CI of
+       commit c3c5be8 spent 209 minutes of CPU in its sign-off benches
+       alone, so the run is still over 200 minutes. Listed as ``ci_cpu``,
+       ``bench_cpu``, ``loop_cpu`` and ``faults_cpu`` in
+       ``signoff/pending``.
    * - Q12
      - The README lost its table of results, and the datasheet's table came
        from a run that ran out of memory.

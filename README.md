@@ -37,28 +37,35 @@ the commit of the run. It also draws the datasheet's plots: the tuning
 curve, the relock transient, the random jitter by source and the detector
 layout. CI runs it after sign-off, so a broken generator fails CI.
 
-The table and plots in the datasheet now come from the clean-clone
-`.ci/run` of commit 9513d4e (2026-12-21, 84 minutes). That run ended
-`SIGNOFF FAIL` for `deskew`: the machine ran out of memory, because a
-second sign-off run and the crossing runs shared it, and the loop runs at
-ss and ff and 9 of the 30 mismatch samples were killed. No row failed on a
-figure. The supply jitter is at most 31.1 ps peak to peak (limit 100), the
-power 4.57 mW at tt (3.00 mW analog, 1.57 mW for the routed controller),
-the routed controller's worst slack +0.055 ns setup and +0.085 ns hold with
-no violation, and the shortest high and low times over the code steps
-2.20 and 2.25 ns. The random jitter is estimated at 0.68 ps rms at tt and
-0.92 ps at ss. At ff the noise bench stops on its own check, and that
-miss is listed in `signoff/pending`. All three planted faults of `deskew`
-were caught in that run (the logic fault, the code register loading on the
-wrong edge, and the divider's marker taken from the wrong flop). The
-detector's layout fault was caught in the release run of its configuration.
+The table and plots in the datasheet still come from the clean-clone
+`.ci/run` of commit 9513d4e, in which the loop runs at ss and ff and 9
+mismatch samples were lost to a lack of memory.
+
+The clean-clone `.ci/run` of commit c3c5be8 (2026-12-21, eight cores)
+passed every row of the specification and every own row at every corner
+(`spec` 36 of 36). Its figures are given below. The noise bench still stops
+on its own check at ff, which is listed in `signoff/pending`. Its planted
+faults and CPU account had not ended when this was written.
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| midpoint skew (ps, transistors, loop) | -7.78 | -11.31 | -0.73 | within ±25 |
+| dither (ps pp) | 11.63 | 4.75 | 13.17 | at most 30 |
+| relock from a four-step error (cycles, model 14) | 14 | 14 | 15 | at most 40 |
+| held-skew drift before the release (ps) | 1.13 | 1.97 | 2.69 | |
+| supply jitter (ps pp) | 28.88 | 22.95 | 29.07 | at most 100 |
+| leg delay at the minimum and maximum code (ns) | 1.27, 10.17 | 1.74, 13.62 | 0.94, 8.01 | at most 4.25, at least 5.75 |
+| fine range (coarse steps) | 2.69 | 2.35 | 2.82 | at least 1.2 (own row 2.3) |
+| shortest high and low time over the carries (ns) | 2.43, 2.25 | 2.32, 2.35 | 2.21, 2.48 | at least 2 |
+
+The mismatch skew over the 30 samples at tt is -1.28 ± 3 × 12.53 ps,
+from -38.9 to 36.3 ps against ±40. The flow took 564 s of CPU, and the
+sign-off benches 209 minutes of CPU in all, so CI is still over the 200
+minutes that a two-core machine allows it (`ci_cpu` in `signoff/pending`).
 
 `signoff run --release` ended `SIGNOFF PASS` for `signoff/detector.toml`
-on commit 9513d4e. The release run of `signoff/deskew.toml` on the same
-commit was stopped before it ended, so its result is not known. The
-commits after 9513d4e change the crossing and characteristics generators,
-the pending list and the documents. No clean-clone `.ci/run` of them had
-ended when this was written.
+on commit 9513d4e. The release run of `signoff/deskew.toml` has not been
+made on a later commit.
 
 ## 3. Commands
 
