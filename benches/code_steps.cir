@@ -2,7 +2,7 @@
 * code_steps.cir: one leg taking code steps while it runs
 * ------------------------------------------------------------------
 
-.option method=trap klu bypass=1
+.option method=trap klu
 
 * ------------------------------------------------------------------
 * Supplies and reference

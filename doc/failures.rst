@@ -366,3 +366,12 @@ so single CPU readings vary by 10 to 25 %.
        carries meet the rail as they did in the single run, with the same
        figures at every corner. The sweep's launch at 0 ns is listed as
        ``code_step_launch_zero`` in ``signoff/pending``.
+   * - With device bypass in the code-step deck, the code-register fault's
+       carries run at ff_n40C_1v89 had not ended after 30 minutes, where
+       the clean run takes about 4.
+     - Bypass skips the evaluation of devices whose terminals have barely
+       moved, and with the register loading on the wrong edge the run
+       crawled instead. The same case without bypass ended in 217 s.
+     - The code-step deck runs without bypass. The search deck keeps it,
+       because no fault reruns it and it has ended at every corner.
+
