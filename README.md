@@ -44,8 +44,11 @@ mismatch samples were lost to a lack of memory.
 The clean-clone `.ci/run` of commit c3c5be8 (2026-12-21, eight cores)
 passed every row of the specification and every own row at every corner
 (`spec` 36 of 36). Its figures are given below. The noise bench still stops
-on its own check at ff, which is listed in `signoff/pending`. Its planted
-faults and CPU account had not ended when this was written.
+on its own check at ff, which is listed in `signoff/pending`. The run
+failed on its faults check, because the code-register fault's carries run
+at ff reached its 30-minute time-out under device bypass in the code-step
+deck. That deck runs without bypass since, and the same case then ended in
+217 s.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
