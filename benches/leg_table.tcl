@@ -15,6 +15,8 @@ namespace eval leg_table {
     variable load_margin  0.2e-9
     variable tap_count    64
     variable start_temp   27
+    variable step_max     25e-12
+    variable warm_step    50e-12
 }
 
 source [file join $leg_table::here common.tcl]
@@ -95,7 +97,8 @@ proc leg_table::rail_nodes {} {
     return $nodes
 }
 
-# Runs are dicts of name, coarse, fine and stop (s). A run with stop 0
+# Runs are dicts of name, coarse, fine, stop (s) and, where it differs
+# from step_max, step (the largest time step, s). A run with stop 0
 # only prints its operating point, solved at start_temp because at
 # ff_n40C_1v89 Newton fails from logic-level hints alone and the
 # pseudo-transient fallback leaves the register in any state. rail_start holds
@@ -107,6 +110,7 @@ proc leg_table::deck {title runs rail_start guess} {
     variable ref_delay
     variable tap_count
     variable start_temp
+    variable step_max
 
     set vdd [bench::vdd]
     set text "* $title\n\n"
@@ -195,7 +199,8 @@ proc leg_table::deck {title runs rail_start guess} {
             append text [format "alter vcode%d dc=%g\n" $bit [expr {$value * $vdd}]]
         }
         if {[dict get $run stop] > 0} {
-            append text [format "tran 5p %.4gn 0 25p\n" [expr {[dict get $run stop] * 1e9}]]
+            set step [expr {[dict exists $run step] ? [dict get $run step] : $step_max}]
+            append text [format "tran 5p %.4gn 0 %.4gp\n" [expr {[dict get $run stop] * 1e9}] [expr {$step * 1e12}]]
             append text "wrdata [file join [bench::env SIGNOFF_DIR] [dict get $run name].txt] $vectors\n"
         } else {
             append text "option temp=$start_temp\n"
@@ -447,13 +452,20 @@ proc leg_table::fill_offset {levels start end} {
 # returns its complete edges, supply current and the rail's cycle means
 # and loaded level. A run from a rail level already near the loaded one
 # (rail_start) leaves less for the extrapolation to make up.
+#
+# The warm run gives levels and a current, averaged over whole cycles,
+# so it takes the 100 steps a cycle of warm_step. Its edges only size
+# the code runs: at 50 ps they come about 0.1 ns later than at 25 ps,
+# while the rail levels agree within 0.05 mV and the current within
+# 0.1% (leg_warm at tt, both steps, ngspice runs of 21 December 2026).
 proc leg_table::warm {coarse fine guess name {rail_start {}}} {
     variable period
     variable ref_delay
     variable warm_cycles
+    variable warm_step
 
     set stop [expr {$ref_delay + $warm_cycles * $period}]
-    set runs [list [dict create name $name coarse $coarse fine $fine stop $stop]]
+    set runs [list [dict create name $name coarse $coarse fine $fine stop $stop step $warm_step]]
     bench::ngspice $name [deck "leg code table, warm run" $runs $rail_start $guess] [list $name.txt]
     set wave [load_wave $name]
     set data [dict get $wave data]

@@ -177,7 +177,13 @@ if {abs($model::first_step / 2.0 ** $halvings - $model::resolution) > 1e-3 * $mo
     error "mismatch: the first search step is not a power of two times the resolution"
 }
 set decisions [expr {$halvings + 3}]
-set run [model::detector_run $model::warm_cycles [expr {$model::warm_cycles + $decisions}]]
+
+# The search takes the 25 ps step of the skew benches. Against 10 ps the
+# offsets of samples 2 to 17 moved by -0.6 to +0.6 ps, with brackets of
+# 0.21 to 0.38 ps, at half the CPU (detector decks of the CI run of
+# c3c5be8, ngspice runs of 21 December 2026).
+set detector_step 25e-12
+set run [model::detector_run $model::warm_cycles [expr {$model::warm_cycles + $decisions}] {} {} $detector_step]
 set offset [dict get [model::detector_offset $run] offset_ps]
 
 set handle [open [file join [bench::env SIGNOFF_DIR] detector.log]]

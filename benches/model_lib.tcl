@@ -24,6 +24,7 @@ namespace eval model {
     variable warm_cycles      4
     variable detector_cycles  18
     variable resolution       0.5e-12
+    variable detector_step    10e-12
 }
 
 source [file join $model::here common.tcl]
@@ -218,12 +219,14 @@ proc model::carry_case {coarse_delays fine_delays coarse period} {
 # first_step and then half the step before. Otherwise the phase takes
 # each of phases (s) in turn, one a cycle. Either moves in a 1 ns window
 # that starts 3.5 ns after each REF edge, once the retimed decision has
-# settled and before RET's next rise.
-proc model::detector_deck {title warm cycles fixtures {phases {}}} {
+# settled and before RET's next rise. step is the largest time step (s).
+proc model::detector_deck {title warm cycles fixtures {phases {}} {step {}}} {
     variable here
     variable period
     variable first_edge
     variable first_step
+    variable detector_step
+    if {$step eq ""} { set step $detector_step }
     set stop [expr {$first_edge + ($cycles + 1) * $period}]
     set search_start [expr {$first_edge + $warm * $period}]
 
@@ -268,7 +271,7 @@ proc model::detector_deck {title warm cycles fixtures {phases {}}} {
     append text "set wr_singlescale\n"
     append text "set wr_vecnames\n"
     append text "save [join $vectors]\n"
-    append text [format "tran 1p %.6gn 0 10p\n" [expr {$stop * 1e9}]]
+    append text [format "tran 1p %.6gn 0 %.6gp\n" [expr {$stop * 1e9}] [expr {$step * 1e12}]]
     append text "wrdata [file join [bench::env SIGNOFF_DIR] [run_name $phases].txt] [join $vectors]\n"
     append text ".endc\n.end\n"
     return $text
@@ -281,10 +284,10 @@ proc model::run_name {phases} {
 # Pin phases of RET against REF and the decisions read for them, from
 # the first searching cycle on, and the edges of REF, clk_ctl and the
 # gated marker after the warm-up.
-proc model::detector_run {warm cycles {fixtures {}} {phases {}}} {
+proc model::detector_run {warm cycles {fixtures {}} {phases {}} {step {}}} {
     variable period
     set name [run_name $phases]
-    bench::ngspice $name [detector_deck "detector offset and divider timing" $warm $cycles $fixtures $phases] [list $name.txt]
+    bench::ngspice $name [detector_deck "detector offset and divider timing" $warm $cycles $fixtures $phases $step] [list $name.txt]
     set data [measure::read_table [file join [bench::env SIGNOFF_DIR] $name.txt]]
     set times [measure::column $data time]
     set half [expr {[bench::vdd] / 2}]
@@ -424,7 +427,8 @@ proc model::simulate {name include} {
 }
 
 # Figures of one model run from its waveform table. settings: mode
-# (reset or relock) and count_start in s.
+# (reset or relock), count_start in s, and for a relock band_cycles
+# where it differs from the model's own.
 proc model::analyse {path settings} {
     variable period
     variable reset_release
@@ -483,7 +487,8 @@ proc model::analyse {path settings} {
         decisions $decisions locks $locks skews $skews carry $carry]
 
     if {$mode eq "relock"} {
-        dict set result relock_cycles [measure::relock_cycles $skews $release $period $band_cycles $tolerance]
+        set band [expr {[dict exists $settings band_cycles] ? [dict get $settings band_cycles] : $band_cycles}]
+        dict set result relock_cycles [measure::relock_cycles $skews $release $period $band $tolerance]
     }
 
     # lock, dither pair and latency over the updates from LOCK on
@@ -507,7 +512,8 @@ proc model::analyse {path settings} {
 
 # options: mode (reset or relock), name (run folder), offset_ps (in
 # place of the measured offset), preset (dict coarse fine carry, for a
-# relock), updates_after (relock length in updates after the release).
+# relock), updates_after (relock length in updates after the release)
+# and band_cycles (skews of the settled band, for a relock).
 proc model::run {blocks options} {
     variable root
     variable period
@@ -532,6 +538,9 @@ proc model::run {blocks options} {
         set after [expr {[dict exists $options updates_after] ? [dict get $options updates_after] : $updates_after}]
         dict set settings preset [dict get $options preset]
         dict set settings count_start $count_start
+        if {[dict exists $options band_cycles]} {
+            dict set settings band_cycles [dict get $options band_cycles]
+        }
         dict set settings run_length [expr {$count_start + ($release_edge + $after + 1) * 4 * $period}]
     } else {
         error "model: run mode must be reset or relock, not \"$mode\""
