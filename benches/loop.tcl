@@ -11,8 +11,12 @@ source [file join $here .. scripts measure.tcl]
 
 set period_ns     5.0
 set release_edge  $model::release_edge
-set updates_after 12
-set band_cycles   32
+# LOCK rose on update 9 after the release at every corner (CI of
+# c3c5be8), so the run stops two updates later. The settled band of the
+# last 28 skews then starts about 20 cycles after the release, past the
+# relock of 14 to 15 cycles.
+set updates_after 11
+set band_cycles   28
 set tolerance_ps  1.0
 set error_codes   4
 set final_updates 8
@@ -77,7 +81,8 @@ set model_held [expr {[code_of $model_low] + $error_codes}]
 set held_code [expr {$model_held + $correction}]
 set preset [preset_of $held_code [lindex $model_low 0]]
 set model_relock [model::run $blocks [dict create mode relock name model_relock \
-    updates_after $updates_after preset [preset_of $model_held [lindex $model_low 0]]]]
+    updates_after $updates_after band_cycles $band_cycles \
+    preset [preset_of $model_held [lindex $model_low 0]]]]
 if {![dict get $model_relock locked]} { error "loop: the model did not relock from the held code" }
 
 bench::figure offset_ps               [dict get $blocks offset_ps]             %.2f
@@ -235,7 +240,7 @@ set model_cycles [dict get $model_relock relock_cycles]
 bench::figure relock_error_pct [expr {100.0 * abs($model_cycles - $relock) / $relock}] %.1f
 
 # ------------------------------------------------------------------
-# Midpoint pulses
+# Midpoint and return pulses
 # ------------------------------------------------------------------
 
 set misses [measure::pulse_misses $ref_edges $mid_edges $period $release_time [lindex $time end]]
@@ -243,5 +248,11 @@ lassign [measure::pulse_widths $time [measure::column $data v(mid)] $half $relea
 bench::figure mid_pulse_misses $misses %d
 bench::figure mid_high_min_ns [expr {$high * 1e9}] %.3f
 bench::figure mid_low_min_ns [expr {$low * 1e9}] %.3f
+
+# return clock at the detector, where a short high time could let the
+# loop lock at one period
+lassign [measure::pulse_widths $time [measure::column $data v(xdut.ret)] $half $release_time] high low
+bench::figure ret_high_min_ns [expr {$high * 1e9}] %.3f
+bench::figure ret_low_min_ns [expr {$low * 1e9}] %.3f
 
 bench::figure cpu_s [bench::cpu_seconds] %.1f

@@ -8,7 +8,7 @@ namespace eval loop_deck {
     variable first_edge_ns 1.0
     variable saved {ref mid clk_ctl up lock search
         code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-        xdut.xfwd.vddl xdut.xret.vddl}
+        xdut.xfwd.vddl xdut.xret.vddl xdut.ret}
 }
 
 # Nodes of a vector are listed most significant bit first in the

@@ -362,9 +362,9 @@ so single CPU readings vary by 10 to 25 %.
        above lock is about one period long, and only the rail's state
        decides which code is taken. The controller's code-bus window of
        0.5 ns keeps the loop clear of that edge.
-     - Both code-step benches start with the coarse steps down, so the
-       carries meet the rail as they did in the single run, with the same
-       figures at every corner. The sweep's launch at 0 ns is listed as
+     - The carries run after the coarse steps down, so they meet the rail
+       as they did in the single run, with the same figures at every
+       corner. The sweep's launch at 0 ns is listed as
        ``code_step_launch_zero`` in ``signoff/pending``.
    * - With device bypass in the code-step deck, the code-register fault's
        carries run at ff_n40C_1v89 had not ended after 30 minutes, where
@@ -374,4 +374,32 @@ so single CPU readings vary by 10 to 25 %.
        crawled instead. The same case without bypass ended in 217 s.
      - The code-step deck runs without bypass. The search deck keeps it,
        because no fault reruns it and it has ended at every corner.
-
+   * - Run with a 50 ps largest step (100 steps a cycle) for half its CPU,
+       the power bench gave the analog power within 0.2 %, but its codes
+       walked 4 steps from the lock code in five periods, the edge of the
+       bench's 4-step band.
+     - A leg is about 0.1 ns slower at 50 ps than at 25 ps (held-code warm
+       run at tt), so the loop no longer sat at its lock code and slewed
+       toward another. Power is taken at lock.
+     - The power run keeps the 25 ps step. Only the warm runs, which give
+       rail levels and a current, take 50 ps: their levels agree within
+       0.05 mV and the current within 0.1 %, and the line bench's figures
+       at tt within 0.3 ps.
+   * - With device bypass, a 70 ns start of the loop deck at tt took 15 %
+       less CPU, but MID came up to 7 ps later than without it.
+     - Bypass skips devices whose terminals moved less than the tolerances
+       between time points, which delays slow edges along the line.
+     - The loop, mismatch and code-step decks run without bypass. The
+       search deck keeps it, because its round trips lie 60 ps or more
+       from 2T (CI of c3c5be8 at tt).
+   * - Looser Newton tolerances (vntol 10 uV, abstol 0.1 nA, reltol 0.002)
+       and gear integration left the two-leg mismatch deck at about 4.8
+       iterations a time point and within 4 % of its CPU.
+     - Every time point of a leg deck is held at its 25 ps largest step
+       while an edge crosses the line, and the devices' evaluation takes
+       most of each iteration.
+     - The tolerances stay at their defaults. CPU is cut by shorter runs
+       instead: the relock run stops two updates after LOCK (285 ns, with
+       the settled band cut to 28 skews so that it starts where it did),
+       the write-up run no longer repeats the steps down, and the mismatch
+       detector search takes the 25 ps step.
