@@ -294,10 +294,10 @@ its item stands in ``signoff/pending``.
    * - P4
      - 360 ns leaves little room at ss.
      - moderate
-     - The run is 305 ns: rails started at their level for the held code,
-       release on the second controller edge (about 42 ns) and 12 updates
+     - The run is 285 ns: rails started at their level for the held code,
+       release on the second controller edge (about 42 ns) and 11 updates
        after it. LOCK rises on the ninth update after the release at every
-       corner. ``make loop-long`` runs the same relock at tt 80 ns longer.
+       corner. ``make loop-long`` runs the same relock at tt 100 ns longer.
      - Loop bench ``loop.relock_cycles`` and ``loop.locked`` at ss_125C_1v71.
    * - P5
      - At ss one coarse step is about 27 fine steps, and a 4-LSB

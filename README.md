@@ -77,7 +77,7 @@ made on a later commit.
 | `make demo` | runs the transistor loop bench at the typical corner and prints its figures |
 | `make logic` | runs the controller's self-checking testbench |
 | `make model` | runs the behavioural loop from reset with the parameters in `model/loop_corner.inc` |
-| `make loop-long` | runs the loop bench at tt 80 ns longer than in CI |
+| `make loop-long` | runs the loop bench at tt 100 ns longer than in CI |
 | `make layout` | draws the detector cell in Magic from `layout/detector.tcl` (`build/detector/detector.gds`) |
 | `make crossings` | runs the line and detector benches at the crossings of the ranges and writes `doc/crossings.rst` |
 | `make flow` | places and routes the controller with the kit's stock OpenROAD flow (`flow/run.tcl`, `build/flow`) |
