@@ -139,9 +139,25 @@ def table(configurations):
     return lines
 
 
+def markdown(lines, run):
+    """The README's table: limit, figure at each corner and netlist."""
+    print(f"Written by `scripts/characteristics.py --markdown` from the sign-off run of {run}.")
+    print()
+    header = ["row", "limit"] + CORNERS + ["netlist", "status"]
+    print("| " + " | ".join(header) + " |")
+    print("|" + "---|" * len(header))
+    for line in lines:
+        cells = [line[0], line[2]] + line[3:6] + [line[7], line[8]]
+        print("| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |")
+
+
 def main(arguments):
+    style = "rst"
+    if arguments[:1] == ["--markdown"]:
+        style = "markdown"
+        arguments = arguments[1:]
     if len(arguments) % 2 or not arguments:
-        raise Garbled("usage: characteristics.py CONFIG VALUES_CSV [CONFIG VALUES_CSV ...]")
+        raise Garbled("usage: characteristics.py [--markdown] CONFIG VALUES_CSV [CONFIG VALUES_CSV ...]")
     pairs = list(zip(arguments[0::2], arguments[1::2]))
     for config_path, csv_path in pairs:
         for path in (config_path, csv_path):
@@ -150,6 +166,9 @@ def main(arguments):
     lines = table(pairs)
 
     run = run_name()
+    if style == "markdown":
+        markdown(lines, run)
+        return
     print(".. Written by scripts/characteristics.py (make plots). Do not edit.")
     print()
     print(f"Every figure in the table below comes from the sign-off run of {run}.")

@@ -59,6 +59,15 @@ test characteristics-1.5 {a row from a bench with no netlist entry fails} -body 
     file delete [file join $cases unknown.toml]
 } -returnCodes error -match glob -result {*unknown bench nobench*}
 
+test characteristics-1.6 {the README table keeps limit, corners, netlist and status} -body {
+    set text [exec python3 $script --markdown $cases/rows.toml $cases/values.csv]
+    lrange [split $text \n] 2 4
+} -result {{| row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | netlist | status |} |---|---|---|---|---|---|---| {| delay | at most 4.25 ns | 4 | 4.5 | 3 | schematic | not met |}}
+
+test characteristics-1.7 {the README table fails on a missing run} -body {
+    exec python3 $script --markdown $cases/rows.toml $cases/nothing.csv
+} -returnCodes error -match glob -result {*nothing.csv is missing*}
+
 # ------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------
