@@ -153,6 +153,7 @@ foreach {name column} {
     launches      v(xdut.marker_gated)
     strobes       v(xdut.strobe)
     clock_rises   v(clk_ctl_in)
+    pin_rises     v(xctrl_inputs.clk_ctl_far)
 } {
     set $name [measure::edges $time [measure::column $data $column] $half rise]
 }
@@ -248,4 +249,13 @@ bench::figure round_trip_above_ns  [expr {[lindex $trips $above] * 1e9}]    %.4f
 bench::figure capture_margin_ns    [expr {$margin * 1e9}]                   %.3f
 bench::figure register_errors      $register_errors                         %d
 bench::figure marker_misses        $marker_misses                           %d
+
+# offsets behind the controller's code-bus constraint: CLK_CTL at the
+# controller pin after REF, and the strobe after CLK_CTL at the pin
+lassign [measure::lags $ref_edges $pin_rises $period] pin_min pin_max
+lassign [measure::lags $pin_rises $strobes $period] strobe_min strobe_max
+bench::figure clk_pin_lag_min_ns   [expr {$pin_min * 1e9}]                  %.3f
+bench::figure clk_pin_lag_max_ns   [expr {$pin_max * 1e9}]                  %.3f
+bench::figure strobe_lag_min_ns    [expr {$strobe_min * 1e9}]               %.3f
+bench::figure strobe_lag_max_ns    [expr {$strobe_max * 1e9}]               %.3f
 bench::figure cpu_s                [bench::cpu_seconds]                     %.1f

@@ -305,6 +305,27 @@ proc measure::divide_ratio {clock_edges period} {
 # Statistics
 # ------------------------------------------------------------------
 
+# Lag of each edge of later after the last edge of earlier before it,
+# for the edges of later that have one within a period. Returns the least
+# and the largest lag.
+proc measure::lags {earlier later period} {
+    require_numbers "earlier edges" $earlier
+    require_numbers "later edges" $later
+    set lags {}
+    foreach edge $later {
+        set index [lsearch -sorted -increasing -real -bisect $earlier $edge]
+        if {$index < 0} { continue }
+        if {[lindex $earlier $index] == $edge} { incr index -1 }
+        if {$index < 0} { continue }
+        set lag [expr {$edge - [lindex $earlier $index]}]
+        if {$lag < $period} { lappend lags $lag }
+    }
+    if {![llength $lags]} {
+        error "measure: no later edge follows an earlier one within a period"
+    }
+    return [list [tcl::mathfunc::min {*}$lags] [tcl::mathfunc::max {*}$lags]]
+}
+
 proc measure::mean {values {quantity values}} {
     if {[llength $values] == 0} {
         error "measure: no $quantity to take the mean of"

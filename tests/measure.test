@@ -537,4 +537,19 @@ test measure-14.10 {unequal lists or a garbled decision fail} -body {
          [catch {measure::decision_errors {-1e-12 1e-12} {1 x} 0}]
 } -result {1 1}
 
+test measure-14.11 {least and largest lag after the last earlier edge} -body {
+    lmap lag [concat [measure::lags {1e-9 6e-9 11e-9} {1.4e-9 6.5e-9 11.45e-9} 5e-9] \
+                     [measure::lags {1e-9 6e-9 11e-9} {6.5e-9 11.45e-9 1.4e-9} 5e-9]] {expr {$lag * 1e9}}
+} -match approx -result {0.4 0.5 0.4 0.5}
+
+test measure-14.12 {a later edge with no earlier edge within a period is left out} -body {
+    lmap lag [measure::lags {1e-9 21e-9} {0.5e-9 2e-9 13e-9 21.3e-9} 5e-9] {expr {$lag * 1e9}}
+} -match approx -result {0.3 1.0}
+
+test measure-14.13 {no pair, or a garbled edge, fails} -body {
+    list [catch {measure::lags {10e-9} {1e-9 2e-9} 5e-9}] \
+         [catch {measure::lags {1e-9 x} {2e-9} 5e-9}] \
+         [catch {measure::lags {1e-9} {} 5e-9}]
+} -result {1 1 1}
+
 cleanupTests
