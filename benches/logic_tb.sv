@@ -47,9 +47,13 @@ module logic_tb;
     localparam logic [2:0] ADDR_FINE   = 3'd3;
     localparam logic [2:0] ADDR_CARRY  = 3'd4;
 
-    localparam int  STATE_SEARCH = 1;
-    localparam int  STATE_TRACK  = 4;
-    localparam int  STATE_FAIL   = 5;
+    localparam int  STATE_SEARCH    = 1;
+    localparam int  STATE_COARSE    = 2;
+    localparam int  STATE_FINE      = 3;
+    localparam int  STATE_TRACK     = 4;
+    localparam int  STATE_FAIL      = 5;
+    localparam int  STATE_CALIBRATE = 6;
+    localparam int  STATE_VERIFY    = 7;
 
     localparam real PERIOD_PS     = 5000.0;
     localparam int  LOCK_UPDATES  = 150;     // 3 us of controller time
@@ -61,15 +65,33 @@ module logic_tb;
 
     // Each leg is base + coarse * step + fine * lsb, and both legs take the
     // same code. phase_ps is added to the round trip to make phase steps.
+    // The fine step into uneven_code is uneven_lsb LSB instead of one when
+    // uneven_code is set, and range_steps is the whole fine range.
     real base_ps, step_ps, range_steps, marker_ps, offset_ps, phase_ps;
+    real uneven_lsb = 1.0;
+    int  uneven_code = -1;
     int  latency;
 
     function automatic real lsb_ps();
-        return step_ps * range_steps / 63.0;
+        return step_ps * range_steps / (63.0 + (uneven_code < 0 ? 0.0 : uneven_lsb - 1.0));
     endfunction
 
     function automatic real carry_true();
-        return 63.0 / range_steps;
+        return step_ps / lsb_ps();
+    endfunction
+
+    // A coarse step is carry_true() fine codes, or one code less the uneven
+    // step's excess where the two codes straddle it.
+    function automatic bit carry_near(input int carry);
+        real excess;
+        excess = (uneven_code < 0) ? 0.0 : uneven_lsb - 1.0;
+        return (carry - carry_true() <= 1.0 && carry_true() - excess - carry <= 1.0);
+    endfunction
+
+    // fine delay in LSB, linear past either end
+    function automatic real fine_lsb(input real position);
+        if (uneven_code >= 0 && position >= uneven_code) return position + uneven_lsb - 1.0;
+        else                                             return position;
     endfunction
 
     function automatic int binary_of(input logic [5:0] gray);
@@ -80,7 +102,7 @@ module logic_tb;
     endfunction
 
     function automatic real leg_ps(input int coarse_code, input int fine_code);
-        return base_ps + coarse_code * step_ps + fine_code * lsb_ps();
+        return base_ps + coarse_code * step_ps + fine_lsb(fine_code) * lsb_ps();
     endfunction
 
     function automatic real round_trip_ps(input int coarse_code, input int fine_code);
@@ -114,10 +136,83 @@ module logic_tb;
     // written at update n.
     logic [2:0] decisions = '0;
 
+    // Wrong decisions. flip_read inverts one search decision, counted from
+    // 0 over the decisions that the search reads while stepping up. A burst
+    // of burst_length decisions of burst_value starts burst_delay updates
+    // after the controller enters burst_state.
+    int   search_reads = 0;
+    int   flip_read = -1;
+    int   burst_state = -1;
+    int   burst_delay = 0;
+    int   burst_length = 0;
+    logic burst_value = 1'b0;
+    int   burst_left = 0;
+    int   burst_wait = -1;
+
+    // a phase step of phase_step, step_delay updates after entering step_state
+    int   step_state = -1;
+    int   step_delay = 0;
+    int   step_wait = -1;
+    real  phase_step = 0.0;
+
+    // Searches started after the first one, and updates with LOCK high away
+    // from a round trip of 2T, over the whole bench.
+    int   search_restarts = 0;
+    int   period_off_updates = 0;
+    logic search_seen = 1'b1;
+    bit   monitor_armed = 1'b0;
+
     always @(negedge clk) begin
+        logic decision;
         decisions = {decisions[1:0], decide(binary_of(coarse_sel), fine, search)};
-        up <= decisions[latency];
+        decision = decisions[latency];
+        if (controller.state == STATE_SEARCH && controller.flush == 2'd0 && !controller.confirming) begin
+            if (search_reads == flip_read) decision = !decision;
+            search_reads++;
+        end
+        if (burst_state >= 0 && controller.state == burst_state && controller.flush == 2'd0
+            && burst_wait < 0 && burst_left == 0) begin
+            burst_wait = burst_delay;
+            burst_state = -1;
+        end
+        if (burst_wait == 0) begin
+            burst_left = burst_length;
+            burst_wait = -1;
+        end else if (burst_wait > 0) begin
+            burst_wait--;
+        end
+        if (burst_left > 0) begin
+            decision = burst_value;
+            burst_left--;
+        end
+        if (step_state >= 0 && controller.state == step_state && controller.flush == 2'd0 && step_wait < 0) begin
+            step_wait = step_delay;
+            step_state = -1;
+        end
+        if (step_wait == 0) begin
+            phase_ps = phase_step;
+            step_wait = -1;
+        end else if (step_wait > 0) begin
+            step_wait--;
+        end
+        up <= decision;
+
+        if (search && !search_seen && monitor_armed) search_restarts++;
+        search_seen = search;
+        if (monitor_armed && lock && (trip_now() + offset_ps - 2.0 * PERIOD_PS > 0.25 * PERIOD_PS
+                     || trip_now() + offset_ps - 2.0 * PERIOD_PS < -0.25 * PERIOD_PS))
+            period_off_updates++;
     end
+
+    task automatic clear_wrong_decisions();
+        flip_read    = -1;
+        burst_state  = -1;
+        burst_left   = 0;
+        burst_wait   = -1;
+        step_state   = -1;
+        step_wait    = -1;
+        search_reads = 0;
+    endtask
 
     // ------------------------------------------------------------------
     // Results
@@ -151,12 +246,16 @@ module logic_tb;
         offset_ps   = offset;
         phase_ps    = 0.0;
         latency     = decision_latency;
+        uneven_code = -1;
+        uneven_lsb  = 1.0;
+        // a new line under a held lock is no lock away from 2T
+        monitor_armed = 1'b0;
     endtask
 
     // Base delay that puts the lock point at coarse_code and a fraction of
     // fine steps.
     function automatic real base_for(input int coarse_code, input real fine_position);
-        return PERIOD_PS - offset_ps / 2.0 - coarse_code * step_ps - fine_position * lsb_ps();
+        return PERIOD_PS - offset_ps / 2.0 - coarse_code * step_ps - fine_lsb(fine_position) * lsb_ps();
     endfunction
 
     // Reset asserted between clock edges and released between them.
@@ -167,9 +266,12 @@ module logic_tb;
         reg_we      = 1'b0;
         reg_addr    = ADDR_STATUS;
         decisions   = {3{decide(0, 0, 1'b1)}};
+        search_reads = 0;
         repeat (2) @(negedge clk);
         #5 rst_n = 1'b1;
         release_ns = $realtime;
+        search_seen = 1'b1;
+        monitor_armed = 1'b1;
     endtask
 
     task automatic write_reg(input logic [2:0] address, input logic [7:0] data);
@@ -254,43 +356,64 @@ module logic_tb;
     // the round trip sits at 2T, the dither stays within the codes that the
     // latency allows, and a measured CARRY is within one LSB.
     real run_lock_ns, run_dither, run_error;
-    int  run_carry;
-    bit  run_measured;
+    int  run_carry, run_restarts, run_period_off;
+    bit  run_measured, run_estimated;
 
     task automatic lock_from_reset(output bit passed, output string why);
+        lock_within(LOCK_UPDATES, passed, why);
+    endtask
+
+    // The same with a limit of its own, for runs that restart the search
+    task automatic lock_within(input int limit, output bit passed, output string why);
         logic [7:0] status, carry_read;
+        int restarts, period_off;
+        restarts = search_restarts;
+        period_off = period_off_updates;
         reset_controller();
-        wait_lock(LOCK_UPDATES, release_ns, run_lock_ns);
+        wait_lock(limit, release_ns, run_lock_ns);
         passed = 1'b1;
         why = "";
         run_dither = -1.0;
         run_error = 0.0;
+        run_restarts = search_restarts - restarts;
+        run_period_off = 0;
+        run_measured = 1'b0;
+        run_estimated = 1'b0;
         if (run_lock_ns < 0.0) begin
             passed = 1'b0;
             why = $sformatf("no lock within 3 us, state %0d coarse %0d fine %0d",
                             controller.state, coarse_now(), fine);
             return;
         end
-        if (run_lock_ns > worst_lock_ns) worst_lock_ns = run_lock_ns;
+        if (run_lock_ns > worst_lock_ns && limit == LOCK_UPDATES) worst_lock_ns = run_lock_ns;
         observe(24);
         run_dither = dither_lsb();
         run_error = error_ps();
+        run_period_off = period_off_updates - period_off;
         read_reg(ADDR_STATUS, status);
         read_reg(ADDR_CARRY, carry_read);
-        run_carry = carry_read;
+        run_carry = carry_read[5:0];
         run_measured = status[7];
-        if (lock_low != 0 || lol_high != 0 || fail_high != 0) begin
+        run_estimated = carry_read[7];
+        if (run_period_off != 0) begin
+            passed = 1'b0;
+            why = $sformatf("LOCK high for %0d updates away from 2T", run_period_off);
+        end else if (lock_low != 0 || lol_high != 0 || fail_high != 0) begin
             passed = 1'b0;
             why = $sformatf("flags after lock: lock low %0d, lol %0d, cal_fail %0d", lock_low, lol_high, fail_high);
         end else if (!at_period()) begin
             passed = 1'b0;
             why = $sformatf("round trip %.1f ps from 2T", run_error);
-        end else if (run_dither > 2 * latency + 1.5) begin
+        end else if (run_dither > 2 * latency + 1.5 + (uneven_lsb - 1.0)) begin
             passed = 1'b0;
             why = $sformatf("dither %.2f LSB", run_dither);
-        end else if (run_measured && (run_carry - carry_true() > 1.0 || carry_true() - run_carry > 1.0)) begin
+        end else if (run_measured && !carry_near(run_carry)) begin
             passed = 1'b0;
             why = $sformatf("CARRY %0d against %.2f", run_carry, carry_true());
+        end else if (run_estimated && run_carry > carry_true() + 1.0) begin
+            // an estimate is a bound from below
+            passed = 1'b0;
+            why = $sformatf("CARRY estimated %0d against %.2f", run_carry, carry_true());
         end
     endtask
 
@@ -389,60 +512,82 @@ module logic_tb;
     // Acquisition
     // ------------------------------------------------------------------
 
-    // stage delay, base delay and marker delay over the three corners
+    // Stage delay, base delay and marker delay over the three corners, at
+    // decision latencies of 0, 1 and 2. The model bench measured a marker
+    // delay of 3.7 single-leg steps at every corner (working tree of
+    // 2026-12-21). A clean start never restarts the search.
+    real sweep_markers[5] = '{0.0, 0.75, 1.5, 3.7, 5.0};
+
     task automatic case_reset_sweep();
-        int runs = 0, failed = 0;
+        int runs = 0, failed = 0, restarted = 0;
         real worst = 0.0;
-        real marker_steps[3] = '{0.0, 0.75, 1.5};
         bit passed;
         string why;
         for (int stage = 0; stage < 3; stage++)
             for (int base = 0; base < 3; base++)
-                for (int marker = 0; marker < 3; marker++) begin
-                    set_line(corner_base[base], corner_step[stage], corner_range[stage],
-                             marker_steps[marker] * corner_step[stage], 6.0, 0);
-                    lock_from_reset(passed, why);
-                    runs++;
-                    if (run_lock_ns > worst) worst = run_lock_ns;
-                    if (!passed) begin
-                        failed++;
-                        note($sformatf("step %.1f base %.0f marker %.2f steps: %s",
-                             step_ps, base_ps, marker_steps[marker], why));
+                for (int marker = 0; marker < 5; marker++)
+                    for (int decision_latency = 0; decision_latency < 3; decision_latency++) begin
+                        set_line(corner_base[base], corner_step[stage], corner_range[stage],
+                                 sweep_markers[marker] * corner_step[stage], 6.0, decision_latency);
+                        lock_from_reset(passed, why);
+                        runs++;
+                        if (run_lock_ns > worst) worst = run_lock_ns;
+                        if (run_restarts != 0) restarted++;
+                        if (passed && run_restarts != 0) begin
+                            passed = 1'b0;
+                            why = $sformatf("%0d search restarts", run_restarts);
+                        end
+                        if (!passed) begin
+                            failed++;
+                            note($sformatf("step %.1f base %.0f marker %.2f steps latency %0d: %s",
+                                 step_ps, base_ps, sweep_markers[marker], decision_latency, why));
+                        end
                     end
-                end
-        report("reset_sweep", failed == 0, $sformatf("%0d runs, %0d failed, worst lock %.2f us",
-               runs, failed, worst / 1000.0));
+        report("reset_sweep", failed == 0, $sformatf("%0d runs, %0d failed, %0d restarted the search, worst lock %.2f us",
+               runs, failed, restarted, worst / 1000.0));
     endtask
 
     // Eight lock points across one coarse step, at fine ranges down to the
-    // specification's minimum of 1.2 steps.
+    // specification's minimum of 1.2 steps, marker delays of 1.5, 3.7 and 5
+    // steps and decision latencies of 0, 1 and 2.
     task automatic case_lock_positions();
-        int runs = 0, failed = 0, measured = 0;
+        int runs = 0, failed = 0, measured = 0, estimated = 0, restarted = 0;
         real worst = 0.0;
         real ranges[3] = '{2.70, 1.6, 1.2};
+        real markers[3] = '{1.5, 3.7, 5.0};
         bit passed;
         string why;
         for (int range = 0; range < 3; range++)
-            for (int position = 0; position < 8; position++) begin
-                set_corner(0, 1.5, 0);
-                range_steps = ranges[range];
-                base_ps = base_for(27, position * carry_true() / 8.0 + 0.3);
-                lock_from_reset(passed, why);
-                runs++;
-                if (run_lock_ns > worst) worst = run_lock_ns;
-                if (run_measured) measured++;
-                // a fine range of two steps or more always has a second crossing
-                if (passed && range_steps >= 2.0 && !run_measured) begin
-                    passed = 1'b0;
-                    why = "CARRY not measured";
-                end
-                if (!passed) begin
-                    failed++;
-                    note($sformatf("range %.2f position %0d: %s", range_steps, position, why));
-                end
-            end
-        report("lock_positions", failed == 0, $sformatf("%0d runs, %0d failed, %0d with CARRY measured, worst lock %.2f us",
-               runs, failed, measured, worst / 1000.0));
+            for (int marker = 0; marker < 3; marker++)
+                for (int decision_latency = 0; decision_latency < 3; decision_latency++)
+                    for (int position = 0; position < 8; position++) begin
+                        set_corner(0, markers[marker], decision_latency);
+                        range_steps = ranges[range];
+                        base_ps = base_for(27, position * carry_true() / 8.0 + 0.3);
+                        lock_from_reset(passed, why);
+                        runs++;
+                        if (run_lock_ns > worst) worst = run_lock_ns;
+                        if (run_measured) measured++;
+                        if (run_estimated) estimated++;
+                        if (run_restarts != 0) restarted++;
+                        if (passed && run_restarts != 0) begin
+                            passed = 1'b0;
+                            why = $sformatf("%0d search restarts", run_restarts);
+                        end
+                        // a fine range of two steps or more always has a second crossing
+                        if (passed && range_steps >= 2.0 && !run_measured) begin
+                            passed = 1'b0;
+                            why = "CARRY not measured";
+                        end
+                        if (!passed) begin
+                            failed++;
+                            note($sformatf("range %.2f marker %.1f latency %0d position %0d: %s",
+                                 range_steps, markers[marker], decision_latency, position, why));
+                        end
+                    end
+        report("lock_positions", failed == 0,
+               $sformatf("%0d runs, %0d failed, %0d with CARRY measured, %0d estimated, %0d restarted the search, worst lock %.2f us",
+               runs, failed, measured, estimated, restarted, worst / 1000.0));
     endtask
 
     // The search meets its crossing between codes 62 and 63, with and
@@ -496,6 +641,154 @@ module logic_tb;
         end
         report($sformatf("latency_%0d", decision_latency), failed == 0,
                $sformatf("worst dither %.1f LSB, worst lock %.2f us", worst_dither, worst / 1000.0));
+    endtask
+
+    // ------------------------------------------------------------------
+    // Wrong decisions
+    // ------------------------------------------------------------------
+
+    // One wrong decision at every search update before the crossing, at
+    // every corner and decision latency, with the measured marker delay
+    task automatic case_search_wrong_decision();
+        int runs = 0, failed = 0, clean_reads;
+        real worst = 0.0;
+        bit passed;
+        string why;
+        for (int corner = 0; corner < 3; corner++)
+            for (int decision_latency = 0; decision_latency < 3; decision_latency++) begin
+                // decisions read before the first 0 on a clean start
+                set_corner(corner, 3.7, decision_latency);
+                clear_wrong_decisions();
+                reset_controller();
+                for (int k = 0; k < 100 && !controller.confirming; k++) @(negedge clk);
+                clean_reads = search_reads - 1;
+                for (int flip = 0; flip < clean_reads; flip++) begin
+                    set_corner(corner, 3.7, decision_latency);
+                    clear_wrong_decisions();
+                    flip_read = flip;
+                    lock_within(2 * LOCK_UPDATES, passed, why);
+                    runs++;
+                    if (run_lock_ns > worst) worst = run_lock_ns;
+                    if (!passed) begin
+                        failed++;
+                        note($sformatf("%s latency %0d, read %0d of %0d: %s", corner_name[corner],
+                             decision_latency, flip, clean_reads, why));
+                    end
+                end
+            end
+        clear_wrong_decisions();
+        report("search_wrong_decision", failed == 0, $sformatf("%0d runs, %0d failed, worst lock %.2f us",
+               runs, failed, worst / 1000.0));
+    endtask
+
+    // Bursts of 16 and 20 equal decisions from the first decision that an
+    // acquisition reads, and three updates later, at every corner, decision
+    // latency and marker delay of 3.7 and 5 steps
+    task automatic case_burst(input int state, input string name);
+        int runs = 0, failed = 0, restarted = 0;
+        int lengths[2] = '{16, 20};
+        int delays[2] = '{0, 3};
+        real markers[2] = '{3.7, 5.0};
+        real worst = 0.0;
+        bit passed;
+        string why;
+        for (int corner = 0; corner < 3; corner++)
+            for (int marker = 0; marker < 2; marker++)
+                for (int decision_latency = 0; decision_latency < 3; decision_latency++)
+                    for (int length = 0; length < 2; length++)
+                        for (int delay = 0; delay < 2; delay++)
+                            for (int value = 0; value < 2; value++) begin
+                                set_corner(corner, markers[marker], decision_latency);
+                                clear_wrong_decisions();
+                                burst_state  = state;
+                                burst_delay  = delays[delay];
+                                burst_length = lengths[length];
+                                burst_value  = 1'(value);
+                                lock_within(3 * LOCK_UPDATES, passed, why);
+                                runs++;
+                                if (run_lock_ns > worst) worst = run_lock_ns;
+                                if (run_restarts != 0) restarted++;
+                                if (!passed) begin
+                                    failed++;
+                                    note($sformatf("%s marker %.1f latency %0d, %0d decisions of %0d after %0d: %s",
+                                         corner_name[corner], markers[marker], decision_latency,
+                                         lengths[length], value, delays[delay], why));
+                                end
+                            end
+        clear_wrong_decisions();
+        report(name, failed == 0, $sformatf("%0d runs, %0d failed, %0d restarted the search, worst lock %.2f us",
+               runs, failed, restarted, worst / 1000.0));
+    endtask
+
+    // A phase step of 20 LSB at the midpoint (40 LSB of round trip), either
+    // way, and bursts of 20 equal decisions, during the calibration. CARRY
+    // is taken only when right, otherwise it keeps its reset value.
+    task automatic check_calibration(input string what, inout int runs, inout int failed,
+                                     inout int measured);
+        bit passed;
+        string why;
+        lock_within(2 * LOCK_UPDATES, passed, why);
+        runs++;
+        if (run_measured) measured++;
+        if (passed && run_measured && (run_carry - carry_true() > 1.0 || carry_true() - run_carry > 1.0)) begin
+            passed = 1'b0;
+            why = $sformatf("CARRY %0d taken against %.2f", run_carry, carry_true());
+        end
+        if (passed && !run_measured && !run_estimated && run_carry != 25) begin
+            passed = 1'b0;
+            why = $sformatf("CARRY %0d left, not measured", run_carry);
+        end
+        if (!passed) begin
+            failed++;
+            note($sformatf("%s: %s", what, why));
+        end
+    endtask
+
+    int calibration_states[2] = '{STATE_CALIBRATE, STATE_VERIFY};
+
+    task automatic case_calibration_step();
+        int runs = 0, failed = 0, measured = 0;
+        int delays[3] = '{0, 4, 8};
+        for (int corner = 0; corner < 3; corner++)
+            for (int decision_latency = 0; decision_latency < 3; decision_latency++)
+                for (int state = 0; state < 2; state++)
+                    for (int delay = 0; delay < 3; delay++)
+                        for (int sign = -1; sign <= 1; sign += 2) begin
+                            if (state == 1 && delay != 0) continue;
+                            set_corner(corner, 3.7, decision_latency);
+                            clear_wrong_decisions();
+                            step_state = calibration_states[state];
+                            step_delay = delays[delay];
+                            phase_step = sign * 40.0 * lsb_ps();
+                            check_calibration($sformatf("%s latency %0d, step %+0d LSB %0d updates into state %0d",
+                                              corner_name[corner], decision_latency, 20 * sign, delays[delay],
+                                              calibration_states[state]), runs, failed, measured);
+                        end
+        clear_wrong_decisions();
+        report("calibration_step", failed == 0, $sformatf("%0d runs, %0d failed, %0d with CARRY taken", runs, failed, measured));
+    endtask
+
+    task automatic case_calibration_burst();
+        int runs = 0, failed = 0, measured = 0;
+        int delays[3] = '{0, 4, 8};
+        for (int corner = 0; corner < 3; corner++)
+            for (int decision_latency = 0; decision_latency < 3; decision_latency++)
+                for (int state = 0; state < 2; state++)
+                    for (int delay = 0; delay < 3; delay++)
+                        for (int value = 0; value < 2; value++) begin
+                            if (state == 1 && delay != 0) continue;
+                            set_corner(corner, 3.7, decision_latency);
+                            clear_wrong_decisions();
+                            burst_state  = calibration_states[state];
+                            burst_delay  = delays[delay];
+                            burst_length = 20;
+                            burst_value  = 1'(value);
+                            check_calibration($sformatf("%s latency %0d, 20 decisions of %0d %0d updates into state %0d",
+                                              corner_name[corner], decision_latency, value, delays[delay],
+                                              calibration_states[state]), runs, failed, measured);
+                        end
+        clear_wrong_decisions();
+        report("calibration_burst", failed == 0, $sformatf("%0d runs, %0d failed, %0d with CARRY taken", runs, failed, measured));
     endtask
 
     // ------------------------------------------------------------------
@@ -720,6 +1013,64 @@ module logic_tb;
         report("far_writes", failed == 0, $sformatf("6 moves, %0d failed", failed));
     endtask
 
+    // Locked at fine 59, the codes written three coarse codes down and to
+    // fine 0 in standby: 3 coarse steps and 59 LSB, so the release restarts
+    // the search at every corner.
+    task automatic case_release_fine_move();
+        int failed = 0, restarted, lock_coarse, lock_fine;
+        real lock_ns, position;
+        bit passed;
+        string why;
+        for (int corner = 0; corner < 3; corner++) begin
+            set_corner(corner, 3.7, 0);
+            base_ps = base_for(27, 40.5);
+            lock_from_reset(passed, why);
+            if (!passed) begin
+                failed++;
+                note($sformatf("%s: no lock to start from: %s", corner_name[corner], why));
+                continue;
+            end
+
+            // the crossing drifts up to fine 59.5, and tracking follows it
+            lock_coarse = coarse_now();
+            for (position = fine + 0.5; position < 59.5; position += 0.25) begin
+                base_ps = base_for(lock_coarse, position);
+                @(negedge clk);
+            end
+            base_ps = base_for(lock_coarse, 59.5);
+            wait_lock(40, $realtime, lock_ns);
+            observe(16);
+            lock_coarse = coarse_now();
+            lock_fine = fine;
+            if (lock_ns < 0.0 || lock_fine < 58 || lock_fine > 61 || !at_period()) begin
+                failed++;
+                note($sformatf("%s: not locked at fine 59 (codes %0d/%0d, lock %.0f ns)", corner_name[corner],
+                     lock_coarse, lock_fine, lock_ns));
+                continue;
+            end
+
+            standby_pin = 1'b1;
+            updates(3);
+            write_reg(ADDR_COARSE, 8'(lock_coarse - 3));
+            write_reg(ADDR_FINE, 8'd0);
+            updates(66);
+            standby_pin = 1'b0;
+            restarted = 0;
+            for (int k = 0; k < 6; k++) begin
+                @(negedge clk);
+                if (search) restarted = 1;
+            end
+            wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
+            observe(24);
+            if (!restarted || lock_ns < 0.0 || lock_low != 0 || !at_period()) begin
+                failed++;
+                note($sformatf("%s: restart %0d, lock %.0f ns, error %.1f ps", corner_name[corner],
+                     restarted, lock_ns, error_ps()));
+            end
+        end
+        report("release_fine_move", failed == 0, $sformatf("3 corners, %0d failed", failed));
+    endtask
+
     // ------------------------------------------------------------------
     // Carry calibration
     // ------------------------------------------------------------------
@@ -854,6 +1205,126 @@ module logic_tb;
                carry_read, carry_true(), carries, worst_jump, lol_seen + lol_high));
     endtask
 
+    // CARRY writes outside 16 to 53 are refused. With CARRY written to
+    // either bound, a far COARSE write in standby still restarts the search.
+    task automatic case_carry_bounds();
+        int failed = 0, restarted;
+        int refused[5] = '{0, 1, 15, 54, 63};
+        int bounds[2] = '{16, 53};
+        int moves[2] = '{18, -18};
+        int lock_coarse;
+        real lock_ns;
+        bit passed;
+        string why;
+        logic [7:0] carry_read, status_read, data;
+        lock_tt(27, 20.5, 0, passed, why);
+        if (!passed) begin
+            report("carry_bounds", 1'b0, $sformatf("no lock to start from: %s", why));
+            return;
+        end
+        read_reg(ADDR_CARRY, carry_read);
+        read_reg(ADDR_STATUS, status_read);
+        foreach (refused[k]) begin
+            write_reg(ADDR_CARRY, 8'(refused[k]));
+            read_reg(ADDR_CARRY, data);
+            if (data !== carry_read) begin
+                failed++;
+                note($sformatf("CARRY write of %0d read back %0d, expected %0d", refused[k], data, carry_read));
+            end
+            read_reg(ADDR_STATUS, data);
+            if (data[7] !== status_read[7]) begin
+                failed++;
+                note($sformatf("CARRY write of %0d changed STATUS bit 7", refused[k]));
+            end
+        end
+        for (int bound = 0; bound < 2; bound++) begin
+            write_reg(ADDR_CARRY, 8'(bounds[bound]));
+            read_reg(ADDR_CARRY, data);
+            if (data !== 8'(bounds[bound])) begin
+                failed++;
+                note($sformatf("CARRY write of %0d read back %0d", bounds[bound], data));
+            end
+            lock_coarse = coarse_now();
+            standby_pin = 1'b1;
+            updates(3);
+            write_reg(ADDR_COARSE, 8'(lock_coarse + moves[bound]));
+            write_reg(ADDR_FINE, 8'd0);
+            updates(30);
+            standby_pin = 1'b0;
+            restarted = 0;
+            for (int k = 0; k < 6; k++) begin
+                @(negedge clk);
+                if (search) restarted = 1;
+            end
+            wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
+            observe(24);
+            if (!restarted || lock_ns < 0.0 || lock_low != 0 || !at_period()) begin
+                failed++;
+                note($sformatf("CARRY %0d, coarse %+0d: restart %0d, lock %.0f ns, error %.1f ps",
+                     bounds[bound], moves[bound], restarted, lock_ns, error_ps()));
+            end
+        end
+        report("carry_bounds", failed == 0, $sformatf("5 writes refused, 2 far moves, %0d checks failed", failed));
+    endtask
+
+    // Fine ranges of 2.0 and 1.9 coarse steps whose step into fine 32 is
+    // 1.8 LSB, eight lock points across a coarse step. Where the crossing
+    // lies above fine 63 the fine acquisition carries. After lock the
+    // crossing drifts toward the nearer end of the fine range until the
+    // first carry, whose midpoint step is printed.
+    task automatic case_narrow_range_carry();
+        int runs = 0, failed = 0, measured = 0, estimated = 0, last_coarse, carried;
+        real ranges[2] = '{2.0, 1.9};
+        real worst[2] = '{0.0, 0.0};
+        real jump, last_leg;
+        bit passed, upward;
+        string why;
+        for (int range = 0; range < 2; range++)
+            for (int position = 0; position < 8; position++) begin
+                set_corner(0, 3.7, 1);
+                range_steps = ranges[range];
+                uneven_code = 32;
+                uneven_lsb  = 1.8;
+                base_ps = base_for(27, 32.3 + (position + 0.75) * carry_true() / 8.0);
+                lock_from_reset(passed, why);
+                runs++;
+                if (run_measured) measured++;
+                if (run_estimated) estimated++;
+                if (!passed) begin
+                    failed++;
+                    note($sformatf("range %.1f position %0d: %s", range_steps, position, why));
+                    continue;
+                end
+                upward = fine >= 32;
+                last_coarse = coarse_now();
+                last_leg = leg_ps(coarse_now(), fine);
+                carried = 0;
+                jump = 0.0;
+                for (int k = 0; k < 400 && !carried; k++) begin
+                    phase_ps += upward ? -lsb_ps() : lsb_ps();
+                    @(negedge clk);
+                    if (coarse_now() != last_coarse) begin
+                        carried = 1;
+                        jump = leg_ps(coarse_now(), fine) - last_leg;
+                        if (jump < 0.0) jump = -jump;
+                        jump = jump / lsb_ps();
+                    end
+                    last_coarse = coarse_now();
+                    last_leg = leg_ps(coarse_now(), fine);
+                end
+                if (jump > worst[range]) worst[range] = jump;
+                if (!carried || jump > 3.0) begin
+                    failed++;
+                    note($sformatf("range %.1f position %0d: CARRY %0d (measured %0d, estimated %0d) against %.2f, midpoint step %.2f LSB at the first carry%s",
+                         range_steps, position, run_carry, run_measured, run_estimated, carry_true(), jump,
+                         carried ? "" : ", no carry"));
+                end
+            end
+        report("narrow_range_carry", failed == 0,
+               $sformatf("%0d runs, %0d failed, %0d with CARRY measured, %0d estimated, worst midpoint step at the first carry %.2f LSB at 2.0 steps and %.2f at 1.9",
+               runs, failed, measured, estimated, worst[0], worst[1]));
+    endtask
+
     // Calibration with no second crossing in range keeps CARRY at its
     // reset value and still locks.
     task automatic case_carry_kept();
@@ -874,10 +1345,10 @@ module logic_tb;
     // ------------------------------------------------------------------
 
     // Lines too short and too long for the search: CAL_FAIL with the codes
-    // parked at minimum, held through standby, and cleared by an enable
-    // restart once the line is right.
+    // parked at minimum, held there through standby with COARSE and FINE
+    // written, and cleared by an enable restart once the line is right.
     task automatic case_cal_fail();
-        int failed = 0;
+        int failed = 0, moved;
         real lock_ns;
         logic [7:0] status;
         string kinds[2] = '{"short", "long"};
@@ -896,7 +1367,16 @@ module logic_tb;
             standby_pin = 1'b1;
             updates(3);
             write_reg(ADDR_COARSE, 8'd20);
-            updates(20);
+            write_reg(ADDR_FINE, 8'd40);
+            moved = 0;
+            for (int k = 0; k < 20; k++) begin
+                @(negedge clk);
+                if (coarse_now() != 0 || fine != 0 || !cal_fail) moved++;
+            end
+            if (moved != 0) begin
+                failed++;
+                note($sformatf("%s line: codes off 0/0 or CAL_FAIL low for %0d updates in standby", kinds[run], moved));
+            end
             standby_pin = 1'b0;
             updates(4);
             if (!cal_fail || coarse_now() != 0 || fine != 0) begin
@@ -1078,6 +1558,12 @@ module logic_tb;
         report("registers", failed == 0, $sformatf("%0d checks failed, gear-off lock %.2f us", failed, lock_ns / 1000.0));
     endtask
 
+    // every update of every case with LOCK high, held to 2T
+    task automatic case_lock_at_period();
+        report("lock_at_period", period_off_updates == 0,
+               $sformatf("%0d updates with LOCK high more than T/4 from a round trip of 2T", period_off_updates));
+    endtask
+
     // ------------------------------------------------------------------
     // Switching activity at lock
     // ------------------------------------------------------------------
@@ -1128,6 +1614,11 @@ module logic_tb;
         case_reset();
         case_reset_sweep();
         case_lock_positions();
+        case_search_wrong_decision();
+        case_burst(STATE_COARSE, "burst_coarse");
+        case_burst(STATE_FINE, "burst_fine");
+        case_calibration_step();
+        case_calibration_burst();
         case_crossing_63();
         case_latency(0);
         case_latency(1);
@@ -1139,10 +1630,14 @@ module logic_tb;
         case_relock_carry();
         case_forced_carry();
         case_carry_kept();
+        case_carry_bounds();
+        case_narrow_range_carry();
         case_enable_in_standby();
         case_far_writes();
+        case_release_fine_move();
         case_lol();
         case_registers();
+        case_lock_at_period();
         $display("cases = %0d", cases);
         $display("lock_time_worst_us = %.3f", worst_lock_ns / 1000.0);
         $display("failures = %0d", failures);

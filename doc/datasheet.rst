@@ -87,7 +87,8 @@ REG_WE high. The registers are listed below.
      - read
      - bit 0 LOCK, bit 1 LOL, bit 2 CAL_FAIL, bit 3 standby active, bits 6:4
        state (0 idle, 1 search, 2 coarse acquire, 3 fine acquire, 4 track,
-       5 fail, 6 calibrate), bit 7 CARRY measured by the last calibration
+       5 fail, 6 calibrate, 7 calibration check), bit 7 CARRY measured by
+       the last calibration
    * - 2
      - COARSE
      - write in standby, read
@@ -99,8 +100,10 @@ REG_WE high. The registers are listed below.
    * - 4
      - CARRY
      - read and write
-     - fine steps worth one coarse step (reset 25). A write clears STATUS
-       bit 7.
+     - bits 5:0 fine steps worth one coarse step, 16 to 53 (reset 25), bit 7
+       CARRY estimated after a carry in the fine acquisition (read only). A
+       write outside 16 to 53 is refused. A write within it clears STATUS
+       bit 7 and CARRY bit 7.
 
 The flags follow the rules below.
 
@@ -120,12 +123,28 @@ The flags follow the rules below.
      - when LOCK rises again, on reset or on an enable restart, never on a
        standby release alone
    * - CAL_FAIL
-     - the codes stay parked at 0/0, also through standby, until reset or an
-       enable restart (enable written 0 then 1)
+     - the codes stay parked at 0/0, also through standby with COARSE and
+       FINE written, until reset or an enable restart (enable written 0 then
+       1)
+   * - coarse acquisition settles more than 2 codes from the last code that
+       read 1 in the search
+     - the search restarts from code 0
+   * - calibration check reads a transition on the wrong side, or the
+       measured CARRY lies outside 16 to 53
+     - calibration runs once more from the fine acquisition. A second
+       failure leaves CARRY as it was and STATUS bit 7 clear, and tracking
+       starts
    * - calibration finds no second crossing
      - CARRY keeps its value, STATUS bit 7 clears, tracking starts from the
        first point, CAL_FAIL stays low
-   * - release with codes moved by more than 3 CARRY steps
+   * - calibration finds no second crossing after a carry in the fine
+       acquisition
+     - CARRY is set to 64 minus the lowest fine code that read 0 at the
+       first point (that code itself after a carry down), held to 16 to 53,
+       and CARRY bit 7 is set
+   * - release with the codes moved by more than 3 coarse steps from the
+       last locked codes, counting each coarse step and each 16 fine steps
+       or part of them
      - the search restarts from code 0
 
 4. Operation
@@ -136,40 +155,52 @@ divided by four, the fine code is 0 and the coarse code steps up from 0 once
 a controller cycle, loaded into both legs on the common strobe. The detector
 sample taken two reference cycles after each marker launch reads 1 while the
 round trip is under 2T. The marker is high for 2T, so the first 1-to-0 step
-is the 2T crossing, never T or 3T. The controller backs off to the last code
-that read 1. A 0 at code 0, or no 0 by code 63 once the two decisions still
-in flight have been read, raises CAL_FAIL and parks the codes at minimum.
+is the 2T crossing, never T or 3T. Before the search ends, the last code
+that read 1 and the code above it are each held and read again once the
+decisions in flight have passed. A 1 above carries the search on upward,
+and a 0 below steps it down one code and reads again, so one wrong decision
+cannot end the search early. A 0 at code 0, or no 0 by code 63 once the
+decisions still in flight have been read, raises CAL_FAIL and parks the
+codes at minimum.
 
 The forward leg then carries the reference with the fine code at 32. The
 coarse code steps in the direction of the decision until the decision
 turns, then back until it turns again, and settles on the lower code of the
 crossing. The distance between the two turning codes is 2L + 1 for a
 decision latency of L updates, and L sizes the back-offs that follow. The
-fine code then rises in 4-LSB steps until a 0 is read, backs off by
-4(L + 1), and rises in 1-LSB steps to the first 0. This is the first
-calibration point.
+settled code must lie within 2 codes of the last code that read 1 in the
+search, or the search restarts. The marker delay puts it 0 to 2 codes above
+at every corner (3.7 single-leg steps), while a lock one period off lies 14
+or more codes away. The fine code then rises in 4-LSB steps until a 0 is
+read, backs off by 4(L + 1), and rises in 1-LSB steps to the first 0. Where
+the fine range holds no 0, the coarse code carries once and the approach
+starts again from fine 0. This is the first calibration point.
 
 Carry calibration steps the coarse code up by one when the first point is
-32 or more and down otherwise, and the fine code repeats the same approach
-from 0. CARRY is the difference of the two end codes. Both approaches end
-the same distance past their crossing from the same side, so the latency
-cancels. During calibration the fine code saturates at 0 and 63 and never
-carries. Tracking starts at the second point and moves the fine code one LSB
-per update. At either end of the fine range the coarse code steps and the
-fine code moves by CARRY. The loop dithers over 1 LSB with no decision
-latency, 3 LSB with one update and 5 LSB with two (logic bench, ``.ci/run``
-of commit 670c9a6).
+32 or more and down otherwise (back toward the code it came from after a
+carry), and the fine code repeats the same approach from 0. CARRY is the
+difference of the two end codes. Both approaches end the same distance past
+their crossing from the same side, so the latency cancels. During
+calibration the fine code saturates at 0 and 63 and never carries. A check
+then reads each point again 2 codes below and 1 code above its first 0,
+waiting out the decisions in flight. CARRY is taken only if both reads lie
+on their sides and it lies within 16 to 53. Otherwise calibration runs once
+more, and a second failure keeps the previous CARRY. Tracking starts at the
+first point and moves the fine code one LSB per update. At either end of the
+fine range the coarse code steps and the fine code moves by CARRY. The loop
+dithers over 1 LSB with no decision latency, 3 LSB with one update and 5 LSB
+with two (logic bench, ``.ci/run`` of commit 670c9a6).
 
 In standby the codes hold and LOCK is cleared, whatever CTRL's enable bit
 does until the release. COARSE and FINE can be written, and the codes walk
 to them one step per update. A release through CTRL acts on the CLK_CTL edge
 that registers the write. It resumes tracking only if a search has passed
-since reset and the codes lie within 3 CARRY steps of those of the last
-locked update. Three of the largest coarse steps at ss (183.6 ps, line
-bench, ``.ci/run`` of commit 670c9a6) in both legs are 1.1 ns of round
-trip, under a quarter period.
-Otherwise the search restarts from code 0, so a release can never lock the
-loop one period off.
+since reset and the codes lie within 3 coarse steps of those of the last
+locked update, counting each coarse step and each 16 fine steps or part of
+them, whatever CARRY holds. Three of the largest coarse steps at ss (183.6
+ps, line bench, ``.ci/run`` of commit 670c9a6) in both legs are 1.1 ns of
+round trip, under a quarter period. Otherwise the search restarts from code
+0, so a release can never lock the loop one period off.
 
 5. Electrical characteristics
 =============================

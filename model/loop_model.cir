@@ -100,7 +100,8 @@ Awrite [dstage1 dstage2_n] dwrite gate
 Aaddress dwrite daddr2 inverter
 Aaddress_out [daddr2] [addr2] to_analog
 
-Bcarry carry 0 V = 128*v(r7) + 64*v(r6) + 32*v(r5) + 16*v(r4) + 8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0)
+* CARRY's bit 7 flags an estimated value and is left out of the count.
+Bcarry carry 0 V = 32*v(r5) + 16*v(r4) + 8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0)
 Astatus [dsearch dlock dlol dfail dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0]
 + [search lock lol cal_fail r7 r6 r5 r4 r3 r2 r1 r0] to_analog
 

@@ -35,6 +35,7 @@ module deskew_ctrl #(
     localparam logic [2:0] STATE_TRACK     = 3'd4;
     localparam logic [2:0] STATE_FAIL      = 3'd5;
     localparam logic [2:0] STATE_CALIBRATE = 3'd6;
+    localparam logic [2:0] STATE_VERIFY    = 3'd7;
 
     localparam logic [2:0] ADDR_CTRL       = 3'd0;
     localparam logic [2:0] ADDR_STATUS     = 3'd1;
@@ -50,7 +51,18 @@ module deskew_ctrl #(
     localparam logic [1:0] LOCK_CHANGES    = 2'd2;
     localparam logic [4:0] LOL_RUN         = 5'd16;
     localparam logic [1:0] END_PUSHES      = 2'd3;
-    localparam logic [1:0] RELEASE_STEPS   = 2'd3;
+    localparam logic [2:0] RELEASE_STEPS   = 3'd3;
+    localparam logic [7:0] CARRY_MIN       = 8'd16;
+    localparam logic [7:0] CARRY_MAX       = 8'd53;
+
+    // Band of the coarse acquisition around the last code that read 1 in
+    // the search. At fine 32 the acquisition settles 0 to 2 codes above it
+    // for a marker delay of 3.7 single-leg steps (model bench at all three
+    // corners, working tree of 2026-12-21) up to 5, and fine ranges of 1.2
+    // to 3.15 steps. Two codes below still hold a marker delay of 0. The
+    // alias one period off lies 14 or more codes away.
+    localparam logic [6:0] BAND_BELOW      = 7'd2;
+    localparam logic [6:0] BAND_ABOVE      = 7'd2;
 
     // The acquisitions run on codes that may pass the ends of the range by
     // the decisions still in flight. The legs see the clamped code, which
@@ -87,6 +99,7 @@ module deskew_ctrl #(
     logic              ctrl_gear,       ctrl_gear_next;
     logic [5:0]        carry,           carry_next;
     logic              carry_measured,  carry_measured_next;
+    logic              carry_estimated, carry_estimated_next;
 
     // sequencer
     logic [2:0]        state,           state_next;
@@ -94,6 +107,12 @@ module deskew_ctrl #(
     logic              search_done,     search_done_next;
     logic [1:0]        flush,           flush_next;
     logic [1:0]        settle,          settle_next;
+
+    // crossing read again before the search ends
+    logic              confirming,      confirming_next;
+    logic              confirm_high,    confirm_high_next;
+    logic              zero_above,      zero_above_next;
+    logic [5:0]        crossing,        crossing_next;
 
     // codes
     logic [5:0]        coarse,          coarse_next;
@@ -121,6 +140,10 @@ module deskew_ctrl #(
     logic              approach_slow,   approach_slow_next;
     logic              approach_first,  approach_first_next;
     logic              calibrate_up,    calibrate_up_next;
+    logic              fine_carried,    fine_carried_next;
+    logic              carried_up,      carried_up_next;
+    logic              retried,         retried_next;
+    logic [1:0]        verify_read,     verify_read_next;
 
     // lock detector
     logic [2:0]        window_position, window_position_next;
@@ -147,12 +170,14 @@ module deskew_ctrl #(
     // every next value, as one vector for the decision select
     `define DESKEW_CTRL_NEXT { \
         ctrl_enable_next, ctrl_standby_next, ctrl_gear_next, carry_next, carry_measured_next, \
-        state_next, hold_next, search_done_next, flush_next, settle_next, not_search_next, \
+        carry_estimated_next, state_next, hold_next, search_done_next, flush_next, settle_next, \
+        not_search_next, confirming_next, confirm_high_next, zero_above_next, crossing_next, \
         coarse_next, coarse_sel_next, fine_next, coarse_target_next, fine_target_next, \
         anchor_coarse_next, anchor_fine_next, written_next, coarse_virtual_next, \
         turn_code_next, direction_next, direction_valid_next, turned_next, latency_next, \
         reach_next, reach_first_next, approach_slow_next, approach_first_next, \
-        calibrate_up_next, window_position_next, window_span_next, window_count_next, \
+        calibrate_up_next, fine_carried_next, carried_up_next, retried_next, verify_read_next, \
+        window_position_next, window_span_next, window_count_next, \
         sign_changes_next, last_up_next, last_valid_next, run_length_next, end_pushes_next, \
         lock_next, lol_next, cal_fail_next}
 
@@ -178,23 +203,30 @@ module deskew_ctrl #(
         else                     return 6'(value);
     endfunction
 
+    function automatic logic [5:0] carry_bounded(input logic signed [7:0] value);
+        if (value < $signed(CARRY_MIN))      return 6'(CARRY_MIN);
+        else if (value > $signed(CARRY_MAX)) return 6'(CARRY_MAX);
+        else                                 return 6'(value);
+    endfunction
+
     // ------------------------------------------------------------------
     // Release distance
     // ------------------------------------------------------------------
 
-    // Distance of the codes from the last locked codes, in fine steps.
-    // Three coarse steps stay under a quarter period of round trip at every
-    // corner, which tracking pulls back to the same crossing.
-    logic signed [6:0]  coarse_moved, fine_moved;
-    logic signed [14:0] release_distance, release_limit;
-    logic               release_far;
+    // Distance of the codes from the last locked codes, in coarse steps.
+    // The fine move counts 16 LSB to a step whatever CARRY holds, because a
+    // written CARRY can be anything the bound allows. Three coarse steps stay
+    // under a quarter period of round trip at every corner, which tracking
+    // pulls back to the same crossing.
+    logic [5:0] coarse_moved, fine_moved;
+    logic [6:0] release_distance;
+    logic       release_far;
 
     always_comb begin
-        coarse_moved     = $signed({1'b0, coarse}) - $signed({1'b0, anchor_coarse});
-        fine_moved       = $signed({1'b0, fine}) - $signed({1'b0, anchor_fine});
-        release_distance = coarse_moved * $signed({1'b0, carry}) + fine_moved;
-        release_limit    = $signed({1'b0, RELEASE_STEPS}) * $signed({1'b0, carry});
-        release_far      = release_distance > release_limit || release_distance < -release_limit;
+        coarse_moved     = (coarse > anchor_coarse) ? coarse - anchor_coarse : anchor_coarse - coarse;
+        fine_moved       = (fine > anchor_fine) ? fine - anchor_fine : anchor_fine - fine;
+        release_distance = {1'b0, coarse_moved} + 7'((7'(fine_moved) + 7'd15) >> 4);
+        release_far      = release_distance > 7'(RELEASE_STEPS);
     end
 
     // ------------------------------------------------------------------
@@ -202,14 +234,17 @@ module deskew_ctrl #(
     // ------------------------------------------------------------------
 
     logic [5:0]        tested, write_code;
+    logic              verify_above;
     logic              write_ctrl, write_coarse, write_fine, write_carry;
 
     assign tested       = written[SEARCH_LATENCY-1];
+    assign verify_above = verify_read[0];
     assign write_code   = reg_wdata[5:0];
     assign write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
     assign write_coarse = reg_we && reg_addr == ADDR_COARSE;
     assign write_fine   = reg_we && reg_addr == ADDR_FINE;
-    assign write_carry  = reg_we && reg_addr == ADDR_CARRY;
+    assign write_carry  = reg_we && reg_addr == ADDR_CARRY
+                       && reg_wdata >= CARRY_MIN && reg_wdata <= CARRY_MAX;
 
     // ------------------------------------------------------------------
     // Next state for each decision
@@ -231,6 +266,7 @@ module deskew_ctrl #(
         logic              ctrl_gear_next;
         logic [5:0]        carry_next;
         logic              carry_measured_next;
+        logic              carry_estimated_next;
 
         // sequencer
         logic [2:0]        state_next;
@@ -239,6 +275,12 @@ module deskew_ctrl #(
         logic [1:0]        flush_next;
         logic [1:0]        settle_next;
         logic              not_search_next;
+
+        // crossing read again before the search ends
+        logic              confirming_next;
+        logic              confirm_high_next;
+        logic              zero_above_next;
+        logic [5:0]        crossing_next;
 
         // codes
         logic [5:0]        coarse_next;
@@ -266,6 +308,10 @@ module deskew_ctrl #(
         logic              approach_slow_next;
         logic              approach_first_next;
         logic              calibrate_up_next;
+        logic              fine_carried_next;
+        logic              carried_up_next;
+        logic              retried_next;
+        logic [1:0]        verify_read_next;
 
         // lock detector
         logic [2:0]        window_position_next;
@@ -401,11 +447,30 @@ module deskew_ctrl #(
         // ------------------------------------------------------------------
 
         logic              restart_search, restart_coarse, restart_window, restart_decisions;
-        logic              enter_track, fail;
+        logic              enter_track, retry_calibration, end_search, fail;
         logic signed [7:0] stepped;
         logic signed [8:0] turn_sum;
         logic signed [7:0] turn_span;
         logic [6:0]        carry_found;
+        logic              carry_valid;
+
+        // Calibration points as the codes of their first 0, and the codes
+        // read again either side of each. The approaches end as many codes
+        // past the first 0 as the decisions in flight.
+        logic signed [7:0] first_edge, second_edge;
+        logic [5:0]        first_below, first_above, second_below, second_above;
+
+        always_comb begin
+            first_edge   = $signed({1'b0, reach_first}) - $signed({6'd0, latency});
+            second_edge  = $signed({1'b0, reach}) - $signed({6'd0, latency});
+            first_below  = clamp_signed(first_edge - 8'sd2);
+            first_above  = clamp_signed(first_edge + 8'sd1);
+            second_below = clamp_signed(second_edge - 8'sd2);
+            second_above = clamp_signed(second_edge + 8'sd1);
+            carry_found  = calibrate_up ? reach_first - reach : reach - reach_first;
+            carry_valid  = (calibrate_up ? reach_first > reach : reach > reach_first)
+                        && carry_found >= 7'(CARRY_MIN) && carry_found <= 7'(CARRY_MAX);
+        end
 
         always_comb begin
             // register port
@@ -413,11 +478,13 @@ module deskew_ctrl #(
             ctrl_standby_next   = ctrl_standby;
             ctrl_gear_next      = ctrl_gear;
             carry_next          = carry;
-            carry_measured_next = carry_measured;
+            carry_measured_next  = carry_measured;
+            carry_estimated_next = carry_estimated;
             if (write_ctrl) {ctrl_gear_next, ctrl_standby_next, ctrl_enable_next} = 3'(reg_wdata);
             if (write_carry) begin
-                carry_next          = write_code;
-                carry_measured_next = 1'b0;
+                carry_next           = write_code;
+                carry_measured_next  = 1'b0;
+                carry_estimated_next = 1'b0;
             end
 
             // Standby is taken from the CTRL bit being written. A release then acts
@@ -429,6 +496,10 @@ module deskew_ctrl #(
             search_done_next     = search_done;
             flush_next           = flush;
             settle_next          = settle;
+            confirming_next      = confirming;
+            confirm_high_next    = confirm_high;
+            zero_above_next      = zero_above;
+            crossing_next        = crossing;
             coarse_next          = coarse;
             fine_next            = fine;
             coarse_target_next   = coarse_target;
@@ -447,6 +518,10 @@ module deskew_ctrl #(
             approach_slow_next   = approach_slow;
             approach_first_next  = approach_first;
             calibrate_up_next    = calibrate_up;
+            fine_carried_next    = fine_carried;
+            carried_up_next      = carried_up;
+            retried_next         = retried;
+            verify_read_next     = verify_read;
             window_position_next = window_position;
             window_span_next     = window_span;
             window_count_next    = window_count;
@@ -463,11 +538,12 @@ module deskew_ctrl #(
             restart_window       = 1'b0;
             restart_decisions    = 1'b0;
             enter_track          = 1'b0;
+            retry_calibration    = 1'b0;
+            end_search           = 1'b0;
             fail                 = 1'b0;
             stepped              = coarse_virtual;
             turn_sum             = '0;
             turn_span            = '0;
-            carry_found          = '0;
 
             // Standby comes first, so that nothing written to CTRL moves the held
             // codes until the release.
@@ -475,8 +551,8 @@ module deskew_ctrl #(
                 coarse_next = toward(coarse, coarse_target);
                 fine_next   = toward(fine, fine_target);
                 lock_next   = 1'b0;
-                if (write_coarse) coarse_target_next = write_code;
-                if (write_fine)   fine_target_next   = write_code;
+                if (write_coarse && state != STATE_FAIL) coarse_target_next = write_code;
+                if (write_fine && state != STATE_FAIL)   fine_target_next   = write_code;
 
             // standby entry
             end else if (hold_next) begin
@@ -521,16 +597,48 @@ module deskew_ctrl #(
                         fine_next = 6'd0;
                         if (flush != 2'd0) begin
                             flush_next = flush - 2'd1;
-                        end else if (!decision) begin
-                            if (tested == 6'd0) begin
+                        end else if (confirming) begin
+                            flush_next = FLUSH_DECISIONS;
+                            if (confirm_high && !decision) begin
+                                // a 0 at code 0 is a line too long
+                                if (coarse == 6'd0) begin
+                                    fail = 1'b1;
+                                end else begin
+                                    coarse_next = coarse - 6'd1;
+                                    end_search  = 1'b1;
+                                end
+                            end else if (confirm_high) begin
+                                // the 0 was wrong, the search goes on above
+                                if (coarse == CODE_MAX) begin
+                                    fail = 1'b1;
+                                end else begin
+                                    coarse_next     = coarse + 6'd1;
+                                    confirming_next = 1'b0;
+                                    settle_next     = 2'd0;
+                                    for (int k = 0; k < SEARCH_LATENCY; k++)
+                                        written_next[k] = coarse_next;
+                                end
+                            end else if (decision && zero_above) begin
+                                end_search = 1'b1;
+                            end else if (decision) begin
+                                coarse_next       = coarse + 6'd1;
+                                confirm_high_next = 1'b1;
+                            end else if (coarse == 6'd0) begin
                                 fail = 1'b1;
                             end else begin
-                                coarse_next        = tested - 6'd1;
-                                anchor_coarse_next = coarse_next;
-                                anchor_fine_next   = 6'd0;
-                                search_done_next   = 1'b1;
-                                restart_coarse     = 1'b1;
+                                coarse_next     = coarse - 6'd1;
+                                zero_above_next = 1'b1;
                             end
+                        end else if (!decision) begin
+                            // Read the last 1 and the first 0 again, each on a
+                            // held code. A 0 read again walks down, so that
+                            // decisions in flight longer than the search
+                            // expects still end on the crossing.
+                            confirming_next   = 1'b1;
+                            confirm_high_next = tested == 6'd0;
+                            zero_above_next   = 1'b0;
+                            coarse_next       = (tested == 6'd0) ? 6'd0 : tested - 6'd1;
+                            flush_next        = FLUSH_DECISIONS;
                         end else if (tested == CODE_MAX) begin
                             // decisions still in flight may yet read 0
                             if (settle == FLUSH_DECISIONS) fail = 1'b1;
@@ -540,6 +648,14 @@ module deskew_ctrl #(
                             for (int k = SEARCH_LATENCY - 1; k > 0; k--)
                                 written_next[k] = written[k-1];
                             written_next[0] = coarse_next;
+                        end
+                        if (end_search) begin
+                            confirming_next    = 1'b0;
+                            crossing_next      = coarse_next;
+                            anchor_coarse_next = coarse_next;
+                            anchor_fine_next   = FINE_MID;
+                            search_done_next   = 1'b1;
+                            restart_coarse     = 1'b1;
                         end
                     end
 
@@ -581,6 +697,13 @@ module deskew_ctrl #(
                             approach_slow_next  = 1'b0;
                             approach_first_next = 1'b0;
                             flush_next          = FLUSH_DECISIONS;
+                            anchor_coarse_next  = coarse_next;
+                            anchor_fine_next    = FINE_MID;
+                            // settled away from the confirmed crossing, as a
+                            // burst of equal decisions can leave it
+                            if ({1'b0, coarse_next} + BAND_BELOW < {1'b0, crossing}
+                                || {1'b0, coarse_next} > {1'b0, crossing} + BAND_ABOVE)
+                                restart_search = 1'b1;
                         end
                     end
 
@@ -594,8 +717,9 @@ module deskew_ctrl #(
                             approach_first_next = approach_first_step;
                             if (approach_flush) flush_next = FLUSH_DECISIONS;
                             if (approach_done) begin
+                                // after a carry, back to the code carried from
                                 reach_first_next  = reach;
-                                calibrate_up_next = reach >= {1'b0, FINE_MID};
+                                calibrate_up_next = fine_carried ? !carried_up : reach >= {1'b0, FINE_MID};
                                 if (calibrate_up_next ? coarse == CODE_MAX : coarse == 6'd0) begin
                                     carry_measured_next = 1'b0;
                                     enter_track         = 1'b1;
@@ -607,6 +731,16 @@ module deskew_ctrl #(
                                     flush_next          = FLUSH_DECISIONS;
                                     state_next          = STATE_CALIBRATE;
                                 end
+                            end else if ((approach_above && coarse != CODE_MAX || approach_below && coarse != 6'd0)
+                                         && !fine_carried) begin
+                                // no transition in the fine range, one carry to the next coarse code
+                                fine_carried_next   = 1'b1;
+                                carried_up_next     = approach_above;
+                                coarse_next         = approach_above ? coarse + 6'd1 : coarse - 6'd1;
+                                reach_next          = 7'd0;
+                                approach_slow_next  = 1'b0;
+                                approach_first_next = 1'b0;
+                                flush_next          = FLUSH_DECISIONS;
                             end else if (approach_above || approach_below) begin
                                 carry_measured_next = 1'b0;
                                 enter_track         = 1'b1;
@@ -624,25 +758,62 @@ module deskew_ctrl #(
                             approach_slow_next  = approach_slow_step;
                             approach_first_next = approach_first_step;
                             if (approach_flush) flush_next = FLUSH_DECISIONS;
-                            if (approach_done) begin
-                                carry_found = calibrate_up ? reach_first - reach : reach - reach_first;
-                                if ((calibrate_up ? reach_first > reach : reach > reach_first)
-                                    && carry_found <= 7'd63) begin
-                                    carry_next          = 6'(carry_found);
-                                    carry_measured_next = 1'b1;
-                                end else begin
-                                    carry_measured_next = 1'b0;
-                                end
-                                enter_track = 1'b1;
+                            if (approach_done && carry_valid) begin
+                                reach_next       = reach;
+                                verify_read_next = 2'd0;
+                                flush_next       = latency;
+                                state_next       = STATE_VERIFY;
+                            end else if (approach_done) begin
+                                retry_calibration = 1'b1;
                             end else if (approach_above || approach_below) begin
-                                // no transition at this coarse code, back to the first point
+                                // No transition at this coarse code, back to the
+                                // first point. On the code that the fine
+                                // acquisition carried from, the first point
+                                // bounds CARRY from below, which is taken as an
+                                // estimate.
                                 coarse_next         = calibrate_up ? coarse - 6'd1 : coarse + 6'd1;
                                 reach_next          = reach_first;
                                 carry_measured_next = 1'b0;
-                                enter_track         = 1'b1;
+                                if (fine_carried) begin
+                                    carry_next           = carried_up ? carry_bounded(8'sd64 - first_edge)
+                                                                      : carry_bounded(first_edge);
+                                    carry_estimated_next = 1'b1;
+                                end
+                                enter_track = 1'b1;
                             end
                         end
-                        fine_next = clamp(reach_next);
+                        if (state_next != STATE_VERIFY) fine_next = clamp(reach_next);
+                        else                            fine_next = second_below;
+                    end
+
+                    // Both transitions read again, below and above each, before
+                    // CARRY is taken. A step or a burst of equal decisions during
+                    // the calibration shows here as a read on the wrong side. Each
+                    // read waits out the decisions in flight that the coarse
+                    // acquisition measured. Tracking starts at the first point.
+                    STATE_VERIFY: begin
+                        if (flush != 2'd0) begin
+                            flush_next = flush - 2'd1;
+                        end else if (decision == verify_above) begin
+                            retry_calibration = 1'b1;
+                        end else if (verify_read == 2'd3) begin
+                            carry_next           = 6'(carry_found);
+                            carry_measured_next  = 1'b1;
+                            carry_estimated_next = 1'b0;
+                            reach_next           = reach_first;
+                            enter_track          = 1'b1;
+                        end else begin
+                            verify_read_next = verify_read + 2'd1;
+                            flush_next       = latency;
+                            case (verify_read)
+                                2'd0: fine_next = second_above;
+                                2'd1: begin
+                                    coarse_next = calibrate_up ? coarse - 6'd1 : coarse + 6'd1;
+                                    fine_next   = first_below;
+                                end
+                                default: fine_next = first_above;
+                            endcase
+                        end
                     end
 
                     // tracking and lock detection
@@ -706,6 +877,7 @@ module deskew_ctrl #(
                 coarse_next      = 6'd0;
                 fine_next        = 6'd0;
                 written_next     = '0;
+                confirming_next  = 1'b0;
                 lock_next        = 1'b0;
             end
             if (restart_coarse) begin
@@ -716,6 +888,25 @@ module deskew_ctrl #(
                 turned_next          = 1'b0;
                 latency_next         = FLUSH_DECISIONS;
                 fine_next            = FINE_MID;
+                fine_carried_next    = 1'b0;
+                retried_next         = 1'b0;
+            end
+
+            // One more calibration from the fine acquisition at the present
+            // coarse code, then tracking with CARRY as it was.
+            if (retry_calibration && !retried) begin
+                state_next          = STATE_FINE;
+                retried_next        = 1'b1;
+                fine_carried_next   = 1'b0;
+                reach_next          = {1'b0, FINE_MID};
+                fine_next           = FINE_MID;
+                approach_slow_next  = 1'b0;
+                approach_first_next = 1'b0;
+                flush_next          = FLUSH_DECISIONS;
+            end else if (retry_calibration) begin
+                reach_next          = {1'b0, fine};
+                carry_measured_next = 1'b0;
+                enter_track         = 1'b1;
             end
             if (enter_track) begin
                 state_next         = STATE_TRACK;
@@ -780,11 +971,16 @@ module deskew_ctrl #(
             ctrl_gear       <= 1'b1;
             carry           <= 6'(CARRY_NOMINAL);
             carry_measured  <= 1'b0;
+            carry_estimated <= 1'b0;
             state           <= STATE_SEARCH;
             held            <= 1'b0;
             search_done     <= 1'b0;
             flush           <= FLUSH_DECISIONS;
             settle          <= 2'd0;
+            confirming      <= 1'b0;
+            confirm_high    <= 1'b0;
+            zero_above      <= 1'b0;
+            crossing        <= 6'd0;
             coarse          <= 6'd0;
             fine            <= 6'd0;
             coarse_sel      <= 6'd0;
@@ -804,6 +1000,10 @@ module deskew_ctrl #(
             approach_slow   <= 1'b0;
             approach_first  <= 1'b0;
             calibrate_up    <= 1'b0;
+            fine_carried    <= 1'b0;
+            carried_up      <= 1'b0;
+            retried         <= 1'b0;
+            verify_read     <= 2'd0;
             window_position <= 3'd0;
             window_span     <= 3'd0;
             window_count    <= 4'd0;
@@ -822,11 +1022,16 @@ module deskew_ctrl #(
             ctrl_gear       <= ctrl_gear_next;
             carry           <= carry_next;
             carry_measured  <= carry_measured_next;
+            carry_estimated <= carry_estimated_next;
             state           <= state_next;
             held            <= hold_next;
             search_done     <= search_done_next;
             flush           <= flush_next;
             settle          <= settle_next;
+            confirming      <= confirming_next;
+            confirm_high    <= confirm_high_next;
+            zero_above      <= zero_above_next;
+            crossing        <= crossing_next;
             coarse          <= coarse_next;
             fine            <= fine_next;
             coarse_sel      <= coarse_sel_next;
@@ -846,6 +1051,10 @@ module deskew_ctrl #(
             approach_slow   <= approach_slow_next;
             approach_first  <= approach_first_next;
             calibrate_up    <= calibrate_up_next;
+            fine_carried    <= fine_carried_next;
+            carried_up      <= carried_up_next;
+            retried         <= retried_next;
+            verify_read     <= verify_read_next;
             window_position <= window_position_next;
             window_span     <= window_span_next;
             window_count    <= window_count_next;
@@ -871,7 +1080,7 @@ module deskew_ctrl #(
             ADDR_STATUS: reg_rdata = {carry_measured, state, held, cal_fail, lol, lock};
             ADDR_COARSE: reg_rdata = {2'd0, coarse};
             ADDR_FINE:   reg_rdata = {2'd0, fine};
-            ADDR_CARRY:  reg_rdata = {2'd0, carry};
+            ADDR_CARRY:  reg_rdata = {carry_estimated, 1'b0, carry};
             default:     reg_rdata = 8'd0;
         endcase
     end
