@@ -11,8 +11,9 @@ export SYNTH_HDL_FRONTEND                 =  slang
 
 # Timing corners
 # The kit has no Liberty at 1.71 V, so the slow corner takes ss at 1.60 V.
-# Of its two temperatures the cold one is the slower, because the cells'
-# PMOS is high-Vt (design review, DR9).
+# The flow repairs at both cold corners. At 1.60 V about a third of the
+# kit's arcs are slower hot while its clock buffers are faster, so run.tcl
+# also times ss_100C_1v60 and ff_100C_1v95 on the routed layout.
 PDK_ROOT                                  ?= /opt/pdk
 SKY130HD_LIB                              =  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS                            =  slow fast
@@ -38,9 +39,9 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT =  1
 export PLACE_DENSITY                      =  0.60
 
 # Ports
-# Inputs get a buffer each, the root of the decision's fanout tree. Outputs
-# get none, because a buffer would cost the code bus about 0.3 ns at the
-# slow corner. The SDC's driving cell and load stand for the cells outside.
+# Inputs get a buffer each. Outputs get none, because a buffer would cost
+# the code bus about 0.3 ns at the slow corner. The SDC's driving cell and
+# load stand for the cells outside.
 export BUFFER_PORTS_ARGS                  =  -inputs
 
 # Clock tree

@@ -61,17 +61,18 @@ file delete -force $work
 file mkdir $env(HOME)
 
 # ------------------------------------------------------------------
-# Clock tree skew
+# Clock tree skew and decision buffer
 # ------------------------------------------------------------------
 
 # The code bus must settle 1.8 ns after CLK_CTL at the slow corner, which
-# the two levels of the built tree and a flop overrun. Two clock buffers
-# are therefore put between the root buffer and the rest of the tree, and
-# the flops that drive the bus are clocked after the first of them. The
-# other flops, clocked after both, give the decision, captured 1 ns after
-# its last change, the time to pass its fanout tree and selection. Paths
-# between registers have most of the 20 ns period to spare. Timing repair
-# runs after the moves.
+# the two levels of the built tree and a flop overrun. The flops that drive
+# the bus are therefore clocked straight from the root buffer, and the rest
+# of the tree goes behind a chain of clock buffers. The decision can change
+# as late as 1 ns before the edge and as early as 1 ns after it, so the
+# other flops are clocked late enough for setup through its fanout tree
+# and early enough for hold through its shortest branch. Paths between
+# registers have most of the 20 ns period to spare. Timing repair runs
+# after the moves.
 set env(POST_CTS_TCL) [file join $work code_clock.tcl]
 write_script $env(POST_CTS_TCL) {
 set block [ord::get_db_block]
@@ -102,6 +103,22 @@ proc loads_of {net} {
         if {[$iterm isInputSignal]} { lappend result $iterm }
     }
     return $result
+}
+proc sta_pins {iterms} {
+    lmap iterm $iterms {
+        get_pins [[$iterm getInst] getName]/[[$iterm getMTerm] getName]
+    }
+}
+proc centre_of {iterms} {
+    set x 0
+    set y 0
+    foreach iterm $iterms {
+        lassign [[$iterm getInst] getLocation] dx dy
+        set x [expr {$x + $dx}]
+        set y [expr {$y + $dy}]
+    }
+    set count [llength $iterms]
+    return [list [ord::dbu_to_microns [expr {$x / $count}]] [ord::dbu_to_microns [expr {$y / $count}]]]
 }
 
 # flop behind a port, through at most two buffers or inverters
@@ -138,40 +155,39 @@ if {[llength $code_pins] != 13} {
     error "[llength $code_pins] code flops found, 13 expected"
 }
 
-# The rest of the tree goes behind the delay chain. insert_buffer makes
-# its names unique, so each new net is found from a pin it drives.
+# The rest of the tree goes behind a chain of three clock buffers, the
+# first of which drives the tree's own buffers. insert_buffer makes its
+# names unique, so each new buffer is found from a pin it drives.
 set tree_iterms [loads_of $root_net]
-set tree_pins [lmap iterm $tree_iterms {
-    get_pins [[$iterm getInst] getName]/[[$iterm getMTerm] getName]
-}]
 set location [lmap dbu [$root getLocation] {ord::dbu_to_microns $dbu}]
-set net $root_net
-set delayed_nets {}
-for {set stage 0} {$stage < 2} {incr stage} {
-    insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_16 -net [get_nets [$net getName]] \
-        -load_pins $tree_pins -location $location -buffer_name clock_delay \
+set chain_iterms $tree_iterms
+for {set stage 0} {$stage < 3} {incr stage} {
+    insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_16 -net [get_nets [$root_net getName]] \
+        -load_pins [sta_pins $chain_iterms] -location $location -buffer_name clock_delay \
         -net_name clock_delayed
-    set net [[lindex $tree_iterms 0] getNet]
-    lappend delayed_nets $net
+    set stage_buffer [driver_of [[lindex $chain_iterms 0] getNet]]
+    set chain_iterms [input_iterms $stage_buffer]
 }
-if {[llength [lsort -unique [lmap net [concat $root_net $delayed_nets] {$net getName}]]] != 3} {
-    error "the delay chain did not give three distinct clock nets"
+if {[llength [loads_of $root_net]] != 1} {
+    error "the root net drives [llength [loads_of $root_net]] cells after the delay chain, one expected"
 }
 
-set code_net [lindex $delayed_nets 0]
+# code flops on the root net
 foreach clock_pin $code_pins {
     $clock_pin disconnect
-    $clock_pin connect $code_net
+    $clock_pin connect $root_net
 }
-puts "code flops after the first delay stage: [llength $code_pins]"
+puts "code flops on the root net: [llength $code_pins]"
 
-# The code flops, clocked early, get the decision straight from the input
-# buffer of UP, ahead of its fanout tree.
+# The code flops take the decision straight from the input buffer of UP,
+# and every other load of that buffer goes behind one more buffer, which
+# leaves the input buffer a light load. The port keeps its single cell.
 set port_loads [loads_of [[$block findBTerm up] getNet]]
 if {[llength $port_loads] != 1} {
     error "UP drives [llength $port_loads] cells, one input buffer expected"
 }
-set trunk [output_net [[lindex $port_loads 0] getInst]]
+set input_buffer [[lindex $port_loads 0] getInst]
+set trunk [output_net $input_buffer]
 
 set tree [list [$trunk getName]]
 set queue [list $trunk]
@@ -206,6 +222,17 @@ foreach pin $moved {
     $pin disconnect
     $pin connect $trunk
 }
+
+set others {}
+foreach iterm [loads_of $trunk] {
+    if {[lsearch -exact $moved $iterm] < 0} { lappend others $iterm }
+}
+insert_buffer -buffer_cell sky130_fd_sc_hd__buf_8 -net [get_nets [$trunk getName]] \
+    -load_pins [sta_pins $others] -location [centre_of $others] -buffer_name decision_tree \
+    -net_name decision_tree
+if {[llength [loads_of $trunk]] != 27} {
+    error "the input buffer of UP drives [llength [loads_of $trunk]] pins, 27 expected"
+}
 puts "decision pins of the code selections on the input buffer: [llength $moved]"
 
 estimate_parasitics -placement
@@ -234,6 +261,19 @@ set_thread_count 1
 rename pin_access stock_pin_access
 proc pin_access {args} {
     stock_pin_access {*}$args -min_access_points 1
+}
+
+# The first global route must end without overflow. The incremental ones
+# after each repair may leave a few edges over capacity, which the
+# detailed router clears, because the stock script stops at any overflow
+# there (GRT-0116 after the setup and hold repair, working tree of
+# 2026-12-21).
+rename global_route stock_global_route
+proc global_route {args} {
+    if {[lsearch -exact $args -end_incremental] >= 0} {
+        lappend args -allow_congestion
+    }
+    stock_global_route {*}$args
 }
 }
 
@@ -277,31 +317,105 @@ flow_make [file join $work flow.log] all
 # Slack at each corner
 # ------------------------------------------------------------------
 
-# The flow's final report gives only the worst slack over both corners.
+# The flow's final report gives only the worst slack over its two corners.
 # This session reloads the final layout with its extracted parasitics and
-# writes each corner's slack and the unconstrained endpoints.
+# writes the slack of each, the setup checks and the unconstrained
+# endpoints. OpenSTA then times the two hot corners on the routed netlist
+# and the same parasitics, one Liberty at a time.
+set results [file join $work results sky130hd deskew_ctrl base]
+set corner_report [file join $work reports sky130hd deskew_ctrl base 6_corners.rpt]
+
+set corner_procs [file join $work corner_slack.tcl]
+write_script $corner_procs {
+# worst setup slack of some paths in one scene, or none when none is timed
+proc worst_setup {scene args} {
+    set worst {}
+    foreach path [find_timing_paths {*}$args -scenes $scene -path_delay max -group_path_count 1] {
+        set slack [get_property $path slack]
+        if {$worst eq {} || $slack < $worst} { set worst $slack }
+    }
+    if {$worst eq {}} { return none }
+    return [format %.4f $worst]
+}
+
+proc write_corner {report corner scene} {
+    foreach {name min_max} {setup_slack_ns max hold_slack_ns min} {
+        set slack [sta::worst_slack_scene [sta::find_scene $scene] $min_max]
+        puts $report [format "%s.%s = %.4f" $corner $name [sta::time_sta_ui $slack]]
+    }
+    set code_bus [get_ports {coarse_sel[*] fine[*] search}]
+    puts $report "$corner.up_setup_slack_ns = [worst_setup $scene -from [get_ports up]]"
+    puts $report "$corner.code_bus_slack_ns = [worst_setup $scene -to $code_bus]"
+}
+}
+
 set corners_script [file join $work corners.tcl]
 write_script $corners_script {
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 6_final.odb 6_final.sdc
 read_spef $::env(RESULTS_DIR)/6_final.spef
 set_propagated_clock [all_clocks]
+source $::env(CORNER_PROCS)
 
 set report [open $::env(REPORTS_DIR)/6_corners.rpt w]
-foreach corner $::env(CORNERS) {
-    foreach {name min_max} {setup_slack_ns max hold_slack_ns min} {
-        set slack [sta::worst_slack_scene [sta::find_scene $corner] $min_max]
-        puts $report [format "%s.%s = %.4f" $corner $name [sta::time_sta_ui $slack]]
+foreach scene $::env(CORNERS) {
+    set liberty $::env([string toupper $scene]_LIB_FILES)
+    if {![regexp {sky130_fd_sc_hd__([a-z]+_n?[0-9]+C_[0-9]v[0-9]+)\.lib$} $liberty -> corner]} {
+        error "no corner name in the Liberty file $liberty"
     }
+    write_corner $report $corner $scene
 }
 
-# check_setup is silent when every endpoint is constrained
+# setup checks
+# Each check prints nothing when clean and otherwise a count first.
+foreach check {no_input_delay no_output_delay no_clock multiple_clock loops generated_clocks} {
+    sta::redirect_string_begin
+    check_setup -verbose -$check
+    set text [sta::redirect_string_end]
+    set count 0
+    if {[string trim $text] ne "" && ![regexp {There (?:is|are) ([0-9]+) } $text -> count]} {
+        error "check_setup -$check printed no count: $text"
+    }
+    puts $report "check_setup.$check = $count"
+}
+
+# unconstrained endpoints
+# The first flop of a synchroniser has no timed path by design. An
+# endpoint is left out of the count only when every startpoint behind it
+# is one of the asynchronous inputs, which are false paths in the SDC.
+set asynchronous_inputs {rst_n standby}
 sta::redirect_string_begin
-check_setup -unconstrained_endpoints
-set check [sta::redirect_string_end]
+check_setup -verbose -unconstrained_endpoints
+set text [sta::redirect_string_end]
 set unconstrained 0
-regexp {There (?:is|are) ([0-9]+) unconstrained endpoints?} $check -> unconstrained
+set waived 0
+if {[string trim $text] ne ""} {
+    if {![regexp {There (?:is|are) ([0-9]+) unconstrained endpoints?} $text -> listed]} {
+        error "check_setup printed no count of unconstrained endpoints: $text"
+    }
+    set names [lrange [split [string trim $text] \n] 1 end]
+    if {[llength $names] != $listed} {
+        error "check_setup counts $listed unconstrained endpoints and lists [llength $names]"
+    }
+    foreach name $names {
+        set pin [sta::find_pin [string trim $name]]
+        if {$pin eq "NULL" || $pin eq ""} {
+            error "unconstrained endpoint [string trim $name] not found"
+        }
+        set starts [lmap start [get_fanin -to $pin -startpoints_only] {get_full_name $start}]
+        set others [llength [lmap start $starts {
+            if {[lsearch -exact $asynchronous_inputs $start] >= 0} continue
+            set start
+        }]]
+        if {[llength $starts] > 0 && $others == 0} {
+            incr waived
+        } else {
+            incr unconstrained
+        }
+    }
+}
 puts $report "unconstrained_endpoints = $unconstrained"
+puts $report "synchroniser_inputs = $waived"
 close $report
 
 # netlist of the extraction
@@ -321,7 +435,48 @@ report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -dig
 report_checks -path_delay min -group_path_count 3 -digits 3
 }
 
+set env(CORNER_PROCS) $corner_procs
 flow_make [file join $work corners.log] run RUN_SCRIPT=$corners_script RUN_LOG_NAME_STEM=6_corners
+
+# hot corners
+set pdk_root /opt/pdk
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+    set pdk_root $env(PDK_ROOT)
+}
+set liberty_dir [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd lib]
+set sta [auto_execok sta]
+if {$sta eq ""} {
+    fail "OpenSTA (sta) is not on the PATH"
+}
+
+set hot_script [file join $work hot_corner.tcl]
+write_script $hot_script {
+read_liberty $::env(CORNER_LIBERTY)
+read_verilog $::env(CORNER_RESULTS)/6_final_extracted.v
+link_design deskew_ctrl
+read_sdc $::env(CORNER_RESULTS)/6_final.sdc
+read_spef $::env(CORNER_RESULTS)/6_final.spef
+set_propagated_clock [all_clocks]
+source $::env(CORNER_PROCS)
+
+set report [open $::env(CORNER_REPORT) a]
+write_corner $report $::env(CORNER_NAME) [lindex [sta::scenes] 0]
+close $report
+
+report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
+report_checks -path_delay min -group_path_count 3 -digits 3
+}
+
+set env(CORNER_RESULTS) $results
+set env(CORNER_REPORT)  $corner_report
+foreach corner {ss_100C_1v60 ff_100C_1v95} {
+    set env(CORNER_NAME)     $corner
+    set env(CORNER_LIBERTY)  [file join $liberty_dir sky130_fd_sc_hd__$corner.lib]
+    set log [file join $work logs sky130hd deskew_ctrl base 6_corner_$corner.log]
+    if {[catch {exec {*}$sta -no_splash -exit $hot_script > $log 2>@1} message]} {
+        fail "OpenSTA failed at $corner, see $log"
+    }
+}
 
 # ------------------------------------------------------------------
 # Run time
