@@ -32,11 +32,14 @@ if {[info exists ::env(LOOP_UPDATES_AFTER)]} {
 
 # The transistors settle on another dither pair than the model, by
 # these codes, at each corner. The preset is moved by the same amount so
-# that the initial error is exactly error_codes.
+# that the initial error is exactly error_codes. The model tracks from
+# its first calibration point, so the preset's coarse code is the one of
+# that point, and the transistors settled 3, 5 and 2 codes under the
+# model (loop bench at each corner, working tree of 2026-12-21).
 set preset_correction {
-    tt_027C_1v80  -2
-    ss_125C_1v71  -3
-    ff_n40C_1v89   1
+    tt_027C_1v80  -3
+    ss_125C_1v71  -5
+    ff_n40C_1v89  -2
 }
 
 # ------------------------------------------------------------------

@@ -327,63 +327,91 @@ its item stands in ``signoff/pending``.
        burst of 16 (latency 0) or 20 (latency 2) equal decisions in the
        coarse acquisition does the same.
      - serious
-     - Open. The search is to confirm its crossing by reading both codes
-       again, and the settled coarse code is to lie in a band around it
-       that holds the marker delay at every corner (V1).
-     - Not built yet. Listed as ``controller_period_off`` in
-       ``signoff/pending``.
+     - The search reads the last code that read 1 and the code above it
+       again before it ends. The settled coarse code of the acquisition
+       must lie within 2 codes of the last code that read 1, or the search
+       restarts (V1).
+     - Logic bench cases ``search_wrong_decision`` (one wrong decision at
+       every search update before the crossing), ``burst_coarse`` and
+       ``burst_fine`` (16 and 20 equal decisions at latency 0 to 2, marker
+       at 3.7 and 5 single-leg steps) and ``lock_at_period``, with the row
+       ``logic_bench``.
    * - Q2
      - CARRY written 0 or 1, COARSE written 18 codes up in standby: the
        release guard sees no move and LOCK rises at a round trip of 3T.
      - serious
-     - Open. The guard is to count the move as the coarse change plus a
-       sixteenth of the fine change, whatever CARRY holds, and CARRY writes
-       outside 16 to 53 are to be refused (V2, V4).
-     - Not built yet (``controller_period_off``).
+     - The guard counts the move as the coarse change plus the fine change
+       in sixteenths, rounded up, whatever CARRY holds, and restarts the
+       search above 3. CARRY writes outside 16 to 53 are refused (V2, V4).
+     - Logic bench case ``carry_bounds`` (writes of 0, 1, 15, 54 and 63,
+       far COARSE moves with CARRY at 16 and 53).
    * - Q3
      - A phase step or a burst of wrong decisions during calibration stores
        CARRY 41 to 46 where 23 to 27 is right.
      - moderate
-     - Open. A measured CARRY is to be taken only when a re-read of both
-       transitions still straddles them, within 16 to 53.
-     - Not built yet (``controller_period_off``).
+     - A check state reads both calibration points again either side of
+       their first 0. A measured CARRY is taken only when both reads lie on
+       their sides and it lies within 16 to 53, otherwise calibration runs
+       once more and then keeps the previous value.
+     - Logic bench cases ``calibration_step`` (a 20-LSB phase step) and
+       ``calibration_burst`` (20 equal decisions).
    * - Q4
      - In FAIL with STANDBY high, written codes walk the legs to them and
        jump back to 0/0 at the release.
      - moderate
-     - Open. The codes are to stay at 0/0 through standby writes in FAIL.
-     - Not built yet (``controller_period_off``).
+     - COARSE and FINE writes are ignored in FAIL, so the codes stay at
+       0/0 through standby.
+     - Logic bench case ``cal_fail``, which checks the codes on every update
+       of standby.
    * - Q5
      - With a fine range of 2.0 or 2.1 coarse steps the crossing lies above
        fine 63, tracking starts there with CARRY unmeasured, and the first
        carry moves the midpoint 7 LSB.
      - moderate
      - The fine range stays at least 2.3 coarse steps at every corner (2.69
-       at tt today). The resize of Q9 must keep it.
-     - Own row ``fine_range_carry`` at every corner. The logic bench cases
-       at 2.0 and 1.9 steps are not built yet (``controller_period_off``).
+       at tt today), and the resize of Q9 must keep it. The fine acquisition
+       carries once where its range holds no 0 (V3).
+     - Own row ``fine_range_carry`` at every corner, and the logic bench
+       case ``narrow_range_carry`` (ranges of 2.0 and 1.9 steps with one
+       step of 1.8 LSB, eight lock positions), which prints the midpoint
+       step at the first carry.
    * - Q6
      - The routed controller misses setup by 0.041 ns at the kit's
        ss_100C_1v60 Liberty, which the flow does not time, because many
        hd arcs are slower hot at 1.60 V.
      - serious
-     - Open. The flow is to time ss and ff both cold and hot, with RST_N
-       and STANDBY as false paths and the decision buffered.
-     - Not built yet. Listed as ``flow_hot_corners`` in
-       ``signoff/pending``.
+     - The stock flow repairs at ss_n40C_1v60 and ff_n40C_1v95, and the
+       flow script times ss_100C_1v60 and ff_100C_1v95 on the routed
+       netlist with its parasitics. RST_N and STANDBY are false paths. The
+       decision's input buffer drives only the code-select pins and one
+       buf_8 for the rest. The worst slack is 0.029 ns of setup at
+       ss_n40C_1v60 and 0.095 ns of hold at ff_n40C_1v95 (``make flow``,
+       working tree of 2026-12-21), short of the 0.3 ns aimed at, because
+       the decision input, the select, the flop and the search inverter
+       use all but about 0.17 ns of the 2.8 ns window.
+     - Flow rows ``logic_setup_slack`` and ``logic_hold_slack`` at the worst
+       of the four corners, each corner's slack printed by the flow
+       bench.
    * - Q7
      - With the input delay of ``up`` removed, the flow bench still passes.
      - serious
-     - Open. ``check_setup`` warnings are to count as violations, with
-       own slack rows for the paths from ``up`` and into the code bus.
-     - Not built yet (``flow_hot_corners``).
+     - ``check_setup`` warnings count as violations, and the worst setup
+       slack of the paths from ``up`` and into the code bus are own
+       figures that fail when no such path is timed.
+     - Own rows ``logic_up_setup_slack`` and ``logic_code_bus_slack``, and
+       the flow unit test on a corner report made without the ``up``
+       input delay, which must fail.
    * - Q8
      - The controller's input model loads CLK_CTL and ``up`` with lighter
        cells than the routed netlist puts there.
      - moderate
-     - Open. The input model is to take the routed input cells, and the
-       strobe offsets are to be measured again.
-     - Not built yet (``flow_hot_corners``).
+     - The input model takes the routed input cells (a clkbuf_16 on
+       CLK_CTL and a buf_16 on ``up``). With them, CLK_CTL reached the controller pin
+       0.43, 0.57 to 0.58 and 0.34 ns after REF at tt, ss and ff, and the
+       strobe came 2.41 to 2.45 ns after it, within the 1.8 ns and 0.3 ns
+       that the code-bus constraint takes.
+     - Search bench figures ``search.clk_pin_lag_min_ns`` and
+       ``search.strobe_lag_min_ns`` at every corner.
    * - Q9
      - Mean ± 3 sigma of the mismatch skew reached -39.3 ps against the
        specification's 40 ps, and the coarse pull-down sets most of the
@@ -425,24 +453,36 @@ its item stands in ``signoff/pending``.
        start for ever at latency 1 and 2, because the marker delay is 1.9
        codes of round trip.
      - serious
-     - Open, with Q1.
-     - Not built yet (``controller_period_off``).
+     - The settled code is judged, not every written code, against 2 codes
+       either side of the last code that read 1. At a marker delay of 3.7
+       to 5 single-leg steps it settles 0 to 2 codes above, and a lock one
+       period off lies 14 or more codes away.
+     - Logic bench cases ``reset_sweep`` and ``lock_positions`` with the
+       marker at 0 to 5 single-leg steps and latency 0 to 2, in which no
+       clean start restarts the search.
    * - V2
      - No CARRY window holds both the specification's 52.5 at 1.2 steps and
        refuses the 41 to 46 that a disturbed calibration stores.
      - serious
-     - Open. CARRY is to be bounded to 16 to 53 and checked by a re-read.
-     - Not built yet (``controller_period_off``).
+     - CARRY is bounded to 16 to 53, and a measured value is accepted by
+       the re-read of Q3.
+     - Logic bench cases ``forced_carry`` (CARRY 53 at the 1.2-step range),
+       ``carry_bounds``, ``calibration_step`` and ``calibration_burst``.
    * - V3
      - A carry in the fine acquisition leaves calibration no room, and the
        first tracking carry moves the midpoint 8 LSB.
      - moderate
-     - Open. The fine range is to stay at least 2.3 coarse steps, and an
-       estimated CARRY is to be flagged.
-     - Not built yet (``controller_period_off``).
+     - Where the fine acquisition has carried and calibration finds no
+       transition, CARRY is set to 64 minus the first point, held to 16 to
+       53, and flagged in CARRY bit 7. The fine range is to stay at least
+       2.3 coarse steps (Q5).
+     - Logic bench case ``narrow_range_carry``.
    * - V4
      - A coarse-only release guard passes a fine move of 59 LSB, which can
        lock the loop at T.
      - moderate
-     - Open, with Q2.
-     - Not built yet (``controller_period_off``).
+     - Built with Q2.
+     - Logic bench case ``release_fine_move`` (locked at fine 59, COARSE
+       written three codes down and FINE 0), which restarts the search. The
+       loop bench prints the return clock's high time at the detector
+       (``loop.ret_high_min_ns``).
