@@ -162,8 +162,16 @@ module logic_tb;
     logic search_seen = 1'b1;
     bit   monitor_armed = 1'b0;
 
+    // A disturbance delay counts down once an update and ends at 0
+    task automatic count_down(inout int remaining, output bit ended);
+        ended = remaining == 0;
+        if (ended) remaining = -1;
+        else if (remaining > 0) remaining--;
+    endtask
+
     always @(negedge clk) begin
         logic decision;
+        bit   ended;
         decisions = {decisions[1:0], decide(binary_of(coarse_sel), fine, search)};
         decision = decisions[latency];
         if (controller.state == STATE_SEARCH && controller.flush == 2'd0 && !controller.confirming) begin
@@ -175,12 +183,8 @@ module logic_tb;
             burst_wait = burst_delay;
             burst_state = -1;
         end
-        if (burst_wait == 0) begin
-            burst_left = burst_length;
-            burst_wait = -1;
-        end else if (burst_wait > 0) begin
-            burst_wait--;
-        end
+        count_down(burst_wait, ended);
+        if (ended) burst_left = burst_length;
         if (burst_left > 0) begin
             decision = burst_value;
             burst_left--;
@@ -189,12 +193,8 @@ module logic_tb;
             step_wait = step_delay;
             step_state = -1;
         end
-        if (step_wait == 0) begin
-            phase_ps = phase_step;
-            step_wait = -1;
-        end else if (step_wait > 0) begin
-            step_wait--;
-        end
+        count_down(step_wait, ended);
+        if (ended) phase_ps = phase_step;
         up <= decision;
 
         if (search && !search_seen && monitor_armed) search_restarts++;
@@ -307,6 +307,19 @@ module logic_tb;
                 break;
             end
         end
+    endtask
+
+    // Clears standby, notes a search restart in the next six updates and
+    // waits for LOCK, then observes the loop
+    task automatic release_standby(output int restarted, output real lock_ns);
+        standby_pin = 1'b0;
+        restarted = 0;
+        for (int k = 0; k < 6; k++) begin
+            @(negedge clk);
+            if (search) restarted = 1;
+        end
+        wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
+        observe(24);
     endtask
 
     // Round trip and flags over a number of updates
@@ -968,14 +981,7 @@ module logic_tb;
             updates(3);
             write_reg(ADDR_COARSE, 8'(lock_coarse + targets[run]));
             updates(24);
-            standby_pin = 1'b0;
-            restarted = 0;
-            for (int k = 0; k < 6; k++) begin
-                @(negedge clk);
-                if (search) restarted = 1;
-            end
-            wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
-            observe(24);
+            release_standby(restarted, lock_ns);
             passed = lock_ns >= 0.0 && lock_low == 0 && at_period()
                   && restarted == (targets[run] > 3 || targets[run] < -3);
             if (!passed) begin
@@ -997,14 +1003,7 @@ module logic_tb;
         updates(3);
         write_reg(ADDR_COARSE, 8'(lock_coarse + 6));
         updates(8);
-        standby_pin = 1'b0;
-        restarted = 0;
-        for (int k = 0; k < 6; k++) begin
-            @(negedge clk);
-            if (search) restarted = 1;
-        end
-        wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
-        observe(24);
+        release_standby(restarted, lock_ns);
         passed = restarted == 1 && lock_ns >= 0.0 && at_period();
         if (!passed) begin
             failed++;
@@ -1054,14 +1053,7 @@ module logic_tb;
             write_reg(ADDR_COARSE, 8'(lock_coarse - 3));
             write_reg(ADDR_FINE, 8'd0);
             updates(66);
-            standby_pin = 1'b0;
-            restarted = 0;
-            for (int k = 0; k < 6; k++) begin
-                @(negedge clk);
-                if (search) restarted = 1;
-            end
-            wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
-            observe(24);
+            release_standby(restarted, lock_ns);
             if (!restarted || lock_ns < 0.0 || lock_low != 0 || !at_period()) begin
                 failed++;
                 note($sformatf("%s: restart %0d, lock %.0f ns, error %.1f ps", corner_name[corner],
@@ -1250,14 +1242,7 @@ module logic_tb;
             write_reg(ADDR_COARSE, 8'(lock_coarse + moves[bound]));
             write_reg(ADDR_FINE, 8'd0);
             updates(30);
-            standby_pin = 1'b0;
-            restarted = 0;
-            for (int k = 0; k < 6; k++) begin
-                @(negedge clk);
-                if (search) restarted = 1;
-            end
-            wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
-            observe(24);
+            release_standby(restarted, lock_ns);
             if (!restarted || lock_ns < 0.0 || lock_low != 0 || !at_period()) begin
                 failed++;
                 note($sformatf("CARRY %0d, coarse %+0d: restart %0d, lock %.0f ns, error %.1f ps",

@@ -403,3 +403,56 @@ so single CPU readings vary by 10 to 25 %.
        the settled band cut to 28 skews so that it starts where it did),
        the write-up run no longer repeats the steps down, and the mismatch
        detector search takes the 25 ps step.
+
+6. Closing the controller findings
+==================================
+
+The failures below were met while the controller, its flow and its input
+model were changed for the findings of the review of the landed design.
+Their figures come from the logic bench, ``make flow`` and ``signoff sim``
+runs of the working tree on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the release guard counting coarse steps and sixteenths of the
+       fine code, the forced-carry case of the logic bench restarted the
+       search at its release.
+     - Its standby write from 28/10 to 27/62 is one code of delay but
+       counts as 5 steps, because tracking started from the second
+       calibration point, a coarse code away from the first.
+     - Tracking starts from the first calibration point.
+   * - At a fine range of 1.9 coarse steps with the crossing at fine 64.8,
+       the fine acquisition carried, calibration then found no transition,
+       and the first tracking carry moved the midpoint 9.58 LSB.
+     - After the carry, calibration still stepped the coarse code up for a
+       first point of 32 or more, away from the crossing.
+     - After a carry, calibration steps back toward the code that the
+       acquisition carried from, and with no transition CARRY is set to 64
+       minus the first point and flagged in CARRY bit 7.
+   * - The behavioural model would have read an estimated CARRY 128 too
+       high.
+     - Its register read took all eight bits of CARRY, and bit 7 now flags
+       an estimate.
+     - The model reads bits 5 to 0.
+   * - The flow stopped with GRT-0116 (congestion) in the global route
+       after the setup and hold repair.
+     - The controller grew by about 13 %, and the stock script ends at any
+       overflow in the incremental routes after repair.
+     - The incremental routes allow overflow, which detailed routing
+       clears. The routed controller has no violation.
+   * - The transistor relock started 5, 6 and 7 codes above the
+       transistors' final dither pair at tt, ss and ff instead of 4.
+     - The model now locks from its first calibration point, on another
+       coarse code for the same count (26/35 for 27/11 at tt), and at ss
+       with CARRY 26 instead of 27. The preset keeps the model's coarse
+       code, where the transistors' fine steps differ from CARRY, so the
+       same count is another delay.
+     - The preset corrections are -3, -5 and -2 codes. At ss the relock
+       then started exactly 4 codes above, relocked in 14 cycles and
+       locked on the ninth update.
+
