@@ -250,9 +250,12 @@ The conditions behind some rows are given below.
   (charge kicks in one transient), integrated from 1 MHz, below which the
   loop follows the phase, to 100 MHz, half the reference. It is never the
   jitter of a noiseless run.
-- Controller timing: the routed controller at the kit's ss_n40C_1v60 and
-  ff_n40C_1v95 Liberty with a 5% derate. The kit has no Liberty at 1.71 V,
-  and its cells are slower cold than hot at 1.60 V.
+- Controller timing: the routed controller with its parasitics at the
+  kit's ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 Liberty
+  with a 5% derate, each figure the worst of the four. The kit has no
+  Liberty at 1.71 V, and at 1.60 V about a third of its arcs are slower hot
+  while its clock buffers are faster. RST_N and STANDBY pass through
+  synchronisers and are not timed.
 - Mismatch: 30 fixed seeds at tt. The figure is the mean ± 3 sigma of half
   the leg difference combined with half the detector-and-receiver offset.
 
@@ -268,9 +271,11 @@ The controller is placed and routed as its own block by the kit's stock
 flow (``make flow``). Its decision input must change at least 1 ns away
 from every CLK_CTL edge. Its code bus must settle within 1.8 ns of a
 CLK_CTL edge, ahead of the legs' strobe, and hold for 0.2 ns after it. The
-flow's constraints carry both windows at the slow and fast Liberty of the
-kit (ss_n40C_1v60 and ff_n40C_1v95) with a 5% derate. The register port is
-timed to CLK_CTL with 4 ns of input and output delay.
+flow's constraints carry both windows at the kit's slow and fast Liberty,
+cold and hot (ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95),
+with a 5% derate. The register port is timed to CLK_CTL with 4 ns of input
+and output delay. RST_N and STANDBY are asynchronous and synchronised
+inside.
 
 7. Plots
 ========
