@@ -93,29 +93,28 @@ proc code_steps {here period_ns group} {
     set step_tail    3
     set tran_step    25e-12
 
-    # A 15-step write up (group steps), or coarse steps down and then
-    # carries both ways (group carries), each kind taking every launch.
-    # They run at fine 0, where the register loads soonest after the tap
-    # edge, except for the carries to fine 63. The carries follow the
-    # steps down, so that they meet the rail as they did in one run of all
-    # three kinds. Without the steps down, a carry launched at 0 ns met
-    # the tap edge while its code lines moved at ss, and the register took
-    # the fine code without the coarse code (line_carries, working tree of
-    # 2026-12-21).
+    # Coarse steps down, then a 15-step write up (group steps) or carries
+    # both ways (group carries), each kind taking every launch. They run
+    # at fine 0, where the register loads soonest after the tap edge,
+    # except for the carries to fine 63. Both groups start with the steps
+    # down, so that the carries meet the rail as they did in one run of
+    # all three kinds. Without the steps down, a carry launched at 0 ns
+    # met the tap edge while its code lines moved at ss, and the register
+    # took the fine code without the coarse code (line_carries, working
+    # tree of 2026-12-21).
     if {$group ni {steps carries}} {
         error "line: code step group must be steps or carries, not \"$group\""
     }
     lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
+    set codes [list [list [expr {$base + 1 + $launches}] 0]]
+    for {set k [expr {$launches - 1}]} {$k >= 0} {incr k -1} {
+        lappend codes [list [expr {$base + 1 + $k}] 0]
+    }
     if {$group eq "carries"} {
-        set codes [list [list [expr {$base + 1 + $launches}] 0]]
-        for {set k [expr {$launches - 1}]} {$k >= 0} {incr k -1} {
-            lappend codes [list [expr {$base + 1 + $k}] 0]
-        }
         for {set k 0} {$k < 2 * $launches} {incr k} {
             lappend codes [expr {$k % 2 ? [list [expr {$base + 1}] 0] : [list $base 63]}]
         }
     } else {
-        set codes [list [list [expr {$base + 1}] 0]]
         for {set k 1} {$k <= $walk_steps} {incr k} {
             lappend codes [list [expr {$base + 1 + $k}] 0]
         }

@@ -362,9 +362,9 @@ so single CPU readings vary by 10 to 25 %.
        above lock is about one period long, and only the rail's state
        decides which code is taken. The controller's code-bus window of
        0.5 ns keeps the loop clear of that edge.
-     - The carries run after the coarse steps down, so they meet the rail
-       as they did in the single run, with the same figures at every
-       corner. The sweep's launch at 0 ns is listed as
+     - Both code-step benches start with the coarse steps down, so the
+       carries meet the rail as they did in the single run, with the same
+       figures at every corner. The sweep's launch at 0 ns is listed as
        ``code_step_launch_zero`` in ``signoff/pending``.
    * - With device bypass in the code-step deck, the code-register fault's
        carries run at ff_n40C_1v89 had not ended after 30 minutes, where
@@ -401,8 +401,16 @@ so single CPU readings vary by 10 to 25 %.
      - The tolerances stay at their defaults. CPU is cut by shorter runs
        instead: the relock run stops two updates after LOCK (285 ns, with
        the settled band cut to 28 skews so that it starts where it did),
-       the write-up run no longer repeats the steps down, and the mismatch
-       detector search takes the 25 ps step.
+       and the mismatch detector search takes the 25 ps step.
+   * - Started one code above the lock code without the coarse steps down,
+       the write-up run at ff_n40C_1v89 stopped at its first time point
+       (timestep too small on a code line), where it had passed at tt.
+     - The initial point is solved from the starting state at code 0/0
+       with the code lines already at the first code. From code 37 at ff
+       Newton found no solution, from code 42, the start with the steps
+       down, it does.
+     - The write-up run keeps the coarse steps down ahead of its walk up,
+       as in every earlier CI run.
 
 6. Closing the controller findings
 ==================================
