@@ -1,6 +1,6 @@
 .. Written by scripts/characteristics.py (make plots). Do not edit.
 
-Every figure in the table below comes from the sign-off run of commit 9513d4e.
+Every figure in the table below comes from the sign-off run of commit 346cf3d.
 
 .. list-table::
    :header-rows: 1
@@ -14,12 +14,93 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
      - bench
      - netlist
      - status
+   * - lock_typical
+     - the loop reaches and holds lock (1) or not (0) (transistors, loop)
+     - at least 1
+     - 1
+     - 
+     - 
+     - loop
+     - schematic, extracted detector
+     - met
+   * - lock_corners
+     - the loop reaches and holds lock (1) or not (0) at every corner (transistors, loop)
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - loop
+     - schematic, extracted detector
+     - met
+   * - midpoint_skew
+     - midpoint skew to the reference at lock, mean over the run (transistors, loop)
+     - within ±25 ps
+     - -5.06
+     - -10.32
+     - -2.51
+     - loop
+     - schematic, extracted detector
+     - met
+   * - relock_cycles
+     - relock from held codes with a four-fine-step error, into the dither band (transistors, loop)
+     - at most 40 reference cycles
+     - 14
+     - 14
+     - 14
+     - loop
+     - schematic, extracted detector
+     - met
+   * - dither
+     - peak-to-peak midpoint dither after relock (transistors, loop)
+     - at most 30 ps
+     - 4.85
+     - 15.63
+     - 12.5
+     - loop
+     - schematic, extracted detector
+     - met
+   * - model_agreement
+     - model against transistors on the settling time of the four-step relock
+     - at most 20 %
+     - 0
+     - 0
+     - 0
+     - loop
+     - schematic, extracted detector
+     - met
+   * - power
+     - total power, controller included (transistors, controller from its routed netlist)
+     - at most 6 mW
+     - 4.274
+     - 
+     - 
+     - power
+     - schematic, extracted detector, routed controller
+     - met
+   * - mismatch_skew
+     - half the leg difference combined with half the detector-and-receiver offset (transistors, block benches)
+     - within ±40 ps
+     - -38.87 to 36.1
+     - 
+     - 
+     - mismatch
+     - schematic legs, extracted detector
+     - met
+   * - lock_time
+     - lock time from reset (model)
+     - at most 3 us
+     - 1.562
+     - 1.442
+     - 1.762
+     - model
+     - model, extracted detector
+     - met
    * - leg_delay_min
      - leg delay at the minimum code (transistors, line bench)
      - at most 4.25 ns
      - 1.268
      - 1.738
-     - 0.939
+     - 0.9389
      - line
      - schematic
      - met
@@ -44,92 +125,11 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
    * - supply_jitter
      - peak-to-peak midpoint jitter for 20 mV peak-to-peak ripple at 20 MHz, at the locked code (transistors, line bench)
      - at most 100 ps
-     - 30.6
-     - 23.41
-     - 31.14
+     - 28.88
+     - 22.95
+     - 29.07
      - ripple
      - schematic
-     - met
-   * - mismatch_skew
-     - half the leg difference combined with half the detector-and-receiver offset (transistors, block benches)
-     - within ±40 ps
-     - 
-     - 
-     - 
-     - mismatch
-     - schematic legs, extracted detector
-     - not measured
-   * - lock_typical
-     - the loop reaches and holds lock (1) or not (0) (transistors, loop)
-     - at least 1
-     - 1
-     - 
-     - 
-     - loop
-     - schematic, extracted detector
-     - met
-   * - lock_corners
-     - the loop reaches and holds lock (1) or not (0) at every corner (transistors, loop)
-     - at least 1
-     - 
-     - 
-     - 
-     - loop
-     - schematic, extracted detector
-     - not measured
-   * - midpoint_skew
-     - midpoint skew to the reference at lock, mean over the run (transistors, loop)
-     - within ±25 ps
-     - 
-     - 
-     - 
-     - loop
-     - schematic, extracted detector
-     - not measured
-   * - relock_cycles
-     - relock from held codes with a four-fine-step error, into the dither band (transistors, loop)
-     - at most 40 reference cycles
-     - 
-     - 
-     - 
-     - loop
-     - schematic, extracted detector
-     - not measured
-   * - dither
-     - peak-to-peak midpoint dither after relock (transistors, loop)
-     - at most 30 ps
-     - 
-     - 
-     - 
-     - loop
-     - schematic, extracted detector
-     - not measured
-   * - model_agreement
-     - model against transistors on the settling time of the four-step relock
-     - at most 20 %
-     - 
-     - 
-     - 
-     - loop
-     - schematic, extracted detector
-     - not measured
-   * - power
-     - total power, controller included (transistors, controller from its routed netlist)
-     - at most 6 mW
-     - 4.569
-     - 
-     - 
-     - power
-     - schematic, extracted detector, routed controller
-     - met
-   * - lock_time
-     - lock time from reset (model)
-     - at most 3 us
-     - 1.362
-     - 1.362
-     - 1.562
-     - model
-     - model, extracted detector
      - met
    * - logic_bench
      - failed checks of the self-checking controller bench around the model, the calibration-failure case and the Icarus reset test
@@ -143,7 +143,7 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
    * - logic_setup_slack
      - worst setup slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.0553
+     - 0.0292
      - 
      - 
      - flow
@@ -152,7 +152,7 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
    * - logic_hold_slack
      - worst hold slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.0845
+     - 0.0949
      - 
      - 
      - flow
@@ -176,6 +176,24 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
      - noise
      - schematic, estimate
      - not measured (stretch)
+   * - logic_up_setup_slack
+     - worst setup slack of the routed controller's paths from UP over its four corners with a 5% derate, failing when none is timed
+     - at least 0 ns
+     - 0.0292
+     - 
+     - 
+     - flow
+     - routed controller
+     - met
+   * - logic_code_bus_slack
+     - worst setup slack of the routed controller's paths into the code bus over its four corners with a 5% derate, failing when none is timed
+     - at least 0 ns
+     - 0.1261
+     - 
+     - 
+     - flow
+     - routed controller
+     - met
    * - fine_range_carry
      - fine range wide enough that one coarse step is worth at most 27 fine steps, so carry calibration always has a solution
      - at least 2.3 coarse steps
@@ -189,7 +207,7 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
      - four-step relock whose path borrows through a carry with the calibrated CARRY (model)
      - at most 40 reference cycles
      - 18
-     - 18
+     - 14
      - 18
      - model
      - model, extracted detector
@@ -197,39 +215,39 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
    * - relock_initial_error
      - held code minus the lower code of the final dither pair at the release of the relock run (transistors, loop)
      - exactly 4 codes
-     - 
-     - 
-     - 
+     - 4
+     - 4
+     - 4
      - loop
      - schematic, extracted detector
-     - not measured
+     - met
    * - mid_pulse_misses
      - reference edges after the release without exactly one MID rise within half a period (transistors, loop)
      - at most 0
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0
      - loop
      - schematic, extracted detector
-     - not measured
+     - met
    * - mid_high_min
      - shortest MID high time after the release (transistors, loop)
      - at least 2 ns
-     - 
-     - 
-     - 
+     - 2.692
+     - 2.613
+     - 2.454
      - loop
      - schematic, extracted detector
-     - not measured
+     - met
    * - mid_low_min
      - shortest MID low time after the release (transistors, loop)
      - at least 2 ns
-     - 
-     - 
-     - 
+     - 2.295
+     - 2.366
+     - 2.533
      - loop
      - schematic, extracted detector
-     - not measured
+     - met
    * - search_decision_below
      - decision at the controller's capture edge for every coarse code whose marker round trip is under 2T by more than 18 ps, search mode (transistors, search)
      - at least 1
@@ -252,8 +270,8 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
      - least time between a capture edge of clk_ctl_in and a change of up_in over the search run (transistors, search)
      - at least 1 ns
      - 2.396
-     - 2.354
-     - 2.432
+     - 2.37
+     - 2.428
      - search
      - schematic, extracted detector
      - met
@@ -276,7 +294,7 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
      - schematic, extracted detector
      - met
    * - code_step_misses
-     - missing or extra pulses at the leg output over coarse steps down, carries both ways and a 15-step write up, each launched 0 to 4 ns after a REF edge (transistors, line_steps)
+     - missing or extra pulses at the leg output over coarse steps down and a 15-step write up, each launched 0 to 4 ns after a REF edge (transistors, line_steps)
      - at most 0
      - 0
      - 0
@@ -296,26 +314,62 @@ Every figure in the table below comes from the sign-off run of commit 9513d4e.
    * - code_step_high_min
      - shortest high time at the leg output over the code steps (transistors, line_steps)
      - at least 2 ns
-     - 2.434
-     - 2.316
-     - 2.205
+     - 2.529
+     - 2.362
+     - 2.27
      - line_steps
      - schematic
      - met
    * - code_step_low_min
      - shortest low time at the leg output over the code steps (transistors, line_steps)
      - at least 2 ns
+     - 2.273
+     - 2.397
+     - 2.6
+     - line_steps
+     - schematic
+     - met
+   * - carry_step_misses
+     - missing or extra pulses at the leg output over coarse steps down and carries both ways, each launched 0 to 4 ns after a REF edge (transistors, line_carries)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - line_carries
+     - schematic
+     - met
+   * - carry_step_register_errors
+     - codes that the leg's register does not hold when the next carry is launched (transistors, line_carries)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - line_carries
+     - schematic
+     - met
+   * - carry_step_high_min
+     - shortest high time at the leg output over the carries (transistors, line_carries)
+     - at least 2 ns
+     - 2.433
+     - 2.317
+     - 2.207
+     - line_carries
+     - schematic
+     - met
+   * - carry_step_low_min
+     - shortest low time at the leg output over the carries (transistors, line_carries)
+     - at least 2 ns
      - 2.247
      - 2.348
-     - 2.494
-     - line_steps
+     - 2.495
+     - line_carries
      - schematic
      - met
    * - offset
      - systematic offset of receivers A and B with the detector, return input against reference input, extracted layout; the skew budget gives the detector 12 ps and the receivers 6 ps
      - within ±18 ps
      - -5.32
-     - -9.71
+     - -9.68
      - -2.54
      - detector
      - extracted

@@ -213,20 +213,11 @@ behavioural model, from the schematic (kit transistors from the xschem
 netlists with estimated wire loads), from the extracted detector cell, or
 from the routed controller.
 
-The table was written from the clean-clone CI run of commit 9513d4e
-(``.ci/run``, 2026-12-21) for the deskew rows and from the release run of
-``signoff/detector.toml`` on the same commit for the detector rows. In that
-CI run the machine ran out of memory, because a second sign-off run and the
-crossing runs shared it. The loop runs at ss and ff and 9 of the 30
-mismatch samples were killed, so the loop rows and the mismatch row have no
-figure in the table. The loop at tt ran to its end in the same run, with a
-midpoint skew of -7.78 ps, dither of 11.63 ps peak to peak, a relock in 14
-cycles against the model's 14, an initial error of 4 codes, no missing MID
-pulse, MID high and low times of at least 2.669 and 2.315 ns, and 31.7
-minutes of CPU. The last figures at ss and ff are those of the CI run of
-commit c202a0d, before the tap-select drivers were resized: midpoint skew
--12.7 and -0.6 ps, dither 4.7 and 13.8 ps, relock in 14 cycles at both
-corners. That run also gave the mismatch skew as -39.3 to 35.8 ps.
+The table was written from the clean-clone CI run of commit 346cf3d
+(``.ci/run``, 2026-12-21) for both configurations. The stretch row of
+random jitter has no figure there, because the noise bench stops on its own
+check at ff. The bench printed 0.678 ps rms at tt and 0.917 ps at ss in the
+same run.
 
 .. include:: characteristics.rst
 

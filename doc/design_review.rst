@@ -312,15 +312,15 @@ its item stands in ``signoff/pending``.
        bench measured the whole code table where the relock needs only the
        codes near lock.
      - serious
-     - The run was cut to 305 ns, released on the second controller edge.
-       The whole table is kept, because the model's lock from reset, which
-       sets the held code, needs every coarse code, and the 64 coarse
-       delays come from one run at coarse 63. The two check runs of the
-       table are left out in the model and loop benches.
-     - Loop bench ``loop.cpu_s`` at every corner: 25.6, 23.4 and 28.7
-       minutes in the clean-clone CI of commit c3c5be8, which ran up to
-       eight benches at once on eight cores. Listed as ``loop_cpu`` in
-       ``signoff/pending``.
+     - The run was cut to 285 ns, released on the second controller edge
+       and stopped two updates after LOCK. The whole table is kept,
+       because the model's lock from reset, which sets the held code,
+       needs every coarse code, and the 64 coarse delays come from one run
+       at coarse 63. The two check runs of the table are left out in the
+       model and loop benches.
+     - Loop bench ``loop.cpu_s`` at every corner: 19.8, 18.7 and 23.7
+       minutes in the clean-clone CI of commit 346cf3d, which ran up to
+       eight benches at once on eight cores.
    * - Q1
      - One 0 read at a search update before the crossing ends the search
        early, and the loop locks at a round trip of T with LOCK high. A
@@ -437,17 +437,22 @@ its item stands in ``signoff/pending``.
        ``.ci/run`` prints the CPU of every bench run, the flow and the
        whole run.
      - The CPU account that ``.ci/run`` prints. The clean-clone CI of
-       commit c3c5be8 spent 209 minutes of CPU in its sign-off benches
-       alone, so the run is still over 200 minutes. Listed as ``ci_cpu``,
-       ``bench_cpu``, ``loop_cpu`` and ``faults_cpu`` in
+       commit 346cf3d took 40 minutes and 203.2 minutes of CPU, with the
+       loop at 19.8, 18.7 and 23.7 minutes a corner and every mismatch
+       sample within 1.1 minutes, so the run is still just over 200
+       minutes. Listed as ``ci_cpu``, ``bench_cpu`` and ``faults_cpu`` in
        ``signoff/pending``.
    * - Q12
      - The README lost its table of results, and the datasheet's table came
        from a run that ran out of memory.
      - moderate
-     - Open. The README is to open with its results and the datasheet's
-       table is to come from one complete clean-clone run.
-     - Listed as ``documents_one_run`` in ``signoff/pending``.
+     - The README opens with the IP, its block diagram and a table of
+       results written by ``scripts/characteristics.py --markdown``. The
+       datasheet's table and plots come from the same complete clean-clone
+       run, which both name, and its text states conditions. The history
+       of runs is in the failure notes.
+     - The clean-clone CI of commit 346cf3d, whose ``make plots`` wrote the
+       datasheet's table and plots, and the characteristics unit tests.
    * - V1
      - A band of two codes checked on every written code restarts a clean
        start for ever at latency 1 and 2, because the marker delay is 1.9

@@ -29,42 +29,72 @@ into midpoint skew that the loop cannot see.
 
 ## 2. Results
 
-Every row of the specification and every own row of the project is given
-with its limit and its figure at each corner in the datasheet's
-characteristics table (`doc/datasheet.rst`, section 5). `make plots` writes
-that table (`doc/characteristics.rst`) from the last sign-off run and names
-the commit of the run. It also draws the datasheet's plots: the tuning
-curve, the relock transient, the random jitter by source and the detector
-layout. CI runs it after sign-off, so a broken generator fails CI.
+The table below gives every row of the specification and every own row of
+the project with its limit, its figure at each corner and the netlist
+behind it. The controller's flow rows are the worst of the kit's four slow
+and fast Liberty corners and stand in the tt column. Random jitter is a
+stretch row. The sign-off leaves it blank at every corner, because the
+noise bench stops on its own check at ff (`random_jitter_ff` in
+`signoff/pending`). In the same run the bench printed 0.678 ps rms at tt
+and 0.917 ps at ss, against 8 ps.
 
-The table and plots in the datasheet still come from the clean-clone
-`.ci/run` of commit 9513d4e, in which the loop runs at ss and ff and 9
-mismatch samples were lost to a lack of memory.
+Written by `scripts/characteristics.py --markdown` from the sign-off run of commit 346cf3d.
 
-The clean-clone `.ci/run` of commit c3c5be8 (2026-12-21, eight cores)
-passed every row of the specification and every own row at every corner
-(`spec` 36 of 36). Its figures are given below. The noise bench still stops
-on its own check at ff, which is listed in `signoff/pending`. The run
-failed on its faults check, because the code-register fault's carries run
-at ff reached its 30-minute time-out under device bypass in the code-step
-deck. That deck runs without bypass since, and the same case then ended in
-217 s.
+| row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | netlist | status |
+|---|---|---|---|---|---|---|
+| lock_typical | at least 1 | 1 |  |  | schematic, extracted detector | met |
+| lock_corners | at least 1 | 1 | 1 | 1 | schematic, extracted detector | met |
+| midpoint_skew | within ±25 ps | -5.06 | -10.32 | -2.51 | schematic, extracted detector | met |
+| relock_cycles | at most 40 reference cycles | 14 | 14 | 14 | schematic, extracted detector | met |
+| dither | at most 30 ps | 4.85 | 15.63 | 12.5 | schematic, extracted detector | met |
+| model_agreement | at most 20 % | 0 | 0 | 0 | schematic, extracted detector | met |
+| power | at most 6 mW | 4.274 |  |  | schematic, extracted detector, routed controller | met |
+| mismatch_skew | within ±40 ps | -38.87 to 36.1 |  |  | schematic legs, extracted detector | met |
+| lock_time | at most 3 us | 1.562 | 1.442 | 1.762 | model, extracted detector | met |
+| leg_delay_min | at most 4.25 ns | 1.268 | 1.738 | 0.9389 | schematic | met |
+| leg_delay_max | at least 5.75 ns | 10.17 | 13.62 | 8.013 | schematic | met |
+| fine_range | at least 1.2 coarse steps | 2.692 | 2.351 | 2.817 | schematic | met |
+| supply_jitter | at most 100 ps | 28.88 | 22.95 | 29.07 | schematic | met |
+| logic_bench | at most 0 | 0 |  |  | RTL | met |
+| logic_setup_slack | at least 0 ns | 0.0292 |  |  | routed controller | met |
+| logic_hold_slack | at least 0 ns | 0.0949 |  |  | routed controller | met |
+| logic_violations | at most 0 | 0 |  |  | routed controller | met |
+| random_jitter | at most 8 ps |  |  |  | schematic, estimate | not measured (stretch) |
+| logic_up_setup_slack | at least 0 ns | 0.0292 |  |  | routed controller | met |
+| logic_code_bus_slack | at least 0 ns | 0.1261 |  |  | routed controller | met |
+| fine_range_carry | at least 2.3 coarse steps | 2.692 | 2.351 | 2.817 | schematic | met |
+| relock_across_carry | at most 40 reference cycles | 18 | 14 | 18 | model, extracted detector | met |
+| relock_initial_error | exactly 4 codes | 4 | 4 | 4 | schematic, extracted detector | met |
+| mid_pulse_misses | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
+| mid_high_min | at least 2 ns | 2.692 | 2.613 | 2.454 | schematic, extracted detector | met |
+| mid_low_min | at least 2 ns | 2.295 | 2.366 | 2.533 | schematic, extracted detector | met |
+| search_decision_below | at least 1 | 1 | 1 | 1 | schematic, extracted detector | met |
+| search_decision_above | exactly 0 | 0 | 0 | 0 | schematic, extracted detector | met |
+| search_capture_margin | at least 1 ns | 2.396 | 2.37 | 2.428 | schematic, extracted detector | met |
+| search_register_errors | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
+| search_marker_misses | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
+| code_step_misses | at most 0 | 0 | 0 | 0 | schematic | met |
+| code_step_register_errors | at most 0 | 0 | 0 | 0 | schematic | met |
+| code_step_high_min | at least 2 ns | 2.529 | 2.362 | 2.27 | schematic | met |
+| code_step_low_min | at least 2 ns | 2.273 | 2.397 | 2.6 | schematic | met |
+| carry_step_misses | at most 0 | 0 | 0 | 0 | schematic | met |
+| carry_step_register_errors | at most 0 | 0 | 0 | 0 | schematic | met |
+| carry_step_high_min | at least 2 ns | 2.433 | 2.317 | 2.207 | schematic | met |
+| carry_step_low_min | at least 2 ns | 2.247 | 2.348 | 2.495 | schematic | met |
+| offset | within ±18 ps | -5.32 | -9.68 | -2.54 | extracted | met |
+| decision_sweep | at most 0 | 0 | 0 | 0 | extracted | met |
 
-| row | tt | ss | ff | limit |
-|---|---|---|---|---|
-| midpoint skew (ps, transistors, loop) | -7.78 | -11.31 | -0.73 | within ±25 |
-| dither (ps pp) | 11.63 | 4.75 | 13.17 | at most 30 |
-| relock from a four-step error (cycles, model 14) | 14 | 14 | 15 | at most 40 |
-| held-skew drift before the release (ps) | 1.13 | 1.97 | 2.69 | |
-| supply jitter (ps pp) | 28.88 | 22.95 | 29.07 | at most 100 |
-| leg delay at the minimum and maximum code (ns) | 1.27, 10.17 | 1.74, 13.62 | 0.94, 8.01 | at most 4.25, at least 5.75 |
-| fine range (coarse steps) | 2.69 | 2.35 | 2.82 | at least 1.2 (own row 2.3) |
-| shortest high and low time over the carries (ns) | 2.43, 2.25 | 2.32, 2.35 | 2.21, 2.48 | at least 2 |
+The run is the clean-clone `.ci/run` of commit 346cf3d on 2026-12-21, on
+eight cores. It ended `SIGNOFF PASS` on both configurations, with every
+planted fault caught. The mismatch skew over 30 samples at tt ran from
+-38.87 to 36.10 ps (mean ± 3 sigma). The run took 40 minutes and 203.2
+minutes of CPU, just over the 200 minutes that a two-core machine allows it
+(`ci_cpu` in `signoff/pending`).
 
-The mismatch skew over the 30 samples at tt is -1.28 ± 3 × 12.53 ps,
-from -38.9 to 36.3 ps against ±40. The flow took 564 s of CPU, and the
-sign-off benches 209 minutes of CPU in all, so CI is still over the 200
-minutes that a two-core machine allows it (`ci_cpu` in `signoff/pending`).
+The datasheet's characteristics table and plots (`doc/datasheet.rst`,
+sections 5 and 7) come from the same run. `make plots` writes them from
+the last sign-off run and names its commit, and CI runs it after sign-off,
+so a broken generator fails CI.
 
 `signoff run --release` ended `SIGNOFF PASS` for `signoff/detector.toml`
 on commit 9513d4e. The release run of `signoff/deskew.toml` has not been
