@@ -446,6 +446,17 @@ module logic_tb;
                  marker_steps * corner_step[corner], 6.0, decision_latency);
     endtask
 
+    // Locks from reset at one corner with the crossing at a coarse code
+    // and fine position, noting the corner where no lock comes
+    task automatic lock_at_corner(input int index, input real marker, input int coarse,
+                                  input real position, output bit passed);
+        string why;
+        set_corner(index, marker, 0);
+        base_ps = base_for(coarse, position);
+        lock_from_reset(passed, why);
+        if (!passed) note($sformatf("%s: no lock to start from: %s", corner_name[index], why));
+    endtask
+
     // Locks at the tt corner with the lock point placed inside a coarse step
     task automatic lock_tt(input int coarse_code, input real fine_position, input int decision_latency,
                            output bit passed, output string why);
@@ -1019,14 +1030,10 @@ module logic_tb;
         int failed = 0, restarted, lock_coarse, lock_fine;
         real lock_ns, position;
         bit passed;
-        string why;
         for (int corner = 0; corner < 3; corner++) begin
-            set_corner(corner, 3.7, 0);
-            base_ps = base_for(27, 40.5);
-            lock_from_reset(passed, why);
+            lock_at_corner(corner, 3.7, 27, 40.5, passed);
             if (!passed) begin
                 failed++;
-                note($sformatf("%s: no lock to start from: %s", corner_name[corner], why));
                 continue;
             end
 
@@ -1113,15 +1120,11 @@ module logic_tb;
     task automatic case_relock_carry();
         int failed = 0, worst = 0, lock_coarse;
         bit passed, crossed;
-        string why;
         logic [7:0] carry_read;
         for (int corner = 0; corner < 3; corner++) begin
-            set_corner(corner, 1.0, 0);
-            base_ps = base_for(25, 20.3);
-            lock_from_reset(passed, why);
+            lock_at_corner(corner, 1.0, 25, 20.3, passed);
             if (!passed) begin
                 failed++;
-                note($sformatf("%s: no lock to start from: %s", corner_name[corner], why));
                 continue;
             end
             read_reg(ADDR_CARRY, carry_read);

@@ -301,10 +301,6 @@ proc measure::divide_ratio {clock_edges period} {
     return [expr {$span / ([llength $clock_edges] - 1) / $period}]
 }
 
-# ------------------------------------------------------------------
-# Statistics
-# ------------------------------------------------------------------
-
 # Lag of each edge of later after the last edge of earlier before it,
 # for the edges of later that have one within a period. Returns the least
 # and the largest lag.
@@ -314,8 +310,7 @@ proc measure::lags {earlier later period} {
     set lags {}
     foreach edge $later {
         set index [lsearch -sorted -increasing -real -bisect $earlier $edge]
-        if {$index < 0} { continue }
-        if {[lindex $earlier $index] == $edge} { incr index -1 }
+        if {$index >= 0 && [lindex $earlier $index] == $edge} { incr index -1 }
         if {$index < 0} { continue }
         set lag [expr {$edge - [lindex $earlier $index]}]
         if {$lag < $period} { lappend lags $lag }
@@ -325,6 +320,10 @@ proc measure::lags {earlier later period} {
     }
     return [list [tcl::mathfunc::min {*}$lags] [tcl::mathfunc::max {*}$lags]]
 }
+
+# ------------------------------------------------------------------
+# Statistics
+# ------------------------------------------------------------------
 
 proc measure::mean {values {quantity values}} {
     if {[llength $values] == 0} {
