@@ -722,6 +722,175 @@ proc measure::marker_misses {ref_edges mid_rises first divide} {
     return $misses
 }
 
+# Signed time of each moment from the nearest edge, within half a period.
+proc measure::edge_offsets {moments edges period} {
+    require_numbers moments $moments
+    require_numbers edges $edges
+    require_numbers period [list $period]
+    if {$period <= 0} {
+        error "measure: the period must be positive, not $period"
+    }
+    if {![llength $edges]} {
+        error "measure: no edges to measure moments from"
+    }
+    set offsets {}
+    foreach moment $moments {
+        set nearest {}
+        foreach edge $edges {
+            if {$nearest eq "" || abs($moment - $edge) < abs($moment - $nearest)} { set nearest $edge }
+        }
+        set offset [expr {$moment - $nearest}]
+        if {abs($offset) > $period / 2} {
+            error "measure: no edge within half a period of [format %.4g $moment] s"
+        }
+        lappend offsets $offset
+    }
+    return $offsets
+}
+
+# Words held by a register, one for each sample, with -1 for a word with a
+# bit between the logic levels. bit_value_lists holds one list a bit, MSB
+# first.
+proc measure::held_words {bit_value_lists vdd} {
+    require_numbers vdd [list $vdd]
+    if {![llength $bit_value_lists]} {
+        error "measure: no bits to read words from"
+    }
+    set count [llength [lindex $bit_value_lists 0]]
+    foreach bit $bit_value_lists {
+        require_numbers "bit samples" $bit
+        if {[llength $bit] != $count} {
+            error "measure: bit sample lists differ in length ($count and [llength $bit])"
+        }
+    }
+    set words {}
+    for {set index 0} {$index < $count} {incr index} {
+        set word 0
+        foreach bit $bit_value_lists {
+            set value [lindex $bit $index]
+            if {$value > 0.25 * $vdd && $value < 0.75 * $vdd} {
+                set word -1
+                break
+            }
+            set word [expr {($word << 1) | ($value >= 0.75 * $vdd)}]
+        }
+        lappend words $word
+    }
+    return $words
+}
+
+# Samples of a register that hold neither the word of the last launch
+# before them nor the one before it. launches holds {time word} pairs in
+# time order, the first of them the word held from the start; samples
+# holds {time word} pairs.
+proc measure::stale_words {launches samples} {
+    if {![llength $launches]} {
+        error "measure: no launches to compare samples with"
+    }
+    set previous {}
+    foreach launch $launches {
+        if {[llength $launch] != 2} {
+            error "measure: a launch must be a time and a word, not \"$launch\""
+        }
+        require_numbers "launch" $launch
+        if {$previous ne "" && [lindex $launch 0] <= $previous} {
+            error "measure: the launches are not in time order at [lindex $launch 0] s"
+        }
+        set previous [lindex $launch 0]
+    }
+    set errors 0
+    foreach sample $samples {
+        if {[llength $sample] != 2} {
+            error "measure: a sample must be a time and a word, not \"$sample\""
+        }
+        require_numbers "sample" $sample
+        lassign $sample time word
+        set last 0
+        for {set index 1} {$index < [llength $launches]} {incr index} {
+            if {[lindex $launches $index 0] <= $time} { set last $index }
+        }
+        set allowed [list [lindex $launches $last 1]]
+        if {$last > 0} { lappend allowed [lindex $launches $last-1 1] }
+        if {$word ni $allowed} { incr errors }
+    }
+    return $errors
+}
+
+# Outcome of each word launched at a register: taken at the loading edge
+# it was launched near, kept out (the old word still held), or mixed.
+# firsts holds the words read before the next loading edge and seconds
+# those read before the one after, when every word must have been taken.
+proc measure::load_outcomes {olds news firsts seconds} {
+    set count [llength $news]
+    foreach name {olds firsts seconds} {
+        if {[llength [set $name]] != $count} {
+            error "measure: [llength [set $name]] $name against $count words launched"
+        }
+    }
+    if {!$count} {
+        error "measure: no words launched"
+    }
+    foreach name {olds news firsts seconds} {
+        foreach word [set $name] {
+            if {![string is integer -strict $word]} {
+                error "measure: $name holds \"$word\", which is not a word"
+            }
+        }
+    }
+    set outcomes {}
+    set lost 0
+    foreach old $olds new $news first $firsts second $seconds {
+        if {$first == $new} {
+            lappend outcomes taken
+        } elseif {$first == $old} {
+            lappend outcomes kept
+        } else {
+            lappend outcomes mixed
+        }
+        if {$second != $new} { incr lost }
+    }
+    return [dict create outcomes $outcomes lost $lost]
+}
+
+# Setup and hold of a register from the outcomes of words launched
+# around its loading edges. early and late hold the first and last code
+# line crossing of each launch against its loading edge. Setup is the
+# shortest lead of a word taken whole with every earlier word taken too,
+# and hold the shortest lag of a word kept out with every later word kept
+# out too, so both err on the long side by the launch spacing. Where even
+# the earliest word was not taken, setup is its lead, and where even the
+# latest word changed what the edge took, hold is its lag, both bounds.
+proc measure::register_window {outcomes early late} {
+    set count [llength $outcomes]
+    if {!$count || [llength $early] != $count || [llength $late] != $count} {
+        error "measure: [llength $outcomes] outcomes against [llength $early] and [llength $late] crossing times"
+    }
+    require_numbers "early crossings" $early
+    require_numbers "late crossings" $late
+    set launches {}
+    foreach outcome $outcomes first $early last $late {
+        if {$outcome ni {taken kept mixed}} {
+            error "measure: outcome \"$outcome\" is none of taken, kept and mixed"
+        }
+        lappend launches [list $outcome $first $last]
+    }
+
+    set ordered [lsort -real -index 2 $launches]
+    set setup [expr {-[lindex $ordered 0 2]}]
+    foreach launch $ordered {
+        if {[lindex $launch 0] ne "taken"} { break }
+        set setup [expr {-[lindex $launch 2]}]
+    }
+
+    set ordered [lsort -real -decreasing -index 1 $launches]
+    set hold [lindex $ordered 0 1]
+    foreach launch $ordered {
+        if {[lindex $launch 0] ne "kept"} { break }
+        set hold [lindex $launch 1]
+    }
+    return [dict create setup $setup hold $hold]
+}
+
 # Words whose sampled bits differ from the word sent or lie between the
 # logic levels. bit_value_lists holds one list a bit, MSB first, with one
 # sample for each word sent.

@@ -192,4 +192,46 @@ test code_steps-2.10 {a garbled fall fails} -body {
     measure::step_pulses [ns [leg_rises 4]] [list 3.5e-9 nan] [leg_steps 2]
 } -returnCodes error -result {measure: falls holds "nan", which is not a number}
 
+# ------------------------------------------------------------------
+# Launch sweep
+# ------------------------------------------------------------------
+
+test code_steps-3.1 {offsets from the nearest edge keep their sign} -body {
+    in_ns [measure::edge_offsets [ns {4.7 5.2 9.6 15.3}] [ns {0 5 10 15}] 5e-9]
+} -match approx -result {-0.3 0.2 -0.4 0.3}
+
+test code_steps-3.2 {a moment over half a period from every edge fails} -body {
+    measure::edge_offsets [ns {12}] [ns {0 5}] 5e-9
+} -returnCodes error -match glob -result {measure: no edge within half a period of *}
+
+test code_steps-3.3 {offsets need edges} -body {
+    measure::edge_offsets [ns {1}] {} 5e-9
+} -returnCodes error -result {measure: no edges to measure moments from}
+
+test code_steps-3.4 {held words read MSB first, and a middle level gives -1} -body {
+    measure::held_words {{1.8 0 1.8} {0 0 0.9} {1.8 1.8 0}} 1.8
+} -result {5 1 -1}
+
+test code_steps-3.5 {held words fail on a garbled sample} -body {
+    measure::held_words {{1.8 x}} 1.8
+} -returnCodes error -result {measure: bit samples holds "x", which is not a number}
+
+test code_steps-3.6 {the last or the previous launch word is held} -body {
+    set launches [list {0 7} [list 10e-9 8] [list 16e-9 7]]
+    measure::stale_words $launches [list {5e-9 7} {12e-9 7} {14e-9 8} {17e-9 8} {21e-9 7}]
+} -result 0
+
+test code_steps-3.7 {a mixed word and a word two launches old are stale} -body {
+    set launches [list {0 7} [list 10e-9 8] [list 16e-9 9]]
+    measure::stale_words $launches [list {12e-9 6} {17e-9 7} {18e-9 -1}]
+} -result 3
+
+test code_steps-3.8 {launches out of order fail} -body {
+    measure::stale_words [list {0 7} {10e-9 8} {5e-9 9}] {}
+} -returnCodes error -match glob -result {*not in time order*}
+
+test code_steps-3.9 {no launches fail} -body {
+    measure::stale_words {} [list {1e-9 7}]
+} -returnCodes error -result {measure: no launches to compare samples with}
+
 cleanupTests
