@@ -10,6 +10,7 @@ namespace eval cpu_account {
         line          4
         line_steps    3
         line_carries  3
+        register      1
         ripple        3
         mismatch      1.5
         search        5
