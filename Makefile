@@ -22,7 +22,7 @@ FLOW_CORES ?= 2
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout rtl flow logic unit smoke model signoff test demo loop-long crossings plots clean
+.PHONY: all netlists layout rtl flow logic unit smoke model signoff test demo loop-long crossings sweep plots clean
 
 all: netlists layout rtl
 
@@ -139,6 +139,18 @@ crossings: all
 	  --out $(BUILD)/crossings/detector > $(BUILD)/crossings/detector.log 2>&1
 	tclsh scripts/crossings.tcl $(BUILD)/crossings $(CROSSINGS) > $(BUILD)/crossings/crossings.rst
 	mv $(BUILD)/crossings/crossings.rst doc/crossings.rst
+
+# the code steps of one leg launched across its loading edge, at each
+# sign-off corner; kept out of CI for its length, about 15 to 20 minutes
+# of CPU a corner
+SWEEP_CORNERS := tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89
+
+sweep: all
+	@mkdir -p $(BUILD)/sweep
+	-signoff sim benches/sweep/deskew.toml line_sweep --corner $(SWEEP_CORNERS) \
+	  --out $(BUILD)/sweep/deskew > $(BUILD)/sweep/deskew.log 2>&1
+	tclsh scripts/crossings.tcl $(BUILD)/sweep $(SWEEP_CORNERS) sweep > $(BUILD)/sweep/code_sweep.rst
+	mv $(BUILD)/sweep/code_sweep.rst doc/code_sweep.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -15,11 +15,11 @@ set cells {inmux coarse_line tap_mux code_reg fine_load outbuf rail}
 # cannot take them down too, and a fault on the carries reruns the
 # shorter run alone.
 set part table
-foreach name {steps carries} {
+foreach name {steps carries sweep} {
     if {$name in $argv} { set part $name }
 }
 if {![info exists ::env(SIGNOFF_HEADER)]} {
-    bench::standalone [dict get {table line steps line_steps carries line_carries} $part] $argv $cells
+    bench::standalone [dict get {table line steps line_steps carries line_carries sweep line_sweep} $part] $argv $cells
 }
 
 # ------------------------------------------------------------------
@@ -80,63 +80,28 @@ proc line_table {period_ns} {
 # Code steps
 # ------------------------------------------------------------------
 
-proc code_steps {here period_ns group} {
-    # Steps come once every period plus one launch step, so the launch
-    # walks through the whole period and every step still meets a loading
-    # edge of its own. Between loading edges the leg holds no state but its
-    # slow rail, so this spacing stands for the controller's 20 ns updates.
-    set launch_step  1e-9
-    set launches     5
-    set settle_edges 2
-    set walk_steps   15
-    set code_edge    100e-12
-    set step_tail    3
-    set tran_step    25e-12
+# code-step run settings
+namespace eval code_step {
+    variable code_edge 100e-12
+    variable tran_step 25e-12
+}
 
-    # Coarse steps down, then a 15-step write up (group steps) or carries
-    # both ways (group carries), each kind taking every launch. They run
-    # at fine 0, where the register loads soonest after the tap edge,
-    # except for the carries to fine 63. Both groups start with the steps
-    # down, so that the carries meet the rail as they did in one run of
-    # all three kinds. Without the steps down, a carry launched at 0 ns
-    # met the tap edge while its code lines moved at ss, and the register
-    # took the fine code without the coarse code (line_carries, working
-    # tree of 2026-12-21).
-    if {$group ni {steps carries}} {
-        error "line: code step group must be steps or carries, not \"$group\""
-    }
-    lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
-    set codes [list [list [expr {$base + 1 + $launches}] 0]]
-    for {set k [expr {$launches - 1}]} {$k >= 0} {incr k -1} {
-        lappend codes [list [expr {$base + 1 + $k}] 0]
-    }
-    if {$group eq "carries"} {
-        for {set k 0} {$k < 2 * $launches} {incr k} {
-            lappend codes [expr {$k % 2 ? [list [expr {$base + 1}] 0] : [list $base 63]}]
-        }
-    } else {
-        for {set k 1} {$k <= $walk_steps} {incr k} {
-            lappend codes [list [expr {$base + 1 + $k}] 0]
-        }
-    }
-
-    set ref_delay [set leg_table::ref_delay]
-    set steps {}
-    for {set k 1} {$k < [llength $codes]} {incr k} {
-        set time [expr {$ref_delay + ($settle_edges + $k - 1) * $period_ns * 1e-9 + ($k - 1) * $launch_step}]
-        lappend steps [list $time [expr {(($k - 1) % $launches) * $launch_step}]]
-    }
-    set stop [expr {[lindex $steps end 0] + $step_tail * $period_ns * 1e-9}]
-
-    # ---- starting state
-    # The register may come out of the operating point holding any code.
-    # The settling periods outlast the longest leg delay, so the first
-    # code is loaded before the first step.
+# Operating point at code 0/0, the starting guess of the step runs. The
+# register may come out of it holding any code, so every run settles for
+# longer than the longest leg delay before its first step.
+proc steps_guess {} {
     set runs [list [dict create name steps_start coarse 0 fine 0 stop 0]]
-    set guess [leg_table::solution \
+    return [leg_table::solution \
         [bench::ngspice steps_start [leg_table::deck "leg starting state" $runs {} {}]]]
+}
 
-    # ---- deck
+# One leg taking codes (coarse fine pairs, the first held from the start)
+# at the times of steps ({time launch} pairs), run to stop. Returns the
+# table of vectors.
+proc steps_run {here period_ns name codes steps stop vectors guess} {
+    set code_edge $code_step::code_edge
+    set ref_delay [set leg_table::ref_delay]
+
     set vdd [bench::vdd]
     set text "* one leg taking code steps\n\n"
     append text [bench::includes]
@@ -174,21 +139,72 @@ proc code_steps {here period_ns group} {
         append text [format ".ic v(%s)=%.6f\n" $node [dict get $guess $node]]
     }
 
-    set vectors {v(leg_out)}
-    foreach side {coarse fine} {
-        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend vectors v(xleg.${side}_q$bit) }
-    }
     # Time points near a source corner can lie closer together than the
     # default digits of wrdata resolve, so the table is written with 15.
     append text "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
     append text "save [join $vectors]\n"
-    append text [format "tran 5p %.6gn 0 %.6gp\n" [expr {$stop * 1e9}] [expr {$tran_step * 1e12}]]
-    append text "wrdata [file join [bench::env SIGNOFF_DIR] code_steps.txt] [join $vectors]\n"
+    append text [format "tran 5p %.6gn 0 %.6gp\n" [expr {$stop * 1e9}] [expr {$code_step::tran_step * 1e12}]]
+    append text "wrdata [file join [bench::env SIGNOFF_DIR] $name.txt] [join $vectors]\n"
     append text ".endc\n.end\n"
-    bench::ngspice code_steps $text {code_steps.txt}
+    bench::ngspice $name $text [list $name.txt]
+    return [measure::read_table [file join [bench::env SIGNOFF_DIR] $name.txt]]
+}
+
+proc code_steps {here period_ns group} {
+    # Steps come once every period plus one launch step, so the launch
+    # walks through the whole period and every step still meets a loading
+    # edge of its own. Between loading edges the leg holds no state but its
+    # slow rail, so this spacing stands for the controller's 20 ns updates.
+    set launch_step  1e-9
+    set launches     5
+    set settle_edges 2
+    set walk_steps   15
+    set step_tail    3
+
+    # Coarse steps down, then a 15-step write up (group steps) or carries
+    # both ways (group carries), each kind taking every launch. They run
+    # at fine 0, where the register loads soonest after the tap edge,
+    # except for the carries to fine 63. Both groups start with the steps
+    # down, so that the carries meet the rail as they did in one run of
+    # all three kinds. Without the steps down, a carry launched at 0 ns
+    # met the tap edge while its code lines moved at ss, and the register
+    # took the fine code without the coarse code (line_carries, working
+    # tree of 2026-12-21).
+    if {$group ni {steps carries}} {
+        error "line: code step group must be steps or carries, not \"$group\""
+    }
+    lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
+    set codes [list [list [expr {$base + 1 + $launches}] 0]]
+    for {set k [expr {$launches - 1}]} {$k >= 0} {incr k -1} {
+        lappend codes [list [expr {$base + 1 + $k}] 0]
+    }
+    if {$group eq "carries"} {
+        for {set k 0} {$k < 2 * $launches} {incr k} {
+            lappend codes [expr {$k % 2 ? [list [expr {$base + 1}] 0] : [list $base 63]}]
+        }
+    } else {
+        for {set k 1} {$k <= $walk_steps} {incr k} {
+            lappend codes [list [expr {$base + 1 + $k}] 0]
+        }
+    }
+
+    set ref_delay [set leg_table::ref_delay]
+    set steps {}
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        set time [expr {$ref_delay + ($settle_edges + $k - 1) * $period_ns * 1e-9 + ($k - 1) * $launch_step}]
+        lappend steps [list $time [expr {(($k - 1) % $launches) * $launch_step}]]
+    }
+    set stop [expr {[lindex $steps end 0] + $step_tail * $period_ns * 1e-9}]
+
+    set guess [steps_guess]
+    set vdd [bench::vdd]
+    set vectors {v(leg_out)}
+    foreach side {coarse fine} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend vectors v(xleg.${side}_q$bit) }
+    }
+    set data [steps_run $here $period_ns code_steps $codes $steps $stop $vectors $guess]
 
     # ---- figures
-    set data [measure::read_table [file join [bench::env SIGNOFF_DIR] code_steps.txt]]
     set times [measure::column $data time]
     set out [measure::column $data v(leg_out)]
     set from [lindex $steps 0 0]
@@ -221,12 +237,189 @@ proc code_steps {here period_ns group} {
 }
 
 # ------------------------------------------------------------------
+# Launch sweep
+# ------------------------------------------------------------------
+
+# Each kind of step, up and then back down at every launch: coarse steps,
+# carries, and the fine steps at the two middle carries of the fine code.
+# Launches come every 0.1 ns within 0.5 ns of the register's loading edge
+# and every 1 ns elsewhere, in rising order so that each step meets a
+# loading edge of its own.
+proc code_sweep {here period_ns} {
+    set period       [expr {$period_ns * 1e-9}]
+    set window       0.5e-9
+    set window_step  0.1e-9
+    set grid_step    1e-9
+    set settle_edges 2
+    set step_tail    3
+    set edge_cycles  4
+    set sample_lead  50e-12
+
+    lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
+    set above [expr {$base + 1}]
+    set kinds [list \
+        coarse  [list [list $above 0]  [list [expr {$base + 2}] 0]] \
+        carry   [list [list $base 63]  [list $above 0]] \
+        fine_15 [list [list $above 15] [list $above 16]] \
+        fine_31 [list [list $above 31] [list $above 32]]]
+    set ref_delay [set leg_table::ref_delay]
+    set vdd [bench::vdd]
+    set half [expr {$vdd / 2}]
+    set guess [steps_guess]
+
+    # ---- loading edge
+    # The register loads on the rise of the fine output, whose phase
+    # against REF is taken from a short run at the first code. Both runs
+    # start at code 0/0, the code of the starting guess, because at
+    # ff_n40C_1v89 the operating point at the first code failed in gmin
+    # and source stepping (line_sweep, working tree of 2026-12-21).
+    set first [lindex [dict get $kinds coarse] 0]
+    set stop [expr {$ref_delay + $edge_cycles * $period}]
+    set steps [list [list [expr {$ref_delay + $period / 2}] 0]]
+    set data [steps_run $here $period_ns sweep_edge [list {0 0} $first] $steps $stop {v(ref) v(xleg.fine_out)} $guess]
+    set times [measure::column $data time]
+    set refs [measure::edges $times [measure::column $data v(ref)] $half rise]
+    set loads [measure::edges $times [measure::column $data v(xleg.fine_out)] $half rise]
+    if {[llength $loads] < 2 || [llength $refs] < 2} {
+        error "line: the loading-edge run has [llength $loads] loading edges and [llength $refs] REF edges"
+    }
+    set load [lindex $loads end]
+    set ref {}
+    foreach edge $refs { if {$edge <= $load} { set ref $edge } }
+    if {$ref eq ""} { error "line: no REF edge before the last loading edge" }
+    set phase [expr {fmod($load - $ref, $period)}]
+
+    # ---- launches
+    set offsets {}
+    for {set k -5} {$k <= 5} {incr k} {
+        lappend offsets [expr {fmod($phase + $k * $window_step + $period, $period)}]
+    }
+    for {set launch 0.0} {$launch < $period - 1e-15} {set launch [expr {$launch + $grid_step}]} {
+        set distance [expr {abs(fmod($launch - $phase + 1.5 * $period, $period) - $period / 2)}]
+        if {$distance > $window + $window_step / 2} { lappend offsets $launch }
+    }
+    set offsets [lsort -real $offsets]
+    set away [expr {fmod($phase + $period / 2, $period)}]
+
+    set codes [list {0 0} $first]
+    set plan [list [list $away $first start]]
+    foreach {kind pair} $kinds {
+        lassign $pair low high
+        if {[lindex $codes end] ne $low} {
+            lappend plan [list $away $low $kind,entry]
+            lappend codes $low
+        }
+        foreach offset $offsets {
+            lappend plan [list $offset $high $kind,up] [list $offset $low $kind,down]
+            lappend codes $high $low
+        }
+    }
+    set steps {}
+    set edge [expr {$settle_edges - 1}]
+    set last Inf
+    set index 0
+    foreach item $plan {
+        lassign $item offset code label
+        incr edge
+        if {$offset < $last} { incr edge }
+        set last $offset
+        lappend steps [list [expr {$ref_delay + $edge * $period + $offset}] $index]
+        if {$label eq "start"} { incr edge $settle_edges }
+        incr index
+    }
+    set stop [expr {[lindex $steps end 0] + $step_tail * $period}]
+
+    # ---- sweep run
+    set vectors {v(leg_out) v(xleg.fine_out)}
+    foreach side {coarse fine} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend vectors v(xleg.${side}_q$bit) }
+    }
+    set data [steps_run $here $period_ns sweep $codes $steps $stop $vectors $guess]
+
+    # ---- figures
+    set times [measure::column $data time]
+    set out [measure::column $data v(leg_out)]
+    set rises [measure::edges $times $out $half rise]
+    set falls [measure::edges $times $out $half fall]
+    set loads [measure::edges $times [measure::column $data v(xleg.fine_out)] $half rise]
+    # The start step from code 0/0 is no step of the sweep, and the
+    # pulses are judged from the first step after it.
+    set launch_times [lmap step $steps {lindex $step 0}]
+    set misses [measure::step_misses $rises $period [lindex $launch_times 1]]
+    set pulses [measure::step_pulses $rises $falls [lrange $steps 1 end]]
+    set launch_offsets [measure::edge_offsets $launch_times $loads $period]
+
+    # Launch coverage of the loading edge, from the edges of this run
+    set inside {}
+    foreach offset $launch_offsets {
+        if {abs($offset) <= $window} { lappend inside $offset }
+    }
+    set inside [lsort -real $inside]
+    set gap 0.0
+    foreach earlier [lrange $inside 0 end-1] later [lrange $inside 1 end] {
+        set gap [expr {max($gap, $later - $earlier)}]
+    }
+
+    # The register is read just ahead of each loading edge, where its
+    # outputs are still, and must hold the last code launched or the one
+    # before it, whole. A launch inside the window may leave a mixed word
+    # for one cycle, and the read after it must be whole again.
+    set words [lmap code $codes {
+        lassign $code code_coarse code_fine
+        expr {([leg_table::gray $code_coarse] << 6) | $code_fine}
+    }]
+    set launches [list [list 0 [lindex $words 0]]]
+    foreach time $launch_times word [lrange $words 1 end] { lappend launches [list $time $word] }
+    set moments [lmap load $loads {expr {$load - $sample_lead}}]
+    set bit_values {}
+    foreach side {coarse fine} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend bit_values [measure::sample_at $times [measure::column $data v(xleg.${side}_q$bit)] $moments 0]
+        }
+    }
+    set samples {}
+    foreach moment $moments word [measure::held_words $bit_values $vdd] {
+        if {$moment > [lindex $launch_times 0]} { lappend samples [list $moment $word] }
+    }
+    set errors 0
+    set mixed 0
+    set stale_samples {}
+    foreach pair [measure::stale_words $launches $samples] {
+        lassign $pair sample launch
+        if {$launch > 0 && abs([lindex $launch_offsets $launch-1]) <= $window
+                && [expr {$sample - 1}] ni $stale_samples} {
+            incr mixed
+        } else {
+            incr errors
+        }
+        lappend stale_samples $sample
+    }
+
+    set worst [expr {[dict get $pulses low_min] < [dict get $pulses high_min] ? "low" : "high"}]
+    set worst_step [dict get $pulses ${worst}_launch]
+    set worst_kind [lindex $plan $worst_step 2]
+    set worst_offset [lindex $launch_offsets $worst_step]
+
+    bench::figure sweep_step_count        [llength $steps]                           %d
+    bench::figure sweep_load_phase_ns     [expr {$phase * 1e9}]                      %.3f
+    bench::figure sweep_window_launches   [llength $inside]                          %d
+    bench::figure sweep_window_gap_ns     [expr {$gap * 1e9}]                        %.3f
+    bench::figure sweep_misses            $misses                                    %d
+    bench::figure sweep_window_mixed      $mixed                                     %d
+    bench::figure sweep_register_errors   $errors                                    %d
+    bench::figure sweep_high_min_ns       [expr {[dict get $pulses high_min] * 1e9}] %.4f
+    bench::figure sweep_low_min_ns        [expr {[dict get $pulses low_min] * 1e9}]  %.4f
+    bench::figure sweep_worst_offset_ns   [expr {$worst_offset * 1e9}]               %.3f
+    puts "worst step: $worst_kind"
+}
+
+# ------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------
 
-if {$part eq "table"} {
-    line_table $period_ns
-} else {
-    code_steps $here $period_ns $part
+switch -- $part {
+    table   { line_table $period_ns }
+    sweep   { code_sweep $here $period_ns }
+    default { code_steps $here $period_ns $part }
 }
 bench::figure cpu_s [bench::cpu_seconds] %.1f

@@ -412,6 +412,36 @@ so single CPU readings vary by 10 to 25 %.
      - The write-up run keeps the coarse steps down ahead of its walk up,
        as in every earlier CI run.
 
+   * - With the fault aimed at the carries, the planted faults' reruns took
+       18.1 minutes of CPU against 15 (CI of 346cf3d), 8.7 of them in the
+       carries run at three corners.
+     - The carries run is a whole leg over 15 code steps, and it was the
+       shortest bench that the wrong loading edge failed.
+     - The code register has a bench of its own (``register``): the
+       register with the load of the selector and fine section, taking
+       17 words launched from 1 ns before to 1 ns after its loading edge.
+       It prints setup and hold against that edge, held to the code bus's
+       0.5 ns by ``code_reg_setup`` and ``code_reg_hold``. About 45 s a
+       corner. With the fault the register took every word, even one 0.96
+       ns after the rising edge, and ``code_reg_hold`` read 0.94 ns at all
+       three corners, so the fault is aimed there.
+   * - With a 50 ps largest step instead of 25 ps, the write-up run at
+       ff_n40C_1v89 took 373 s of CPU instead of 279 s, and its shortest
+       low time moved from 2.600 to 2.560 ns.
+     - The leg always has an edge crossing the line, and longer steps
+       were rejected more often.
+     - The code-step runs keep the 25 ps step.
+   * - Cut from 14 to 10 decisions (76 ns instead of 96 ns), the detector
+       search of the model and detector benches saved about 8 s a run, but
+       its bracket widened from 0.015 to 0.234 ps at tt and to 0.451 ps at
+       ss, against the 0.5 ps that the bench allows, and the offsets moved
+       by 0.11 ps.
+     - The decisions interleave over about 0.2 ps at ss, so a search that
+       stops at a 0.125 ps step keeps little room under the resolution.
+     - The search of the model and detector benches keeps its 14
+       decisions. The mismatch bench keeps its 10, whose brackets at the
+       25 ps step were 0.21 to 0.38 ps over samples 2 to 17.
+
 6. Closing the controller findings
 ==================================
 

@@ -2,18 +2,52 @@
 # crossings.tcl: result table of the crossing runs
 # ------------------------------------------------------------------
 
-# usage: tclsh scripts/crossings.tcl RUNS CORNERS
+# usage: tclsh scripts/crossings.tcl RUNS CORNERS [DOCUMENT]
 # RUNS holds, for each configuration, the folder that signoff sim wrote
 # (--out RUNS/NAME) and its printed output RUNS/NAME.log. CORNERS is the
-# comma-separated list of crossing corners.
+# comma-separated list of corners. DOCUMENT is crossings (the default),
+# for make crossings, or sweep, for make sweep.
 
-lassign $argv runs corner_list
-if {$corner_list eq ""} { error "usage: crossings.tcl RUNS CORNERS" }
+lassign $argv runs corner_list document
+if {$corner_list eq ""} { error "usage: crossings.tcl RUNS CORNERS \[DOCUMENT\]" }
+if {$document eq ""} { set document crossings }
 set corners [split $corner_list ,]
-set configurations {deskew detector}
+
+set documents {
+    crossings {
+        configurations {deskew detector}
+        file           crossings.rst
+        title          "Results at the crossings"
+        intro {
+            "Each block's shortest bench ran once at the crossings of the supply and"
+            "temperature ranges and with the passives against the transistors: the line"
+            "bench for the legs, and the detector bench for the receivers, the detector"
+            "and the divider in its fixture. The verdict is the one that signoff sim"
+            "printed for the row over these corners."
+        }
+    }
+    sweep {
+        configurations {deskew}
+        file           code_sweep.rst
+        title          "Code steps around the loading edge"
+        intro {
+            "One leg at each corner took coarse steps, carries and the fine steps at"
+            "the middle carries of the fine code (15 to 16 and 31 to 32), each up and"
+            "back down at every launch. Launches came every 0.1 ns within 0.5 ns of the"
+            "register's loading edge and every 1 ns elsewhere in the period. The"
+            "controller's code bus keeps 0.5 ns from that edge, so the launches inside"
+            "the window show the margin behind it. The verdict is the one that signoff"
+            "sim printed for the row over these corners."
+        }
+    }
+}
+if {![dict exists $documents $document]} {
+    error "crossings: document must be one of [dict keys $documents], not \"$document\""
+}
+set configurations [dict get $documents $document configurations]
 
 proc read_lines {path} {
-    if {![file readable $path]} { error "crossings: $path is missing; run make crossings" }
+    if {![file readable $path]} { error "crossings: $path is missing; run make $::document" }
     set handle [open $path]
     set lines [split [string trimright [read $handle] \n] \n]
     close $handle
@@ -83,23 +117,22 @@ set run_source [expr {$changes eq "" ? "commit $commit" : "the working tree afte
 # Table
 # ------------------------------------------------------------------
 
-puts ".. ------------------------------------------------------------------"
-puts ".. crossings.rst: results at the crossings, written by make crossings"
-puts ".. ------------------------------------------------------------------"
+set file  [dict get $documents $document file]
+set title [dict get $documents $document title]
+set rule  [string repeat - 66]
+puts ".. $rule"
+puts ".. $file: [string tolower $title 0 0], written by make $document"
+puts ".. $rule"
 puts ""
-puts "========================"
-puts "Results at the crossings"
-puts "========================"
+puts [string repeat = [string length $title]]
+puts $title
+puts [string repeat = [string length $title]]
 puts ""
-puts "This file is written by \`\`make crossings\`\` (scripts/crossings.tcl) from the"
-puts "runs in build/crossings, and is replaced each time the target runs. The"
+puts "This file is written by \`\`make $document\`\` (scripts/crossings.tcl) from the"
+puts "runs in build/$document, and is replaced each time the target runs. The"
 puts "runs were made on $run_source."
 puts ""
-puts "Each block's shortest bench ran once at the crossings of the supply and"
-puts "temperature ranges and with the passives against the transistors: the line"
-puts "bench for the legs, and the detector bench for the receivers, the detector"
-puts "and the divider in its fixture. The verdict is the one that signoff sim"
-puts "printed for the row over these corners."
+foreach line [dict get $documents $document intro] { puts $line }
 puts ""
 puts ".. list-table::"
 puts "   :header-rows: 1"

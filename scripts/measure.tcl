@@ -780,9 +780,10 @@ proc measure::held_words {bit_value_lists vdd} {
 }
 
 # Samples of a register that hold neither the word of the last launch
-# before them nor the one before it. launches holds {time word} pairs in
-# time order, the first of them the word held from the start; samples
-# holds {time word} pairs.
+# before them nor the one before it, as {sample launch} index pairs with
+# launch the last launch before the sample. launches holds {time word}
+# pairs in time order, the first of them the word held from the start;
+# samples holds {time word} pairs.
 proc measure::stale_words {launches samples} {
     if {![llength $launches]} {
         error "measure: no launches to compare samples with"
@@ -798,7 +799,8 @@ proc measure::stale_words {launches samples} {
         }
         set previous [lindex $launch 0]
     }
-    set errors 0
+    set stale {}
+    set index 0
     foreach sample $samples {
         if {[llength $sample] != 2} {
             error "measure: a sample must be a time and a word, not \"$sample\""
@@ -806,14 +808,15 @@ proc measure::stale_words {launches samples} {
         require_numbers "sample" $sample
         lassign $sample time word
         set last 0
-        for {set index 1} {$index < [llength $launches]} {incr index} {
-            if {[lindex $launches $index 0] <= $time} { set last $index }
+        for {set launch 1} {$launch < [llength $launches]} {incr launch} {
+            if {[lindex $launches $launch 0] <= $time} { set last $launch }
         }
         set allowed [list [lindex $launches $last 1]]
         if {$last > 0} { lappend allowed [lindex $launches $last-1 1] }
-        if {$word ni $allowed} { incr errors }
+        if {$word ni $allowed} { lappend stale [list $index $last] }
+        incr index
     }
-    return $errors
+    return $stale
 }
 
 # Outcome of each word launched at a register: taken at the loading edge

@@ -219,12 +219,12 @@ test code_steps-3.5 {held words fail on a garbled sample} -body {
 test code_steps-3.6 {the last or the previous launch word is held} -body {
     set launches [list {0 7} [list 10e-9 8] [list 16e-9 7]]
     measure::stale_words $launches [list {5e-9 7} {12e-9 7} {14e-9 8} {17e-9 8} {21e-9 7}]
-} -result 0
+} -result {}
 
-test code_steps-3.7 {a mixed word and a word two launches old are stale} -body {
+test code_steps-3.7 {a mixed word and a word two launches old are stale, with their last launches} -body {
     set launches [list {0 7} [list 10e-9 8] [list 16e-9 9]]
-    measure::stale_words $launches [list {12e-9 6} {17e-9 7} {18e-9 -1}]
-} -result 3
+    measure::stale_words $launches [list {3e-9 7} {12e-9 6} {17e-9 7} {18e-9 -1}]
+} -result {{1 1} {2 2} {3 2}}
 
 test code_steps-3.8 {launches out of order fail} -body {
     measure::stale_words [list {0 7} {10e-9 8} {5e-9 9}] {}
