@@ -11,12 +11,15 @@ namespace eval noise {
 
     variable period          5e-9
     variable first_edge      $leg_table::ref_delay
-    variable step_max        25e-12
-    variable lead_cycles     1
-    variable warm_cycles     4
+    variable step_max        20e-12
+    variable warm_cycles     2
+    variable mid_reach       5.6e-9
+    variable rail_tolerance  1.5e-3
     variable kick_groups     4
     variable spread_limit    0.35
+    variable kick_shift      2.5e-12
     variable kick_width      10e-12
+    variable rail_charge     1.5e-12
     variable rail_gap        20e-12
     variable rail_width      0.1e-9
     variable pin_resistance  10
@@ -24,6 +27,35 @@ namespace eval noise {
     variable white_band      {1e6 1e7}
     variable rail_bands      {{1e3 1e4} {1e4 1e10}}
     variable shift_range     {0.2e-12 20e-12}
+
+    # At 25 ps the edge times of cycles without a kick scatter by 0.6 ps
+    # rms at ff, about as much as a kick moves them, because the time
+    # grid differs from cycle to cycle. At 20 ps, which divides the period
+    # and the reference edges, the scatter is 0.12 ps for 4% more CPU
+    # (kick decks at ff_n40C_1v89 with the kicks taken out, run at 15,
+    # 18, 20 and 25 ps, working tree of 2026-12-21).
+
+    # Loaded levels (V) of the leg rail's nodes at the lock code, near
+    # which the warm and kick runs start, so that their edges come where
+    # the kicks are timed. Rail means of the noise bench's kick runs,
+    # extrapolated over the last three cycles (working tree of
+    # 2026-12-21). A warm run 4 cycles long does not find them at
+    # ss_125C_1v71, where the rail's time constant is about 6 cycles.
+    variable loaded_rails {
+        tt_027C_1v80  {xleg.vddl 1.7716 leg_vss 0.0035}
+        ss_125C_1v71  {xleg.vddl 1.6728 leg_vss 0.0057}
+        ff_n40C_1v89  {xleg.vddl 1.8672 leg_vss 0.0023}
+    }
+
+    # The first edge, which loads the register while the line fills,
+    # draws less and lifts the rail by this much (V) in the next cycle,
+    # so VDDL starts as much below its loaded level. Warm runs from the
+    # loaded level, same working tree.
+    variable rail_lifts {
+        tt_027C_1v80  1.9e-3
+        ss_125C_1v71  2.4e-3
+        ff_n40C_1v89  0.9e-3
+    }
 
     # The drawn detector's extracted netlist is flat, with a node such as
     # xrx_a.mid named xrx_a_mid, so detector nodes go through
@@ -60,19 +92,26 @@ namespace eval noise {
         xdetector.xbbpd.slave_hold
     }
 
-    # Kick charge (C) by node kind, sized for a shift of a few
-    # picoseconds at MID.
-    variable charges {
-        inmux      2e-15
-        coarse     0.6e-15
-        tap_mux    1e-15
-        tap_out    2e-15
-        fine       1e-15
-        outbuf_mid 8e-15
-        outbuf_out 20e-15
-        rx_mid     2e-15
-        rx_out     4e-15
-        rail       1.5e-12
+    # Effective capacitance (F) by node kind: the charge that moves MID
+    # (a receiver's output for the receivers) by 1 ps, over the node's
+    # slope in V/ps. A kick is this times its node's slope and
+    # kick_shift, so that it keeps its shift at every corner. Values from
+    # the shifts and slopes of the noise bench at tt_027C_1v80,
+    # ss_125C_1v71 and ff_n40C_1v89 (working tree of 2026-12-21), which
+    # agree within a factor of 1.5 for most kinds.
+    variable capacitances {
+        inmux_a        19e-15
+        inmux_b        15e-15
+        coarse_first  4.2e-15
+        coarse_second  12e-15
+        tap_level      12e-15
+        tap_mux        27e-15
+        tap_out        34e-15
+        fine           20e-15
+        outbuf_mid     65e-15
+        outbuf_out    290e-15
+        rx_mid         50e-15
+        rx_out         40e-15
     }
 }
 
@@ -234,15 +273,14 @@ proc noise::drivers {cell node earlier later} {
 
 # One entry a measured node: name for the table, group, cell, instance
 # and node inside the cell, node in the leg (or the detector instance),
-# the node whose edge drives it, kick charge, the entry whose kick gives
+# the node whose edge drives it, kind of node, the entry whose kick gives
 # its sensitivity, and how many stages of the path it stands for.
 proc noise::stages {cells coarse} {
-    variable charges
     set stages {}
     lappend stages [dict create name inmux_nand_a cell inmux instance xinmux local na \
-        node xinmux.na gate ref charge [dict get $charges inmux] count 1]
+        node xinmux.na gate ref kind inmux_a count 1]
     lappend stages [dict create name inmux_nand_b cell inmux instance xinmux local y \
-        node line_in gate xinmux.na charge [dict get $charges inmux] count 1]
+        node line_in gate xinmux.na kind inmux_b count 1]
 
     # Every coarse stage has the same cells and load, so the first and the
     # middle stage stand for half of the selected stages each.
@@ -254,9 +292,9 @@ proc noise::stages {cells coarse} {
         set remaining [expr {$remaining - $count}]
         set before [expr {$k > 0 ? "tap[expr {$k - 1}]" : "line_in"}]
         lappend stages [dict create name coarse_${k}_first cell coarse_line instance xline local "half\[$k\]" \
-            node "xline.half\[$k\]" gate $before charge [dict get $charges coarse] count $count]
+            node "xline.half\[$k\]" gate $before kind coarse_first count $count]
         lappend stages [dict create name coarse_${k}_second cell coarse_line instance xline local "tap\[$k\]" \
-            node tap$k gate "xline.half\[$k\]" charge [dict get $charges coarse] count $count]
+            node tap$k gate "xline.half\[$k\]" kind coarse_second count $count]
     }
 
     # A transmission gate's output moves with the node that drives it, so
@@ -270,9 +308,9 @@ proc noise::stages {cells coarse} {
         if {[regexp {^level0|^restored|^y$} $local] || $head eq ""} {
             set head $name
         }
-        set charge [dict get $charges [expr {$local eq "y" ? "tap_out" : "tap_mux"}]]
+        set kind [expr {$local eq "y" ? "tap_out" : ([string match level0* $local] ? "tap_level" : "tap_mux")}]
         lappend stages [dict create name $name cell tap_mux instance xmux local $local \
-            node $node gate $gate charge $charge count 1 kick $head]
+            node $node gate $gate kind $kind count 1 kick $head]
         set gate $node
     }
 
@@ -280,13 +318,13 @@ proc noise::stages {cells coarse} {
         set node [expr {$local eq "out" ? "fine_out" : "xfine.$local"}]
         set name [string map {\[ _ \] {}} "fine_$local"]
         lappend stages [dict create name $name cell fine_load instance xfine local $local \
-            node $node gate $gate charge [dict get $charges fine] count 1]
+            node $node gate $gate kind fine count 1]
         set gate $node
     }
     lappend stages [dict create name outbuf_first cell outbuf instance xout local mid \
-        node xout.mid gate fine_out charge [dict get $charges outbuf_mid] count 1]
+        node xout.mid gate fine_out kind outbuf_mid count 1]
     lappend stages [dict create name outbuf_second cell outbuf instance xout local out \
-        node out gate xout.mid charge [dict get $charges outbuf_out] count 1]
+        node out gate xout.mid kind outbuf_out count 1]
 
     foreach side {a b} pin {ref ret} output {ref_rx ret_rx} {
         set first [detector_node xdetector.xrx_$side.mid]
@@ -297,9 +335,9 @@ proc noise::stages {cells coarse} {
         }
         lassign $places cell instance first_local second_local
         lappend stages [dict create name rx_${side}_first cell $cell instance $instance local $first_local \
-            node $first gate $pin charge [dict get $charges rx_mid] count 1]
+            node $first gate $pin kind rx_mid count 1]
         lappend stages [dict create name rx_${side}_second cell $cell instance $instance local $second_local \
-            node xdetector.$output gate $first charge [dict get $charges rx_out] count 1]
+            node xdetector.$output gate $first kind rx_out count 1]
     }
 
     set result {}
@@ -452,54 +490,100 @@ proc noise::trace {data chain start limit level} {
 # Sensitivities
 # ------------------------------------------------------------------
 
-# Shift of each kicked cycle against the base cycles. plan holds one
-# entry a cycle, "base", "none" (a cycle kicked elsewhere) or a kick
-# index, and delays one delay a cycle.
-# A kicked cycle's base is the line through the base cycles on either
-# side of it, or the last two before it when none follows.
-proc noise::shifts {plan delays} {
+# Shift of each kick group and single kick, with one label and one delay
+# a cycle. Labels +N and -N mark the cycles of group N kicked with each
+# sign; any other word marks a single kick. Half the difference of a
+# group's two cycles holds the odd part of its kicks only, less half
+# the drift between the cycles. The drift's slope comes from the means
+# of the neighbouring groups, in which the odd parts cancel. A single
+# kick is read against the line through the means of the groups either
+# side of it, or of the last two before it when none follows.
+proc noise::shifts {labels delays} {
     measure::require_numbers delays $delays
-    if {[llength $plan] != [llength $delays]} {
-        error "noise: [llength $plan] planned cycles against [llength $delays] delays"
+    if {[llength $labels] != [llength $delays]} {
+        error "noise: [llength $labels] planned cycles against [llength $delays] delays"
     }
-    set bases {}
+    set sides {+ {} - {}}
+    set singles {}
     set index 0
-    foreach entry $plan {
-        if {$entry eq "base"} { lappend bases $index }
-        incr index
-    }
-    if {[llength $bases] < 2} {
-        error "noise: the plan has [llength $bases] base cycles, at least 2 are needed"
-    }
-    set result {}
-    set index 0
-    foreach entry $plan delay $delays {
-        if {$entry ni {base none}} {
-            if {![string is integer -strict $entry]} {
-                error "noise: plan entry \"$entry\" is neither base nor a kick index"
+    foreach label $labels {
+        if {[regexp {^([+-])([0-9]+)$} $label -> sign group]} {
+            if {[dict exists $sides $sign $group]} {
+                error "noise: kick group $group has two $sign cycles"
             }
-            set after [lsearch -integer -sorted -bisect $bases $index]
-            if {$after < 0} {
-                error "noise: kicked cycle $index has no base cycle before it"
-            }
-            if {$after + 1 < [llength $bases]} {
-                set first [lindex $bases $after]
-                set second [lindex $bases $after+1]
-            } else {
-                if {$after < 1} {
-                    error "noise: kicked cycle $index has a single base cycle"
-                }
-                set first [lindex $bases $after-1]
-                set second [lindex $bases $after]
-            }
-            set delay_1 [lindex $delays $first]
-            set delay_2 [lindex $delays $second]
-            set base [expr {$delay_1 + ($delay_2 - $delay_1) * ($index - $first) / double($second - $first)}]
-            dict set result $entry [expr {$delay - $base}]
+            dict set sides $sign $group $index
+        } elseif {[regexp {^[a-z][a-z0-9_]*$} $label]} {
+            dict set singles $label $index
+        } else {
+            error "noise: plan label \"$label\" is neither a signed group nor a kick name"
         }
         incr index
     }
+
+    # group centres and means
+    set centres {}
+    dict for {group plus} [dict get $sides +] {
+        if {![dict exists $sides - $group]} {
+            error "noise: kick group $group has no - cycle"
+        }
+        set minus [dict get $sides - $group]
+        lappend centres [list $group [expr {($plus + $minus) / 2.0}] \
+            [expr {([lindex $delays $plus] + [lindex $delays $minus]) / 2.0}]]
+    }
+    foreach group [dict keys [dict get $sides -]] {
+        if {![dict exists $sides + $group]} {
+            error "noise: kick group $group has no + cycle"
+        }
+    }
+    set count [llength $centres]
+    if {$count < 2} {
+        error "noise: the plan has $count kick groups, at least 2 are needed"
+    }
+    set centres [lsort -real -index 1 $centres]
+
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set group [lindex $centres $k 0]
+        lassign [lindex $centres [expr {max($k - 1, 0)}]] - time_1 mean_1
+        lassign [lindex $centres [expr {min($k + 1, $count - 1)}]] - time_2 mean_2
+        set slope [expr {($mean_2 - $mean_1) / ($time_2 - $time_1)}]
+        set plus [dict get $sides + $group]
+        set minus [dict get $sides - $group]
+        dict set result $group [expr {([lindex $delays $plus] - [lindex $delays $minus] \
+            - $slope * ($plus - $minus)) / 2.0}]
+    }
+
+    dict for {label index} $singles {
+        set before -1
+        foreach centre $centres {
+            if {[lindex $centre 1] < $index} { incr before }
+        }
+        if {$before < 0} {
+            error "noise: the single kick $label has no kick group before it"
+        }
+        set first [expr {min($before, $count - 2)}]
+        lassign [lindex $centres $first] - time_1 mean_1
+        lassign [lindex $centres $first+1] - time_2 mean_2
+        set base [expr {$mean_1 + ($mean_2 - $mean_1) * ($index - $time_1) / ($time_2 - $time_1)}]
+        dict set result $label [expr {[lindex $delays $index] - $base}]
+    }
     return $result
+}
+
+# Kick charge (C) on a node of a kind whose edge has a slope (V/s),
+# signed so that the kick delays the edge.
+proc noise::kick_charge {kind slope} {
+    variable capacitances
+    variable kick_shift
+    if {![dict exists $capacitances $kind]} {
+        error "noise: no kick capacitance for a $kind node"
+    }
+    measure::require_numbers "slope of a $kind node" [list $slope]
+    if {$slope == 0} {
+        error "noise: a $kind node has no slope to size its kick"
+    }
+    set size [expr {$kick_shift * [dict get $capacitances $kind] * abs($slope)}]
+    return [expr {$slope > 0 ? -$size : $size}]
 }
 
 # Sensitivity of an edge to a kick (s/C or s/V), with the shift held to
@@ -825,31 +909,61 @@ proc noise::rail_spectrum {bands totals} {
 # Kick plan
 # ------------------------------------------------------------------
 
-# Cycles after the lead cycles, each "base" or the list of kicks that it
-# carries. The leg's kicks, in path order, are dealt to groups kicked
-# cycles in turn, so the kicks that share a cycle lie at least groups
-# nodes apart. A base cycle sits before each kicked cycle. The receivers'
-# kicks (a list a cycle) ride on the first kicked cycles. The rail kick
-# comes last, because its charge stays on the rail for several cycles.
+# Cycles of the kick run as label and kicks. Each group of kicks takes
+# two adjacent cycles, +N with its charges and -N with them reversed.
+# The leg's kicks, in path order, are dealt to groups groups in turn, so
+# the kicks that share a cycle lie at least groups nodes apart. The rail
+# kicks follow them, because their charge stays on the rail for several
+# cycles. The receivers hang on the ideal supply: their first group
+# opens the plan, on the edge that loads the register and the next, and
+# gives the rail two cycles to settle; the others close it, where the
+# run need not wait a period for MID.
 proc noise::plan {leg_kicks rx_kicks groups} {
-    if {$groups < 1 || [llength $leg_kicks] < $groups || [llength $rx_kicks] > $groups} {
-        error "noise: cannot deal [llength $leg_kicks] leg kicks and [llength $rx_kicks] receiver cycles to $groups cycles"
+    if {$groups < 1 || [llength $leg_kicks] < $groups} {
+        error "noise: cannot deal [llength $leg_kicks] leg kicks to $groups groups"
     }
-    set cycles {}
+    set sets [lrange $rx_kicks 0 0]
     for {set group 0} {$group < $groups} {incr group} {
         set kicks {}
         for {set index $group} {$index < [llength $leg_kicks]} {incr index $groups} {
             lappend kicks [lindex $leg_kicks $index]
         }
-        lappend cycles base [concat $kicks [lindex $rx_kicks $group]]
+        lappend sets $kicks
     }
-    lappend cycles base rail
+    lappend sets rail {*}[lrange $rx_kicks 1 end]
+    set cycles {}
+    set group 0
+    foreach kicks $sets {
+        lappend cycles [list +$group $kicks] [list -$group $kicks]
+        incr group
+    }
     return $cycles
 }
 
 # ------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------
+
+# Loaded levels of the rail nodes at a corner, as node to volts.
+proc noise::loaded_rail {corner nodes} {
+    variable loaded_rails
+    variable rail_lifts
+    if {![dict exists $loaded_rails $corner] || ![dict exists $rail_lifts $corner]} {
+        error "noise: no loaded rail level for corner $corner"
+    }
+    set levels [dict get $loaded_rails $corner]
+    foreach node $nodes {
+        if {![dict exists $levels $node]} {
+            error "noise: no loaded level of $node at corner $corner"
+        }
+    }
+    foreach node [dict keys $levels] {
+        if {$node ni $nodes} {
+            error "noise: the rail has no node $node"
+        }
+    }
+    return $levels
+}
 
 proc noise::probe {node} {
     return p_[regsub -all {[^a-z0-9]} [string tolower $node] _]
@@ -861,10 +975,11 @@ proc noise::run {} {
     variable kick_width
     variable rail_gap
     variable rail_width
-    variable charges
+    variable rail_charge
     variable here
-    variable lead_cycles
     variable warm_cycles
+    variable mid_reach
+    variable rail_tolerance
     variable kick_groups
     variable spread_limit
 
@@ -928,53 +1043,33 @@ proc noise::run {} {
     set guess [leg_table::operating_point \
         [bench::ngspice leg_start [leg_table::deck "leg starting state" $runs {} {}]]]
 
-    # ---- warm run: loaded rail level and edge times at the lock code
-    set warm_stop [expr {$first_edge + $warm_cycles * $period}]
-    set warm [waves [transient noise_warm $coarse $fine $guess {} $probe_lines $warm_stop $vectors] $probes]
-    set times [dict get $warm time]
-    set rail_start {}
-    foreach node $rail_nodes {
-        set levels [leg_table::cycle_levels $times [dict get $warm $node] $warm_stop]
-        dict set rail_start $node [leg_table::settled_level $levels]
-    }
-
-    # Edge times of the last two whole cycles. The kick run starts from
-    # the loaded rail, which the warm run only approaches, and its edges
-    # come up to 0.1 ns later at the end of the leg than in the warm run,
-    # so each time is carried along the line through the two cycles'
-    # times and rail levels to the loaded level.
-    set traced {}
-    for {set index [expr {$warm_cycles - 1}]} {$index >= 1 && [llength $traced] < 2} {incr index -1} {
-        set source [expr {$first_edge + $index * $period}]
-        if {![catch {cycle_edges $warm $leg_chain $rx_chains $source $half} edges]} {
-            set level [leg_table::average $times [dict get $warm xleg.vddl] \
-                [lindex [dict get $edges ref] 0] [lindex [dict get $edges mid] 0]]
-            set traced [linsert $traced 0 [list $source $edges $level]]
-        }
-    }
-    if {[llength $traced] < 2} {
-        error "noise: the warm run has [llength $traced] whole cycles at the lock code, 2 are needed"
-    }
-    lassign $traced early late
-    lassign $early early_source early_edges early_level
-    lassign $late source edges late_level
+    # ---- warm run: edge times at the lock code on the loaded rail
+    set corner [bench::env SIGNOFF_CORNER]
+    set rail_start [loaded_rail $corner $rail_nodes]
     set loaded [dict get $rail_start xleg.vddl]
-    set offsets {}
-    dict for {node crossing} $edges {
-        set late_offset [expr {[lindex $crossing 0] - $source}]
-        set early_offset [expr {[lindex [dict get $early_edges $node] 0] - $early_source}]
-        if {$late_level == $early_level} {
-            dict set offsets $node $late_offset
-        } else {
-            dict set offsets $node [expr {$late_offset + ($late_offset - $early_offset) \
-                * ($loaded - $late_level) / ($late_level - $early_level)}]
-        }
+    dict set rail_start xleg.vddl [expr {$loaded - [dict get $noise::rail_lifts $corner]}]
+    set warm_stop [expr {$first_edge + ($warm_cycles - 1) * $period + $mid_reach}]
+    set warm [waves [transient noise_warm $coarse $fine $guess $rail_start $probe_lines $warm_stop $vectors] $probes]
+    set times [dict get $warm time]
+    set source [expr {$first_edge + ($warm_cycles - 1) * $period}]
+    if {[catch {cycle_edges $warm $leg_chain $rx_chains $source $half} edges]} {
+        error "noise: the last cycle of the warm run: $edges"
     }
     if {[lindex [dict get $edges ref] 1] <= 0 || [lindex [dict get $edges mid] 1] <= 0} {
         error "noise: the traced edge does not rise at REF and MID"
     }
-    puts [format "noise: MID %.1f ps after the reference source at the loaded rail, %.1f ps in the warm run" \
-        [expr {[dict get $offsets mid] * 1e12}] [expr {([lindex [dict get $edges mid] 0] - $source) * 1e12}]]
+    set offsets {}
+    dict for {node crossing} $edges {
+        dict set offsets $node [expr {[lindex $crossing 0] - $source}]
+    }
+    set level [leg_table::average $times [dict get $warm xleg.vddl] \
+        [lindex [dict get $edges ref] 0] [lindex [dict get $edges mid] 0]]
+    puts [format "noise: MID %.1f ps after the reference source, rail at %.2f mV from its loaded level" \
+        [expr {[dict get $offsets mid] * 1e12}] [expr {($level - $loaded) * 1e3}]]
+    if {abs($level - $loaded) > $rail_tolerance} {
+        error [format "noise: the rail averages %.4f V in the warm run, %.1f mV from the loaded level of %s in the table" \
+            $level [expr {($level - $loaded) * 1e3}] $corner]
+    }
 
     # sampler window and slope of its data input
     set clock_time [lindex [dict get $edges xdetector.ref_rx] 0]
@@ -985,6 +1080,16 @@ proc noise::run {} {
     set sampler_window [expr {[tcl::mathfunc::min {*}$sides] - $clock_time}]
     set data_slope [expr {abs([lindex [dict get $edges xdetector.ret_rx] 1])}]
 
+    # ---- kick charges
+    set charges [dict create rail $rail_charge]
+    foreach stage $stages {
+        set name [dict get $stage name]
+        if {[dict get $stage kick] eq $name} {
+            dict set charges $name [kick_charge [dict get $stage kind] \
+                [lindex [dict get $edges [dict get $stage node]] 1]]
+        }
+    }
+
     # ---- kicks
     set leg_kicks {}
     foreach stage $stages {
@@ -994,40 +1099,55 @@ proc noise::run {} {
     }
     set rx_kicks {{rx_a_first rx_b_first} {rx_a_second rx_b_second}}
     set plan [plan $leg_kicks $rx_kicks $kick_groups]
-    dict set by_name rail [dict create name rail node vddl charge [dict get $charges rail]]
+    dict set by_name rail [dict create name rail node vddl]
 
     set kick_lines {}
-    set kick_cycle {}
+    set labels {}
+    set kick_sets {}
     set index 0
     foreach entry $plan {
-        set source [expr {$first_edge + ($lead_cycles + $index) * $period}]
-        if {$entry ni {base none}} {
-            foreach name $entry {
-                set stage [dict get $by_name $name]
-                dict set kick_cycle $name $index
-                # The rail's kick follows the MID edge of the cycle before,
-                # which it must not move, and lands as its own cycle's edge
-                # enters the leg. It is quick beside the rail's pole, so it
-                # is a step of rail voltage.
-                if {$name eq "rail"} {
-                    set centre [expr {$source - $period + [dict get $offsets mid] + $rail_gap + $rail_width / 2}]
-                    set width $rail_width
-                } else {
-                    set centre [expr {$source + ([dict get $offsets [dict get $stage gate]] + [dict get $offsets [dict get $stage node]]) / 2}]
-                    set width $kick_width
-                }
-                set peak [expr {2 * [dict get $stage charge] / $width}]
-                lappend kick_lines [format "Ikick_%-20s 0 %-30s pwl(0 0 %.6gp 0 %.6gp %.6g %.6gp 0)" \
-                    $name [kick_node [dict get $stage node]] \
-                    [expr {($centre - $width / 2) * 1e12}] [expr {$centre * 1e12}] $peak \
-                    [expr {($centre + $width / 2) * 1e12}]]
+        lassign $entry label names
+        lappend labels $label
+        set sign [expr {[string index $label 0] eq "-" ? -1 : 1}]
+        dict set kick_sets [string trimleft $label +-] $names
+        set source [expr {$first_edge + $index * $period}]
+        foreach name $names {
+            set stage [dict get $by_name $name]
+            # The rail's kick follows the MID edge of the cycle before,
+            # which it must not move, and lands as its own cycle's edge
+            # enters the leg. It is quick beside the rail's pole, so it
+            # is a step of rail voltage.
+            if {$name eq "rail"} {
+                set centre [expr {$source - $period + [dict get $offsets mid] + $rail_gap + $rail_width / 2}]
+                set width $rail_width
+            } else {
+                set centre [expr {$source + ([dict get $offsets [dict get $stage gate]] + [dict get $offsets [dict get $stage node]]) / 2}]
+                set width $kick_width
             }
+            set peak [expr {2 * $sign * [dict get $charges $name] / $width}]
+            lappend kick_lines [format "Ikick_%-26s 0 %-30s pwl(0 0 %.6gp 0 %.6gp %.6g %.6gp 0)" \
+                ${name}_$index [kick_node [dict get $stage node]] \
+                [expr {($centre - $width / 2) * 1e12}] [expr {$centre * 1e12}] $peak \
+                [expr {($centre + $width / 2) * 1e12}]]
         }
         incr index
     }
     set cycles [llength $plan]
-    puts "noise: [llength $kick_lines] kicks in $cycles cycles after $lead_cycles lead cycles"
-    set stop [expr {$first_edge + ($lead_cycles + $cycles - 1) * $period + [dict get $offsets mid] + 0.3e-9}]
+    puts "noise: [llength $kick_lines] kicks in $cycles cycles"
+
+    # The leg is traced from its first kicked cycle to the rail kicks',
+    # the receivers in every cycle. The first edge loads the lock code
+    # into the register, so only the receivers' kicks ride on it.
+    set leg_first 0
+    foreach entry $plan {
+        if {[lindex $entry 1 0] in $leg_kicks} { break }
+        incr leg_first
+    }
+    set leg_cycles [expr {[lindex [lsearch -exact -index 1 -all $plan rail] end] + 1}]
+    set leg_labels [lrange $labels $leg_first $leg_cycles-1]
+    set rx_end [tcl::mathfunc::max [dict get $offsets xdetector.ref_rx] [dict get $offsets xdetector.ret_rx]]
+    set stop [expr {$first_edge + ($leg_cycles - 1) * $period + [dict get $offsets mid]}]
+    set stop [expr {max($stop, $first_edge + ($cycles - 1) * $period + $rx_end) + 0.3e-9}]
     set run [waves [transient noise_kicks $coarse $fine $guess $rail_start [concat $probe_lines $kick_lines] $stop $vectors] $probes]
     set times [dict get $run time]
 
@@ -1045,16 +1165,19 @@ proc noise::run {} {
     set rail_means {}
     set moments {}
     for {set index 0} {$index < $cycles} {incr index} {
-        set source [expr {$first_edge + ($lead_cycles + $index) * $period}]
-        if {[catch {cycle_edges $run $leg_chain $rx_chains $source $half} edges]} {
+        set source [expr {$first_edge + $index * $period}]
+        set on_leg [expr {$index >= $leg_first && $index < $leg_cycles}]
+        if {[catch {cycle_edges $run [expr {$on_leg ? $leg_chain : {}}] $rx_chains $source $half} edges]} {
             error "noise: cycle $index of the kick run: $edges"
         }
         dict for {node crossing} $edges {
             dict lappend delays $node [expr {[lindex $crossing 0] - $source}]
         }
-        set mid_time [lindex [dict get $edges mid] 0]
-        lappend rail_means [leg_table::average $times [dict get $run xleg.vddl] [lindex [dict get $edges ref] 0] $mid_time]
-        lappend moments [expr {$mid_time - 1e-9}]
+        if {$on_leg} {
+            set mid_time [lindex [dict get $edges mid] 0]
+            lappend rail_means [leg_table::average $times [dict get $run xleg.vddl] [lindex [dict get $edges ref] 0] $mid_time]
+            lappend moments [expr {$mid_time - 1e-9}]
+        }
     }
 
     # lock code held in the register
@@ -1067,71 +1190,64 @@ proc noise::run {} {
     }
 
     # ---- sensitivities
-    set labels {}
-    set index 0
-    foreach entry $plan {
-        lappend labels [expr {$entry in {base none} ? $entry : $index}]
-        incr index
-    }
     set shifts {}
     dict for {node values} $delays {
-        dict set shifts $node [shifts $labels $values]
+        dict set shifts $node [shifts [expr {[llength $values] == $cycles ? $labels : $leg_labels}] $values]
     }
-    set rail_step [dict get [shifts $labels $rail_means] [dict get $kick_cycle rail]]
+    set rail_group [lindex [dict keys [dict filter $kick_sets value rail]] 0]
+    set rail_step [dict get [shifts $leg_labels $rail_means] $rail_group]
 
     # A kick's own shift is read two nodes down the chain, less the shift
     # two nodes up, which the kicks ahead of it have made. The node just
     # ahead is not used, because the kick reaches it through the gate
-    # capacitance of the kicked stage. The shifts of a cycle must add up
+    # capacitance of the kicked stage. The shifts of a group must add up
     # to MID's, which then scales them, so each is a shift of MID.
     set increments {}
-    set index 0
-    foreach entry $plan {
-        if {$entry ni {base none rail}} {
-            set total 0.0
-            set names {}
-            foreach name $entry {
-                if {[string match rx_* $name]} { continue }
-                set stage [dict get $by_name $name]
-                set position [lsearch -exact $leg_chain [dict get $stage node]]
-                set before [lindex $leg_chain [expr {max($position - 2, 0)}]]
-                set after [lindex $leg_chain [expr {min($position + 2, [llength $leg_chain] - 1)}]]
-                set increment [expr {[dict get $shifts $after $index] - [dict get $shifts $before $index]}]
-                dict set increments $name $increment
-                set total [expr {$total + $increment}]
-                lappend names $name
-            }
-            set mid_shift [dict get $shifts mid $index]
-            set ratio [expr {$total == 0 ? 0 : $mid_shift / $total}]
-            puts [format "noise: cycle %d moves MID by %.3f ps for kicks adding to %.3f ps (%s)" \
-                $index [expr {$mid_shift * 1e12}] [expr {$total * 1e12}] [join $names]]
-            if {abs($ratio - 1) > $spread_limit} {
-                error "noise: the kicks of cycle $index add to [format %.3f [expr {$total * 1e12}]] ps but move MID by [format %.3f [expr {$mid_shift * 1e12}]] ps"
-            }
-            foreach name $names {
-                dict set increments $name [expr {[dict get $increments $name] * $ratio}]
-            }
+    dict for {group names} $kick_sets {
+        if {$group eq $rail_group || [string match rx_* [lindex $names 0]]} { continue }
+        set total 0.0
+        foreach name $names {
+            set stage [dict get $by_name $name]
+            set position [lsearch -exact $leg_chain [dict get $stage node]]
+            set before [lindex $leg_chain [expr {max($position - 2, 0)}]]
+            set after [lindex $leg_chain [expr {min($position + 2, [llength $leg_chain] - 1)}]]
+            set increment [expr {[dict get $shifts $after $group] - [dict get $shifts $before $group]}]
+            dict set increments $name $increment
+            set total [expr {$total + $increment}]
         }
-        incr index
+        set mid_shift [dict get $shifts mid $group]
+        set ratio [expr {$total == 0 ? 0 : $mid_shift / $total}]
+        puts [format "noise: group %d moves MID by %.3f ps for kicks adding to %.3f ps (%s)" \
+            $group [expr {$mid_shift * 1e12}] [expr {$total * 1e12}] [join $names]]
+        if {abs($ratio - 1) > $spread_limit} {
+            error "noise: the kicks of group $group add to [format %.3f [expr {$total * 1e12}]] ps but move MID by [format %.3f [expr {$mid_shift * 1e12}]] ps"
+        }
+        foreach name $names {
+            dict set increments $name [expr {[dict get $increments $name] * $ratio}]
+        }
     }
 
     set sensitivities {}
     dict for {name increment} $increments {
-        dict set sensitivities $name [sensitivity $name $increment [dict get $by_name $name charge]]
-        puts [format "noise: kick on %-22s moves MID by %8.3f ps" $name [expr {$increment * 1e12}]]
+        dict set sensitivities $name [sensitivity $name $increment [dict get $charges $name]]
+        puts [format "noise: kick of %7.3f fC on %-22s moves MID by %8.3f ps" \
+            [expr {[dict get $charges $name] * 1e15}] $name [expr {$increment * 1e12}]]
     }
-    set rail_shift [dict get $shifts mid [dict get $kick_cycle rail]]
+    set rail_shift [dict get $shifts mid $rail_group]
     if {abs($rail_step) < 1e-4} {
         error "noise: the rail kick moved the rail by [format %.3g [expr {$rail_step * 1e3}]] mV only"
     }
     dict set sensitivities rail [sensitivity rail $rail_shift $rail_step]
-    puts [format "noise: kick on %-22s moves MID by %8.3f ps for %.3f mV" rail [expr {$rail_shift * 1e12}] [expr {$rail_step * 1e3}]]
-    foreach {output chain} $rx_chains {
-        foreach name [list [string map {xdetector.ref_rx rx_a xdetector.ret_rx rx_b} $output]_first \
-                           [string map {xdetector.ref_rx rx_a xdetector.ret_rx rx_b} $output]_second] {
-            set shift [dict get $shifts $output [dict get $kick_cycle $name]]
-            dict set sensitivities $name [sensitivity $name $shift [dict get $by_name $name charge]]
-            puts [format "noise: kick on %-22s moves %s by %8.3f ps" $name $output [expr {$shift * 1e12}]]
+    puts [format "noise: kick of %7.1f fC on %-22s moves MID by %8.3f ps for %.3f mV" \
+        [expr {$rail_charge * 1e15}] rail [expr {$rail_shift * 1e12}] [expr {$rail_step * 1e3}]]
+    dict for {group names} $kick_sets {
+        if {![string match rx_* [lindex $names 0]]} { continue }
+        foreach name $names {
+            set output [expr {[string match rx_a_* $name] ? "xdetector.ref_rx" : "xdetector.ret_rx"}]
+            set shift [dict get $shifts $output $group]
+            dict set sensitivities $name [sensitivity $name $shift [dict get $charges $name]]
+            puts [format "noise: kick of %7.3f fC on %-22s moves %s by %8.3f ps" \
+                [expr {[dict get $charges $name] * 1e15}] $name $output [expr {$shift * 1e12}]]
         }
     }
 

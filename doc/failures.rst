@@ -494,3 +494,88 @@ runs of the working tree on 2026-12-21.
        then started exactly 4 codes above, relocked in 14 cycles and
        locked on the ninth update.
 
+
+7. Margins of the analog rows
+=============================
+
+The failures below were met while the noise bench was made to run at every
+corner, the code register was characterised on its own and the code steps
+were swept across the register's loading edge. Their figures come from
+``signoff sim`` runs and standalone ngspice runs of the working tree on
+2026-12-21, with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ff_n40C_1v89 the noise bench stopped on its own additivity check:
+       the four kicks of its first cycle added to 0.562 ps but moved MID by
+       4.920 ps.
+     - At the 25 ps largest step the edge times of cycles without a kick
+       scattered by 0.6 ps rms at ff, about as much as a kick moved them.
+       The kicks had one charge at every corner, so their shifts of 1.7 to
+       5 ps came with both signs and cancelled in the sum, and the receiver
+       kicks shared cycles with the leg kicks.
+     - The noise decks step at 20 ps, which divides the period, and the
+       scatter falls to 0.12 ps rms. Each kick's charge is set from its
+       node's slope in the warm run for a 2.5 ps shift that delays MID,
+       each group is kicked once with each sign in adjacent cycles and half
+       the difference is taken, and the receiver kicks have cycles of
+       their own. ``random_jitter`` reads 0.699, 0.928 and 0.776 ps at tt,
+       ss and ff, with additivity spreads of 2.9, 3.1 and 13.1 % against
+       the bench's 35 %.
+   * - At ss the kicks of the noise bench landed 50 to 100 ps late, so a
+       late stage (``outbuf_second``) read 0.33 ps.
+     - A four-cycle warm run does not find the loaded rail where the
+       rail's time constant is about six cycles, and the kicks were timed
+       for a rail 32 mV low.
+     - The warm and kick runs start from the loaded rail levels at the
+       lock code, kept in the bench for each corner, less the lift of the
+       first edge. The warm run is two cycles, and stops the bench if the
+       rail lands more than 1.5 mV from its entry.
+   * - A single rail kick at ss read a sensitivity of 0.16 ps.
+     - Its baseline came from neighbouring groups whose even parts vary by
+       1 to 2 ps.
+     - The rail is kicked with both signs as well. It now reads about 1
+       ps/mV, with the opposite sign at ss, against about 3.5 ps/mV
+       before. Its share of the jitter is 0.008 ps, and a direct run of
+       delay against VDDL has not been made.
+   * - The split of the leg mismatch asked for by the review showed the
+       coarse pull-down nfet (W 0.42, L 0.30) carrying about 70 % of the
+       variance of the leg difference.
+     - In standalone runs of the mismatch bench's two-leg deck at
+       tt_027C_1v80, 20 seeds each, both legs at the lock code 27/11 and
+       mismatch switched on only in one group (copies of the kit's fet
+       subcircuits with and without it), half the leg difference had a
+       sigma of 10.4 ps with only the coarse pull-downs varying, 4.8 ps
+       with only the coarse pull-ups of both inverters, 4.6 ps with the
+       rest of the path and 13.3 ps with every device. For every seed the
+       three groups add up to the full case within 0.5 ps.
+     - Not yet built. With the pull-down at W 0.84, L 0.60 and the code
+       held at 27/11, the pull-down's part fell from 10.9 to 3.5 ps over
+       14 seeds with the same draws, more than the area alone gives,
+       because the kit scales the threshold mismatch of small nfets
+       further. The leg was then 0.61 ns slower at that code, about four
+       coarse steps.
+   * - The launch sweep's first run at ff_n40C_1v89 stopped on its
+       operating point (gmin and source stepping failed).
+     - The sweep started with the register holding one code above the
+       lock code, away from the starting guess at code 0/0.
+     - The sweep starts at code 0/0 and steps to its first code two
+       periods before its first step. That start is left out of the pulse
+       checks, because its short pulse (1.43 ns at ff) belongs to a jump
+       of 38 codes that the controller never makes.
+   * - In the launch sweep at ss a carry launched within the register's
+       window left the word of the next coarse code with the old fine code
+       (base + 1 and fine 63) for one cycle.
+     - The register takes its twelve bits on one edge, but a code that
+       changes inside its window of about 0.1 ns can reach some bits and
+       not others.
+     - Inside 0.5 ns of the loading edge, where the controller's code bus
+       never changes, one such word is allowed if the read after it is
+       whole (``sweep_window_mixed``). The pulses stayed whole and no
+       shorter than 2.29 ns, and the register bench holds the window to
+       the code bus's 0.5 ns.

@@ -171,62 +171,126 @@ test noise-1.17 {a missing file fails} -body {
 # Kick shifts and sensitivities
 # ------------------------------------------------------------------
 
-# Delays (s) of seven cycles drifting by 0.1 ps a cycle, with kicks of
-# +3, -2, +5 and -1 ps in the kicked cycles.
-set plan {base 0 1 base 2 3 base}
-set drift {}
-foreach entry $plan index {0 1 2 3 4 5 6} kick {0 3 -2 0 5 -1 0} {
-    lappend drift [expr {1e-9 + $index * 0.1e-12 + $kick * 1e-12}]
+# Delays (s) of four groups of kicks, each kicked with both signs, on a
+# base drifting by 0.1 ps a cycle. The odd parts are +3, -2, +5 and
+# -1 ps, and every kicked cycle carries an even part of 0.4 ps.
+set labels {+0 -0 +1 -1 +2 -2 +3 -3}
+proc kicked {labels odd even drift curve} {
+    set delays {}
+    set index 0
+    foreach label $labels {
+        set part [dict get $odd [string trimleft $label +-]]
+        set sign [expr {[string index $label 0] eq "-" ? -1 : 1}]
+        lappend delays [expr {1e-9 + ($drift * $index + $curve * $index ** 2 + $sign * $part + $even) * 1e-12}]
+        incr index
+    }
+    return $delays
 }
+set odd {0 3 1 -2 2 5 3 -1}
 
-test noise-2.1 {kick shifts come back from a drifting base} -body {
-    set shifts [noise::shifts $plan $drift]
-    lmap kick {0 1 2 3} {expr {[dict get $shifts $kick] * 1e12}}
+test noise-2.1 {group shifts come back from a drifting base, free of the even part} -body {
+    set shifts [noise::shifts $labels [kicked $labels $odd 0.4 0.1 0]]
+    lmap group {0 1 2 3} {expr {[dict get $shifts $group] * 1e12}}
 } -match approx -result {3 -2 5 -1}
 
-test noise-2.2 {a kick after the last base cycle extrapolates the drift} -body {
-    expr {[dict get [noise::shifts {base base 0} {1e-9 1.1e-9 1.5e-9}] 0] * 1e9}
-} -match approx -result 0.3
+test noise-2.2 {a curved drift leaves the inner groups exact} -body {
+    set shifts [noise::shifts $labels [kicked $labels $odd 0.4 0.1 0.05]]
+    lmap group {1 2} {expr {[dict get $shifts $group] * 1e12}}
+} -match approx -result {-2 5}
 
-test noise-2.3 {cycles kicked elsewhere are skipped} -body {
-    noise::shifts {base none 0 base} {1e-9 7e-9 1.2e-9 1e-9}
-} -match approx -result {0 2e-10}
+test noise-2.3 {the minus cycle first reverses the shift} -body {
+    set swapped {-0 +0 -1 +1 -2 +2 -3 +3}
+    set shifts [noise::shifts $swapped [kicked $labels $odd 0.4 0.1 0]]
+    lmap group {0 1 2 3} {expr {[dict get $shifts $group] * 1e12}}
+} -match approx -result {-3 2 -5 1}
 
-test noise-2.4 {one base cycle is too few} -body {
-    noise::shifts {base 0 1} {1e-9 1e-9 1e-9}
-} -returnCodes error -result {noise: the plan has 1 base cycles, at least 2 are needed}
+test noise-2.4 {a single kick after the last group extrapolates the drift} -body {
+    set plan {+0 -0 +1 -1 rail}
+    expr {[dict get [noise::shifts $plan [kicked $plan [dict merge $odd {rail 7}] 0 0.1 0]] rail] * 1e12}
+} -match approx -result 7
 
-test noise-2.5 {a plan and delays of different lengths fail} -body {
-    noise::shifts {base 0 base} {1e-9 1e-9}
+test noise-2.5 {a single kick between groups reads the line through both} -body {
+    set plan {+0 -0 rail +1 -1 +2 -2}
+    expr {[dict get [noise::shifts $plan [kicked $plan [dict merge $odd {rail -4}] 0 0.1 0]] rail] * 1e12}
+} -match approx -result -4
+
+test noise-2.6 {one group is too few} -body {
+    noise::shifts {+0 -0 rail} {1e-9 1e-9 1e-9}
+} -returnCodes error -result {noise: the plan has 1 kick groups, at least 2 are needed}
+
+test noise-2.7 {labels and delays of different lengths fail} -body {
+    noise::shifts {+0 -0 +1} {1e-9 1e-9}
 } -returnCodes error -result {noise: 3 planned cycles against 2 delays}
 
-test noise-2.6 {a garbled delay fails} -body {
-    noise::shifts {base 0 base} {1e-9 nan 1e-9}
+test noise-2.8 {a garbled delay fails} -body {
+    noise::shifts {+0 -0 +1 -1} {1e-9 nan 1e-9 1e-9}
 } -returnCodes error -result {measure: delays holds "nan", which is not a number}
 
-test noise-2.7 {a garbled plan entry fails} -body {
-    noise::shifts {base kick base} {1e-9 1e-9 1e-9}
-} -returnCodes error -result {noise: plan entry "kick" is neither base nor a kick index}
+test noise-2.9 {a garbled label fails} -body {
+    noise::shifts {+0 -0 *1 -1} {1e-9 1e-9 1e-9 1e-9}
+} -returnCodes error -result {noise: plan label "*1" is neither a signed group nor a kick name}
 
-test noise-2.8 {sensitivity is shift over charge, whatever the sign} -body {
-    list [noise::sensitivity a 3e-12 1e-15] [noise::sensitivity b -3e-12 1e-15] [noise::sensitivity c 6e-12 1e-15]
+test noise-2.10 {a group without its minus cycle fails} -body {
+    noise::shifts {+0 -0 +1 +2 -2} {1e-9 1e-9 1e-9 1e-9 1e-9}
+} -returnCodes error -result {noise: kick group 1 has no - cycle}
+
+test noise-2.11 {a group kicked twice with one sign fails} -body {
+    noise::shifts {+0 -0 +0 +1 -1} {1e-9 1e-9 1e-9 1e-9 1e-9}
+} -returnCodes error -result {noise: kick group 0 has two + cycles}
+
+test noise-2.12 {a single kick before every group fails} -body {
+    noise::shifts {rail +0 -0 +1 -1} {1e-9 1e-9 1e-9 1e-9 1e-9}
+} -returnCodes error -result {noise: the single kick rail has no kick group before it}
+
+test noise-2.13 {sensitivity is shift over charge, whatever the sign} -body {
+    list [noise::sensitivity a 3e-12 1e-15] [noise::sensitivity b -3e-12 1e-15] [noise::sensitivity c 6e-12 -1e-15]
 } -match approx -result {3000 3000 6000}
 
-test noise-2.9 {a shift too small to resolve fails} -body {
+test noise-2.14 {a shift too small to resolve fails} -body {
     noise::sensitivity a 0.1e-12 1e-15
 } -returnCodes error -result {noise: the kick on a moved its edge by 0.1 ps, too little to resolve}
 
-test noise-2.10 {a shift too large to be small fails} -body {
+test noise-2.15 {a shift too large to be small fails} -body {
     noise::sensitivity a 30e-12 1e-15
 } -returnCodes error -result {noise: the kick on a moved its edge by 30 ps, too far to be small}
 
-test noise-2.11 {kicks are dealt in turn, with a base before each kicked cycle and the rail last} -body {
-    noise::plan {a b c d e f} {{r1 r2}} 2
-} -result {base {a c e r1 r2} base {b d f} base rail}
+test noise-2.16 {the leg dealt in turn and the rail between the receivers' groups, each with both signs} -body {
+    noise::plan {a b c d e f} {{r1 r2} {r3 r4}} 2
+} -result {{+0 {r1 r2}} {-0 {r1 r2}} {+1 {a c e}} {-1 {a c e}} {+2 {b d f}} {-2 {b d f}} {+3 rail} {-3 rail} {+4 {r3 r4}} {-4 {r3 r4}}}
 
-test noise-2.12 {more receiver cycles than kicked cycles fail} -body {
-    noise::plan {a b} {r1 r2 r3} 2
-} -returnCodes error -result {noise: cannot deal 2 leg kicks and 3 receiver cycles to 2 cycles}
+test noise-2.17 {fewer leg kicks than groups fail} -body {
+    noise::plan {a b} {{r1 r2}} 3
+} -returnCodes error -result {noise: cannot deal 2 leg kicks to 3 groups}
+
+# 2.5 ps on a coarse stage's first node (4.2 fF) at 20 V/ns is 0.21 fC.
+test noise-2.18 {a kick is sized from its slope and signed to delay the edge} -body {
+    list [noise::kick_charge coarse_first 2e10] [noise::kick_charge coarse_first -2e10] \
+        [noise::kick_charge coarse_first -4e10]
+} -match approx -result {-2.1e-16 2.1e-16 4.2e-16}
+
+test noise-2.19 {a node kind without a capacitance fails} -body {
+    noise::kick_charge coarse_third 2e10
+} -returnCodes error -result {noise: no kick capacitance for a coarse_third node}
+
+test noise-2.20 {a flat or garbled slope fails} -body {
+    list [catch {noise::kick_charge fine 0} zero] $zero [catch {noise::kick_charge fine 1e1x} garbled] $garbled
+} -result {1 {noise: a fine node has no slope to size its kick} 1 {measure: slope of a fine node holds "1e1x", which is not a number}}
+
+test noise-2.21 {the loaded rail of a corner, node by node} -body {
+    noise::loaded_rail ss_125C_1v71 {xleg.vddl leg_vss}
+} -result {xleg.vddl 1.6728 leg_vss 0.0057}
+
+test noise-2.22 {a corner without a loaded rail fails} -body {
+    noise::loaded_rail fs_027C_1v80 {xleg.vddl leg_vss}
+} -returnCodes error -result {noise: no loaded rail level for corner fs_027C_1v80}
+
+test noise-2.23 {a rail node missing from the table fails} -body {
+    noise::loaded_rail tt_027C_1v80 {xleg.vddl xleg.xrail.mid leg_vss}
+} -returnCodes error -result {noise: no loaded level of xleg.xrail.mid at corner tt_027C_1v80}
+
+test noise-2.24 {a table node missing from the rail fails} -body {
+    noise::loaded_rail tt_027C_1v80 {xleg.vddl}
+} -returnCodes error -result {noise: the rail has no node leg_vss}
 
 # ------------------------------------------------------------------
 # Edges
