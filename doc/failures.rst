@@ -494,6 +494,19 @@ runs of the working tree on 2026-12-21.
        then started exactly 4 codes above, relocked in 14 cycles and
        locked on the ninth update.
 
+   * - The controller's clock tree takes 0.39 of its 1.27 mW at tt, with a
+       clkbuf_16 at the root, at each of the 16 leaves and in each stage of
+       the delay chain (power bench timing run on the CI of 346cf3d).
+     - The tree was built from the platform's buffer list, whose largest
+       clock buffer the tree builder picked for about nine flops a leaf.
+     - Not yet cut. Built from clkbuf_4 and clkbuf_8 instead, the tree
+       took 0.31 mW and the controller 1.18 mW on the same activity, but
+       the code-bus slack fell from 0.126 to 0.039 ns, because the root
+       became a clkbuf_8. With the delay chain at clkbuf_8 and clkbuf_4 as
+       well, setup failed at ss_n40C_1v60 and ss_100C_1v60 (-0.009 and
+       -0.151 ns). Setting the root back to clkbuf_16 after the tree was
+       built stopped the flow (EST-0104, inconsistent parasitics) with both
+       swapMaster and replace_cell (flow runs of the working tree).
 
 7. Margins of the analog rows
 =============================
