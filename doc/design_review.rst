@@ -69,14 +69,17 @@ its item stands in ``signoff/pending``.
      - Line bench loads every code on the leg's own edge. The search bench
        loads five codes on the common strobe at every corner and reads both
        legs' registers at each marker launch and capture edge (own row
-       ``search_register_errors``). The line bench's code-step half
-       (``line_steps``) runs coarse steps, carries both ways and a 15-step
-       write, each launched 0 to 4 ns after a REF edge, at every corner (own
-       rows ``code_step_misses``, ``code_step_register_errors``,
-       ``code_step_high_min`` and ``code_step_low_min``). Its planted fault,
-       a code register loading on the wrong clock edge, is caught by
-       ``code_step_low_min``. Its figures are in the datasheet's
-       characteristics table.
+       ``search_register_errors``). The code-step benches (``line_steps``
+       and ``line_carries``) run coarse steps, carries both ways and a
+       15-step write, each launched 0 to 4 ns after a REF edge, at every
+       corner (own rows ``code_step_*`` and ``carry_step_*``). The register
+       bench measures the register's setup and hold against its loading
+       edge at every corner, held to the code bus's 0.5 ns by
+       ``code_reg_setup`` and ``code_reg_hold``, and catches the planted
+       fault of a register loading on the wrong clock edge. ``make sweep``
+       launches coarse steps, carries and mid-range fine steps every 0.1 ns
+       within 0.5 ns of the loading edge and every 1 ns elsewhere
+       (doc/code_sweep.rst).
    * - DR5
      - A locked leg is 5 ns of CMOS gates, so 20 mV of ripple gives 80 to
        117 ps of jitter against the 100 ps limit.
@@ -417,16 +420,24 @@ its item stands in ``signoff/pending``.
        specification's 40 ps, and the coarse pull-down sets most of the
        leg difference.
      - serious
-     - Open. The coarse pull-down is to take four times its area at the
-       same W/L, with the fine section resized to keep Q5.
+     - Open. A split with mismatch in one device group at a time puts
+       about 70 % of the variance in the coarse pull-downs, and at four
+       times their area (W 0.84, L 0.60) their part fell to 0.32 of itself
+       (section 7 of the failure notes). The resize, with the fine section
+       resized to keep Q5, is not built.
      - Mismatch bench, 30 samples. Listed as ``mismatch_margin`` in
        ``signoff/pending``.
    * - Q10
      - At ff the noise bench stops on its own additivity check, because its
        kicks move MID by only 0.14 ps each.
      - moderate
-     - Open. The kick charges are to be sized at each corner.
-     - Listed as ``random_jitter_ff`` in ``signoff/pending``.
+     - Each kick's charge is set from its node's slope in the warm run for
+       a 2.5 ps shift, each group is kicked with both signs and half the
+       difference taken, the receivers have cycles of their own, and the
+       runs start from the loaded rail. The additivity check is unchanged.
+     - Noise bench at every corner: ``random_jitter`` read 0.699, 0.928
+       and 0.776 ps at tt, ss and ff in ``signoff sim`` runs of the working
+       tree of 2026-12-21.
    * - Q11
      - CI took 75 minutes and about 350 minutes of CPU on eight cores, which
        a two-core machine cannot finish in its 120 minutes.
