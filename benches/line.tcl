@@ -63,13 +63,15 @@ proc line_table {period_ns} {
     }
     close $handle
 
+    set lsb [expr {[lindex $fine 63] / 63.0}]
     bench::figure delay_min_ns       [leg_table::simulated $table 0 0]       %.4f
     bench::figure delay_max_ns       [leg_table::simulated $table 63 63]     %.4f
     bench::figure fine_range_steps   [expr {$range_min / $step_max}]         %.3f
     bench::figure coarse_step_max_ps [expr {$step_max * 1e3}]                %.2f
-    bench::figure fine_lsb_ps        [expr {[lindex $fine 63] / 63.0 * 1e3}] %.3f
+    bench::figure fine_lsb_ps        [expr {$lsb * 1e3}]                     %.3f
     bench::figure fine_step_min_ps   [expr {$fine_step_min * 1e3}]           %.3f
     bench::figure fine_step_max_ps   [expr {$fine_step_max * 1e3}]           %.3f
+    bench::figure fine_step_max_lsb  [expr {$fine_step_max / $lsb}]          %.3f
     bench::figure table_error_ps     [expr {$check_error * 1e3}]             %.2f
     bench::figure lock_coarse        $lock_coarse                            %d
     bench::figure lock_fine          $lock_fine                              %d
