@@ -33,11 +33,13 @@ set documents {
         intro {
             "One leg at each corner took coarse steps, carries and the fine steps at"
             "the middle carries of the fine code (15 to 16 and 31 to 32), each up and"
-            "back down at every launch. Launches came every 0.1 ns within 0.5 ns of the"
-            "register's loading edge and every 1 ns elsewhere in the period. The"
-            "controller's code bus keeps 0.5 ns from that edge, so the launches inside"
-            "the window show the margin behind it. The verdict is the one that signoff"
-            "sim printed for the row over these corners."
+            "back down at every launch. Launches were set every 0.1 ns within 0.5 ns of"
+            "the register's loading edge at one code above the lock code and every 1 ns"
+            "elsewhere in the period. The edge moves with the code, so the figures give"
+            "how many launches came within 0.5 ns of their own loading edge and the"
+            "largest gap between them. The controller's code bus keeps 0.5 ns from that"
+            "edge, so the launches inside the window show the margin behind it. The"
+            "verdict is the one that signoff sim printed for the row over these corners."
         }
     }
 }
@@ -155,7 +157,7 @@ dict for {key row} $rows {
     puts "     - [dict get $row verdict]"
 }
 puts ""
-puts "Every figure that the benches printed at the crossings:"
+puts "Every figure that the benches printed in these runs:"
 puts ""
 puts ".. list-table::"
 puts "   :header-rows: 1"
