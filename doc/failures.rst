@@ -589,6 +589,7 @@ were swept across the register's loading edge. Their figures come from
        not others.
      - Inside 0.5 ns of the loading edge, where the controller's code bus
        never changes, one such word is allowed if the read after it is
-       whole (``sweep_window_mixed``). The pulses stayed whole and no
-       shorter than 2.29 ns, and the register bench holds the window to
-       the code bus's 0.5 ns.
+       whole (``sweep_window_mixed``). In ``make sweep`` on commit e792bda
+       two or three such words came at each corner, no pulse was missing
+       and none was shorter than 2.14 ns, and the register bench holds the
+       window to the code bus's 0.5 ns.
