@@ -249,6 +249,20 @@ The conditions behind some rows are given below.
   synchronisers and are not timed.
 - Mismatch: 30 fixed seeds at tt. The figure is the mean ± 3 sigma of half
   the leg difference combined with half the detector-and-receiver offset.
+- Code register: the register alone, clocked through output-buffer stages
+  as the fine output clocks it in tracking, with the gate load of the
+  selector and fine section on its outputs. It takes 17 words, each
+  changing every bit, launched from 1 ns before to 1 ns after a loading
+  edge, 0.05 ns apart from 0.1 ns before to 0.4 ns after it. Setup is the
+  shortest lead of a word taken whole with every earlier word taken too,
+  and hold the shortest lag of a word kept out with every later word kept
+  out too. A negative setup means a word that reaches the register after
+  its clock pin rises is still taken.
+- Code steps: one leg near its corner's lock code taking coarse steps down,
+  15 single steps up and carries both ways, each launched 0 to 4 ns after a
+  REF edge, one step a period plus 1 ns. ``make sweep`` (doc/code_sweep.rst)
+  also launches coarse steps, carries and the fine steps at fine 15 to 16
+  and 31 to 32 every 0.1 ns within 0.5 ns of the loading edge.
 
 6. Integration rules
 ====================

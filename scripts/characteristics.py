@@ -12,19 +12,20 @@ CORNERS = ["tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
 
 # netlist behind each bench's figures
 SOURCES = {
-    "line":       "schematic",
-    "line_steps": "schematic",
+    "line":         "schematic",
+    "line_steps":   "schematic",
     "line_carries": "schematic",
-    "ripple":     "schematic",
-    "detector":   "extracted",
-    "model":      "model, extracted detector",
-    "loop":       "schematic, extracted detector",
-    "mismatch":   "schematic legs, extracted detector",
-    "search":     "schematic, extracted detector",
-    "noise":      "schematic, estimate",
-    "power":      "schematic, extracted detector, routed controller",
-    "logic":      "RTL",
-    "flow":       "routed controller",
+    "register":     "schematic",
+    "ripple":       "schematic",
+    "detector":     "extracted",
+    "model":        "model, extracted detector",
+    "loop":         "schematic, extracted detector",
+    "mismatch":     "schematic legs, extracted detector",
+    "search":       "schematic, extracted detector",
+    "noise":        "schematic, estimate",
+    "power":        "schematic, extracted detector, routed controller",
+    "logic":        "RTL",
+    "flow":         "routed controller",
 }
 
 
