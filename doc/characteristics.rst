@@ -1,6 +1,6 @@
 .. Written by scripts/characteristics.py (make plots). Do not edit.
 
-Every figure in the table below comes from the sign-off run of commit 346cf3d.
+Every figure in the table below comes from the sign-off run of commit 048bca1.
 
 .. list-table::
    :header-rows: 1
@@ -170,12 +170,30 @@ Every figure in the table below comes from the sign-off run of commit 346cf3d.
    * - random_jitter
      - random jitter at the midpoint, rms, estimated from .noise sensitivities
      - at most 8 ps
-     - 
-     - 
-     - 
+     - 0.699
+     - 0.928
+     - 0.776
      - noise
      - schematic, estimate
-     - not measured (stretch)
+     - met (stretch)
+   * - code_reg_setup
+     - shortest lead of a code ahead of the code register's loading edge at which it and every earlier code were taken whole, in tracking, negative where a code that reaches the register after its clock pin rises is still taken; the controller's code bus keeps 0.5 ns (transistors, register)
+     - at most 0.5 ns
+     - -0.114
+     - -0.118
+     - -0.061
+     - register
+     - schematic
+     - met
+   * - code_reg_hold
+     - shortest lag of a code after the code register's loading edge at which it and every later code were kept out, in tracking; the controller's code bus keeps 0.5 ns (transistors, register)
+     - at most 0.5 ns
+     - 0.184
+     - 0.24
+     - 0.179
+     - register
+     - schematic
+     - met
    * - logic_up_setup_slack
      - worst setup slack of the routed controller's paths from UP over its four corners with a 5% derate, failing when none is timed
      - at least 0 ns

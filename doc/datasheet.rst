@@ -213,11 +213,8 @@ behavioural model, from the schematic (kit transistors from the xschem
 netlists with estimated wire loads), from the extracted detector cell, or
 from the routed controller.
 
-The table was written from the clean-clone CI run of commit 346cf3d
-(``.ci/run``, 2026-12-21) for both configurations. The stretch row of
-random jitter has no figure there, because the noise bench stops on its own
-check at ff. The bench printed 0.678 ps rms at tt and 0.917 ps at ss in the
-same run.
+The table was written from the clean-clone CI run of commit 048bca1
+(``.ci/run``, 2026-12-21) for both configurations.
 
 .. include:: characteristics.rst
 

@@ -448,10 +448,11 @@ its item stands in ``signoff/pending``.
        ``.ci/run`` prints the CPU of every bench run, the flow and the
        whole run.
      - The CPU account that ``.ci/run`` prints. The clean-clone CI of
-       commit 346cf3d took 40 minutes and 203.2 minutes of CPU, with the
-       loop at 19.8, 18.7 and 23.7 minutes a corner and every mismatch
-       sample within 1.1 minutes, so the run is still just over 200
-       minutes. Listed as ``ci_cpu``, ``bench_cpu`` and ``faults_cpu`` in
+       commit 048bca1 took 44 minutes and 211.1 minutes of CPU, with the
+       loop at 20.7, 19.8 and 24.6 minutes a corner, every mismatch sample
+       within 1.4 minutes and the planted faults at 13.2 minutes, so the
+       run is still over 200 minutes (203.2 for the same benches in the CI
+       of 346cf3d). Listed as ``ci_cpu`` and ``bench_cpu`` in
        ``signoff/pending``.
    * - Q12
      - The README lost its table of results, and the datasheet's table came
@@ -462,7 +463,7 @@ its item stands in ``signoff/pending``.
        datasheet's table and plots come from the same complete clean-clone
        run, which both name, and its text states conditions. The history
        of runs is in the failure notes.
-     - The clean-clone CI of commit 346cf3d, whose ``make plots`` wrote the
+     - The clean-clone CI of commit 048bca1, whose ``make plots`` wrote the
        datasheet's table and plots, and the characteristics unit tests.
    * - V1
      - A band of two codes checked on every written code restarts a clean

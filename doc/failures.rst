@@ -441,6 +441,14 @@ so single CPU readings vary by 10 to 25 %.
      - The search of the model and detector benches keeps its 14
        decisions. The mismatch bench keeps its 10, whose brackets at the
        25 ps step were 0.21 to 0.38 ps over samples 2 to 17.
+   * - The clean-clone CI of commit 048bca1 spent 211.1 minutes of CPU,
+       where the CI of 346cf3d had spent 203.2, although the faults' share
+       fell from 18.1 to 13.2 minutes.
+     - Every bench printed the figures of the earlier run, but took about
+       10 % more CPU, and the flow 642 s against 519 s on the same inputs.
+       A single CI run on this machine varies that much.
+     - Not fixed. A total under 200 minutes needs about 10 % of margin
+       below it, which the benches as they stand do not leave.
 
 6. Closing the controller findings
 ==================================

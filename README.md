@@ -33,12 +33,9 @@ The table below gives every row of the specification and every own row of
 the project with its limit, its figure at each corner and the netlist
 behind it. The controller's flow rows are the worst of the kit's four slow
 and fast Liberty corners and stand in the tt column. Random jitter is a
-stretch row. The sign-off leaves it blank at every corner, because the
-noise bench stops on its own check at ff (`random_jitter_ff` in
-`signoff/pending`). In the same run the bench printed 0.678 ps rms at tt
-and 0.917 ps at ss, against 8 ps.
+stretch row.
 
-Written by `scripts/characteristics.py --markdown` from the sign-off run of commit 346cf3d.
+Written by `scripts/characteristics.py --markdown` from the sign-off run of commit 048bca1.
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | netlist | status |
 |---|---|---|---|---|---|---|
@@ -59,7 +56,9 @@ Written by `scripts/characteristics.py --markdown` from the sign-off run of comm
 | logic_setup_slack | at least 0 ns | 0.0292 |  |  | routed controller | met |
 | logic_hold_slack | at least 0 ns | 0.0949 |  |  | routed controller | met |
 | logic_violations | at most 0 | 0 |  |  | routed controller | met |
-| random_jitter | at most 8 ps |  |  |  | schematic, estimate | not measured (stretch) |
+| random_jitter | at most 8 ps | 0.699 | 0.928 | 0.776 | schematic, estimate | met (stretch) |
+| code_reg_setup | at most 0.5 ns | -0.114 | -0.118 | -0.061 | schematic | met |
+| code_reg_hold | at most 0.5 ns | 0.184 | 0.24 | 0.179 | schematic | met |
 | logic_up_setup_slack | at least 0 ns | 0.0292 |  |  | routed controller | met |
 | logic_code_bus_slack | at least 0 ns | 0.1261 |  |  | routed controller | met |
 | fine_range_carry | at least 2.3 coarse steps | 2.692 | 2.351 | 2.817 | schematic | met |
@@ -84,11 +83,11 @@ Written by `scripts/characteristics.py --markdown` from the sign-off run of comm
 | offset | within ±18 ps | -5.32 | -9.68 | -2.54 | extracted | met |
 | decision_sweep | at most 0 | 0 | 0 | 0 | extracted | met |
 
-The run is the clean-clone `.ci/run` of commit 346cf3d on 2026-12-21, on
+The run is the clean-clone `.ci/run` of commit 048bca1 on 2026-12-21, on
 eight cores. It ended `SIGNOFF PASS` on both configurations, with every
 planted fault caught. The mismatch skew over 30 samples at tt ran from
--38.87 to 36.10 ps (mean ± 3 sigma). The run took 40 minutes and 203.2
-minutes of CPU, just over the 200 minutes that a two-core machine allows it
+-38.87 to 36.10 ps (mean ± 3 sigma). The run took 44 minutes and 211.1
+minutes of CPU, over the 200 minutes that a two-core machine allows it
 (`ci_cpu` in `signoff/pending`).
 
 The datasheet's characteristics table and plots (`doc/datasheet.rst`,
