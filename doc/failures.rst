@@ -601,3 +601,12 @@ were swept across the register's loading edge. Their figures come from
        two or three such words came at each corner, no pulse was missing
        and none was shorter than 2.14 ns, and the register bench holds the
        window to the code bus's 0.5 ns.
+   * - Beside a whole sign-off run, two of the three sweep runs of ``make
+       sweep`` reached the bench's 30-minute time-out, and the sweep table
+       still ended with "No run failed".
+     - The runs shared eight cores with eleven processes. The table script
+       took a run as failed only where signoff sim printed "failed", and a
+       time-out is printed otherwise.
+     - The sweep bench allows 90 minutes, and the table lists every run
+       that printed no figures with signoff sim's reason (unit test on a
+       log with a timed-out run).

@@ -73,9 +73,9 @@ foreach configuration $configurations {
         }
     }
     foreach line $log {
-        if {[regexp {^(\S+) (\S+): (.*failed.*)$} $line -> bench corner message]} {
-            lappend failures "$configuration, $bench at $corner: $message"
-        } elseif {[regexp {^(\S+) (\S+): ([a-z_]+=\S+(, [a-z_]+=\S+)*)$} $line -> bench corner printed]} {
+        # A bench line that holds no figures says why its run gave none
+        # (a failure or a time-out).
+        if {[regexp {^(\S+) (\S+): ([a-z_]+=\S+(, [a-z_]+=\S+)*)$} $line -> bench corner printed]} {
             foreach pair [split $printed ,] {
                 lassign [split [string trim $pair] =] name value
                 if {![string is double -strict $value]} {
@@ -83,6 +83,8 @@ foreach configuration $configurations {
                 }
                 dict set figures $bench.$name $corner $value
             }
+        } elseif {[regexp {^(\S+) (\S+): (.*)$} $line -> bench corner message]} {
+            lappend failures "$configuration, $bench at $corner: $message"
         }
     }
 

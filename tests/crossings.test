@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------
+# crossings.test: result tables of the crossing and sweep runs
+# ------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set tests_dir [file dirname [file normalize [info script]]]
+set root [file normalize [file join $tests_dir ..]]
+set runs [file join $tests_dir cases crossings runs]
+set script [file join $root scripts crossings.tcl]
+
+proc document {args} {
+    global root script
+    return [exec -ignorestderr tclsh $script {*}$args 2>@1]
+}
+
+test crossings-1.1 {a figure lands in its corner's column and a row with no value says so} -body {
+    set text [document $runs tt_027C_1v80,ss_125C_1v71 sweep]
+    list [regexp {\* - sweep_high_min\n     - 2.4335\n     - no value\n     - ns\n     - missed on the schematic} $text] \
+        [regexp {\* - line_sweep.sweep_misses\n     - 0\n     - no value} $text]
+} -result {1 1}
+
+test crossings-1.2 {a run that timed out is listed as failed} -body {
+    set text [document $runs tt_027C_1v80,ss_125C_1v71 sweep]
+    list [regexp {Runs that failed:} $text] [regexp {No run failed} $text] \
+        [regexp {deskew, line_sweep at ss_125C_1v71: the command of bench line_sweep had not finished} $text]
+} -result {1 0 1}
+
+test crossings-1.3 {an unknown document fails} -body {
+    document $runs tt_027C_1v80 nodoc
+} -returnCodes error -match glob -result {*document must be one of crossings sweep*}
+
+test crossings-1.4 {a missing run log fails} -body {
+    document [file join $runs nothing] tt_027C_1v80 sweep
+} -returnCodes error -match glob -result {*is missing; run make sweep*}
+
+cleanupTests
