@@ -95,9 +95,10 @@ sections 5 and 7) come from the same run. `make plots` writes them from
 the last sign-off run and names its commit, and CI runs it after sign-off,
 so a broken generator fails CI.
 
-`signoff run --release` ended `SIGNOFF PASS` for `signoff/detector.toml`
-on commit 9513d4e. The release run of `signoff/deskew.toml` has not been
-made on a later commit.
+`signoff run --release` ended `SIGNOFF PASS` for both configurations on
+commit 048bca1, in the CI clone with its own build (2026-12-21). The
+items of `signoff/pending` are the project's own open items, which are not
+sign-off checks.
 
 ## 3. Commands
 
