@@ -245,8 +245,8 @@ proc code_steps {here period_ns group} {
 # Each kind of step, up and then back down at every launch: coarse steps,
 # carries, and the fine steps at the two middle carries of the fine code.
 # Launches come every 0.1 ns within 0.5 ns of the register's loading edge
-# and every 1 ns elsewhere, in rising order so that each step meets a
-# loading edge of its own.
+# at the first code and every 1 ns elsewhere, in rising order so that each
+# step meets a loading edge of its own.
 proc code_sweep {here period_ns} {
     set period       [expr {$period_ns * 1e-9}]
     set window       0.5e-9
