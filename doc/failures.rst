@@ -597,7 +597,7 @@ were swept across the register's loading edge. Their figures come from
        not others.
      - Inside 0.5 ns of the loading edge, where the controller's code bus
        never changes, one such word is allowed if the read after it is
-       whole (``sweep_window_mixed``). In ``make sweep`` on commit e792bda
+       whole (``sweep_window_mixed``). In ``make sweep`` on commit 2817c30
        two or three such words came at each corner, no pulse was missing
        and none was shorter than 2.14 ns, and the register bench holds the
        window to the code bus's 0.5 ns.
