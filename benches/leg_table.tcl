@@ -264,9 +264,12 @@ proc leg_table::start_lines {guess start {skip {}}} {
 }
 
 # One transient of a deck to stop with the given largest step, which
-# writes and returns the vectors.
-proc leg_table::transient {name text vectors stop step_max} {
+# writes and returns the vectors, with digits significant digits where
+# given. Time points near a source corner can lie closer together than
+# the default digits of wrdata resolve.
+proc leg_table::transient {name text vectors stop step_max {digits {}}} {
     append text "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    if {$digits ne ""} { append text "set numdgt=$digits\n" }
     append text "save [join $vectors]\n"
     append text [format "tran 5p %.6gn 0 %.6gp\n" [expr {$stop * 1e9}] [expr {$step_max * 1e12}]]
     append text "wrdata [file join [bench::env SIGNOFF_DIR] $name.txt] [join $vectors]\n"

@@ -141,15 +141,7 @@ proc steps_run {here period_ns name codes steps stop vectors guess} {
         append text [format ".ic v(%s)=%.6f\n" $node [dict get $guess $node]]
     }
 
-    # Time points near a source corner can lie closer together than the
-    # default digits of wrdata resolve, so the table is written with 15.
-    append text "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
-    append text "save [join $vectors]\n"
-    append text [format "tran 5p %.6gn 0 %.6gp\n" [expr {$stop * 1e9}] [expr {$code_step::tran_step * 1e12}]]
-    append text "wrdata [file join [bench::env SIGNOFF_DIR] $name.txt] [join $vectors]\n"
-    append text ".endc\n.end\n"
-    bench::ngspice $name $text [list $name.txt]
-    return [measure::read_table [file join [bench::env SIGNOFF_DIR] $name.txt]]
+    return [leg_table::transient $name $text $vectors $stop $code_step::tran_step 15]
 }
 
 proc code_steps {here period_ns group} {
@@ -383,19 +375,7 @@ proc code_sweep {here period_ns} {
     foreach moment $moments word [measure::held_words $bit_values $vdd] {
         if {$moment > [lindex $launch_times 0]} { lappend samples [list $moment $word] }
     }
-    set errors 0
-    set mixed 0
-    set stale_samples {}
-    foreach pair [measure::stale_words $launches $samples] {
-        lassign $pair sample launch
-        if {$launch > 0 && abs([lindex $launch_offsets $launch-1]) <= $window
-                && [expr {$sample - 1}] ni $stale_samples} {
-            incr mixed
-        } else {
-            incr errors
-        }
-        lappend stale_samples $sample
-    }
+    set words_read [measure::window_errors [measure::stale_words $launches $samples] $launch_offsets $window]
 
     set worst [expr {[dict get $pulses low_min] < [dict get $pulses high_min] ? "low" : "high"}]
     set worst_step [dict get $pulses ${worst}_launch]
@@ -407,8 +387,8 @@ proc code_sweep {here period_ns} {
     bench::figure sweep_window_launches   [llength $inside]                          %d
     bench::figure sweep_window_gap_ns     [expr {$gap * 1e9}]                        %.3f
     bench::figure sweep_misses            $misses                                    %d
-    bench::figure sweep_window_mixed      $mixed                                     %d
-    bench::figure sweep_register_errors   $errors                                    %d
+    bench::figure sweep_window_mixed      [dict get $words_read mixed]               %d
+    bench::figure sweep_register_errors   [dict get $words_read errors]              %d
     bench::figure sweep_high_min_ns       [expr {[dict get $pulses high_min] * 1e9}] %.4f
     bench::figure sweep_low_min_ns        [expr {[dict get $pulses low_min] * 1e9}]  %.4f
     bench::figure sweep_worst_offset_ns   [expr {$worst_offset * 1e9}]               %.3f

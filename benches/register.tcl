@@ -3,8 +3,7 @@
 # ------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here common.tcl]
-source [file join $here .. scripts measure.tcl]
+source [file join $here leg_table.tcl]
 
 set cells {code_reg outbuf rail}
 if {![info exists ::env(SIGNOFF_HEADER)]} {
@@ -72,19 +71,12 @@ set outputs {}
 foreach side {coarse fine} {
     for {set bit 5} {$bit >= 0} {incr bit -1} { lappend outputs v(${side}_q$bit) }
 }
-set vectors [concat v(clock) $codes $outputs]
-append text "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
-append text "save [join $vectors]\n"
-append text [format "tran 5p %.6gn 0 %.6gp\n" [expr {$stop * 1e9}] [expr {$step_max * 1e12}]]
-append text "wrdata [file join [bench::env SIGNOFF_DIR] register.txt] [join $vectors]\n"
-append text ".endc\n.end\n"
-bench::ngspice register $text {register.txt}
+set data [leg_table::transient register $text [concat v(clock) $codes $outputs] $stop $step_max 15]
 
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
 
-set data  [measure::read_table [file join [bench::env SIGNOFF_DIR] register.txt]]
 set times [measure::column $data time]
 set loads [measure::edges $times [measure::column $data v(clock)] $half rise]
 

@@ -779,6 +779,22 @@ proc measure::held_words {bit_value_lists vdd} {
     return $words
 }
 
+# Pairs of a time and a value, in rising time order. noun and value name
+# them in messages, and label names the numbers.
+proc measure::require_timed {pairs noun value label} {
+    set previous {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "measure: a $noun must be a time and a $value, not \"$pair\""
+        }
+        require_numbers $label $pair
+        if {$previous ne "" && [lindex $pair 0] <= $previous} {
+            error "measure: the ${noun}s are not in time order at [lindex $pair 0] s"
+        }
+        set previous [lindex $pair 0]
+    }
+}
+
 # Samples of a register that hold neither the word of the last launch
 # before them nor the one before it, as {sample launch} index pairs with
 # launch the last launch before the sample. launches holds {time word}
@@ -788,17 +804,7 @@ proc measure::stale_words {launches samples} {
     if {![llength $launches]} {
         error "measure: no launches to compare samples with"
     }
-    set previous {}
-    foreach launch $launches {
-        if {[llength $launch] != 2} {
-            error "measure: a launch must be a time and a word, not \"$launch\""
-        }
-        require_numbers "launch" $launch
-        if {$previous ne "" && [lindex $launch 0] <= $previous} {
-            error "measure: the launches are not in time order at [lindex $launch 0] s"
-        }
-        set previous [lindex $launch 0]
-    }
+    require_timed $launches launch word launch
     set stale {}
     set index 0
     foreach sample $samples {
@@ -817,6 +823,28 @@ proc measure::stale_words {launches samples} {
         incr index
     }
     return $stale
+}
+
+# Stale samples (the {sample launch} pairs of stale_words) split into
+# mixed words that a launch within window of its loading edge may leave
+# for one read, and errors. offsets holds each launch's time from its
+# loading edge, the word held from the start having none.
+proc measure::window_errors {stale offsets window} {
+    require_numbers "launch offsets" $offsets
+    set mixed 0
+    set errors 0
+    set earlier {}
+    foreach pair $stale {
+        lassign $pair sample launch
+        if {$launch > 0 && $launch <= [llength $offsets] && abs([lindex $offsets $launch-1]) <= $window
+                && $sample - 1 ni $earlier} {
+            incr mixed
+        } else {
+            incr errors
+        }
+        lappend earlier $sample
+    }
+    return [dict create mixed $mixed errors $errors]
 }
 
 # Outcome of each word launched at a register: taken at the loading edge
@@ -980,17 +1008,7 @@ proc measure::step_pulses {rises falls steps} {
     if {![llength $steps]} {
         error "measure: no code steps to take pulses after"
     }
-    set previous {}
-    foreach step $steps {
-        if {[llength $step] != 2} {
-            error "measure: a step must be a time and a launch, not \"$step\""
-        }
-        require_numbers "step time and launch" $step
-        if {$previous ne "" && [lindex $step 0] <= $previous} {
-            error "measure: the steps are not in time order at [lindex $step 0] s"
-        }
-        set previous [lindex $step 0]
-    }
+    require_timed $steps step launch "step time and launch"
     set from [lindex $steps 0 0]
     set marks {}
     foreach edge $rises { if {$edge >= $from} { lappend marks [list $edge high] } }

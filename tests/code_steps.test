@@ -234,4 +234,16 @@ test code_steps-3.9 {no launches fail} -body {
     measure::stale_words {} [list {1e-9 7}]
 } -returnCodes error -result {measure: no launches to compare samples with}
 
+test code_steps-3.10 {stale words after launches inside the window are mixed once each, and a second read in a row is an error} -body {
+    measure::window_errors {{3 2} {4 2} {7 3}} [ns {0.8 0.2 -0.3}] 0.5e-9
+} -result {mixed 2 errors 1}
+
+test code_steps-3.11 {a stale word after a launch outside the window or the start is an error} -body {
+    measure::window_errors {{2 1} {5 0}} [ns {0.8 0.2}] 0.5e-9
+} -result {mixed 0 errors 2}
+
+test code_steps-3.12 {window errors fail on a garbled offset} -body {
+    measure::window_errors {{2 1}} {x} 0.5e-9
+} -returnCodes error -result {measure: launch offsets holds "x", which is not a number}
+
 cleanupTests
