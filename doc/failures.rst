@@ -610,3 +610,11 @@ were swept across the register's loading edge. Their figures come from
      - The sweep bench allows 90 minutes, and the table lists every run
        that printed no figures with signoff sim's reason (unit test on a
        log with a timed-out run).
+   * - A clean-clone CI started on commit 824680e would have failed at
+       ``make plots`` after the whole sign-off.
+     - The datasheet table script names the netlist of each row from a
+       list of benches, and that list had no register bench, so the two
+       new register rows stopped it.
+     - The list names the register bench, and the table was written from
+       the CI of 048bca1. That CI was stopped in its first minutes and
+       started again on the fixed commit.
