@@ -4,11 +4,21 @@
 
 namespace eval lock_codes {
     # coarse and fine of the model from reset (model.lock_coarse and
-    # model.lock_fine) in the clean-clone CI run of commit fd7819f
+    # model.lock_fine), signoff sim of the model bench at each corner,
+    # working tree of 2026-12-22 with the resized coarse and fine stages
     variable table {
-        tt_027C_1v80 {27 11}
-        ss_125C_1v71 {17 23}
-        ff_n40C_1v89 {37 16}
+        tt_027C_1v80 {19 38}
+        ss_125C_1v71 {12 47}
+        ff_n40C_1v89 {26 48}
+    }
+
+    # The transistors settle on another dither pair than the model, this
+    # many codes away from it (loop bench at each corner, working tree of
+    # 2026-12-22).
+    variable transistor_offsets {
+        tt_027C_1v80 -3
+        ss_125C_1v71 -4
+        ff_n40C_1v89 -2
     }
 }
 
@@ -18,4 +28,12 @@ proc lock_codes::at {corner} {
         error "no lock code for corner $corner"
     }
     return [dict get $table $corner]
+}
+
+proc lock_codes::transistor_offset {corner} {
+    variable transistor_offsets
+    if {![dict exists $transistor_offsets $corner]} {
+        error "no transistor offset for corner $corner"
+    }
+    return [dict get $transistor_offsets $corner]
 }

@@ -7,6 +7,7 @@ source [file join $here common.tcl]
 source [file join $here leg_table.tcl]
 source [file join $here loop_deck.tcl]
 source [file join $here model_lib.tcl]
+source [file join $here lock_codes.tcl]
 source [file join $here .. scripts measure.tcl]
 
 set period_ns     5.0
@@ -30,27 +31,17 @@ if {[info exists ::env(LOOP_UPDATES_AFTER)]} {
     }
 }
 
-# The transistors settle on another dither pair than the model, by
-# these codes, at each corner. The preset is moved by the same amount so
-# that the initial error is exactly error_codes. The model tracks from
-# its first calibration point, so the preset's coarse code is the one of
-# that point, and the transistors settled 3, 5 and 2 codes under the
-# model (loop bench at each corner, working tree of 2026-12-21).
-set preset_correction {
-    tt_027C_1v80  -3
-    ss_125C_1v71  -5
-    ff_n40C_1v89  -2
-}
+# The preset is moved by the transistors' offset from the model's dither
+# pair, so that the initial error is exactly error_codes. The model tracks
+# from its first calibration point, so the preset's coarse code is the one
+# of that point.
 
 # ------------------------------------------------------------------
 # Blocks and model
 # ------------------------------------------------------------------
 
 set corner [bench::env SIGNOFF_CORNER]
-if {![dict exists $preset_correction $corner]} {
-    error "loop: no preset correction for corner $corner"
-}
-set correction [dict get $preset_correction $corner]
+set correction [lock_codes::transistor_offset $corner]
 
 set blocks [model::measure_blocks]
 set table [dict get $blocks table]

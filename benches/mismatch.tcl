@@ -72,18 +72,17 @@ proc lock_state {leg code vdd} {
 
     # Plates hang on nodes at 0 (in and node 2) or at vdd (nodes 1 and 3).
     # A closed switch to a high node charges its plate to about vdd less
-    # a threshold. Switch i of a group of 16 takes fine bit 2 + log2(i),
-    # and switch 0 bit 1 (node 1) or bit 0 (node 3).
+    # a threshold. Switch i of a group of 15 takes fine bit 2 + log2(i + 1),
+    # and node 2 has bits 1 and 0 on two more plates.
     set fine_bits [lreverse [lrange $code 6 end]]
-    for {set i 0} {$i < 16} {incr i} {
-        set bit [expr {$i ? int(log($i) / log(2) + 1e-9) + 2 : 1}]
+    for {set i 0} {$i < 15} {incr i} {
+        set on [lindex $fine_bits [expr {int(log($i + 1) / log(2) + 1e-9) + 2}]]
         foreach plate {plate_1 plate_3} {
-            set on [lindex $fine_bits [expr {$plate eq "plate_3" && $i == 0 ? 0 : $bit}]]
             lappend levels $leg.xfine.$plate\[$i\] [expr {$on * 0.75 * $vdd}]
         }
-        lappend levels $leg.xfine.plate_2\[$i\] 0
-        if {$i < 15} { lappend levels $leg.xfine.plate_in\[$i\] 0 }
+        lappend levels $leg.xfine.plate_in\[$i\] 0
     }
+    for {set i 0} {$i < 17} {incr i} { lappend levels $leg.xfine.plate_2\[$i\] 0 }
 
     # register
     lappend levels $leg.xreg.clock 0 $leg.xreg.clock_b $vdd $leg.xreg.clock_raw 0 \

@@ -37,24 +37,25 @@ namespace eval noise {
 
     # Loaded levels (V) of the leg rail's nodes at the lock code, near
     # which the warm and kick runs start, so that their edges come where
-    # the kicks are timed. Rail means of the noise bench's kick runs,
-    # extrapolated over the last three cycles (working tree of
-    # 2026-12-21). A warm run 4 cycles long does not find them at
+    # the kicks are timed. Settled rail levels of the ripple bench's
+    # warm runs at the lock code (signoff sim, working tree of
+    # 2026-12-22). A warm run 4 cycles long does not find them at
     # ss_125C_1v71, where the rail's time constant is about 6 cycles.
     variable loaded_rails {
-        tt_027C_1v80  {xleg.vddl 1.7716 leg_vss 0.0035}
-        ss_125C_1v71  {xleg.vddl 1.6728 leg_vss 0.0057}
-        ff_n40C_1v89  {xleg.vddl 1.8672 leg_vss 0.0023}
+        tt_027C_1v80  {xleg.vddl 1.7655 leg_vss 0.0045}
+        ss_125C_1v71  {xleg.vddl 1.6649 leg_vss 0.0066}
+        ff_n40C_1v89  {xleg.vddl 1.8617 leg_vss 0.0029}
     }
 
     # The first edge, which loads the register while the line fills,
     # draws less and lifts the rail by this much (V) in the next cycle,
-    # so VDDL starts as much below its loaded level. Warm runs from the
-    # loaded level, same working tree.
+    # so VDDL starts as much below its loaded level. Scaled from the
+    # warm runs of 2026-12-21 by the ripple bench's line-fill offsets, and
+    # the warm runs of 2026-12-22 land within 1 mV of the loaded level.
     variable rail_lifts {
-        tt_027C_1v80  1.9e-3
-        ss_125C_1v71  2.4e-3
-        ff_n40C_1v89  0.9e-3
+        tt_027C_1v80  3.7e-3
+        ss_125C_1v71  4.4e-3
+        ff_n40C_1v89  2.1e-3
     }
 
     # The drawn detector's extracted netlist is flat, with a node such as

@@ -44,7 +44,13 @@ if {$corner ne $corner_name} {
 }
 set dir [bench::env SIGNOFF_DIR]
 set vdd [bench::vdd]
+# The loop starts at the transistors' own dither pair, so that its
+# current settles within the run.
 lassign [lock_codes::at $corner] coarse fine
+set fine [expr {$fine + [lock_codes::transistor_offset $corner]}]
+if {$fine < 0 || $fine > 63} {
+    fail "the transistors' lock code $coarse/$fine lies outside the fine range"
+}
 
 # routed controller, checked ahead of the long transistor run
 set netlist     [file join $flow_results 6_final_extracted.v]
@@ -140,9 +146,7 @@ foreach from [lrange $boundaries 0 end-1] to [lrange $boundaries 1 end] {
 # (one dither cycle), stepped by one period. The current has settled
 # once two successive windows agree within the tolerance, and the figure
 # is the mean of the periods from that pair to the end of the run.
-# Before that the rails settle from their preset level, and the
-# transistors walk from the model's lock code to their own dither pair,
-# two codes below at tt, with fewer code lines toggling. A source's
+# Before that the rails settle from their preset level. A source's
 # branch current is negative while it delivers power.
 set ip_current [lmap value [measure::column $data v(vip#branch)] {expr {-$value}}]
 set driver_current [lmap value [measure::column $data v(vdd#branch)] {expr {-$value}}]

@@ -24,12 +24,12 @@ set rail_tolerance   2e-3
 
 # Loaded rail at the lock code: the levels (V) of the rail nodes, the
 # start offset of VDDL (V) and the rail time constant (s), from the warm
-# runs of signoff sim at each corner (working tree of 2026-12-21). A
+# runs of signoff sim at each corner (working tree of 2026-12-22). A
 # corner without an entry, or a run with --warm, measures them first.
 set rail_table {
-    tt_027C_1v80 {levels {xleg.vddl 1.771666 leg_vss 0.003584} offset 0.00250 time 23.14e-9}
-    ss_125C_1v71 {levels {xleg.vddl 1.672868 leg_vss 0.005848} offset 0.00386 time 30.81e-9}
-    ff_n40C_1v89 {levels {xleg.vddl 1.867143 leg_vss 0.002314} offset 0.00125 time 17.74e-9}
+    tt_027C_1v80 {levels {xleg.vddl 1.765476 leg_vss 0.004520} offset 0.00502 time 22.86e-9}
+    ss_125C_1v71 {levels {xleg.vddl 1.664855 leg_vss 0.006605} offset 0.00710 time 31.04e-9}
+    ff_n40C_1v89 {levels {xleg.vddl 1.861718 leg_vss 0.002859} offset 0.00294 time 17.79e-9}
 }
 
 # A control run with a clean IP supply shows how far the rail still

@@ -28,13 +28,13 @@ set codes_above    2
 # that band.
 set offset_band    18e-12
 
-# Last code reading 1 in the standalone runs of this bench at each corner
-# (tclsh benches/search.tcl --corner NAME, nominal passives). The scan
-# runs from codes_below under it to codes_above over it.
+# Last code reading 1 in signoff sim runs of this bench at each corner
+# (working tree of 2026-12-22). The scan runs from codes_below under it
+# to codes_above over it.
 set crossing_estimate {
-    tt_027C_1v80  26
-    ss_125C_1v71  16
-    ff_n40C_1v89  36
+    tt_027C_1v80  19
+    ss_125C_1v71  12
+    ff_n40C_1v89  27
 }
 
 # ------------------------------------------------------------------

@@ -17,10 +17,15 @@ at 2T, so each leg is one period and the block's pin (MID) follows the
 reference pin (REF). Both legs always take the same code. The loop cannot
 observe a difference between the legs, so every skew figure is untrimmed.
 
-Each leg contains an input multiplexer, 64 coarse stages of about 136 ps at
-tt (line bench, ``.ci/run`` of commit 670c9a6), a balanced 64-way tap multiplexer in reflected Gray order, a fine
-section of 63 switched unit loads spanning more than two coarse steps, an
-output buffer and its own RC rail filter. A code register in each leg loads
+Each leg contains an input multiplexer, 64 coarse stages of about 178 ps at
+tt (largest step, line bench, ``signoff sim`` of the working tree of
+2026-12-22), a balanced 64-way tap multiplexer in reflected Gray order, a
+fine section spanning more than two coarse steps, an output buffer and its
+own RC rail filter. The fine section has 60 switched unit loads spread over
+its four nodes for bits 5 to 2, and two smaller loads on the node that rises
+with REF for bits 1 and 0. The transistors that carry the REF rise through
+the coarse stages, the multiplexer's leaves and the fine section are sized
+for matching, because the loop cannot see a difference between the legs. A code register in each leg loads
 the coarse and fine codes together on the leg's own output edge, or on a
 common strobe during the search.
 
@@ -255,6 +260,9 @@ The conditions behind some rows are given below.
   and hold the shortest lag of a word kept out with every later word kept
   out too. A negative setup means a word that reaches the register after
   its clock pin rises is still taken.
+- Fine steps: each of the 63 steps of one leg predicted from the bit
+  weights of the line bench's code table at coarse code 20 (fine codes 0,
+  1, 3, 7, 15, 31 and 63), over the mean step.
 - Code steps: one leg near its corner's lock code taking coarse steps down,
   15 single steps up and carries both ways, each launched 0 to 4 ns after a
   REF edge, one step a period plus 1 ns. ``make sweep`` (doc/code_sweep.rst)

@@ -16,7 +16,8 @@ simulated by the readers and are checked here by the shortest run that shows
 them. The first landing was then read against its own runs (R1 to R10), and
 the changed plan once more (P1 to P5). AS is what that reading also saw.
 The landed design was then read as a designer would (Q1 to Q12), and the
-changed plan once more (V1 to V4). Each row gives the failing case, its severity, the fix in the design and
+changed plan once more (V1 to V4). A later landing was read again with its
+waveforms (W1 to W12), and the changed plan once more (X1 to X5). Each row gives the failing case, its severity, the fix in the design and
 the test or run that covers it. A run named as later work is not built yet and
 its item stands in ``signoff/pending``.
 
@@ -371,9 +372,11 @@ its item stands in ``signoff/pending``.
        fine 63, tracking starts there with CARRY unmeasured, and the first
        carry moves the midpoint 7 LSB.
      - moderate
-     - The fine range stays at least 2.3 coarse steps at every corner (2.69
-       at tt today), and the resize of Q9 must keep it. The fine acquisition
-       carries once where its range holds no 0 (V3).
+     - The fine range stays at least 2.3 coarse steps at every corner. With
+       the resize of Q9 the unit capacitors are L 0.62, and the range is
+       2.90, 2.49 and 3.02 steps at tt, ss and ff (line bench, working tree
+       of 2026-12-22). The fine acquisition carries once where its range
+       holds no 0 (V3).
      - Own row ``fine_range_carry`` at every corner, and the logic bench
        case ``narrow_range_carry`` (ranges of 2.0 and 1.9 steps with one
        step of 1.8 LSB, eight lock positions), which prints the midpoint
@@ -420,13 +423,12 @@ its item stands in ``signoff/pending``.
        specification's 40 ps, and the coarse pull-down sets most of the
        leg difference.
      - serious
-     - Open. A split with mismatch in one device group at a time puts
-       about 70 % of the variance in the coarse pull-downs, and at four
-       times their area (W 0.84, L 0.60) their part fell to 0.32 of itself
-       (section 7 of the failure notes). The resize, with the fine section
-       resized to keep Q5, is not built.
-     - Mismatch bench, 30 samples. Listed as ``mismatch_margin`` in
-       ``signoff/pending``.
+     - Built with W12. The coarse pull-down is W 0.84, L 0.60, the fine
+       section's rising-edge devices are at twice W and L, the leaf
+       pull-downs of the tap multiplexer are twice as wide, and the fine
+       section is resized to keep Q5 (sections 7 and 8 of the failure
+       notes).
+     - Mismatch bench, 30 samples (``mismatch_skew``).
    * - Q10
      - At ff the noise bench stops on its own additivity check, because its
        kicks move MID by only 0.14 ps each.
@@ -503,3 +505,143 @@ its item stands in ``signoff/pending``.
        written three codes down and FINE 0), which restarts the search. The
        loop bench prints the return clock's high time at the detector
        (``loop.ret_high_min_ns``).
+   * - W1
+     - Four or more wrong 0 decisions in the search while the round trip
+       is near 1T confirm the crossing there, and LOCK rises with MID half
+       a period from REF.
+     - serious
+     - Not built. Before LOCK first rises after a search, the marker is
+       read again at the acquired code and must read past 2T, or the
+       search restarts.
+     - Logic bench cases with bursts of 4, 8 and 16 wrong decisions at
+       every search offset and latency, not built. Listed as
+       ``search_burst`` in ``signoff/pending``.
+   * - W2
+     - Codes held for 1,000 updates while the round trip moves by ±1.5 ns
+       pass the release guard, and tracking walks to the alias crossing
+       with LOCK rising 5 ns off.
+     - serious, rare trigger
+     - Not built. A walk from the anchor past the release guard's bound
+       with LOCK low restarts the search (X1).
+     - Logic bench standby cases at ±0.5, ±1.0 and ±1.5 ns, not built.
+       Listed as ``standby_walk`` in ``signoff/pending``.
+   * - W3
+     - A decision stuck for 20 updates walks the code 16 LSB with LOCK
+       high.
+     - moderate
+     - Not built. LOL after 8 + 2L equal decisions, counted from the first
+       sign change after a carry (X3).
+     - Logic bench stuck-decision cases, not built. Listed as
+       ``lol_walk`` in ``signoff/pending``.
+   * - W4
+     - With a fine range under about 2 coarse steps CARRY stays at its
+       nominal 25, and the first tracking carry moves the round trip by
+       123 to 209 ps with LOCK high.
+     - moderate
+     - Not built in the controller. The fine range is at least 2.4 of the
+       largest coarse step at every corner with the resized stages
+       (``fine_range_carry``).
+     - Logic bench drift across carries at ranges 1.2, 1.6 and 2.3, not
+       built. Listed as ``carry_unmeasured`` in ``signoff/pending``.
+   * - W5
+     - A write of 64 to 255 to COARSE or FINE keeps its low six bits, and
+       a CARRY write outside 16 to 53 is dropped.
+     - minor
+     - Not built. COARSE and FINE saturate at 63 and CARRY at 16 and 53.
+     - Logic bench writes of 63, 64, 100 and 255, not built. Listed as
+       ``register_saturation`` in ``signoff/pending``.
+   * - W6
+     - Tap k meets leaf k ^ (k >> 1), so tap wires differ by up to 31 leaf
+       pitches while every tap is simulated with 2 fF.
+     - serious
+     - Not built. Leaves in line order with the tree's inputs swapped where
+       the reflected code needs it, and tap wires estimated from that
+       floorplan.
+     - Line bench over all 63 coarse steps, not built. Listed as
+       ``tap_wires`` in ``signoff/pending``.
+   * - W7
+     - The noise budget integrates from 1 MHz, but half of each leg's noise
+       below the loop bandwidth stays at MID.
+     - moderate, stretch row
+     - Not built. Each leg counts at half amplitude from the reciprocal of
+       a 1 ms observation time up to the loop bandwidth.
+     - Noise bench at every corner, not built. Listed as
+       ``noise_low_band`` in ``signoff/pending``.
+   * - W8
+     - The kit's hd cells are simulated without junction areas, about 8 %
+       fast on a buf_2 into 5 fF.
+     - moderate
+     - Not built. The kit's extracted cells, then the lags and the
+       constraints measured again.
+     - Search bench lags and the flow's slack rows, not built. Listed as
+       ``cell_junctions`` in ``signoff/pending``.
+   * - W9
+     - MID was high for 2.697 ns against REF's 2.504 at code 32/32 at tt,
+       about 6 ps a stage.
+     - minor
+     - The first inverter's pull-up is 2.20 um wide, so the resized
+       pull-down and the pull-up keep equal edges. The datasheet does not
+       yet state the MID duty cycle at each corner's lock code.
+     - Loop bench rows ``mid_high_min`` and ``mid_low_min`` at every
+       corner. Listed as ``mid_duty`` in ``signoff/pending``.
+   * - W10
+     - A stepped run shows each step from ...01 to ...10 at 1.7 to 2.2 LSB,
+       which the line bench's bit weights do not show.
+     - serious for the dither margin
+     - Bits 1 and 0 have capacitors of their own on node[2], and the
+       line bench prints the largest and smallest step from its bit
+       weights. The stepped run of all 63 steps in the line bench is not
+       built.
+     - Own rows ``fine_step_max`` and ``fine_step_min`` at every corner.
+       Listed as ``fine_steps_stepped`` in ``signoff/pending``.
+   * - W11
+     - The decision holds only about 1 ns either side of the CLK_CTL edge
+       that captures it, and the flow meets that with hand-built clock
+       skew.
+     - moderate
+     - Not built. The decision is taken once per update and held for a
+       whole CLK_CTL period.
+     - Flow slack rows at every Liberty corner, not built. Listed as
+       ``decision_hold`` in ``signoff/pending``.
+   * - W12
+     - On 60 seeds other than the CI's, the mismatch skew ran from -45.7
+       to 40.9 ps (mean ± 3 sigma).
+     - serious
+     - The devices that carry the REF rise are resized for matching: the
+       coarse pull-down (W 0.84, L 0.60), the fine section's rising-edge
+       devices at twice W and L, and the leaf pull-downs of the tap
+       multiplexer at twice the width (section 8 of the failure notes).
+     - Mismatch bench, 30 samples (``mismatch_skew``). The other seeds
+       have not been run again here.
+   * - X1
+     - The marker reads 0 at 3T as at 2T, so a walk to 3T passes a
+       one-sided check.
+     - serious, rare trigger
+     - Not built. The marker must read 0 at the acquired code and 1 four
+       coarse codes lower.
+     - W2's cases at both signs and an upward walk after LOL, not built.
+       Listed with ``standby_walk``.
+   * - X2
+     - At 0.8 of the schematic's speed the fine range over the largest
+       step falls under 2.3.
+     - serious
+     - Not built. The fine section is sized with the drawn line.
+     - Line bench on the extracted line, not built. Listed with
+       ``coarse_line`` in ``signoff/pending``.
+   * - X3
+     - Steps that the drawn rows allow move MID by up to 53 ps at a carry
+       and trip an 8-update LOL.
+     - moderate
+     - Not built (W3).
+     - Listed with ``lol_walk``.
+   * - X4
+     - The new rows add 22 to 27 minutes of CPU to CI on an eight-core
+       machine.
+     - moderate
+     - Each new bench gets a CPU budget in the CPU account.
+     - ``ci_cpu`` in ``signoff/pending``.
+   * - X5
+     - Lock time at 150 MHz at ff leaves no room for the marker check.
+     - moderate
+     - Not built (reference range).
+     - Listed as ``reference_range`` in ``signoff/pending``.

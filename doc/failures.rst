@@ -618,3 +618,92 @@ were swept across the register's loading edge. Their figures come from
      - The list names the register bench, and the table was written from
        the CI of 048bca1. That CI was stopped in its first minutes and
        started again on the fixed commit.
+
+8. Resizing the coarse stage and the fine section
+=================================================
+
+The failures below were met while the devices that carry the REF rise were
+resized for matching. Their figures come from ``signoff sim`` runs of one
+bench at one corner and from throwaway ngspice runs of the working tree on
+2026-12-22. A stepped run here is one leg taking all 64 fine codes at one
+coarse code, two periods a code, with the step read from the second edge
+after each code change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On 60 seeds other than the CI's, the mismatch skew ran from -45.7
+       to 40.9 ps (mean ± 3 sigma) against the specification's 40 ps.
+     - Half the leg difference carried 14.3 ps of sigma, most of it in the
+       coarse pull-down (W 0.42, L 0.30) that carries the REF rise through
+       every stage.
+     - The pull-down is W 0.84, L 0.60. The coarse step grew from 136.5 to
+       159.8 ps at tt (line bench), and the fine range fell to 2.32, 2.07
+       and 2.29 coarse steps at tt, ss and ff, under the 2.3 of
+       ``fine_range_carry`` at ss and ff, so the fine section was resized
+       as in the rows below.
+   * - With bit 1 on node[1] and node[2] and bit 0 on node[3], the bit
+       weights gave a largest fine step of 1.97, 1.73 and 2.38 LSB at tt,
+       ss and ff.
+     - A unit on a node that falls with REF (node[1], node[3]) adds little
+       until several are on, most of all at ff: one unit on node[1] added
+       0.77 ps there and three added 7.25 ps. Bit 0 alone on node[3] added
+       1.32 ps at ff against 4.49 at tt.
+     - Three attempts were recorded. Bits 1 and 0 as two units and one unit
+       on node[1] gave 1.69, 1.94 and 3.50 LSB. Bits 1 and 0 on capacitors
+       of their own on node[2], which rises with REF, gave 1.26, 1.18 and
+       1.57 LSB at L 0.80 and 0.36, and 1.17, 1.11 and 1.22 LSB at L 1.15
+       and 0.29.
+   * - With bits 1 and 0 at L 1.15 and 0.29, the transistor relock at tt
+       entered its dither band one update before the model's (10 cycles
+       against 14, ``relock_error_pct`` 40).
+     - The bit weights are taken at codes 0 to 3. A stepped run at coarse
+       21 at tt showed bit 0 at 9.5 to 10 ps in mid-range against 8.9 ps
+       at code 0, so every fourth step (...011 to ...100) was -0.5 to
+       3.4 ps. The step above the dither pair was 0.8 ps, inside the
+       band's 1 ps tolerance.
+     - Bits 1 and 0 at L 0.70 and 0.15. The stepped run at tt then gave
+       steps of 7.5 to 12.2 ps against an LSB of 8.2 ps, the largest at
+       the carry from 31 to 32.
+   * - With the pull-down resized, the mismatch skew at tt ran from -35.8
+       to 31.0 ps over the CI's 30 seeds, short of the ±32 ps aimed at.
+     - The lock code moved to fine 49, where the fine section's
+       minimum-length inverters drive their heaviest loads. A split over
+       14 seeds, with mismatch switched off in every device outside one
+       group, gave sigmas of 5.7 ps for the fine inverters, 5.0 for the
+       coarse stage's second pull-up, 4.8 for the tap multiplexer, 2.8
+       for the coarse pull-down and 2.1 for the fine units.
+     - The fine section's rising-edge devices (MN0, MP1, MN2, MPO) are at
+       twice their W and L. The second pull-up at W 2.60, L 0.30 made the
+       coarse step 218 ps at tt and 289 ps at ss, with a fine range of
+       2.07 steps at ss, so it stayed at W 1.30, L 0.15.
+   * - With the pull-down resized, MID was high for 2.94 ns and low for
+       2.03 ns at tt, 29 ps above the own row's 2 ns.
+     - The pull-down at L 0.60 pulled the half node down faster than the
+       pull-up (W 1.65, L 0.30) pulled it up, so each stage passed the
+       rise about 20 ps ahead of the fall.
+     - The first inverter's pull-up is W 2.20. A stepped run at tt then
+       gave the leg output high for 2.50 to 2.55 ns.
+   * - With the fine inverters resized, the mismatch skew at tt still ran
+       from -32.27 to 26.40 ps.
+     - A second split (7 seeds) put the largest part in the leaf pull-downs
+       of the tap multiplexer (W 0.64 in a stack of two), 5.1 ps, with the
+       second pull-up at 4.2 ps.
+     - The leaf pull-downs are W 1.28, and the bit-0 select inverter is
+       half as wide again for the added gates.
+   * - With the leaves resized, the carries at ff_n40C_1v89 gave a
+       shortest high time of 1.993 ns at the leg output, under the own
+       row's 2 ns (``line_carries``).
+     - The carry from 26/63 to 27/0 shortens the leg by the fine range
+       less one step, 287 ps at ff, and the leg output was high for only
+       2.31 to 2.38 ns there: the rising-edge devices at L 0.30 and 0.60
+       are slower at ff and faster at ss than their short partners, so the
+       high time ran from 2.31 ns at ff to 2.81 ns at ss.
+     - The fine section's output pull-down, which carries only the fall, is
+       W 0.80. The carries then read 2.024 ns high at ff and 2.021 ns low
+       at ss, both above 2 ns by little. A duty cycle that holds across
+       corners needs the rising and falling devices of equal length.

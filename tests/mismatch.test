@@ -78,11 +78,11 @@ test mismatch-3.1 {the register is hinted at the code, bit 11 first} -body {
 test mismatch-3.2 {closed plates on the high nodes sit a threshold below vdd} -body {
     set text [lock_state xret [leg_table::bits 27 11] 1.8]
     set found {}
-    foreach plate {plate_1\\[0\\] plate_1\\[1\\] plate_1\\[2\\] plate_3\\[0\\] plate_3\\[8\\] plate_2\\[3\\]} {
+    foreach plate {plate_1\\[0\\] plate_1\\[1\\] plate_1\\[2\\] plate_3\\[1\\] plate_3\\[8\\] plate_2\\[1\\]} {
         regexp -line "^\\.nodeset v\\(xret\\.xfine\\.$plate\\)=(\\S+)$" $text -> volts
         lappend found $volts
     }
     set found
-} -result {1.35 0 1.35 1.35 0 0}
+} -result {0 1.35 1.35 1.35 0 0}
 
 cleanupTests

@@ -278,7 +278,7 @@ test noise-2.20 {a flat or garbled slope fails} -body {
 
 test noise-2.21 {the loaded rail of a corner, node by node} -body {
     noise::loaded_rail ss_125C_1v71 {xleg.vddl leg_vss}
-} -result {xleg.vddl 1.6728 leg_vss 0.0057}
+} -result {xleg.vddl 1.6649 leg_vss 0.0066}
 
 test noise-2.22 {a corner without a loaded rail fails} -body {
     noise::loaded_rail fs_027C_1v80 {xleg.vddl leg_vss}

@@ -14,18 +14,18 @@ C {opin.sym} -400 -120 0 0 {name=p3 lab=y}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=VSS}
 T {select complements} -1600 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1600 200 0 0 {name=MPS[0] L=0.15 W=5.04 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 200 0 0 {name=MPS[0] L=0.15 W=7.56 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1580 170 0 1 {name=l153 lab=VDD}
 C {lab_pin.sym} -1620 200 0 0 {name=l154 lab=sel[0]}
 C {lab_pin.sym} -1580 230 0 1 {name=l155 lab=sel_b[0]}
 C {lab_pin.sym} -1580 200 0 1 {name=l156 lab=VDD}
-T {drives 64 enable gates, about 53 fF at tt} -1530 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1600 400 0 0 {name=MNS[0] L=0.15 W=2.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives 64 enable gates, about 80 fF at tt} -1530 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 400 0 0 {name=MNS[0] L=0.15 W=3.78 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1580 370 0 1 {name=l157 lab=sel_b[0]}
 C {lab_pin.sym} -1620 400 0 0 {name=l158 lab=sel[0]}
 C {lab_pin.sym} -1580 430 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} -1580 400 0 1 {name=l160 lab=VSS}
-T {drives 64 enable gates, about 53 fF at tt} -1530 420 0 0 0.2 0.2 {}
+T {drives 64 enable gates, about 80 fF at tt} -1530 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 200 0 0 {name=MPS[1] L=0.15 W=3.36 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1180 170 0 1 {name=l161 lab=VDD}
 C {lab_pin.sym} -1220 200 0 0 {name=l162 lab=sel[1]}
@@ -76,18 +76,18 @@ C {lab_pin.sym} 380 200 0 0 {name=l14 lab=sel[0]}
 C {lab_pin.sym} 420 230 0 1 {name=l15 lab=level0[31:0]}
 C {lab_pin.sym} 420 200 0 1 {name=l16 lab=VDD}
 T {leaf per tap, isolates the tap from the pass gates} 470 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNEA[31:0] L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNEA[31:0] L=0.15 W=1.28 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l17 lab=level0[31:0]}
 C {lab_pin.sym} 380 400 0 0 {name=l18 lab=sel_b[0]}
 C {lab_pin.sym} 420 430 0 1 {name=l19 lab=pull_down_a[31:0]}
 C {lab_pin.sym} 420 400 0 1 {name=l20 lab=VSS}
-T {leaf per tap, isolates the tap from the pass gates} 470 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNDA[31:0] L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {leaf per tap, carries the tap rise, so twice the minimum-stack width for matching} 470 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNDA[31:0] L=0.15 W=1.28 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l21 lab=pull_down_a[31:0]}
 C {lab_pin.sym} 380 600 0 0 {name=l22 lab=tap[43],tap[40],tap[44],tap[47],tap[36],tap[39],tap[35],tap[32],tap[52],tap[55],tap[51],tap[48],tap[59],tap[56],tap[60],tap[63],tap[20],tap[23],tap[19],tap[16],tap[27],tap[24],tap[28],tap[31],tap[11],tap[8],tap[12],tap[15],tap[4],tap[7],tap[3],tap[0]}
 C {lab_pin.sym} 420 630 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 600 0 1 {name=l24 lab=VSS}
-T {leaf per tap, isolates the tap from the pass gates} 470 620 0 0 0.2 0.2 {}
+T {leaf per tap, carries the tap rise, so twice the minimum-stack width for matching} 470 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 850 0 0 0 {name=MPDB[31:0] L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -30 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 830 0 0 0 {name=l26 lab=tap[42],tap[41],tap[45],tap[46],tap[37],tap[38],tap[34],tap[33],tap[53],tap[54],tap[50],tap[49],tap[58],tap[57],tap[61],tap[62],tap[21],tap[22],tap[18],tap[17],tap[26],tap[25],tap[29],tap[30],tap[10],tap[9],tap[13],tap[14],tap[5],tap[6],tap[2],tap[1]}
@@ -100,18 +100,18 @@ C {lab_pin.sym} 830 200 0 0 {name=l30 lab=sel_b[0]}
 C {lab_pin.sym} 870 230 0 1 {name=l31 lab=level0[31:0]}
 C {lab_pin.sym} 870 200 0 1 {name=l32 lab=VDD}
 T {leaf per tap, isolates the tap from the pass gates} 920 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 850 400 0 0 {name=MNEB[31:0] L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 850 400 0 0 {name=MNEB[31:0] L=0.15 W=1.28 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 370 0 1 {name=l33 lab=level0[31:0]}
 C {lab_pin.sym} 830 400 0 0 {name=l34 lab=sel[0]}
 C {lab_pin.sym} 870 430 0 1 {name=l35 lab=pull_down_b[31:0]}
 C {lab_pin.sym} 870 400 0 1 {name=l36 lab=VSS}
-T {leaf per tap, isolates the tap from the pass gates} 920 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 850 600 0 0 {name=MNDB[31:0] L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {leaf per tap, carries the tap rise, so twice the minimum-stack width for matching} 920 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 600 0 0 {name=MNDB[31:0] L=0.15 W=1.28 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 570 0 1 {name=l37 lab=pull_down_b[31:0]}
 C {lab_pin.sym} 830 600 0 0 {name=l38 lab=tap[42],tap[41],tap[45],tap[46],tap[37],tap[38],tap[34],tap[33],tap[53],tap[54],tap[50],tap[49],tap[58],tap[57],tap[61],tap[62],tap[21],tap[22],tap[18],tap[17],tap[26],tap[25],tap[29],tap[30],tap[10],tap[9],tap[13],tap[14],tap[5],tap[6],tap[2],tap[1]}
 C {lab_pin.sym} 870 630 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 870 600 0 1 {name=l40 lab=VSS}
-T {leaf per tap, isolates the tap from the pass gates} 920 620 0 0 0.2 0.2 {}
+T {leaf per tap, carries the tap rise, so twice the minimum-stack width for matching} 920 620 0 0 0.2 0.2 {}
 T {level 1, select bit 1} 1400 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNTA1[15:0] L=0.15 W=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l41 lab=level1[15:0]}

@@ -137,8 +137,9 @@ and checks for the rest.
 
 The original deskew scheme used analog delay elements. Here each leg is a
 digitally coded line: 64 inverter-pair stages chosen by a 64-way tap
-multiplexer, and a fine section of 63 switched unit loads whose range exceeds
-one coarse step at every corner. The codes hold exactly in standby and do not
+multiplexer, and a fine section of 60 switched unit loads and two smaller
+loads for the two lowest bits, whose range exceeds two coarse steps at every
+corner. The codes hold exactly in standby and do not
 droop with leakage, they can be read and written through registers, and the
 behavioural model can use code tables measured on the transistors. The price
 is a quantised phase (one fine step is a few picoseconds) and a bang-bang
