@@ -1,6 +1,6 @@
 .. Written by scripts/characteristics.py (make plots). Do not edit.
 
-Every figure in the table below comes from the sign-off run of commit 048bca1.
+Every figure in the table below comes from the sign-off run of commit 0878e64.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +35,9 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
    * - midpoint_skew
      - midpoint skew to the reference at lock, mean over the run (transistors, loop)
      - within ±25 ps
-     - -5.06
-     - -10.32
-     - -2.51
+     - -5.01
+     - -9.66
+     - -4.23
      - loop
      - schematic, extracted detector
      - met
@@ -46,16 +46,16 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
      - at most 40 reference cycles
      - 14
      - 14
-     - 14
+     - 17
      - loop
      - schematic, extracted detector
      - met
    * - dither
      - peak-to-peak midpoint dither after relock (transistors, loop)
      - at most 30 ps
-     - 4.85
-     - 15.63
-     - 12.5
+     - 9.4
+     - 10.13
+     - 7.6
      - loop
      - schematic, extracted detector
      - met
@@ -64,14 +64,14 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
      - at most 20 %
      - 0
      - 0
-     - 0
+     - 17.6
      - loop
      - schematic, extracted detector
      - met
    * - power
      - total power, controller included (transistors, controller from its routed netlist)
      - at most 6 mW
-     - 4.274
+     - 4.888
      - 
      - 
      - power
@@ -80,7 +80,7 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
    * - mismatch_skew
      - half the leg difference combined with half the detector-and-receiver offset (transistors, block benches)
      - within ±40 ps
-     - -38.87 to 36.1
+     - -27.45 to 23.25
      - 
      - 
      - mismatch
@@ -89,45 +89,45 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
    * - lock_time
      - lock time from reset (model)
      - at most 3 us
-     - 1.562
-     - 1.442
-     - 1.762
+     - 1.422
+     - 1.382
+     - 1.662
      - model
      - model, extracted detector
      - met
    * - leg_delay_min
      - leg delay at the minimum code (transistors, line bench)
      - at most 4.25 ns
-     - 1.268
-     - 1.738
-     - 0.9389
+     - 1.313
+     - 1.759
+     - 0.9862
      - line
      - schematic
      - met
    * - leg_delay_max
      - leg delay at the maximum code (transistors, line bench)
      - at least 5.75 ns
-     - 10.17
-     - 13.62
-     - 8.013
+     - 12.99
+     - 16.98
+     - 10.33
      - line
      - schematic
      - met
    * - fine_range
      - fine range over the largest coarse step (transistors, line bench)
      - at least 1.2 coarse steps
-     - 2.692
-     - 2.351
-     - 2.817
+     - 2.896
+     - 2.487
+     - 3.018
      - line
      - schematic
      - met
    * - supply_jitter
      - peak-to-peak midpoint jitter for 20 mV peak-to-peak ripple at 20 MHz, at the locked code (transistors, line bench)
      - at most 100 ps
-     - 28.88
-     - 22.95
-     - 29.07
+     - 30.5
+     - 26.18
+     - 35.82
      - ripple
      - schematic
      - met
@@ -170,9 +170,9 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
    * - random_jitter
      - random jitter at the midpoint, rms, estimated from .noise sensitivities
      - at most 8 ps
-     - 0.699
-     - 0.928
-     - 0.776
+     - 0.74
+     - 0.965
+     - 0.697
      - noise
      - schematic, estimate
      - met (stretch)
@@ -215,18 +215,36 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
    * - fine_range_carry
      - fine range wide enough that one coarse step is worth at most 27 fine steps, so carry calibration always has a solution
      - at least 2.3 coarse steps
-     - 2.692
-     - 2.351
-     - 2.817
+     - 2.896
+     - 2.487
+     - 3.018
+     - line
+     - schematic
+     - met
+   * - fine_step_max
+     - largest of the 63 fine steps over the mean step, each step from the bit weights of the code table, so the dither at lock stays within two mean steps (transistors, line)
+     - at most 1.5 LSB
+     - 1.516
+     - 1.516
+     - 1.56
+     - line
+     - schematic
+     - not met
+   * - fine_step_min
+     - smallest of the 63 fine steps, from the bit weights of the code table; a tenth of a picosecond so that a step which the table rounds to nothing fails, and the fine code rises with every step (transistors, line)
+     - at least 0.1 ps
+     - 7.205
+     - 7.032
+     - 5.036
      - line
      - schematic
      - met
    * - relock_across_carry
      - four-step relock whose path borrows through a carry with the calibrated CARRY (model)
      - at most 40 reference cycles
-     - 18
      - 14
-     - 18
+     - 14
+     - 14
      - model
      - model, extracted detector
      - met
@@ -251,18 +269,18 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
    * - mid_high_min
      - shortest MID high time after the release (transistors, loop)
      - at least 2 ns
-     - 2.692
-     - 2.613
-     - 2.454
+     - 2.693
+     - 2.843
+     - 2.387
      - loop
      - schematic, extracted detector
      - met
    * - mid_low_min
      - shortest MID low time after the release (transistors, loop)
      - at least 2 ns
-     - 2.295
-     - 2.366
-     - 2.533
+     - 2.278
+     - 2.128
+     - 2.585
      - loop
      - schematic, extracted detector
      - met
@@ -289,7 +307,7 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
      - at least 1 ns
      - 2.396
      - 2.37
-     - 2.428
+     - 2.427
      - search
      - schematic, extracted detector
      - met
@@ -332,18 +350,18 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
    * - code_step_high_min
      - shortest high time at the leg output over the code steps (transistors, line_steps)
      - at least 2 ns
-     - 2.529
-     - 2.362
-     - 2.27
+     - 2.475
+     - 2.546
+     - 2.134
      - line_steps
      - schematic
      - met
    * - code_step_low_min
      - shortest low time at the leg output over the code steps (transistors, line_steps)
      - at least 2 ns
-     - 2.273
-     - 2.397
-     - 2.6
+     - 2.336
+     - 2.14
+     - 2.672
      - line_steps
      - schematic
      - met
@@ -368,18 +386,18 @@ Every figure in the table below comes from the sign-off run of commit 048bca1.
    * - carry_step_high_min
      - shortest high time at the leg output over the carries (transistors, line_carries)
      - at least 2 ns
-     - 2.433
-     - 2.317
-     - 2.207
+     - 2.333
+     - 2.546
+     - 2.024
      - line_carries
      - schematic
      - met
    * - carry_step_low_min
      - shortest low time at the leg output over the carries (transistors, line_carries)
      - at least 2 ns
-     - 2.247
-     - 2.348
-     - 2.495
+     - 2.264
+     - 2.021
+     - 2.598
      - line_carries
      - schematic
      - met

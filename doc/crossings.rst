@@ -7,7 +7,8 @@ Results at the crossings
 ========================
 
 This file is written by ``make crossings`` (scripts/crossings.tcl) from the
-runs in build/crossings, and is replaced each time the target runs.
+runs in build/crossings, and is replaced each time the target runs. The
+runs were made on the working tree after commit 0878e64.
 
 Each block's shortest bench ran once at the crossings of the supply and
 temperature ranges and with the passives against the transistors: the line
@@ -26,49 +27,63 @@ printed for the row over these corners.
      - unit
      - verdict
    * - leg_delay_min
-     - 1.6811
-     - 1.1906
-     - 1.6788
-     - 0.9732
+     - 1.7245
+     - 1.2651
+     - 1.6943
+     - 1.026
      - ns
      - met on the schematic
    * - leg_delay_max
-     - 12.8333
-     - 9.8949
-     - 13.4575
-     - 8.0984
+     - 15.9067
+     - 13.2975
+     - 16.7595
+     - 10.4582
      - ns
      - met on the schematic
    * - fine_range
-     - 2.625
-     - 2.589
-     - 2.354
-     - 2.781
+     - 2.785
+     - 2.844
+     - 2.491
+     - 3.017
      - coarse steps
      - met on the schematic
    * - fine_range_carry
-     - 2.625
-     - 2.589
-     - 2.354
-     - 2.781
+     - 2.785
+     - 2.844
+     - 2.491
+     - 3.017
      - coarse steps
      - met on the schematic
-   * - offset
-     - -10.17
-     - -3.99
-     - -6.35
-     - -3.7
+   * - fine_step_max
+     - 1.058
+     - 1.774
+     - 1.468
+     - 1.661
+     - LSB
+     - missed on the schematic
+   * - fine_step_min
+     - 6.98
+     - 7.031
+     - 5.635
+     - 6.288
      - ps
-     - met
-   * - decision_sweep
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
+     - met on the schematic
+   * - offset
+     - no value
+     - no value
+     - no value
+     - no value
      - 
-     - met
+     - not measured
+   * - decision_sweep
+     - no value
+     - no value
+     - no value
+     - no value
+     - 
+     - not measured
 
-Every figure that the benches printed at the crossings:
+Every figure that the benches printed in these runs:
 
 .. list-table::
    :header-rows: 1
@@ -79,99 +94,106 @@ Every figure that the benches printed at the crossings:
      - ss_125C_1v71_rc_low
      - ff_n40C_1v89_rc_high
    * - line.delay_min_ns
-     - 1.6811
-     - 1.1906
-     - 1.6788
-     - 0.9732
+     - 1.7245
+     - 1.2651
+     - 1.6943
+     - 1.026
    * - line.delay_max_ns
-     - 12.833
-     - 9.8949
-     - 13.457
-     - 8.0984
+     - 15.907
+     - 13.297
+     - 16.759
+     - 10.458
    * - line.fine_range_steps
-     - 2.625
-     - 2.589
-     - 2.354
-     - 2.781
+     - 2.785
+     - 2.844
+     - 2.491
+     - 3.017
    * - line.coarse_step_max_ps
-     - 171.62
-     - 133.22
-     - 181.74
-     - 110.19
+     - 217.27
+     - 184.11
+     - 232
+     - 144.25
    * - line.fine_lsb_ps
-     - 7.152
-     - 5.475
-     - 6.789
-     - 4.864
+     - 9.605
+     - 8.311
+     - 9.171
+     - 6.908
    * - line.fine_step_min_ps
-     - 2.376
-     - 2.48
-     - 2.843
-     - -0.44
+     - 6.98
+     - 7.031
+     - 5.635
+     - 6.288
    * - line.fine_step_max_ps
-     - 12.53
-     - 10.218
-     - 11.925
-     - 11.437
+     - 10.164
+     - 14.741
+     - 13.462
+     - 11.474
+   * - line.fine_step_max_lsb
+     - 1.058
+     - 1.774
+     - 1.468
+     - 1.661
    * - line.table_error_ps
-     - 10.63
-     - 8.73
-     - 12.49
-     - 7.23
+     - 10.75
+     - 10.47
+     - 14.64
+     - 6.72
    * - line.lock_coarse
-     - 19
-     - 28
-     - 18
-     - 37
+     - 15
+     - 20
+     - 14
+     - 27
    * - line.lock_fine
-     - 12
-     - 17
-     - 11
-     - 4
+     - 3
+     - 9
+     - 8
+     - 16
    * - line.leg_current_ma
-     - 0.4209
-     - 0.5127
-     - 0.4637
-     - 0.5033
+     - 0.4779
+     - 0.5875
+     - 0.5272
+     - 0.5842
    * - line.cpu_s
-     - 231.8
-     - 195.9
-     - 217.3
-     - 221.1
+     - 109.8
+     - 93.4
+     - 102.6
+     - 119.2
    * - detector.offset_ps
-     - -10.17
+     - no value
      - -3.99
-     - -6.35
+     - -6.34
      - -3.7
    * - detector.offset_width_ps
-     - 0.047
+     - no value
      - 0.016
      - 0.015
      - 0.016
    * - detector.sweep_errors
-     - 0
+     - no value
      - 0
      - 0
      - 0
    * - detector.divide_ratio
-     - 4
+     - no value
      - 4
      - 4
      - 4
    * - detector.clk_ctl_delay_ns
-     - 0.5703
-     - 0.3922
-     - 0.5331
-     - 0.3433
+     - no value
+     - 0.4033
+     - 0.5457
+     - 0.3536
    * - detector.marker_delay_ns
-     - 0.6834
+     - no value
      - 0.4865
      - 0.6671
      - 0.4068
    * - detector.cpu_s
-     - 51.1
-     - 47.1
-     - 46.7
-     - 58.2
+     - no value
+     - 42.3
+     - 38
+     - 38.7
 
-No run failed.
+Runs that failed:
+
+- detector, detector at ss_n40C_1v71: the command of bench detector exited with 1: "error "model: the detector transition is [format %.2f [expr {[dict get $found width] * 1e12}]] ps wide, over [expr {$resolution * 1e12}] ps""; see build/crossings/detector/spec/detector/ss_n40C_1v71/command.log

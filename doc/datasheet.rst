@@ -17,9 +17,8 @@ at 2T, so each leg is one period and the block's pin (MID) follows the
 reference pin (REF). Both legs always take the same code. The loop cannot
 observe a difference between the legs, so every skew figure is untrimmed.
 
-Each leg contains an input multiplexer, 64 coarse stages of about 178 ps at
-tt (largest step, line bench, ``signoff sim`` of the working tree of
-2026-12-22), a balanced 64-way tap multiplexer in reflected Gray order, a
+Each leg contains an input multiplexer, 64 coarse stages of up to 178.7 ps
+at tt (line bench, ``.ci/run`` of commit 0878e64), a balanced 64-way tap multiplexer in reflected Gray order, a
 fine section spanning more than two coarse steps, an output buffer and its
 own RC rail filter. The fine section has 60 switched unit loads spread over
 its four nodes for bits 5 to 2, and two smaller loads on the node that rises
@@ -202,9 +201,11 @@ to them one step per update. A release through CTRL acts on the CLK_CTL edge
 that registers the write. It resumes tracking only if a search has passed
 since reset and the codes lie within 3 coarse steps of those of the last
 locked update, counting each coarse step and each 16 fine steps or part of
-them, whatever CARRY holds. Three of the largest coarse steps at ss (183.6
-ps, line bench, ``.ci/run`` of commit 670c9a6) in both legs are 1.1 ns of
-round trip, under a quarter period. Otherwise the search restarts from code
+them, whatever CARRY holds. Three of the largest coarse steps at ss (234.8
+ps, line bench, ``.ci/run`` of commit 0878e64) in both legs are 1.41 ns of
+round trip, which is more than a quarter period but less than the shortest
+RET low time at the detector there (1.76 ns, loop bench, same run), so the
+decision still points back to 2T. Otherwise the search restarts from code
 0, so a release can never lock the loop one period off.
 
 5. Electrical characteristics
@@ -218,8 +219,8 @@ behavioural model, from the schematic (kit transistors from the xschem
 netlists with estimated wire loads), from the extracted detector cell, or
 from the routed controller.
 
-The table was written from the clean-clone CI run of commit 048bca1
-(``.ci/run``, 2026-12-21) for both configurations.
+The table was written from the clean-clone CI run of commit 0878e64
+(``.ci/run``, 2026-12-22) for both configurations.
 
 .. include:: characteristics.rst
 

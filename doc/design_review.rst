@@ -374,8 +374,8 @@ its item stands in ``signoff/pending``.
      - moderate
      - The fine range stays at least 2.3 coarse steps at every corner. With
        the resize of Q9 the unit capacitors are L 0.62, and the range is
-       2.90, 2.49 and 3.02 steps at tt, ss and ff (line bench, working tree
-       of 2026-12-22). The fine acquisition carries once where its range
+       2.90, 2.49 and 3.02 steps at tt, ss and ff (line bench, CI of commit
+       0878e64). The fine acquisition carries once where its range
        holds no 0 (V3).
      - Own row ``fine_range_carry`` at every corner, and the logic bench
        case ``narrow_range_carry`` (ranges of 2.0 and 1.9 steps with one
@@ -611,8 +611,9 @@ its item stands in ``signoff/pending``.
        coarse pull-down (W 0.84, L 0.60), the fine section's rising-edge
        devices at twice W and L, and the leaf pull-downs of the tap
        multiplexer at twice the width (section 8 of the failure notes).
-     - Mismatch bench, 30 samples (``mismatch_skew``). The other seeds
-       have not been run again here.
+     - Mismatch bench, 30 samples (``mismatch_skew``): mean ± 3 sigma from
+       -27.45 to 23.25 ps in the CI of commit 0878e64. The other seeds have
+       not been run again here.
    * - X1
      - The marker reads 0 at 3T as at 2T, so a walk to 3T passes a
        one-sided check.

@@ -707,3 +707,26 @@ after each code change.
        W 0.80. The carries then read 2.024 ns high at ff and 2.021 ns low
        at ss, both above 2 ns by little. A duty cycle that holds across
        corners needs the rising and falling devices of equal length.
+   * - After the resize, three of the largest coarse steps at ss_125C_1v71
+       in both legs are 1.41 ns of round trip (234.8 ps a step, CI of
+       commit 0878e64), more than the quarter period that the release
+       guard of three coarse steps was sized for.
+     - The pull-down at L 0.60 and the larger leaf and fine loads made
+       the largest step at ss 28 % longer than the 183.6 ps that the guard
+       was sized with.
+     - Not mended. The decision still points back to 2T, because the
+       shortest RET low time at the detector is 1.76 ns at ss (loop bench,
+       same run). Listed as ``release_guard_margin`` in
+       ``signoff/pending``.
+   * - In ``make crossings`` after commit 0878e64, the detector bench
+       stopped at ss_n40C_1v71: the detector's decision transition was
+       1.35 ps wide against the search's 0.5 ps resolution. The run of
+       commit 27c5f4f had read an offset of -10.17 ps there.
+     - Not found. The detector cell and its bench deck are those of the
+       earlier run, and the warm runs and the detector search have changed
+       since (commit fc4fe8f). The line bench met every row at the four
+       crossings except ``fine_step_max`` (1.774 LSB at ff_125C_1v71), and
+       the smallest fine step at ff_n40C_1v89 with high passives is now
+       6.29 ps.
+     - Not mended. Listed as ``crossing_detector_cold`` in
+       ``signoff/pending``.

@@ -35,60 +35,64 @@ behind it. The controller's flow rows are the worst of the kit's four slow
 and fast Liberty corners and stand in the tt column. Random jitter is a
 stretch row.
 
-Written by `scripts/characteristics.py --markdown` from the sign-off run of commit 048bca1.
+Written by `scripts/characteristics.py --markdown` from the sign-off run of the working tree after commit 0878e64.
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | netlist | status |
 |---|---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 |  |  | schematic, extracted detector | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | schematic, extracted detector | met |
-| midpoint_skew | within ±25 ps | -5.06 | -10.32 | -2.51 | schematic, extracted detector | met |
-| relock_cycles | at most 40 reference cycles | 14 | 14 | 14 | schematic, extracted detector | met |
-| dither | at most 30 ps | 4.85 | 15.63 | 12.5 | schematic, extracted detector | met |
-| model_agreement | at most 20 % | 0 | 0 | 0 | schematic, extracted detector | met |
-| power | at most 6 mW | 4.274 |  |  | schematic, extracted detector, routed controller | met |
-| mismatch_skew | within ±40 ps | -38.87 to 36.1 |  |  | schematic legs, extracted detector | met |
-| lock_time | at most 3 us | 1.562 | 1.442 | 1.762 | model, extracted detector | met |
-| leg_delay_min | at most 4.25 ns | 1.268 | 1.738 | 0.9389 | schematic | met |
-| leg_delay_max | at least 5.75 ns | 10.17 | 13.62 | 8.013 | schematic | met |
-| fine_range | at least 1.2 coarse steps | 2.692 | 2.351 | 2.817 | schematic | met |
-| supply_jitter | at most 100 ps | 28.88 | 22.95 | 29.07 | schematic | met |
+| midpoint_skew | within ±25 ps | -5.01 | -9.66 | -4.23 | schematic, extracted detector | met |
+| relock_cycles | at most 40 reference cycles | 14 | 14 | 17 | schematic, extracted detector | met |
+| dither | at most 30 ps | 9.4 | 10.13 | 7.6 | schematic, extracted detector | met |
+| model_agreement | at most 20 % | 0 | 0 | 17.6 | schematic, extracted detector | met |
+| power | at most 6 mW | 4.888 |  |  | schematic, extracted detector, routed controller | met |
+| mismatch_skew | within ±40 ps | -27.45 to 23.25 |  |  | schematic legs, extracted detector | met |
+| lock_time | at most 3 us | 1.422 | 1.382 | 1.662 | model, extracted detector | met |
+| leg_delay_min | at most 4.25 ns | 1.313 | 1.759 | 0.9862 | schematic | met |
+| leg_delay_max | at least 5.75 ns | 12.99 | 16.98 | 10.33 | schematic | met |
+| fine_range | at least 1.2 coarse steps | 2.896 | 2.487 | 3.018 | schematic | met |
+| supply_jitter | at most 100 ps | 30.5 | 26.18 | 35.82 | schematic | met |
 | logic_bench | at most 0 | 0 |  |  | RTL | met |
 | logic_setup_slack | at least 0 ns | 0.0292 |  |  | routed controller | met |
 | logic_hold_slack | at least 0 ns | 0.0949 |  |  | routed controller | met |
 | logic_violations | at most 0 | 0 |  |  | routed controller | met |
-| random_jitter | at most 8 ps | 0.699 | 0.928 | 0.776 | schematic, estimate | met (stretch) |
+| random_jitter | at most 8 ps | 0.74 | 0.965 | 0.697 | schematic, estimate | met (stretch) |
 | code_reg_setup | at most 0.5 ns | -0.114 | -0.118 | -0.061 | schematic | met |
 | code_reg_hold | at most 0.5 ns | 0.184 | 0.24 | 0.179 | schematic | met |
 | logic_up_setup_slack | at least 0 ns | 0.0292 |  |  | routed controller | met |
 | logic_code_bus_slack | at least 0 ns | 0.1261 |  |  | routed controller | met |
-| fine_range_carry | at least 2.3 coarse steps | 2.692 | 2.351 | 2.817 | schematic | met |
-| relock_across_carry | at most 40 reference cycles | 18 | 14 | 18 | model, extracted detector | met |
+| fine_range_carry | at least 2.3 coarse steps | 2.896 | 2.487 | 3.018 | schematic | met |
+| fine_step_max | at most 1.5 LSB | 1.516 | 1.516 | 1.56 | schematic | not met |
+| fine_step_min | at least 0.1 ps | 7.205 | 7.032 | 5.036 | schematic | met |
+| relock_across_carry | at most 40 reference cycles | 14 | 14 | 14 | model, extracted detector | met |
 | relock_initial_error | exactly 4 codes | 4 | 4 | 4 | schematic, extracted detector | met |
 | mid_pulse_misses | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
-| mid_high_min | at least 2 ns | 2.692 | 2.613 | 2.454 | schematic, extracted detector | met |
-| mid_low_min | at least 2 ns | 2.295 | 2.366 | 2.533 | schematic, extracted detector | met |
+| mid_high_min | at least 2 ns | 2.693 | 2.843 | 2.387 | schematic, extracted detector | met |
+| mid_low_min | at least 2 ns | 2.278 | 2.128 | 2.585 | schematic, extracted detector | met |
 | search_decision_below | at least 1 | 1 | 1 | 1 | schematic, extracted detector | met |
 | search_decision_above | exactly 0 | 0 | 0 | 0 | schematic, extracted detector | met |
-| search_capture_margin | at least 1 ns | 2.396 | 2.37 | 2.428 | schematic, extracted detector | met |
+| search_capture_margin | at least 1 ns | 2.396 | 2.37 | 2.427 | schematic, extracted detector | met |
 | search_register_errors | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
 | search_marker_misses | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
 | code_step_misses | at most 0 | 0 | 0 | 0 | schematic | met |
 | code_step_register_errors | at most 0 | 0 | 0 | 0 | schematic | met |
-| code_step_high_min | at least 2 ns | 2.529 | 2.362 | 2.27 | schematic | met |
-| code_step_low_min | at least 2 ns | 2.273 | 2.397 | 2.6 | schematic | met |
+| code_step_high_min | at least 2 ns | 2.475 | 2.546 | 2.134 | schematic | met |
+| code_step_low_min | at least 2 ns | 2.336 | 2.14 | 2.672 | schematic | met |
 | carry_step_misses | at most 0 | 0 | 0 | 0 | schematic | met |
 | carry_step_register_errors | at most 0 | 0 | 0 | 0 | schematic | met |
-| carry_step_high_min | at least 2 ns | 2.433 | 2.317 | 2.207 | schematic | met |
-| carry_step_low_min | at least 2 ns | 2.247 | 2.348 | 2.495 | schematic | met |
+| carry_step_high_min | at least 2 ns | 2.333 | 2.546 | 2.024 | schematic | met |
+| carry_step_low_min | at least 2 ns | 2.264 | 2.021 | 2.598 | schematic | met |
 | offset | within ±18 ps | -5.32 | -9.68 | -2.54 | extracted | met |
 | decision_sweep | at most 0 | 0 | 0 | 0 | extracted | met |
 
-The run is the clean-clone `.ci/run` of commit 048bca1 on 2026-12-21, on
-eight cores. It ended `SIGNOFF PASS` on both configurations, with every
-planted fault caught. The mismatch skew over 30 samples at tt ran from
--38.87 to 36.10 ps (mean ± 3 sigma). The run took 44 minutes and 211.1
-minutes of CPU, over the 200 minutes that a two-core machine allows it
-(`ci_cpu` in `signoff/pending`).
+The run is the clean-clone `.ci/run` of commit 0878e64 on 2026-12-22, on
+eight cores, which then wrote the datasheet's table and plots into its own
+tree. It ended `SIGNOFF PASS` for the detector configuration and `SIGNOFF
+OPEN` for the deskew configuration, whose one open item is the
+`fine_step_max` row, listed in `signoff/pending`. Every planted fault was
+caught. The mismatch skew over 30 samples at tt ran from -27.45 to 23.25 ps
+(mean ± 3 sigma). The run took 26.8 minutes and 125.1 minutes of CPU,
+within the 200 minutes that a two-core machine allows it.
 
 The datasheet's characteristics table and plots (`doc/datasheet.rst`,
 sections 5 and 7) come from the same run. `make plots` writes them from
@@ -96,9 +100,10 @@ the last sign-off run and names its commit, and CI runs it after sign-off,
 so a broken generator fails CI.
 
 `signoff run --release` ended `SIGNOFF PASS` for both configurations on
-commit 048bca1, in the CI clone with its own build (2026-12-21). The
-items of `signoff/pending` are the project's own open items, which are not
-sign-off checks.
+commit 048bca1, in the CI clone with its own build (2026-12-21). It has not
+been run since the resize of commit 0878e64, and it cannot pass while the
+`fine_step_max` row stands open in `signoff/pending`. The other items of
+that list are the project's own open items, which are not sign-off checks.
 
 ## 3. Commands
 
