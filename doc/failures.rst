@@ -637,7 +637,8 @@ after each code change.
      - Cause
      - Fix
    * - On 60 seeds other than the CI's, the mismatch skew ran from -45.7
-       to 40.9 ps (mean ± 3 sigma) against the specification's 40 ps.
+       to 40.9 ps (mean ± 3 sigma) against the specification's 40 ps
+       (the design review's finding W12, not run here).
      - Half the leg difference carried 14.3 ps of sigma, most of it in the
        coarse pull-down (W 0.42, L 0.30) that carries the REF rise through
        every stage.
@@ -668,7 +669,8 @@ after each code change.
        band's 1 ps tolerance.
      - Bits 1 and 0 at L 0.70 and 0.15. The stepped run at tt then gave
        steps of 7.5 to 12.2 ps against an LSB of 8.2 ps, the largest at
-       the carry from 31 to 32.
+       the carry from 31 to 32 (before the leaf and output pull-down
+       changes below).
    * - With the pull-down resized, the mismatch skew at tt ran from -35.8
        to 31.0 ps over the CI's 30 seeds, short of the ±32 ps aimed at.
      - The lock code moved to fine 49, where the fine section's
@@ -690,7 +692,7 @@ after each code change.
        gave the leg output high for 2.50 to 2.55 ns.
    * - With the fine inverters resized, the mismatch skew at tt still ran
        from -32.27 to 26.40 ps.
-     - A second split (7 seeds) put the largest part in the leaf pull-downs
+     - A second split (6 or 7 seeds a group) put the largest part in the leaf pull-downs
        of the tap multiplexer (W 0.64 in a stack of two), 5.1 ps, with the
        second pull-up at 4.2 ps.
      - The leaf pull-downs are W 1.28, and the bit-0 select inverter is

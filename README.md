@@ -92,7 +92,9 @@ OPEN` for the deskew configuration, whose one open item is the
 `fine_step_max` row, listed in `signoff/pending`. Every planted fault was
 caught. The mismatch skew over 30 samples at tt ran from -27.45 to 23.25 ps
 (mean ± 3 sigma). The run took 26.8 minutes and 125.1 minutes of CPU,
-within the 200 minutes that a two-core machine allows it.
+within the 200 minutes that a two-core machine allows it. The clean-clone
+CI of commit 3f978f5, which changes only documents and the pending list,
+gave the same figures in 26.7 minutes and 126.7 minutes of CPU.
 
 The datasheet's characteristics table and plots (`doc/datasheet.rst`,
 sections 5 and 7) come from the same run. `make plots` writes them from
