@@ -5,7 +5,7 @@
 namespace eval lock_codes {
     # coarse and fine of the model from reset (model.lock_coarse and
     # model.lock_fine), signoff sim of the model bench at each corner,
-    # working tree of 2026-12-22 with the resized coarse and fine stages
+    # working tree of 2026-12-22
     variable table {
         tt_027C_1v80 {19 38}
         ss_125C_1v71 {12 47}

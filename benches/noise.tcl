@@ -51,7 +51,8 @@ namespace eval noise {
     # draws less and lifts the rail by this much (V) in the next cycle,
     # so VDDL starts as much below its loaded level. Scaled from the
     # warm runs of 2026-12-21 by the ripple bench's line-fill offsets, and
-    # the warm runs of 2026-12-22 land within 1 mV of the loaded level.
+    # the warm runs of 2026-12-22 land within 1.1 mV of the loaded level,
+    # inside rail_tolerance.
     variable rail_lifts {
         tt_027C_1v80  3.7e-3
         ss_125C_1v71  4.4e-3

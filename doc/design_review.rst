@@ -540,7 +540,7 @@ its item stands in ``signoff/pending``.
      - moderate
      - Not built in the controller. The fine range is at least 2.4 of the
        largest coarse step at every corner with the resized stages
-       (``fine_range_carry``).
+       (``fine_range_carry``, 2.49 at ss in the CI of commit 0878e64).
      - Logic bench drift across carries at ranges 1.2, 1.6 and 2.3, not
        built. Listed as ``carry_unmeasured`` in ``signoff/pending``.
    * - W5

@@ -732,3 +732,21 @@ after each code change.
        6.29 ps.
      - Not mended. Listed as ``crossing_detector_cold`` in
        ``signoff/pending``.
+   * - The power bench stopped at tt after the resize: no two successive
+       windows of its supply current agreed within 1 % (1.918, 1.974,
+       2.013 and 2.036 mA over its four windows).
+     - The run started at the model's lock code, and the transistors now
+       settle 3 to 4 codes below it, so they were still walking to their
+       own dither pair, with fewer code lines toggling, when the run ended.
+     - The transistors' offset from the model is one table in
+       ``benches/lock_codes.tcl``, read by the loop bench for its preset
+       and by the power bench for its start. The power run then settled in
+       its first windows and read 4.89 mW.
+   * - The search bench stopped at ff_n40C_1v89 with every scanned code
+       reading 1 (codes 23 to 27).
+     - Its crossing estimate was taken as one code under the lock coarse
+       code, but with the resized stages the marker crossing at ff lies at
+       coarse 27, one above the model's lock coarse code of 26.
+     - The estimates are the crossing codes that the bench printed at
+       each corner (19, 12 and 27). Each resize of the line still needs
+       them measured again by hand.

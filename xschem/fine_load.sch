@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l102 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l103 lab=node[1]}
 C {lab_pin.sym} 20 0 0 1 {name=l104 lab=VDD}
-T {twice the n width for equal edges} 70 20 0 0 0.2 0.2 {}
+T {twice the W/L of the n, for equal edges} 70 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN0 L=0.30 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l105 lab=node[1]}
 C {lab_pin.sym} -20 200 0 0 {name=l106 lab=in}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l118 lab=node[2]}
 C {lab_pin.sym} 620 30 0 1 {name=l119 lab=node[3]}
 C {lab_pin.sym} 620 0 0 1 {name=l120 lab=VDD}
-T {twice the n width for equal edges} 670 20 0 0 0.2 0.2 {}
+T {twice the W/L of the n, for equal edges} 670 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MN2 L=0.30 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l121 lab=node[3]}
 C {lab_pin.sym} 580 200 0 0 {name=l122 lab=node[2]}
