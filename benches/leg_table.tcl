@@ -500,14 +500,17 @@ proc leg_table::warm {coarse fine guess name {rail_start {}}} {
     set current [expr {-[average $times [dict get $data i(vleg)] [expr {$stop - 2 * $period}] $stop]}]
     set rail_start {}
     set rail_levels {}
+    set rail_first {}
     foreach column [dict keys $data] {
         if {[regexp {^v\((xleg\.(vddl|xrail\..*))\)$} $column -> node]} {
             set levels [cycle_levels $times [dict get $data $column] $stop]
             dict set rail_levels $node $levels
             dict set rail_start $node [settled_level $levels]
+            dict set rail_first $node [lindex [dict get $data $column] 0]
         }
     }
-    return [dict create edges $edges current $current rail_levels $rail_levels rail_start $rail_start]
+    return [dict create edges $edges current $current rail_levels $rail_levels rail_start $rail_start \
+        rail_first $rail_first]
 }
 
 # ------------------------------------------------------------------
@@ -623,7 +626,7 @@ proc leg_table::measure {{checks 1}} {
     dict set table checks $check_list
     dict set table fine_ranges $ranges
     dict set table current_ma [expr {$current * 1e3}]
-    dict set table rail [dict create levels $rail_levels start $rail_start]
+    dict set table rail [dict create levels $rail_levels start $rail_start first [dict get $warm rail_first]]
     dict set table warm [dict create code $warm_code delays_ns [lmap value $warm_delays {expr {$value * 1e9}}]]
     dict set table start $guess
     return $table

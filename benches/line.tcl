@@ -26,7 +26,7 @@ if {![info exists ::env(SIGNOFF_HEADER)]} {
 # Table and figures
 # ------------------------------------------------------------------
 
-proc line_table {period_ns} {
+proc line_table {here period_ns} {
     set table [leg_table::measure]
 
     set coarse [dict get $table coarse]
@@ -40,12 +40,16 @@ proc line_table {period_ns} {
     }
 
     set fine [dict get $table fine]
-    set fine_step_min Inf
-    set fine_step_max 0.0
-    for {set code 1} {$code < 64} {incr code} {
-        set step [expr {[lindex $fine $code] - [lindex $fine $code-1]}]
-        set fine_step_min [expr {min($fine_step_min, $step)}]
-        set fine_step_max [expr {max($fine_step_max, $step)}]
+    set stepped [fine_stepped $here $period_ns $table]
+    # the stepped delays (tap to MID) against the table's sums of
+    # bit weights (REF to MID), both from fine 0
+    set stepped_error 0.0
+    set sum 0.0
+    set code 0
+    foreach step [concat 0 [dict get $stepped steps]] {
+        set sum [expr {$sum + $step * 1e9}]
+        set stepped_error [expr {max($stepped_error, abs($sum - [lindex $fine $code]))}]
+        incr code
     }
 
     set check_error 0.0
@@ -69,13 +73,123 @@ proc line_table {period_ns} {
     bench::figure fine_range_steps   [expr {$range_min / $step_max}]         %.3f
     bench::figure coarse_step_max_ps [expr {$step_max * 1e3}]                %.2f
     bench::figure fine_lsb_ps        [expr {$lsb * 1e3}]                     %.3f
-    bench::figure fine_step_min_ps   [expr {$fine_step_min * 1e3}]           %.3f
-    bench::figure fine_step_max_ps   [expr {$fine_step_max * 1e3}]           %.3f
-    bench::figure fine_step_max_lsb  [expr {$fine_step_max / $lsb}]          %.3f
+    bench::figure fine_step_min_ps   [expr {[dict get $stepped min] * 1e12}] %.3f
+    bench::figure fine_step_max_ps   [expr {[dict get $stepped max] * 1e12}] %.3f
+    bench::figure fine_step_mean_ps  [expr {[dict get $stepped mean] * 1e12}] %.3f
+    bench::figure fine_step_max_lsb  [expr {[dict get $stepped max] / [dict get $stepped mean]}] %.3f
+    bench::figure fine_step_max_code [dict get $stepped max_code]           %d
+    bench::figure fine_step_min_code [dict get $stepped min_code]           %d
+    bench::figure fine_weights_error_ps [expr {$stepped_error * 1e3}]       %.2f
     bench::figure table_error_ps     [expr {$check_error * 1e3}]             %.2f
     bench::figure lock_coarse        $lock_coarse                            %d
     bench::figure lock_fine          $lock_fine                              %d
     bench::figure leg_current_ma     [dict get $table current_ma]            %.4f
+}
+
+# ------------------------------------------------------------------
+# Stepped fine code
+# ------------------------------------------------------------------
+
+# The fine code climbs from 0 to 63 at the corner's lock coarse code in
+# one transient from the rail level of the warm run, one code a reference
+# period. Each code is launched half a period before the loading edge
+# that takes it, and the register is read at every measured edge to show
+# that it held the code. A fine step is the change in the time from the
+# selected tap to MID between two edges of the same run: that takes in
+# the multiplexer, whose output carries a quarter of the fine units, the
+# fine section, the output driver and the MID wire, and leaves out the
+# coarse line, whose 26 or more stages carry the rail's slow settling
+# and about 1 ps of numerical spread an edge. At a largest time step of
+# 10 ps the steps came within 0.2 ps of those at 5 ps, where 25 ps was
+# off by about 1 ps (Design failures, section 9).
+namespace eval fine_stepped {
+    variable settle_edges 2
+    variable read_lead    0.2e-9
+    variable tran_step    10e-12
+}
+
+proc fine_stepped {here period_ns table} {
+    set period [expr {$period_ns * 1e-9}]
+    set settle $fine_stepped::settle_edges
+    set ref_delay $leg_table::ref_delay
+    lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
+
+    # MID delay of each code from the table, which places the launches
+    # and the edges looked for. Edge settle + k carries fine code k, which
+    # is launched half a period before edge settle + k - 1 reaches the
+    # register.
+    set codes {}
+    set expected {}
+    set steps {}
+    for {set fine 0} {$fine < 64} {incr fine} {
+        lappend codes [list $base $fine]
+        lappend expected [expr {[leg_table::delay $table $base $fine] * 1e-9}]
+        if {$fine > 0} {
+            set time [expr {$ref_delay + ($settle + $fine - 1) * $period + [lindex $expected $fine-1] - $period / 2}]
+            lappend steps [list $time $fine]
+        }
+    }
+    set stop [expr {$ref_delay + ($settle + 63) * $period + [lindex $expected end] + $period / 4}]
+
+    # The rail starts at the loaded level of the warm run, less the
+    # offset that the line's fill leaves and that decays with the rail's
+    # time constant of about 20 ns.
+    set rail [dict get $table rail]
+    set warm_stop [expr {$ref_delay + $leg_table::warm_cycles * $leg_table::period}]
+    set fill [leg_table::fill_offset [dict get $rail levels xleg.vddl] [dict get $rail first xleg.vddl] $warm_stop]
+    set guess [dict merge [dict get $table start] [dict get $rail start]]
+    dict set guess xleg.vddl [expr {[dict get $guess xleg.vddl] - $fill}]
+    set tap xleg.tap$base
+    set vectors [list v(ref) v($tap) v(xleg.fine_out) v(mid)]
+    foreach side {coarse fine} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend vectors v(xleg.${side}_q$bit) }
+    }
+    set data [steps_run $here $period_ns fine_stepped $codes $steps $stop $vectors $guess $fine_stepped::tran_step]
+
+    set times [measure::column $data time]
+    set half [expr {[bench::vdd] / 2}]
+    set rises {}
+    foreach node [list ref $tap xleg.fine_out mid] {
+        dict set rises $node [measure::edges $times [measure::column $data v($node)] $half rise]
+    }
+    set refs [lrange [dict get $rises ref] $settle [expr {$settle + 63}]]
+    if {[llength $refs] != 64} {
+        error "line: the stepped fine run has [llength $refs] reference edges after its settling edges, 64 are needed"
+    }
+    set window [expr {$period / 4}]
+    set delays [measure::edge_delays $refs [dict get $rises mid] $expected $window]
+    set loads [measure::edge_delays $refs [dict get $rises xleg.fine_out] $expected $window]
+    set mids [lmap ref $refs delay $delays {expr {$ref + $delay}}]
+    set taps [measure::last_before [dict get $rises $tap] $mids [expr {$period / 2}]]
+    set fine_delays [lmap mid $mids tap_edge $taps {expr {$mid - $tap_edge}}]
+
+    # The register must hold the code from half a period before each edge
+    # leaves the fine section until just before it does.
+    set moments {}
+    set sent {}
+    foreach ref $refs load $loads code $codes {
+        lappend moments [expr {$ref + $load - $period / 2}] [expr {$ref + $load - $fine_stepped::read_lead}]
+        set word [expr {([leg_table::gray [lindex $code 0]] << 6) | [lindex $code 1]}]
+        lappend sent $word $word
+    }
+    set bit_values {}
+    foreach side {coarse fine} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend bit_values [measure::sample_at $times [measure::column $data v(xleg.${side}_q$bit)] $moments 0]
+        }
+    }
+    set errors [measure::register_errors $sent $bit_values [bench::vdd]]
+    if {$errors} {
+        error "line: the register did not hold the code at $errors of the [llength $sent] reads of the stepped fine run"
+    }
+
+    set handle [open [file join [bench::env SIGNOFF_DIR] fine_steps.txt] w]
+    puts $handle "fine ref_to_mid_ns tap_to_mid_ns"
+    foreach code $codes delay $delays fine_delay $fine_delays {
+        puts $handle [format "%d %.6f %.6f" [lindex $code 1] [expr {$delay * 1e9}] [expr {$fine_delay * 1e9}]]
+    }
+    close $handle
+    return [measure::code_steps $fine_delays]
 }
 
 # ------------------------------------------------------------------
@@ -100,8 +214,9 @@ proc steps_guess {} {
 # One leg taking codes (coarse fine pairs, the first held from the start)
 # at the times of steps ({time launch} pairs), run to stop. Returns the
 # table of vectors.
-proc steps_run {here period_ns name codes steps stop vectors guess} {
+proc steps_run {here period_ns name codes steps stop vectors guess {tran_step {}}} {
     set code_edge $code_step::code_edge
+    if {$tran_step eq ""} { set tran_step $code_step::tran_step }
     set ref_delay [set leg_table::ref_delay]
 
     set vdd [bench::vdd]
@@ -141,7 +256,7 @@ proc steps_run {here period_ns name codes steps stop vectors guess} {
         append text [format ".ic v(%s)=%.6f\n" $node [dict get $guess $node]]
     }
 
-    return [leg_table::transient $name $text $vectors $stop $code_step::tran_step 15]
+    return [leg_table::transient $name $text $vectors $stop $tran_step 15]
 }
 
 proc code_steps {here period_ns group} {
@@ -400,7 +515,7 @@ proc code_sweep {here period_ns} {
 # ------------------------------------------------------------------
 
 switch -- $part {
-    table   { line_table $period_ns }
+    table   { line_table $here $period_ns }
     sweep   { code_sweep $here $period_ns }
     default { code_steps $here $period_ns $part }
 }

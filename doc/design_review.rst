@@ -588,12 +588,15 @@ its item stands in ``signoff/pending``.
      - A stepped run shows each step from ...01 to ...10 at 1.7 to 2.2 LSB,
        which the line bench's bit weights do not show.
      - serious for the dither margin
-     - Bits 1 and 0 have capacitors of their own on node[2], and the
-       line bench prints the largest and smallest step from its bit
-       weights. The stepped run of all 63 steps in the line bench is not
-       built.
-     - Own rows ``fine_step_max`` and ``fine_step_min`` at every corner.
-       Listed as ``fine_steps_stepped`` in ``signoff/pending``.
+     - Bits 1 and 0 have capacitors of their own on node[2]. The line
+       bench steps the fine code through all 64 values at the lock coarse
+       code in one run, times each step from the selected tap to MID, and
+       prints the largest and smallest of the 63 steps. The coarse code is
+       not stepped through its taps, and the model's code table is still
+       the sum of bit weights.
+     - Own rows ``fine_step_max`` and ``fine_step_min`` at every corner,
+       from the stepped run. The rest is listed as
+       ``coarse_steps_stepped`` in ``signoff/pending``.
    * - W11
      - The decision holds only about 1 ns either side of the CLK_CTL edge
        that captures it, and the flow meets that with hand-built clock

@@ -750,3 +750,60 @@ after each code change.
      - The estimates are the crossing codes that the bench printed at
        each corner (19, 12 and 27). Each resize of the line still needs
        them measured again by hand.
+
+9. Measuring every fine step
+============================
+
+The failures below were met while the line bench was given a run that steps
+the fine code through all 64 values at the corner's lock coarse code, one
+code a reference period. Their figures come from ``signoff sim`` runs of
+the line bench, three corners at once, and from throwaway ngspice runs of
+that bench's deck, on the working tree of 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Timed from REF to MID, with the rail started at the warm run's
+       loaded level, the first ten fine codes at tt rose 27 ps more than
+       the table's bit weights give, and the largest step read 1.471 LSB
+       at code 4.
+     - The line starts from rest and draws less current while it fills,
+       which leaves the rail a few millivolts high. That offset decays
+       with the rail filter's time constant of about 20 ns and slows the
+       line edge by edge.
+     - The rail starts below its loaded level by the offset that the warm
+       run shows, as in the loop bench. The excess over the bit weights
+       then grew over the whole run (20 ps at tt, 25 ps at ss), and the
+       largest step still read 1.605 LSB at ff.
+   * - With the fill offset taken out, steps of one code pair still
+       differed from edge to edge, and three edges of one held code at ff
+       spread by up to 3.4 ps.
+     - The time from REF to MID crosses 26 or more coarse stages, each
+       timed at a largest time step of 25 ps. At coarse 26 at ff that
+       time was 35 ps longer at 25 ps than at 5 ps and moved by about
+       1 ps from edge to edge, and the rail was still settling, which
+       moved the coarse line by up to 2 ps an edge in the first
+       codes.
+     - A fine step is timed from the selected tap to MID, which leaves out
+       the coarse line, and the stepped run takes a largest time step of
+       10 ps. Timed from the multiplexer output, the steps of codes 44 to
+       47 came within 0.2 ps of those at 5 ps, and after the first code
+       the three edges of a held code agreed within 0.2 ps, so one edge a
+       code is kept.
+   * - Timed from the multiplexer output to MID, the steps' mean was
+       7.31 ps at tt against the 8.21 ps of the table's fine range, 56 ps
+       short over the 63 steps.
+     - A quarter of the fine units load the multiplexer output, so part
+       of every fine step lies before that node crosses half the supply.
+     - The steps are timed from the selected tap. They then read 1.366,
+       1.347 and 1.363 LSB at most and 7.19, 7.41 and 6.37 ps at least at
+       tt, ss and ff, with means of 8.34, 9.45 and 6.92 ps.
+   * - The line bench took 10.2, 9.8 and 10.9 minutes of CPU at tt, ss and
+       ff against its budget of 4.
+     - The stepped run is 64 reference periods of the whole leg at a
+       largest time step of 10 ps.
+     - Not mended. Listed under ``bench_cpu`` in ``signoff/pending``.

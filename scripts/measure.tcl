@@ -1034,3 +1034,88 @@ proc measure::step_pulses {rises falls steps} {
     dict set result worst_launch [dict get $result ${worst}_launch]
     return $result
 }
+
+# ------------------------------------------------------------------
+# Stepped codes
+# ------------------------------------------------------------------
+
+# Delay of each reference edge to its output edge: the edge among edges
+# nearest to ref + expected, which must lie within window of it and be
+# the only one there. refs and expected hold one value an edge, in s.
+proc measure::edge_delays {refs edges expected window} {
+    require_numbers "reference edges" $refs
+    require_numbers "output edges" $edges
+    require_numbers "expected delays" $expected
+    require_numbers window [list $window]
+    if {[llength $refs] != [llength $expected]} {
+        error "measure: [llength $refs] reference edges against [llength $expected] expected delays"
+    }
+    if {![llength $refs]} {
+        error "measure: no reference edges to take delays from"
+    }
+    if {$window <= 0} {
+        error "measure: the window must be positive, not $window"
+    }
+    set delays {}
+    foreach ref $refs delay $expected {
+        set aim [expr {$ref + $delay}]
+        set found {}
+        foreach edge $edges {
+            if {abs($edge - $aim) <= $window} { lappend found $edge }
+        }
+        if {[llength $found] != 1} {
+            error "measure: [llength $found] output edges within [format %.4g $window] s of [format %.6g $aim] s, one is needed"
+        }
+        lappend delays [expr {[lindex $found 0] - $ref}]
+    }
+    return $delays
+}
+
+# Steps between the delays of consecutive codes (code 0 first): each
+# step, their mean (the whole span over the step count), the largest
+# and smallest step and the upper code of each. Of equal steps the
+# first is kept.
+proc measure::code_steps {delays} {
+    require_numbers delays $delays
+    if {[llength $delays] < 2} {
+        error "measure: [llength $delays] code delays, 2 or more are needed for a step"
+    }
+    set steps {}
+    foreach lower [lrange $delays 0 end-1] upper [lrange $delays 1 end] {
+        lappend steps [expr {$upper - $lower}]
+    }
+    set mean [expr {([lindex $delays end] - [lindex $delays 0]) / double([llength $steps])}]
+    if {$mean <= 0} {
+        error "measure: the delays fall over the codes, so the steps have no positive mean"
+    }
+    set result [dict create steps $steps mean $mean max -Inf max_code {} min Inf min_code {}]
+    set code 1
+    foreach step $steps {
+        if {$step > [dict get $result max]} { dict set result max $step; dict set result max_code $code }
+        if {$step < [dict get $result min]} { dict set result min $step; dict set result min_code $code }
+        incr code
+    }
+    return $result
+}
+
+# The latest edge before each mark, which must lie within span of it.
+proc measure::last_before {edges marks span} {
+    require_numbers edges $edges
+    require_numbers marks $marks
+    require_numbers span [list $span]
+    if {![llength $marks]} {
+        error "measure: no marks to find edges before"
+    }
+    set found {}
+    foreach mark $marks {
+        set latest {}
+        foreach edge $edges {
+            if {$edge < $mark && ($latest eq "" || $edge > $latest)} { set latest $edge }
+        }
+        if {$latest eq "" || $mark - $latest > $span} {
+            error "measure: no edge within [format %.4g $span] s before [format %.6g $mark] s"
+        }
+        lappend found $latest
+    }
+    return $found
+}

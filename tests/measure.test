@@ -552,4 +552,57 @@ test measure-14.13 {no pair, or a garbled edge, fails} -body {
          [catch {measure::lags {1e-9} {} 5e-9}]
 } -result {1 1 1}
 
+# ------------------------------------------------------------------
+# Stepped codes
+# ------------------------------------------------------------------
+
+test measure-15.1 {each reference edge takes the output edge nearest its expected delay} -body {
+    scaled [measure::edge_delays {0 5e-9 10e-9} {4.9e-9 10.2e-9 15.1e-9 19.7e-9} {5e-9 5e-9 5e-9} 1.25e-9] 1e9
+} -match approx -result {4.9 5.2 5.1}
+
+test measure-15.2 {a later edge is not taken for an earlier one} -body {
+    scaled [measure::edge_delays {0 5e-9} {2.0e-9 7.3e-9} {2e-9 2.3e-9} 0.5e-9] 1e9
+} -match approx -result {2.0 2.3}
+
+test measure-15.3 {no edge, two edges, unequal lists or a garbled time fail} -body {
+    list [catch {measure::edge_delays {0 5e-9} {4.9e-9} {5e-9 5e-9} 1.25e-9}] \
+         [catch {measure::edge_delays {0} {4.9e-9 5.1e-9} {5e-9} 1.25e-9}] \
+         [catch {measure::edge_delays {0 5e-9} {4.9e-9 9.9e-9} {5e-9} 1.25e-9}] \
+         [catch {measure::edge_delays {0 x} {4.9e-9 9.9e-9} {5e-9 5e-9} 1.25e-9}] \
+         [catch {measure::edge_delays {} {} {} 1.25e-9}]
+} -result {1 1 1 1 1}
+
+test measure-15.4 {steps, their mean and the largest and smallest with their codes} -body {
+    set result [measure::code_steps {1.0e-9 1.01e-9 1.03e-9 1.036e-9 1.04e-9}]
+    concat [scaled [dict get $result steps] 1e12] [expr {[dict get $result mean] * 1e12}] \
+        [expr {[dict get $result max] * 1e12}] [dict get $result max_code] \
+        [expr {[dict get $result min] * 1e12}] [dict get $result min_code]
+} -match approx -result {10 20 6 4 10 20 2 4 4}
+
+test measure-15.5 {the largest and smallest step are found in either order} -body {
+    set up [measure::code_steps {0 2e-12 10e-12 11e-12}]
+    set down [measure::code_steps {0 1e-12 9e-12 11e-12}]
+    list [dict get $up max_code] [dict get $up min_code] [dict get $down max_code] [dict get $down min_code]
+} -result {2 3 2 1}
+
+test measure-15.6 {a falling step counts as negative} -body {
+    set result [measure::code_steps {0 10e-12 8e-12 20e-12}]
+    list [expr {[dict get $result min] * 1e12}] [dict get $result min_code]
+} -match approx -result {-2 2}
+
+test measure-15.7 {one delay, a garbled delay or delays that fall overall fail} -body {
+    list [catch {measure::code_steps {1e-9}}] [catch {measure::code_steps {1e-9 x}}] \
+         [catch {measure::code_steps {2e-9 1e-9}}]
+} -result {1 1 1}
+
+test measure-15.8 {the latest edge before each mark} -body {
+    scaled [measure::last_before {1e-9 4e-9 6e-9 9e-9} {5e-9 9.5e-9} 2e-9] 1e9
+} -match approx -result {4 9}
+
+test measure-15.9 {no edge before a mark, an edge too far back or a garbled edge fails} -body {
+    list [catch {measure::last_before {6e-9} {5e-9} 2e-9}] \
+         [catch {measure::last_before {1e-9} {5e-9} 2e-9}] \
+         [catch {measure::last_before {1e-9 x} {5e-9} 5e-9}]
+} -result {1 1 1}
+
 cleanupTests
