@@ -90,16 +90,17 @@ proc line_table {here period_ns} {
 # Stepped fine code
 # ------------------------------------------------------------------
 
-# The fine code climbs from 0 to 63 at the corner's lock coarse code in
-# one transient from the rail level of the warm run, one code a reference
+# The fine code climbs from 0 to 63 at the leg's lock coarse code (the
+# table's coarse code for a delay of one period, lock_coarse) in one
+# transient from the rail level of the warm run, one code a reference
 # period. Each code is launched half a period before the loading edge
 # that takes it, and the register is read at every measured edge to show
 # that it held the code. A fine step is the change in the time from the
 # selected tap to MID between two edges of the same run: that takes in
 # the multiplexer, whose output carries a quarter of the fine units, the
 # fine section, the output driver and the MID wire, and leaves out the
-# coarse line, whose 26 or more stages carry the rail's slow settling
-# and about 1 ps of numerical spread an edge. At a largest time step of
+# coarse line, whose stages carry the rail's slow settling and about
+# 1 ps of numerical spread an edge at ff. At a largest time step of
 # 10 ps the steps came within 0.2 ps of those at 5 ps, where 25 ps was
 # off by about 1 ps (Design failures, section 9).
 namespace eval fine_stepped {
@@ -112,7 +113,7 @@ proc fine_stepped {here period_ns table} {
     set period [expr {$period_ns * 1e-9}]
     set settle $fine_stepped::settle_edges
     set ref_delay $leg_table::ref_delay
-    lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
+    lassign [leg_table::lock_code $table $period_ns] base
 
     # MID delay of each code from the table, which places the launches
     # and the edges looked for. Edge settle + k carries fine code k, which

@@ -261,8 +261,8 @@ The conditions behind some rows are given below.
   and hold the shortest lag of a word kept out with every later word kept
   out too. A negative setup means a word that reaches the register after
   its clock pin rises is still taken.
-- Fine steps: each of the 63 steps of one leg at the corner's lock coarse
-  code, from one run in which the fine code climbs a code a reference
+- Fine steps: each of the 63 steps of one leg at the coarse code whose
+  delay straddles one period, from one run in which the fine code climbs a code a reference
   period, timed from the selected tap to MID, over the mean of the same
   steps.
 - Code steps: one leg near its corner's lock code taking coarse steps down,

@@ -755,10 +755,13 @@ after each code change.
 ============================
 
 The failures below were met while the line bench was given a run that steps
-the fine code through all 64 values at the corner's lock coarse code, one
-code a reference period. Their figures come from ``signoff sim`` runs of
-the line bench, three corners at once, and from throwaway ngspice runs of
-that bench's deck, on the working tree of 2026-12-22.
+the fine code through all 64 values at one coarse code, one code a
+reference period. Their figures come from ``signoff sim`` runs of the line
+bench, three corners at once, and from throwaway ngspice runs of that
+bench's deck, on the working tree of 2026-12-22. Those runs took the
+model's lock coarse code of each corner (19, 12 and 26 at tt, ss and ff).
+The bench now takes the line's own lock coarse code (20, 13 and 28), which
+it finds at any corner, the crossings of ``make crossings`` included.
 
 .. list-table::
    :header-rows: 1
