@@ -1,6 +1,6 @@
 .. Written by scripts/characteristics.py (make plots). Do not edit.
 
-Every figure in the table below comes from the sign-off run of commit 0878e64.
+Every figure in the table below comes from the sign-off run of commit b617338.
 
 .. list-table::
    :header-rows: 1
@@ -222,20 +222,20 @@ Every figure in the table below comes from the sign-off run of commit 0878e64.
      - schematic
      - met
    * - fine_step_max
-     - largest of the 63 fine steps over the mean step, each step from the bit weights of the code table, so the dither at lock stays within two mean steps (transistors, line)
+     - largest of the 63 fine steps over their mean, each the change in the time from the selected tap to MID between two edges of one run in which the fine code climbs a code a period at the lock coarse code, so the dither at lock stays within two mean steps (transistors, line)
      - at most 1.5 LSB
-     - 1.516
-     - 1.516
-     - 1.56
+     - 1.369
+     - 1.349
+     - 1.371
      - line
      - schematic
-     - not met
+     - met
    * - fine_step_min
-     - smallest of the 63 fine steps, from the bit weights of the code table; a tenth of a picosecond so that a step which the table rounds to nothing fails, and the fine code rises with every step (transistors, line)
+     - smallest of the 63 fine steps of the same stepped run; a tenth of a picosecond, so that the delay rises with every fine code (transistors, line)
      - at least 0.1 ps
-     - 7.205
-     - 7.032
-     - 5.036
+     - 7.181
+     - 7.364
+     - 6.373
      - line
      - schematic
      - met

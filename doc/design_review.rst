@@ -591,9 +591,10 @@ its item stands in ``signoff/pending``.
      - Bits 1 and 0 have capacitors of their own on node[2]. The line
        bench steps the fine code through all 64 values at the lock coarse
        code in one run, times each step from the selected tap to MID, and
-       prints the largest and smallest of the 63 steps. The coarse code is
-       not stepped through its taps, and the model's code table is still
-       the sum of bit weights.
+       prints the largest and smallest of the 63 steps: 1.369, 1.349 and
+       1.371 LSB and 7.18, 7.36 and 6.37 ps at tt, ss and ff (clean-clone
+       CI of commit b617338). The coarse code is not stepped through its
+       taps, and the model's code table is still the sum of bit weights.
      - Own rows ``fine_step_max`` and ``fine_step_min`` at every corner,
        from the stepped run. The rest is listed as
        ``coarse_steps_stepped`` in ``signoff/pending``.

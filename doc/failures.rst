@@ -804,9 +804,11 @@ it finds at any corner, the crossings of ``make crossings`` included.
        of every fine step lies before that node crosses half the supply.
      - The steps are timed from the selected tap. They then read 1.366,
        1.347 and 1.363 LSB at most and 7.19, 7.41 and 6.37 ps at least at
-       tt, ss and ff, with means of 8.34, 9.45 and 6.92 ps.
-   * - The line bench took 10.2, 9.8 and 10.9 minutes of CPU at tt, ss and
-       ff against its budget of 4.
+       tt, ss and ff, with means of 8.34, 9.45 and 6.92 ps. At the line's
+       own lock coarse code they read 1.369, 1.349 and 1.371 LSB and
+       7.18, 7.36 and 6.37 ps (clean-clone CI of commit b617338).
+   * - The line bench took 10.9, 10.0 and 12.2 minutes of CPU at tt, ss and
+       ff against its budget of 4 (clean-clone CI of commit b617338).
      - The stepped run is 64 reference periods of the whole leg at a
        largest time step of 10 ps.
      - Not mended. Listed under ``bench_cpu`` in ``signoff/pending``.

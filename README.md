@@ -85,16 +85,20 @@ Written by `scripts/characteristics.py --markdown` from the sign-off run of the 
 | offset | within ±18 ps | -5.32 | -9.68 | -2.54 | extracted | met |
 | decision_sweep | at most 0 | 0 | 0 | 0 | extracted | met |
 
-The run is the clean-clone `.ci/run` of commit 0878e64 on 2026-12-22, on
+The run is the clean-clone `.ci/run` of commit b617338 on 2026-12-22, on
 eight cores, which then wrote the datasheet's table and plots into its own
-tree. It ended `SIGNOFF PASS` for the detector configuration and `SIGNOFF
-OPEN` for the deskew configuration, whose one open item is the
-`fine_step_max` row, listed in `signoff/pending`. Every planted fault was
-caught. The mismatch skew over 30 samples at tt ran from -27.45 to 23.25 ps
-(mean ± 3 sigma). The run took 26.8 minutes and 125.1 minutes of CPU,
-within the 200 minutes that a two-core machine allows it. The clean-clone
-CI of commit 3f978f5, which changes only documents and the pending list,
-gave the same figures in 26.7 minutes and 126.7 minutes of CPU.
+tree. It ended `SIGNOFF PASS` for both configurations, with 42 of 42 items
+of the deskew specification passed, and every planted fault was caught.
+The mismatch skew over 30 samples at tt ran from -27.45 to 23.25 ps (mean
+± 3 sigma). The 63 fine steps, measured one by one at the line's lock
+coarse code, are at most 1.371 times their mean. The run took 30.9
+minutes and 155.7 minutes of CPU, within the 200 minutes that a two-core
+machine allows it. The line bench and the flow ran over their own budgets,
+as listed under `bench_cpu` in `signoff/pending`.
+
+Against the targets of the architecture plan's budgets (section 5), the
+midpoint dither of 7.6 to 10.13 ps peak to peak is within its 12 ps and the
+midpoint skew of -4.23 to -9.66 ps within its 18 ps at every corner.
 
 The datasheet's characteristics table and plots (`doc/datasheet.rst`,
 sections 5 and 7) come from the same run. `make plots` writes them from
