@@ -437,9 +437,9 @@ its item stands in ``signoff/pending``.
        a 2.5 ps shift, each group is kicked with both signs and half the
        difference taken, the receivers have cycles of their own, and the
        runs start from the loaded rail. The additivity check is unchanged.
-     - Noise bench at every corner: ``random_jitter`` read 0.699, 0.928
-       and 0.776 ps at tt, ss and ff in ``signoff sim`` runs of the working
-       tree of 2026-12-21.
+     - Noise bench at every corner: ``random_jitter`` read 0.74, 0.965
+       and 0.697 ps at tt, ss and ff in the clean-clone CI of commit
+       b617338.
    * - Q11
      - CI took 75 minutes and about 350 minutes of CPU on eight cores, which
        a two-core machine cannot finish in its 120 minutes.
@@ -450,12 +450,12 @@ its item stands in ``signoff/pending``.
        ``.ci/run`` prints the CPU of every bench run, the flow and the
        whole run.
      - The CPU account that ``.ci/run`` prints. The clean-clone CI of
-       commit 048bca1 took 44 minutes and 211.1 minutes of CPU, with the
-       loop at 20.7, 19.8 and 24.6 minutes a corner, every mismatch sample
-       within 1.4 minutes and the planted faults at 13.2 minutes, so the
-       run is still over 200 minutes (203.2 for the same benches in the CI
-       of 346cf3d). Listed as ``ci_cpu`` and ``bench_cpu`` in
-       ``signoff/pending``.
+       commit b617338 took 30.9 minutes and 155.7 minutes of CPU on eight
+       cores, with the loop at 12.7, 11.8 and 15.9 minutes a corner, every
+       mismatch sample within 0.85 minutes and the planted faults at 8.2
+       minutes. The line bench (10.0 to 12.2 minutes a corner against 4)
+       and the flow (6.47 minutes against 6) are over their own budgets,
+       listed as ``bench_cpu`` in ``signoff/pending``.
    * - Q12
      - The README lost its table of results, and the datasheet's table came
        from a run that ran out of memory.
@@ -465,8 +465,10 @@ its item stands in ``signoff/pending``.
        datasheet's table and plots come from the same complete clean-clone
        run, which both name, and its text states conditions. The history
        of runs is in the failure notes.
-     - The clean-clone CI of commit 048bca1, whose ``make plots`` wrote the
-       datasheet's table and plots, and the characteristics unit tests.
+     - The clean-clone CI of commit b617338, whose ``make plots`` wrote the
+       datasheet's table and plots, the release run of the same commit,
+       which gave the same figures and wrote the README's table, and the
+       characteristics unit tests.
    * - V1
      - A band of two codes checked on every written code restarts a clean
        start for ever at latency 1 and 2, because the marker delay is 1.9

@@ -807,6 +807,17 @@ it finds at any corner, the crossings of ``make crossings`` included.
        tt, ss and ff, with means of 8.34, 9.45 and 6.92 ps. At the line's
        own lock coarse code they read 1.369, 1.349 and 1.371 LSB and
        7.18, 7.36 and 6.37 ps (clean-clone CI of commit b617338).
+   * - The time from REF to MID at coarse 26 at ff came out 35 ps (0.7 %)
+       longer at a largest time step of 25 ps than at 5 ps, and 5 ps
+       longer at 10 ps.
+     - Each coarse stage's edge is timed within the step control's
+       tolerance, and the error adds up over the stages.
+     - Only the stepped fine run takes 10 ps. The other benches keep 25 ps
+       (200 steps a reference cycle). The rows with the least margin, the
+       carries' shortest high time at ff and shortest low time at ss, read
+       2.0303 and 2.0224 ns at 10 ps against 2.024 and 2.021 ns at 25 ps
+       (``line_carries`` from a throwaway copy of the working tree with
+       its time step at 10 ps).
    * - The line bench took 10.9, 10.0 and 12.2 minutes of CPU at tt, ss and
        ff against its budget of 4 (clean-clone CI of commit b617338).
      - The stepped run is 64 reference periods of the whole leg at a

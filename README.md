@@ -35,7 +35,7 @@ behind it. The controller's flow rows are the worst of the kit's four slow
 and fast Liberty corners and stand in the tt column. Random jitter is a
 stretch row.
 
-Written by `scripts/characteristics.py --markdown` from the sign-off run of the working tree after commit 0878e64.
+Written by `scripts/characteristics.py --markdown` from the sign-off run of commit b617338.
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | netlist | status |
 |---|---|---|---|---|---|---|
@@ -62,8 +62,8 @@ Written by `scripts/characteristics.py --markdown` from the sign-off run of the 
 | logic_up_setup_slack | at least 0 ns | 0.0292 |  |  | routed controller | met |
 | logic_code_bus_slack | at least 0 ns | 0.1261 |  |  | routed controller | met |
 | fine_range_carry | at least 2.3 coarse steps | 2.896 | 2.487 | 3.018 | schematic | met |
-| fine_step_max | at most 1.5 LSB | 1.516 | 1.516 | 1.56 | schematic | not met |
-| fine_step_min | at least 0.1 ps | 7.205 | 7.032 | 5.036 | schematic | met |
+| fine_step_max | at most 1.5 LSB | 1.369 | 1.349 | 1.371 | schematic | met |
+| fine_step_min | at least 0.1 ps | 7.181 | 7.364 | 6.373 | schematic | met |
 | relock_across_carry | at most 40 reference cycles | 14 | 14 | 14 | model, extracted detector | met |
 | relock_initial_error | exactly 4 codes | 4 | 4 | 4 | schematic, extracted detector | met |
 | mid_pulse_misses | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
@@ -106,10 +106,12 @@ the last sign-off run and names its commit, and CI runs it after sign-off,
 so a broken generator fails CI.
 
 `signoff run --release` ended `SIGNOFF PASS` for both configurations on
-commit 048bca1, in the CI clone with its own build (2026-12-21). It has not
-been run since the resize of commit 0878e64, and it cannot pass while the
-`fine_step_max` row stands open in `signoff/pending`. The other items of
-that list are the project's own open items, which are not sign-off checks.
+commit b617338, in the CI clone with the build of that CI (2026-12-22): 42
+of 42 specification items and 3 of 3 faults for the deskew configuration,
+and every check of the detector. Its figures matched the CI's in every row
+of the datasheet's table, and the table above was written from its values.
+The items of `signoff/pending` are the project's own open items, which are
+not sign-off checks.
 
 ## 3. Commands
 
