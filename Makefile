@@ -141,8 +141,8 @@ crossings: all
 	mv $(BUILD)/crossings/crossings.rst doc/crossings.rst
 
 # the code steps of one leg launched across its loading edge, at each
-# sign-off corner; kept out of CI for its length, about 15 to 20 minutes
-# of CPU a corner
+# sign-off corner; kept out of CI for its length, 9 to 11 minutes of CPU a
+# corner (make sweep on commit b617338)
 SWEEP_CORNERS := tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89
 
 sweep: all

@@ -8,7 +8,7 @@ Code steps around the loading edge
 
 This file is written by ``make sweep`` (scripts/crossings.tcl) from the
 runs in build/sweep, and is replaced each time the target runs. The
-runs were made on commit 2817c30.
+runs were made on commit b617338.
 
 One leg at each corner took coarse steps, carries and the fine steps at
 the middle carries of the fine code (15 to 16 and 31 to 32), each up and
@@ -42,17 +42,17 @@ verdict is the one that signoff sim printed for the row over these corners.
      - 
      - met on the schematic
    * - sweep_high_min
-     - 2.4335
-     - 2.1369
-     - 2.2056
+     - 2.1609
+     - 2.5674
+     - 2.0227
      - ns
      - met on the schematic
    * - sweep_low_min
-     - 2.2459
-     - 2.2893
-     - 2.491
+     - 2.2603
+     - 1.9323
+     - 2.585
      - ns
-     - met on the schematic
+     - missed on the schematic
 
 Every figure that the benches printed in these runs:
 
@@ -68,44 +68,44 @@ Every figure that the benches printed in these runs:
      - 124
      - 124
    * - line_sweep.sweep_load_phase_ns
-     - 4.814
-     - 4.685
-     - 4.852
+     - 4.614
+     - 4.429
+     - 4.635
    * - line_sweep.sweep_window_launches
-     - 53
-     - 47
-     - 60
+     - 49
+     - 48
+     - 54
    * - line_sweep.sweep_window_gap_ns
-     - 0.084
-     - 0.283
-     - 0.069
+     - 0.054
+     - 0.061
+     - 0.079
    * - line_sweep.sweep_misses
      - 0
      - 0
      - 0
    * - line_sweep.sweep_window_mixed
-     - 3
-     - 3
+     - 2
+     - 2
      - 2
    * - line_sweep.sweep_register_errors
      - 0
      - 0
      - 0
    * - line_sweep.sweep_high_min_ns
-     - 2.4335
-     - 2.1369
-     - 2.2056
+     - 2.1609
+     - 2.5674
+     - 2.0227
    * - line_sweep.sweep_low_min_ns
-     - 2.2459
-     - 2.2893
-     - 2.491
+     - 2.2603
+     - 1.9323
+     - 2.585
    * - line_sweep.sweep_worst_offset_ns
-     - -2.317
-     - -0.267
-     - 0.748
+     - -0.292
+     - 1.539
+     - -0.519
    * - line_sweep.cpu_s
-     - 1123.5
-     - 1023.4
-     - 1419.3
+     - 553.1
+     - 514
+     - 654.9
 
 No run failed.

@@ -8,7 +8,7 @@ Results at the crossings
 
 This file is written by ``make crossings`` (scripts/crossings.tcl) from the
 runs in build/crossings, and is replaced each time the target runs. The
-runs were made on the working tree after commit 0878e64.
+runs were made on commit b617338.
 
 Each block's shortest bench ran once at the crossings of the supply and
 temperature ranges and with the passives against the transistors: the line
@@ -55,17 +55,17 @@ printed for the row over these corners.
      - coarse steps
      - met on the schematic
    * - fine_step_max
-     - 1.058
-     - 1.774
-     - 1.468
-     - 1.661
+     - 1.231
+     - 1.448
+     - 1.347
+     - 1.363
      - LSB
-     - missed on the schematic
+     - met on the schematic
    * - fine_step_min
-     - 6.98
-     - 7.031
-     - 5.635
-     - 6.288
+     - 6.705
+     - 6.916
+     - 7.145
+     - 6.303
      - ps
      - met on the schematic
    * - offset
@@ -119,20 +119,40 @@ Every figure that the benches printed in these runs:
      - 9.171
      - 6.908
    * - line.fine_step_min_ps
-     - 6.98
-     - 7.031
-     - 5.635
-     - 6.288
+     - 6.705
+     - 6.916
+     - 7.145
+     - 6.303
    * - line.fine_step_max_ps
-     - 10.164
-     - 14.741
-     - 13.462
-     - 11.474
+     - 12.063
+     - 12.179
+     - 12.488
+     - 9.564
+   * - line.fine_step_mean_ps
+     - 9.796
+     - 8.409
+     - 9.269
+     - 7.016
    * - line.fine_step_max_lsb
-     - 1.058
-     - 1.774
-     - 1.468
-     - 1.661
+     - 1.231
+     - 1.448
+     - 1.347
+     - 1.363
+   * - line.fine_step_max_code
+     - 32
+     - 32
+     - 32
+     - 32
+   * - line.fine_step_min_code
+     - 60
+     - 2
+     - 2
+     - 60
+   * - line.fine_weights_error_ps
+     - 13.24
+     - 8.27
+     - 8.48
+     - 7.29
    * - line.table_error_ps
      - 10.75
      - 10.47
@@ -154,10 +174,10 @@ Every figure that the benches printed in these runs:
      - 0.5272
      - 0.5842
    * - line.cpu_s
-     - 109.8
-     - 93.4
-     - 102.6
-     - 119.2
+     - 591.4
+     - 568.6
+     - 565.7
+     - 640
    * - detector.offset_ps
      - no value
      - -3.99
@@ -190,9 +210,9 @@ Every figure that the benches printed in these runs:
      - 0.4068
    * - detector.cpu_s
      - no value
-     - 42.3
-     - 38
-     - 38.7
+     - 29.9
+     - 29.6
+     - 30.6
 
 Runs that failed:
 

@@ -125,10 +125,11 @@ its item stands in ``signoff/pending``.
      - ``make crossings`` runs the line bench and the detector bench (with
        the divider in its fixture) at ss_n40C_1v71, ff_125C_1v71 and with
        the passives against the transistors. Its table is
-       ``doc/crossings.rst``, and every row held there. The smallest fine
-       step there is -0.44 ps at ff_n40C_1v89_rc_high, from the fitted bit
-       weights, so the fine code is not monotonic at that crossing by a
-       tenth of an LSB. No row bounds it.
+       ``doc/crossings.rst``. On commit b617338 every line row held there,
+       with the 63 fine steps measured one by one at 1.231 to 1.448 LSB at
+       most and 6.30 to 7.15 ps at least. The detector bench stopped at
+       ss_n40C_1v71, listed as ``crossing_detector_cold`` in
+       ``signoff/pending``.
    * - C1
      - With a fine range of 1.5 coarse steps, carry calibration has no
        solution for fine codes 22 to 41, and a later carry jumps the midpoint

@@ -364,8 +364,9 @@ so single CPU readings vary by 10 to 25 %.
        0.5 ns keeps the loop clear of that edge.
      - Both code-step benches start with the coarse steps down, so the
        carries meet the rail as they did in the single run, with the same
-       figures at every corner. The sweep's launch at 0 ns is listed as
-       ``code_step_launch_zero`` in ``signoff/pending``.
+       figures at every corner. The launch at 0 ns was listed as
+       ``code_step_launch_zero`` until the resize moved the loading edge
+       (section 10).
    * - With device bypass in the code-step deck, the code-register fault's
        carries run at ff_n40C_1v89 had not ended after 30 minutes, where
        the clean run takes about 4.
@@ -823,3 +824,46 @@ it finds at any corner, the crossings of ``make crossings`` included.
      - The stepped run is 64 reference periods of the whole leg at a
        largest time step of 10 ps.
      - Not mended. Listed under ``bench_cpu`` in ``signoff/pending``.
+
+10. Code steps and crossings after the resize
+=============================================
+
+``make sweep`` and ``make crossings`` ran again on commit b617338, in the
+clone of its clean-clone CI (doc/code_sweep.rst, doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the sweep at ss_125C_1v71, the step from 12/63 to 13/15, which
+       the sweep takes between its carries and its fine steps, left the
+       leg output low for 1.932 ns, under the 2 ns of the code-step rows.
+       The same sweep read 2.29 ns at least before the resize (commit
+       2817c30).
+     - The resized devices that carry the REF rise are at L 0.30 and 0.60
+       and their falling partners at 0.15, so the rise is relatively
+       slower at ss. In steady state the leg output is low for 2.013 ns
+       at 13/0, 2.076 ns at 12/63 and 2.17 to 2.19 ns at 13/15 and 13/16
+       in that run. The step shortens the leg by about 220 ps, and the
+       first low after it is 1.932 ns.
+     - Not mended. A step like it comes from a carry with CARRY near 49,
+       which the controller can take only with an estimated CARRY. Rising
+       and falling devices of equal length would hold the duty cycle at
+       every corner. Listed as ``sweep_low_ss`` in ``signoff/pending``.
+   * - Before the resize, a code launched 0 ns after a REF edge came 0.15
+       to 0.35 ns after the loading edge of the code-step runs, inside the
+       register's window (listed as ``code_step_launch_zero``).
+     - The loading edge lay 4.66 to 4.85 ns after a REF edge.
+     - With the resized stages it lies 4.61, 4.43 and 4.64 ns after a REF
+       edge at tt, ss and ff (``sweep_load_phase_ns``), so every launch of
+       the code-step runs keeps at least 0.36 ns from it, outside the
+       register's window of about +0.06 to +0.24 ns.
+   * - At the crossings the detector bench still stopped at ss_n40C_1v71
+       on the width of its decision transition.
+     - Not found, as in section 8.
+     - Not mended. Listed as ``crossing_detector_cold``. Every line row
+       held at the four crossings, the fine-step rows at 1.231 to 1.448
+       LSB and 6.30 to 7.15 ps.

@@ -123,7 +123,7 @@ not sign-off checks.
 | `make loop-long` | runs the loop bench at tt 100 ns longer than in CI |
 | `make layout` | draws the detector cell in Magic from `layout/detector.tcl` (`build/detector/detector.gds`) |
 | `make crossings` | runs the line and detector benches at the crossings of the ranges and writes `doc/crossings.rst` |
-| `make sweep` | launches one leg's code steps across its register's loading edge at the three sign-off corners and writes `doc/code_sweep.rst` (about 20 minutes of CPU a corner) |
+| `make sweep` | launches one leg's code steps across its register's loading edge at the three sign-off corners and writes `doc/code_sweep.rst` (about 10 minutes of CPU a corner) |
 | `make flow` | places and routes the controller with the kit's stock OpenROAD flow (`flow/run.tcl`, `build/flow`) |
 | `make plots` | writes the datasheet's characteristics table and plots from the last sign-off run (needs gnuplot) |
 | `make test` | builds the netlists, the detector layout, the co-simulation image and the routed controller from source, runs the unit tests, the controller smoke runs and the behavioural loop, then `signoff run` on every configuration in `signoff/` and `make plots`, and prints `signoff/pending` (this is what CI runs) |
