@@ -364,9 +364,8 @@ so single CPU readings vary by 10 to 25 %.
        0.5 ns keeps the loop clear of that edge.
      - Both code-step benches start with the coarse steps down, so the
        carries meet the rail as they did in the single run, with the same
-       figures at every corner. The launch at 0 ns was listed as
-       ``code_step_launch_zero`` until the resize moved the loading edge
-       (section 10).
+       figures at every corner. The sweep's launch at 0 ns is listed as
+       ``code_step_launch_zero`` in ``signoff/pending`` (section 10).
    * - With device bypass in the code-step deck, the code-register fault's
        carries run at ff_n40C_1v89 had not ended after 30 minutes, where
        the clean run takes about 4.
@@ -853,14 +852,19 @@ clone of its clean-clone CI (doc/code_sweep.rst, doc/crossings.rst).
        which the controller can take only with an estimated CARRY. Rising
        and falling devices of equal length would hold the duty cycle at
        every corner. Listed as ``sweep_low_ss`` in ``signoff/pending``.
-   * - Before the resize, a code launched 0 ns after a REF edge came 0.15
-       to 0.35 ns after the loading edge of the code-step runs, inside the
-       register's window (listed as ``code_step_launch_zero``).
-     - The loading edge lay 4.66 to 4.85 ns after a REF edge.
-     - With the resized stages it lies 4.61, 4.43 and 4.64 ns after a REF
-       edge at tt, ss and ff (``sweep_load_phase_ns``), so every launch of
-       the code-step runs keeps at least 0.36 ns from it, outside the
-       register's window of about +0.06 to +0.24 ns.
+   * - A code launched 0 ns after a REF edge can still come inside the
+       register's window of about +0.06 to +0.24 ns after the loading edge
+       of the carries' lower code.
+     - With the resized stages the loading edge at one code above the lock
+       code lies 4.61, 4.43 and 4.64 ns after a REF edge at tt, ss and ff
+       (``sweep_load_phase_ns``). The carries' lower code (fine 63, one
+       coarse code down) is longer by the fine range less one coarse step,
+       about 0.34, 0.35 and 0.29 ns from the line bench's figures, so its
+       loading edge comes about 0.05, 0.22 and 0.08 ns before the next REF
+       edge.
+     - Not mended. The code-step runs still launch at 0 ns, and the carries
+       pass there only because the coarse steps down come first. Listed as
+       ``code_step_launch_zero`` in ``signoff/pending``.
    * - At the crossings the detector bench still stopped at ss_n40C_1v71
        on the width of its decision transition.
      - Not found, as in section 8.
