@@ -30,9 +30,15 @@ proc leg_table::gray {coarse} {
     return [expr {$coarse ^ ($coarse >> 1)}]
 }
 
+# The 12-bit word of a code: the coarse code in reflected Gray above the
+# fine code.
+proc leg_table::word {coarse fine} {
+    return [expr {([gray $coarse] << 6) | $fine}]
+}
+
 # Code bits 11 down to 0 as the leg port takes them.
 proc leg_table::bits {coarse fine} {
-    set word [expr {([gray $coarse] << 6) | $fine}]
+    set word [word $coarse $fine]
     set bits {}
     for {set bit 11} {$bit >= 0} {incr bit -1} {
         lappend bits [expr {($word >> $bit) & 1}]
@@ -50,12 +56,25 @@ proc leg_table::vectors {rail} {
     foreach node $rail {
         lappend names v($node)
     }
+    return [concat $names [register_vectors]]
+}
+
+# The register's outputs in the order of the word's bits, 11 down to 0.
+proc leg_table::register_vectors {} {
+    set names {}
     foreach side {coarse fine} {
         for {set bit 5} {$bit >= 0} {incr bit -1} {
             lappend names v(xleg.${side}_q$bit)
         }
     }
     return $names
+}
+
+# The register's outputs sampled at moments (s) of a run's table, one
+# list of volts a bit, bit 11 first.
+proc leg_table::register_samples {data moments} {
+    set times [measure::column $data time]
+    return [lmap name [register_vectors] {measure::sample_at $times [measure::column $data $name] $moments 0}]
 }
 
 # Internal nodes of the rail block, whose charge sets the leg supply.
@@ -355,7 +374,7 @@ proc leg_table::check_code {wave coarse fine edge} {
     set data [dict get $wave data]
     set times [dict get $data time]
     set vdd [bench::vdd]
-    set word [expr {([gray $coarse] << 6) | $fine}]
+    set word [word $coarse $fine]
     set moments [list [expr {[lindex [dict get $edge taps] end] - $load_margin}] [dict get $edge mid]]
     set bit 11
     foreach side {coarse fine} {
@@ -449,6 +468,15 @@ proc leg_table::fill_offset {levels start end} {
     set gain [expr {$period / $time / (1 - exp(-$period / $time))}]
     set traced [expr {([lindex $levels 2] - $loaded) * exp(($end - $period) / $time) * $gain}]
     return [expr {$traced - ($start - $loaded)}]
+}
+
+# The fill offset of a warm run (see fill_offset) from its cycle means of
+# VDDL and the level VDDL started from.
+proc leg_table::warm_fill {levels start} {
+    variable ref_delay
+    variable warm_cycles
+    variable period
+    return [fill_offset $levels $start [expr {$ref_delay + $warm_cycles * $period}]]
 }
 
 # Runs the leg at one code for warm_cycles from the starting guess and

@@ -136,15 +136,11 @@ proc fine_stepped {here period_ns table} {
     # offset that the line's fill leaves and that decays with the rail's
     # time constant of about 20 ns.
     set rail [dict get $table rail]
-    set warm_stop [expr {$ref_delay + $leg_table::warm_cycles * $leg_table::period}]
-    set fill [leg_table::fill_offset [dict get $rail levels xleg.vddl] [dict get $rail first xleg.vddl] $warm_stop]
+    set fill [leg_table::warm_fill [dict get $rail levels xleg.vddl] [dict get $rail first xleg.vddl]]
     set guess [dict merge [dict get $table start] [dict get $rail start]]
     dict set guess xleg.vddl [expr {[dict get $guess xleg.vddl] - $fill}]
     set tap xleg.tap$base
-    set vectors [list v(ref) v($tap) v(xleg.fine_out) v(mid)]
-    foreach side {coarse fine} {
-        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend vectors v(xleg.${side}_q$bit) }
-    }
+    set vectors [concat [list v(ref) v($tap) v(xleg.fine_out) v(mid)] [leg_table::register_vectors]]
     set data [steps_run $here $period_ns fine_stepped $codes $steps $stop $vectors $guess $fine_stepped::tran_step]
 
     set times [measure::column $data time]
@@ -170,16 +166,10 @@ proc fine_stepped {here period_ns table} {
     set sent {}
     foreach ref $refs load $loads code $codes {
         lappend moments [expr {$ref + $load - $period / 2}] [expr {$ref + $load - $fine_stepped::read_lead}]
-        set word [expr {([leg_table::gray [lindex $code 0]] << 6) | [lindex $code 1]}]
+        set word [leg_table::word {*}$code]
         lappend sent $word $word
     }
-    set bit_values {}
-    foreach side {coarse fine} {
-        for {set bit 5} {$bit >= 0} {incr bit -1} {
-            lappend bit_values [measure::sample_at $times [measure::column $data v(xleg.${side}_q$bit)] $moments 0]
-        }
-    }
-    set errors [measure::register_errors $sent $bit_values [bench::vdd]]
+    set errors [measure::register_errors $sent [leg_table::register_samples $data $moments] [bench::vdd]]
     if {$errors} {
         error "line: the register did not hold the code at $errors of the [llength $sent] reads of the stepped fine run"
     }
@@ -308,10 +298,7 @@ proc code_steps {here period_ns group} {
 
     set guess [steps_guess]
     set vdd [bench::vdd]
-    set vectors {v(leg_out)}
-    foreach side {coarse fine} {
-        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend vectors v(xleg.${side}_q$bit) }
-    }
+    set vectors [concat v(leg_out) [leg_table::register_vectors]]
     set data [steps_run $here $period_ns code_steps $codes $steps $stop $vectors $guess]
 
     # ---- figures
@@ -326,17 +313,8 @@ proc code_steps {here period_ns group} {
     # Each code must be in the register when the next one is launched.
     set moments [lrange [lmap step $steps {lindex $step 0}] 1 end]
     lappend moments [lindex $times end]
-    set bit_values {}
-    foreach side {coarse fine} {
-        for {set bit 5} {$bit >= 0} {incr bit -1} {
-            lappend bit_values [measure::sample_at $times [measure::column $data v(xleg.${side}_q$bit)] $moments 0]
-        }
-    }
-    set sent [lmap code [lrange $codes 1 end] {
-        lassign $code code_coarse code_fine
-        expr {([leg_table::gray $code_coarse] << 6) | $code_fine}
-    }]
-    set register_errors [measure::register_errors $sent $bit_values $vdd]
+    set sent [lmap code [lrange $codes 1 end] {leg_table::word {*}$code}]
+    set register_errors [measure::register_errors $sent [leg_table::register_samples $data $moments] $vdd]
 
     bench::figure code_step_count           [llength $steps]                               %d
     bench::figure code_step_misses          $misses                                        %d
@@ -440,10 +418,7 @@ proc code_sweep {here period_ns} {
     set stop [expr {[lindex $steps end 0] + $step_tail * $period}]
 
     # ---- sweep run
-    set vectors {v(leg_out) v(xleg.fine_out)}
-    foreach side {coarse fine} {
-        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend vectors v(xleg.${side}_q$bit) }
-    }
+    set vectors [concat v(leg_out) v(xleg.fine_out) [leg_table::register_vectors]]
     set data [steps_run $here $period_ns sweep $codes $steps $stop $vectors $guess]
 
     # ---- figures
@@ -474,21 +449,12 @@ proc code_sweep {here period_ns} {
     # outputs are still, and must hold the last code launched or the one
     # before it, whole. A launch inside the window may leave a mixed word
     # for one cycle, and the read after it must be whole again.
-    set words [lmap code $codes {
-        lassign $code code_coarse code_fine
-        expr {([leg_table::gray $code_coarse] << 6) | $code_fine}
-    }]
+    set words [lmap code $codes {leg_table::word {*}$code}]
     set launches [list [list 0 [lindex $words 0]]]
     foreach time $launch_times word [lrange $words 1 end] { lappend launches [list $time $word] }
     set moments [lmap load $loads {expr {$load - $sample_lead}}]
-    set bit_values {}
-    foreach side {coarse fine} {
-        for {set bit 5} {$bit >= 0} {incr bit -1} {
-            lappend bit_values [measure::sample_at $times [measure::column $data v(xleg.${side}_q$bit)] $moments 0]
-        }
-    }
     set samples {}
-    foreach moment $moments word [measure::held_words $bit_values $vdd] {
+    foreach moment $moments word [measure::held_words [leg_table::register_samples $data $moments] $vdd] {
         if {$moment > [lindex $launch_times 0]} { lappend samples [list $moment $word] }
     }
     set words_read [measure::window_errors [measure::stale_words $launches $samples] $launch_offsets $window]

@@ -99,9 +99,7 @@ set rail_from [dict get $table rail start]
 set warm [leg_table::warm [dict get $preset coarse] [dict get $preset fine] \
     [dict get $table start] leg_held $rail_from]
 set rail_start [dict get $warm rail_start]
-set warm_stop [expr {$leg_table::ref_delay + $leg_table::warm_cycles * $leg_table::period}]
-set fill [leg_table::fill_offset [dict get $warm rail_levels xleg.vddl] \
-    [dict get $rail_from xleg.vddl] $warm_stop]
+set fill [leg_table::warm_fill [dict get $warm rail_levels xleg.vddl] [dict get $rail_from xleg.vddl]]
 dict set rail_start xleg.vddl [expr {[dict get $rail_start xleg.vddl] - $fill}]
 dict set table rail start $rail_start
 bench::figure rail_fill_mv [expr {$fill * 1e3}] %.2f

@@ -262,9 +262,9 @@ The conditions behind some rows are given below.
   out too. A negative setup means a word that reaches the register after
   its clock pin rises is still taken.
 - Fine steps: each of the 63 steps of one leg at the coarse code whose
-  delay straddles one period, from one run in which the fine code climbs a code a reference
-  period, timed from the selected tap to MID, over the mean of the same
-  steps.
+  delay straddles one period, from one run in which the fine code climbs
+  a code a reference period, timed from the selected tap to MID, over the
+  mean of the same steps.
 - Code steps: one leg near its corner's lock code taking coarse steps down,
   15 single steps up and carries both ways, each launched 0 to 4 ns after a
   REF edge, one step a period plus 1 ns. ``make sweep`` (doc/code_sweep.rst)

@@ -179,4 +179,35 @@ test leg_table-3.7 {a register bit missing from the solution fails} -setup {
     unset ::env(SIGNOFF_VDD)
 } -returnCodes error -match glob -result {*does not hold code 0/0 (xleg.fine_q0)*}
 
+test leg_table-2.12 {the warm run's fill offset is taken at the warm run's end} -body {
+    list [format %.5f [leg_table::warm_fill [warm_means 1.77 1.80 0.002] 1.80]] \
+         [format %.5f [leg_table::warm_fill [warm_means 1.77 1.74 -0.003] 1.74]]
+} -result {0.00200 -0.00300}
+
+test leg_table-3.1 {the word puts the Gray coarse code above the fine code} -body {
+    list [leg_table::word 2 5] [leg_table::word 63 0] [leg_table::word 0 63]
+} -result {197 2048 63}
+
+# A run table whose register outputs hold their own bit number in volts.
+proc register_table {} {
+    set data [dict create time {0 1e-9}]
+    set bit 11
+    foreach name [leg_table::register_vectors] {
+        dict set data $name [list $bit $bit]
+        incr bit -1
+    }
+    return $data
+}
+
+test leg_table-3.2 {register samples come coarse bit 5 first and fine bit 0 last} -body {
+    set samples [leg_table::register_samples [register_table] {0.5e-9 0.9e-9}]
+    list [llength $samples] [lindex $samples 0] [lindex $samples 6] [lindex $samples end]
+} -result {12 {11.0 11.0} {5.0 5.0} {0.0 0.0}}
+
+test leg_table-3.3 {a register output missing from the run fails} -body {
+    set data [register_table]
+    dict unset data v(xleg.fine_q3)
+    leg_table::register_samples $data {0.5e-9}
+} -returnCodes error -match glob -result {*no column "v(xleg.fine_q3)"*}
+
 cleanupTests
