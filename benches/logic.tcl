@@ -11,7 +11,7 @@ set cases {
     reset reset_sweep lock_positions search_wrong_decision burst_coarse burst_fine
     calibration_step calibration_burst crossing_63 latency_0 latency_1 latency_2
     release_before_search cal_fail carry_sweep_latency_0 carry_sweep_latency_2
-    relock_carry forced_carry carry_kept carry_bounds narrow_range_carry
+    relock_carry forced_carry carry_kept carry_bounds code_saturation narrow_range_carry
     enable_in_standby far_writes release_fine_move lol registers lock_at_period
 }
 

@@ -1200,36 +1200,36 @@ module logic_tb;
                carry_read, carry_true(), carries, worst_jump, lol_seen + lol_high));
     endtask
 
-    // CARRY writes outside 16 to 53 are refused. With CARRY written to
-    // either bound, a far COARSE write in standby still restarts the search.
+    // CARRY writes outside 16 to 53 saturate at the nearer bound, as any
+    // write does, and clear STATUS bit 7. With CARRY written to either
+    // bound, a far COARSE write in standby still restarts the search.
     task automatic case_carry_bounds();
         int failed = 0, restarted;
-        int refused[5] = '{0, 1, 15, 54, 63};
+        int written[7] = '{0, 1, 15, 54, 63, 100, 255};
+        int saturated[7] = '{16, 16, 16, 53, 53, 53, 53};
         int bounds[2] = '{16, 53};
         int moves[2] = '{18, -18};
         int lock_coarse;
         real lock_ns;
         bit passed;
         string why;
-        logic [7:0] carry_read, status_read, data;
+        logic [7:0] data;
         lock_tt(27, 20.5, 0, passed, why);
         if (!passed) begin
             report("carry_bounds", 1'b0, $sformatf("no lock to start from: %s", why));
             return;
         end
-        read_reg(ADDR_CARRY, carry_read);
-        read_reg(ADDR_STATUS, status_read);
-        foreach (refused[k]) begin
-            write_reg(ADDR_CARRY, 8'(refused[k]));
+        foreach (written[k]) begin
+            write_reg(ADDR_CARRY, 8'(written[k]));
             read_reg(ADDR_CARRY, data);
-            if (data !== carry_read) begin
+            if (data !== 8'(saturated[k])) begin
                 failed++;
-                note($sformatf("CARRY write of %0d read back %0d, expected %0d", refused[k], data, carry_read));
+                note($sformatf("CARRY write of %0d read back %0d, expected %0d", written[k], data, saturated[k]));
             end
             read_reg(ADDR_STATUS, data);
-            if (data[7] !== status_read[7]) begin
+            if (data[7] !== 1'b0) begin
                 failed++;
-                note($sformatf("CARRY write of %0d changed STATUS bit 7", refused[k]));
+                note($sformatf("CARRY write of %0d left STATUS bit 7 set", written[k]));
             end
         end
         for (int bound = 0; bound < 2; bound++) begin
@@ -1252,7 +1252,42 @@ module logic_tb;
                      bounds[bound], moves[bound], restarted, lock_ns, error_ps()));
             end
         end
-        report("carry_bounds", failed == 0, $sformatf("5 writes refused, 2 far moves, %0d checks failed", failed));
+        report("carry_bounds", failed == 0, $sformatf("7 writes saturated, 2 far moves, %0d checks failed", failed));
+    endtask
+
+    // COARSE and FINE writes of 63 to 255 in standby give 63. The codes
+    // walk there, and the release restarts the search from that far code.
+    task automatic case_code_saturation();
+        int failed = 0, restarted;
+        int written[4] = '{63, 64, 100, 255};
+        real lock_ns;
+        bit passed;
+        string why;
+        lock_tt(27, 20.5, 0, passed, why);
+        if (!passed) begin
+            report("code_saturation", 1'b0, $sformatf("no lock to start from: %s", why));
+            return;
+        end
+        standby_pin = 1'b1;
+        updates(3);
+        foreach (written[k]) begin
+            write_reg(ADDR_COARSE, 8'(written[k]));
+            write_reg(ADDR_FINE, 8'(written[k]));
+            updates(80);
+            expect_reg(ADDR_COARSE, 8'd63, $sformatf("COARSE after a write of %0d", written[k]), failed);
+            expect_reg(ADDR_FINE, 8'd63, $sformatf("FINE after a write of %0d", written[k]), failed);
+            if (coarse_now() != 63 || fine != 63) begin
+                failed++;
+                note($sformatf("codes %0d/%0d after writes of %0d", coarse_now(), fine, written[k]));
+            end
+        end
+        release_standby(restarted, lock_ns);
+        if (!restarted || lock_ns < 0.0 || lock_low != 0 || !at_period()) begin
+            failed++;
+            note($sformatf("release from 63/63: restart %0d, lock %.0f ns, error %.1f ps",
+                 restarted, lock_ns, error_ps()));
+        end
+        report("code_saturation", failed == 0, $sformatf("4 writes to each code, release from 63/63, %0d checks failed", failed));
     endtask
 
     // Fine ranges of 2.0 and 1.9 coarse steps whose step into fine 32 is
@@ -1619,6 +1654,7 @@ module logic_tb;
         case_forced_carry();
         case_carry_kept();
         case_carry_bounds();
+        case_code_saturation();
         case_narrow_range_carry();
         case_enable_in_standby();
         case_far_writes();

@@ -106,8 +106,8 @@ REG_WE high. The registers are listed below.
      - read and write
      - bits 5:0 fine steps worth one coarse step, 16 to 53 (reset 25), bit 7
        CARRY estimated after a carry in the fine acquisition (read only). A
-       write outside 16 to 53 is refused. A write within it clears STATUS
-       bit 7 and CARRY bit 7.
+       write below 16 gives 16 and one above 53 gives 53. Every write clears
+       STATUS bit 7 and CARRY bit 7.
 
 The flags follow the rules below.
 

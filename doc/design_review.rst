@@ -347,9 +347,10 @@ its item stands in ``signoff/pending``.
      - serious
      - The guard counts the move as the coarse change plus the fine change
        in sixteenths, rounded up, whatever CARRY holds, and restarts the
-       search above 3. CARRY writes outside 16 to 53 are refused (V2, V4).
-     - Logic bench case ``carry_bounds`` (writes of 0, 1, 15, 54 and 63,
-       far COARSE moves with CARRY at 16 and 53).
+       search above 3. CARRY writes outside 16 to 53 give the nearer
+       bound (V2, V4, W5).
+     - Logic bench case ``carry_bounds`` (writes of 0, 1, 15, 54, 63, 100
+       and 255, far COARSE moves with CARRY at 16 and 53).
    * - Q3
      - A phase step or a burst of wrong decisions during calibration stores
        CARRY 41 to 46 where 23 to 27 is right.
@@ -550,9 +551,13 @@ its item stands in ``signoff/pending``.
      - A write of 64 to 255 to COARSE or FINE keeps its low six bits, and
        a CARRY write outside 16 to 53 is dropped.
      - minor
-     - Not built. COARSE and FINE saturate at 63 and CARRY at 16 and 53.
-     - Logic bench writes of 63, 64, 100 and 255, not built. Listed as
-       ``register_saturation`` in ``signoff/pending``.
+     - COARSE and FINE writes above 63 give 63, and CARRY writes below 16
+       or above 53 give the nearer bound.
+     - Logic bench cases ``code_saturation`` (COARSE and FINE writes of
+       63, 64, 100 and 255 in standby, then a release from 63/63) and
+       ``carry_bounds`` (CARRY writes of 0, 1, 15, 54, 63, 100 and 255).
+       Both failed on the controller before the change and pass after it
+       (``make logic`` on the working tree of 2026-12-22).
    * - W6
      - Tap k meets leaf k ^ (k >> 1), so tap wires differ by up to 31 leaf
        pitches while every tap is simulated with 2 fF.

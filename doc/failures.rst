@@ -449,6 +449,19 @@ so single CPU readings vary by 10 to 25 %.
        A single CI run on this machine varies that much.
      - Not fixed. A total under 200 minutes needs about 10 % of margin
        below it, which the benches as they stand do not leave.
+   * - The flow took 6.17, 6.76 and 6.47 minutes of CPU against its 6 in
+       the clean-clone CIs of commits 0878e64, 3f978f5 and b617338, and
+       5.83 in that of 9846e3b, on the same inputs.
+     - Detailed routing takes about half of it, and its last pass, which
+       clears the final 20 or so violations, takes a minute. Four flows
+       of commit 9846e3b run at once outside CI took 302 s as committed,
+       311 s at a placement density of 0.55 (setup slack 0.0385 ns,
+       code bus 0.1252 ns), 349 s in a core of 27 % utilisation (setup
+       slack -0.0688 ns) and 390 s with two sites of detailed-placement
+       padding (setup slack 0.0056 ns). The flow's CPU follows the load
+       of the machine more than these settings.
+     - Not mended: the settings stay as committed, and ``bench_cpu``
+       keeps the flow's CI figures.
 
 6. Closing the controller findings
 ==================================
@@ -823,6 +836,22 @@ it finds at any corner, the crossings of ``make crossings`` included.
      - The stepped run is 64 reference periods of the whole leg at a
        largest time step of 10 ps.
      - Not mended. Listed under ``bench_cpu`` in ``signoff/pending``.
+   * - Looser time-step settings for the stepped run were tried on the tt
+       deck of the clean-clone CI of commit 9846e3b, cut to its first 15
+       edges (fine 0 to 14) and run by ngspice alone, five or six runs at
+       once. Against a largest step of 5 ps (158 s of CPU), 10 ps took
+       122 s and its steps were off by 0.07 ps at most; 15, 20 and 25 ps
+       took 73, 63 and 63 s and were off by 0.23, 0.53 and 0.60 ps;
+       25 ps with ``trtol=1`` or ``reltol=1e-4`` took 79 and 100 s and
+       was off by 0.89 and 0.62 ps; Gear integration at 25 and 15 ps was
+       off by 1.65 and 0.66 ps. The sparse solver took 137 s against
+       KLU's 107 s, and KLU is already ngspice's default here.
+     - Half of the stepped run's CPU is the edges themselves, which the
+       step control times in steps of a few picoseconds whatever the
+       largest step. Even at 25 ps the 64 periods would take about 4
+       minutes of CPU, the line bench's whole budget.
+     - Not mended: the stepped run keeps 10 ps, and ``bench_cpu`` stays
+       listed with the line bench's figures.
 
 10. Code steps and crossings after the resize
 =============================================

@@ -233,18 +233,20 @@ module deskew_ctrl #(
     // Register port
     // ------------------------------------------------------------------
 
-    logic [5:0]        tested, write_code;
+    logic [5:0]        tested, write_code, write_carry_code;
     logic              verify_above;
     logic              write_ctrl, write_coarse, write_fine, write_carry;
 
-    assign tested       = written[SEARCH_LATENCY-1];
-    assign verify_above = verify_read[0];
-    assign write_code   = reg_wdata[5:0];
-    assign write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
-    assign write_coarse = reg_we && reg_addr == ADDR_COARSE;
-    assign write_fine   = reg_we && reg_addr == ADDR_FINE;
-    assign write_carry  = reg_we && reg_addr == ADDR_CARRY
-                       && reg_wdata >= CARRY_MIN && reg_wdata <= CARRY_MAX;
+    // writes saturate
+    assign tested           = written[SEARCH_LATENCY-1];
+    assign verify_above     = verify_read[0];
+    assign write_code       = (reg_wdata > 8'd63) ? CODE_MAX : reg_wdata[5:0];
+    assign write_carry_code = (reg_wdata < CARRY_MIN) ? 6'(CARRY_MIN)
+                            : (reg_wdata > CARRY_MAX) ? 6'(CARRY_MAX) : reg_wdata[5:0];
+    assign write_ctrl       = reg_we && reg_addr == ADDR_CTRL;
+    assign write_coarse     = reg_we && reg_addr == ADDR_COARSE;
+    assign write_fine       = reg_we && reg_addr == ADDR_FINE;
+    assign write_carry      = reg_we && reg_addr == ADDR_CARRY;
 
     // ------------------------------------------------------------------
     // Next state for each decision
@@ -482,7 +484,7 @@ module deskew_ctrl #(
             carry_estimated_next = carry_estimated;
             if (write_ctrl) {ctrl_gear_next, ctrl_standby_next, ctrl_enable_next} = 3'(reg_wdata);
             if (write_carry) begin
-                carry_next           = write_code;
+                carry_next           = write_carry_code;
                 carry_measured_next  = 1'b0;
                 carry_estimated_next = 1'b0;
             end
