@@ -1,6 +1,6 @@
 .. Written by scripts/characteristics.py (make plots). Do not edit.
 
-Every figure in the table below comes from the sign-off run of commit b617338.
+Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ Every figure in the table below comes from the sign-off run of commit b617338.
    * - power
      - total power, controller included (transistors, controller from its routed netlist)
      - at most 6 mW
-     - 4.888
+     - 4.893
      - 
      - 
      - power
@@ -143,7 +143,7 @@ Every figure in the table below comes from the sign-off run of commit b617338.
    * - logic_setup_slack
      - worst setup slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.0292
+     - 0.0614
      - 
      - 
      - flow
@@ -152,7 +152,7 @@ Every figure in the table below comes from the sign-off run of commit b617338.
    * - logic_hold_slack
      - worst hold slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.0949
+     - 0.1364
      - 
      - 
      - flow
@@ -197,7 +197,7 @@ Every figure in the table below comes from the sign-off run of commit b617338.
    * - logic_up_setup_slack
      - worst setup slack of the routed controller's paths from UP over its four corners with a 5% derate, failing when none is timed
      - at least 0 ns
-     - 0.0292
+     - 0.0614
      - 
      - 
      - flow
@@ -206,7 +206,7 @@ Every figure in the table below comes from the sign-off run of commit b617338.
    * - logic_code_bus_slack
      - worst setup slack of the routed controller's paths into the code bus over its four corners with a 5% derate, failing when none is timed
      - at least 0 ns
-     - 0.1261
+     - 0.1716
      - 
      - 
      - flow
