@@ -17,7 +17,10 @@ them. The first landing was then read against its own runs (R1 to R10), and
 the changed plan once more (P1 to P5). AS is what that reading also saw.
 The landed design was then read as a designer would (Q1 to Q12), and the
 changed plan once more (V1 to V4). A later landing was read again with its
-waveforms (W1 to W12), and the changed plan once more (X1 to X5). Each row gives the failing case, its severity, the fix in the design and
+waveforms (W1 to W12), and the changed plan once more (X1 to X5). The
+landing after the resize of the coarse stage was read with its waveforms
+(Y1 to Y7), and the changed plan once more (Z1 to Z3). Each row gives the
+failing case, its severity, the fix in the design and
 the test or run that covers it. A run named as later work is not built yet and
 its item stands in ``signoff/pending``.
 
@@ -652,9 +655,88 @@ its item stands in ``signoff/pending``.
        machine.
      - moderate
      - Each new bench gets a CPU budget in the CPU account.
-     - ``ci_cpu`` in ``signoff/pending``.
+     - CPU account of ``.ci/run``, which prints every bench's share
+       against its budget. The benches over theirs are listed as
+       ``bench_cpu`` in ``signoff/pending``.
    * - X5
      - Lock time at 150 MHz at ff leaves no room for the marker check.
      - moderate
      - Not built (reference range).
      - Listed as ``reference_range`` in ``signoff/pending``.
+   * - Y1
+     - MID is high for 53.9 to 54.5 % of the period at tt, 56.9 to 57.6 %
+       at ss and 47.8 to 48.0 % at ff, because the REF rise passes long
+       pull-downs and short pull-ups and the fall the reverse.
+     - serious
+     - Not built. Both edges pass the same mix of device types and lengths
+       in every cell of the leg.
+     - Own row ``mid_duty`` (47 to 53 % at every corner) and the pulse
+       rows at 0.45 T, not built. Listed as ``mid_duty`` in
+       ``signoff/pending``.
+   * - Y2
+     - All 64 stages of both lines switch in every period while the lock
+       codes are 20, 13 and 28, about 1.0 to 1.2 mW of the 4.89 mW at tt.
+     - moderate
+     - Not built. The line is cut into eight segments, each run only up to
+       one segment past the selected tap.
+     - Power bench with each leg's share, and the code-step and carry runs
+       across a segment boundary, not built. Listed as
+       ``line_segments`` in ``signoff/pending``.
+   * - Y3
+     - The model and the transistors agree within 17.6 % at ff, and the
+       model's fine table lies up to 7.98 ps from the stepped fine delays.
+     - moderate
+     - Not built. The model's table is fitted to the stepped runs.
+     - ``model_agreement`` at every corner. Listed with
+       ``coarse_steps_stepped`` in ``signoff/pending``.
+   * - Y4
+     - Lock codes, transistor offsets, crossing estimates, rail levels and
+       kick sizes are per-corner tables copied into the benches, so every
+       change of the line needs them measured again by hand.
+     - moderate
+     - Not built. Each bench finds them in its own run, or compares a
+       table that stays with its run and stops beyond a stated tolerance.
+     - ``make crossings`` with no table entry for the crossings, not
+       built. Listed as ``bench_tables`` in ``signoff/pending``.
+   * - Y5
+     - The line bench takes about twice its CPU budget, nearly all of it
+       in the stepped fine run of the whole leg.
+     - moderate
+     - Not built. One short stepped deck holds only what lies between the
+       code register and the route.
+     - CPU account. Listed under ``bench_cpu`` in ``signoff/pending``.
+   * - Y6
+     - The release guard's bound of three coarse steps is 1.41 ns of round
+       trip at ss, more than the quarter period it was sized for, and more
+       again on the extracted line or at 250 MHz.
+     - moderate
+     - Not built. The bound is one eighth of the lock coarse code, and at
+       least one step.
+     - Logic bench cases just inside and past the bound at the lock codes
+       of 150, 200 and 250 MHz, not built. Listed as
+       ``release_guard_margin`` in ``signoff/pending``.
+   * - Y7
+     - The detector bench stops at ss_n40C_1v71, where the decision changes
+       over 1.35 ps of input phase against a 0.5 ps search resolution.
+     - minor
+     - Not built. The offset is taken at the middle of the transition and
+       its width printed.
+     - ``make crossings`` at all four crossings. Listed as
+       ``crossing_detector_cold`` in ``signoff/pending``.
+   * - Z2
+     - No limit in nanoseconds holds over the full-range carry pair at ff
+       (2.21 ns high even at a duty cycle of 50 %) or at 250 MHz.
+     - moderate
+     - Not built. The carry runs add the pair (base, 63) and (base+1,
+       64 - CARRY), the pulse rows become 0.45 T and 0.40 T, and the
+       full-range pair stays a stress case.
+     - ``line_carries`` and ``make sweep`` with both pairs, not built.
+       Listed with ``mid_duty``.
+   * - Z3
+     - A stepped run in every bench that fits a fine table would put the
+       model bench at about 8 minutes a corner and CI over 200 minutes of
+       CPU.
+     - moderate
+     - Not built. One short stepped deck is the only stepped run, and the
+       loop bench fits only the codes that its relock visits.
+     - CPU account and ``model_agreement``. Listed with ``bench_cpu``.
