@@ -123,6 +123,10 @@ module logic_tb;
         else        return wrap(trip + offset_ps, PERIOD_PS) >= 0.5 * PERIOD_PS;
     endfunction
 
+    function automatic bit searching();
+        return controller.state == STATE_SEARCH;
+    endfunction
+
     function automatic int coarse_now();
         return binary_of(coarse_sel);
     endfunction
@@ -197,8 +201,9 @@ module logic_tb;
         if (ended) phase_ps = phase_step;
         up <= decision;
 
-        if (search && !search_seen && monitor_armed) search_restarts++;
-        search_seen = search;
+        // the marker check raises SEARCH too, without a new search
+        if (searching() && !search_seen && monitor_armed) search_restarts++;
+        search_seen = searching();
         if (monitor_armed && lock && (trip_now() + offset_ps - 2.0 * PERIOD_PS > 0.25 * PERIOD_PS
                      || trip_now() + offset_ps - 2.0 * PERIOD_PS < -0.25 * PERIOD_PS))
             period_off_updates++;
@@ -834,16 +839,19 @@ module logic_tb;
     endtask
 
     // Updates from the release until the round trip enters, and stays in,
-    // the band that it dithers in at the end of the run.
-    int relock_updates;
+    // the band that it dithers in at the end of the run, and until LOCK
+    // first rises (-1 for none).
+    int relock_updates, relock_lock_updates;
 
     task automatic relock_run(input int count);
         real trips[$];
         real low, high;
         trips = {};
+        relock_lock_updates = -1;
         for (int k = 0; k < count; k++) begin
             @(negedge clk);
             trips.push_back(trip_now());
+            if (lock && relock_lock_updates < 0) relock_lock_updates = k + 1;
         end
         low = 1.0e9;
         high = -1.0e9;
@@ -1481,6 +1489,403 @@ module logic_tb;
                lol_at, relock_at, failed));
     endtask
 
+
+    // ------------------------------------------------------------------
+    // Guards
+    // ------------------------------------------------------------------
+
+    // Bursts of 4, 8 and 16 wrong 0 decisions from every search read before
+    // the crossing, at tt with the measured marker delay and decision
+    // latencies of 0, 1 and 2. The search may start again, and a burst that
+    // the confirmation walks down to code 0 ends in CAL_FAIL with LOCK low,
+    // as a line too long does. LOCK never rises away from 2T, and the clean
+    // start never restarts.
+    task automatic case_search_burst();
+        int runs = 0, failed = 0, restarted = 0, parked = 0, clean_reads;
+        int lengths[3] = '{4, 8, 16};
+        real worst = 0.0;
+        bit passed;
+        string why;
+        for (int decision_latency = 0; decision_latency < 3; decision_latency++) begin
+            set_corner(0, 3.7, decision_latency);
+            clear_wrong_decisions();
+            lock_from_reset(passed, why);
+            clean_reads = search_reads - 1;
+            if (!passed || run_restarts != 0) begin
+                failed++;
+                note($sformatf("latency %0d clean start: %0d restarts %s", decision_latency, run_restarts, why));
+            end
+            for (int length = 0; length < 3; length++)
+                for (int offset = 0; offset < clean_reads; offset++) begin
+                    set_corner(0, 3.7, decision_latency);
+                    clear_wrong_decisions();
+                    burst_state  = STATE_SEARCH;
+                    burst_delay  = offset;
+                    burst_length = lengths[length];
+                    burst_value  = 1'b0;
+                    lock_within(3 * LOCK_UPDATES, passed, why);
+                    runs++;
+                    if (run_restarts != 0) restarted++;
+                    if (run_lock_ns > worst) worst = run_lock_ns;
+                    if (run_lock_ns < 0.0 && cal_fail && !lock && controller.state == STATE_FAIL) begin
+                        parked++;
+                        passed = 1'b1;
+                    end
+                    if (!passed) begin
+                        failed++;
+                        note($sformatf("latency %0d, %0d decisions of 0 from read %0d of %0d: %s",
+                             decision_latency, lengths[length], offset, clean_reads, why));
+                    end
+                end
+        end
+        clear_wrong_decisions();
+        report("search_burst", failed == 0, $sformatf("%0d runs, %0d failed, %0d restarted the search, %0d ended in CAL_FAIL, worst lock %.2f us",
+               runs, failed, restarted, parked, worst / 1000.0));
+    endtask
+
+    // The round trip moved by +-0.5, +-1.0, +-1.5 and +3.0 ns while the
+    // codes are held for 1,000 updates, at each corner's parameters, then a
+    // release. The bench's return is high for half a period, so only a move
+    // past T/2 decides toward the alias crossing. A move of -3 ns would take
+    // the round trip at ff under its minimum. The walk guard may restart the
+    // search, and LOCK rises only at 2T.
+    task automatic case_standby_walk();
+        int runs = 0, failed = 0, restarts = 0, restarted, period_off;
+        real moves[7] = '{-1500.0, -1000.0, -500.0, 500.0, 1000.0, 1500.0, 3000.0};
+        real lock_ns;
+        bit passed;
+        string why;
+        for (int corner = 0; corner < 3; corner++)
+            for (int move = 0; move < 7; move++) begin
+                set_corner(corner, 3.7, 1);
+                lock_from_reset(passed, why);
+                if (!passed) begin
+                    failed++;
+                    note($sformatf("%s: no lock to start from: %s", corner_name[corner], why));
+                    continue;
+                end
+                period_off = period_off_updates;
+                restarted = search_restarts;
+                standby_pin = 1'b1;
+                updates(3);
+                phase_ps = moves[move];
+                updates(1000);
+                standby_pin = 1'b0;
+                wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
+                observe(24);
+                runs++;
+                if (search_restarts != restarted) restarts++;
+                if (lock_ns < 0.0 || lock_low != 0 || !at_period() || period_off_updates != period_off) begin
+                    failed++;
+                    note($sformatf("%s, %+.1f ns: lock %.0f ns, error %.1f ps, %0d updates with LOCK away from 2T",
+                         corner_name[corner], moves[move] / 1000.0, lock_ns, error_ps(), period_off_updates - period_off));
+                end
+            end
+        report("standby_walk", failed == 0, $sformatf("%0d runs, %0d failed, %0d restarted the search",
+               runs, failed, restarts));
+    endtask
+
+    // LOL from a 1 ns step that the loop must walk up, then a further step
+    // while LOCK is low that leaves the nearest crossing upward at 3T. The
+    // walk guard restarts the search, which finds 2T again.
+    task automatic case_walk_after_lol();
+        int failed = 0, lol_at, period_off, restarted, restarts = 0;
+        real lock_ns;
+        bit passed;
+        string why;
+        for (int corner = 0; corner < 3; corner++) begin
+            set_corner(corner, 3.7, 1);
+            lock_from_reset(passed, why);
+            if (!passed) begin
+                failed++;
+                note($sformatf("%s: no lock to start from: %s", corner_name[corner], why));
+                continue;
+            end
+            period_off = period_off_updates;
+            restarted = search_restarts;
+            phase_ps = -1000.0;
+            lol_at = -1;
+            for (int k = 0; k < 30 && lol_at < 0; k++) begin
+                @(negedge clk);
+                if (lol) lol_at = k;
+            end
+            phase_ps = 3000.0;
+            updates(300);
+            wait_lock(3 * LOCK_UPDATES, $realtime, lock_ns);
+            observe(24);
+            if (search_restarts != restarted) restarts++;
+            if (lol_at < 0 || lock_ns < 0.0 || !at_period() || period_off_updates != period_off) begin
+                failed++;
+                note($sformatf("%s: LOL at %0d, lock %.0f ns, error %.1f ps, %0d updates with LOCK away from 2T",
+                     corner_name[corner], lol_at, lock_ns, error_ps(), period_off_updates - period_off));
+            end
+        end
+        report("walk_after_lol", failed == 0, $sformatf("3 corners, %0d failed, %0d restarted the search", failed, restarts));
+    endtask
+
+    // Decision stuck at 0 and at 1 for 20 updates in lock, at every corner
+    // and latency: LOL within 8 + 2L updates, counted from the update that
+    // takes the first stuck decision.
+    task automatic case_stuck_decision();
+        int runs = 0, failed = 0, lol_at, worst_margin = 100;
+        bit passed;
+        string why;
+        for (int corner = 0; corner < 3; corner++)
+            for (int decision_latency = 0; decision_latency < 3; decision_latency++)
+                for (int value = 0; value < 2; value++) begin
+                    set_corner(corner, 3.7, decision_latency);
+                    lock_from_reset(passed, why);
+                    if (!passed) begin
+                        failed++;
+                        note($sformatf("%s latency %0d: no lock to start from: %s", corner_name[corner],
+                             decision_latency, why));
+                        continue;
+                    end
+                    @(negedge clk);
+                    #1;
+                    burst_value = 1'(value);
+                    burst_left = 20;
+                    lol_at = -1;
+                    for (int k = 0; k < 20 && lol_at < 0; k++) begin
+                        @(negedge clk);
+                        if (lol) lol_at = k;
+                    end
+                    burst_left = 0;
+                    runs++;
+                    if (lol_at > 0 && 8 + 2 * decision_latency - lol_at < worst_margin)
+                        worst_margin = 8 + 2 * decision_latency - lol_at;
+                    if (lol_at < 0 || lol_at > 8 + 2 * decision_latency) begin
+                        failed++;
+                        note($sformatf("%s latency %0d, stuck at %0d: LOL after %0d updates (measured latency %0d, codes %0d/%0d)",
+                             corner_name[corner], decision_latency, value, lol_at, controller.latency, coarse_now(), fine));
+                    end
+                end
+        report("stuck_decision", failed == 0, $sformatf("%0d runs, %0d failed, least margin to 8 + 2L %0d updates",
+               runs, failed, worst_margin));
+    endtask
+
+    // Drift of 5 ps/us of round trip toward the nearer end of the fine
+    // range, at fine ranges of 1.2, 1.6 and 2.3 steps, at every corner,
+    // with CARRY as calibrated and with CARRY written to its reset value of
+    // 25 (unmeasured). LOCK is never high more than 4 LSB off for more than
+    // 3 updates in a row, through and after the first carry.
+    task automatic case_drift_carry();
+        int runs = 0, failed = 0, carried, after, off_run, worst_run = 0, last_coarse;
+        real ranges[3] = '{1.2, 1.6, 2.3};
+        real error_lsb, worst_error = 0.0;
+        bit passed, upward;
+        string why;
+        logic [7:0] carry_before, carry_after, status;
+        for (int corner = 0; corner < 3; corner++)
+            for (int range = 0; range < 3; range++)
+                for (int written = 0; written < 2; written++)
+                    for (int side = 0; side < 2; side++) begin
+                        set_corner(corner, 3.7, 1);
+                        range_steps = ranges[range];
+                        base_ps = base_for(27, side ? 1.7 : 61.3);
+                        lock_from_reset(passed, why);
+                        if (!passed) begin
+                            failed++;
+                            note($sformatf("%s range %.1f: no lock to start from: %s", corner_name[corner],
+                                 range_steps, why));
+                            continue;
+                        end
+                        // the crossing moved 2 LSB inside the nearer end, tracked there
+                        upward = fine >= 32;
+                        if (fine < 59 && fine > 4) begin
+                            base_ps = base_for(coarse_now(), upward ? 61.3 : 1.7);
+                            hold_and_write(coarse_now(), upward ? 61 : 2);
+                            release_ctrl();
+                            wait_lock(LOCK_UPDATES, release_ns, run_lock_ns);
+                        end
+                        if (written) write_reg(ADDR_CARRY, 8'd25);
+                        read_reg(ADDR_CARRY, carry_before);
+                        read_reg(ADDR_STATUS, status);
+                        carried = 0;
+                        after = 0;
+                        off_run = 0;
+                        last_coarse = coarse_now();
+                        for (int k = 0; k < 3000 && after < 150; k++) begin
+                            phase_ps += upward ? -0.1 : 0.1;
+                            @(negedge clk);
+                            if (coarse_now() != last_coarse) carried = 1;
+                            last_coarse = coarse_now();
+                            if (carried) after++;
+                            error_lsb = (trip_now() + offset_ps - 2.0 * PERIOD_PS) / (2.0 * lsb_ps());
+                            if (error_lsb < 0.0) error_lsb = -error_lsb;
+                            if (lock && error_lsb > worst_error) worst_error = error_lsb;
+                            if (lock && error_lsb > 4.0) off_run++;
+                            else off_run = 0;
+                            if (off_run > worst_run) worst_run = off_run;
+                            if (off_run > 3) passed = 1'b0;
+                        end
+                        read_reg(ADDR_CARRY, carry_after);
+                        runs++;
+                        if (!carried || !passed) begin
+                            failed++;
+                            note($sformatf("%s range %.1f, CARRY %0d (measured %0d) against %.2f, %s: %s, CARRY %0d after",
+                                 corner_name[corner], range_steps, carry_before[5:0], status[7], carry_true(),
+                                 upward ? "up" : "down", carried ? "LOCK high over 4 LSB off" : "no carry",
+                                 carry_after[5:0]));
+                        end
+                    end
+        report("drift_carry", failed == 0, $sformatf("%0d runs, %0d failed, longest run of LOCK over 4 LSB off %0d updates, worst error with LOCK %.1f LSB",
+               runs, failed, worst_run, worst_error));
+    endtask
+
+    // LOL stays low through a four-step relock, a forced carry at a 1.2-step
+    // range and a 20 MHz ripple of 60 ps peak to peak on the round trip, at
+    // decision latencies of 0, 1 and 2.
+    task automatic case_lol_quiet();
+        int failed = 0, lol_seen, lock_coarse, carries, last_coarse;
+        bit passed;
+        string why;
+        for (int decision_latency = 0; decision_latency < 3; decision_latency++) begin
+            // four-step relock at every corner
+            for (int corner = 0; corner < 3; corner++) begin
+                set_corner(corner, 3.7, decision_latency);
+                base_ps = base_for(27, 20.5);
+                lock_from_reset(passed, why);
+                if (!passed) begin
+                    failed++;
+                    note($sformatf("%s latency %0d: no lock to start from: %s", corner_name[corner], decision_latency, why));
+                    continue;
+                end
+                hold_and_write(coarse_now(), fine + 4);
+                release_ctrl();
+                relock_run(48);
+                observe(16);
+                if (lol_high != 0 || lock_low != 0 || !at_period()) begin
+                    failed++;
+                    note($sformatf("%s latency %0d relock: LOL %0d, LOCK low %0d, error %.1f ps", corner_name[corner],
+                         decision_latency, lol_high, lock_low, error_ps()));
+                end
+
+                // 20 MHz ripple, 2.5 updates a period
+                lol_seen = 0;
+                for (int k = 0; k < 400; k++) begin
+                    phase_ps = 30.0 * $sin(2.0 * 3.14159265 * k / 2.5);
+                    @(negedge clk);
+                    if (lol || !lock) lol_seen++;
+                end
+                phase_ps = 0.0;
+                if (lol_seen != 0) begin
+                    failed++;
+                    note($sformatf("%s latency %0d ripple: %0d updates with LOL high or LOCK low", corner_name[corner],
+                         decision_latency, lol_seen));
+                end
+            end
+
+            // forced carry at a 1.2-step range
+            set_corner(0, 1.0, decision_latency);
+            range_steps = 1.2;
+            base_ps = base_for(27, 62.5);
+            lock_from_reset(passed, why);
+            if (!passed) begin
+                failed++;
+                note($sformatf("forced carry latency %0d: no lock to start from: %s", decision_latency, why));
+                continue;
+            end
+            hold_and_write(27, 62);
+            release_ctrl();
+            wait_lock(40, release_ns, run_lock_ns);
+            observe(16);
+            lol_seen = 0;
+            carries = 0;
+            last_coarse = coarse_now();
+            for (int k = 0; k < 60; k++) begin
+                if (k == 4) phase_ps = -6.0 * lsb_ps();
+                @(negedge clk);
+                if (coarse_now() != last_coarse) carries++;
+                last_coarse = coarse_now();
+                if (lol) lol_seen++;
+            end
+            if (carries == 0 || lol_seen != 0) begin
+                failed++;
+                note($sformatf("forced carry latency %0d: %0d carries, LOL high for %0d updates", decision_latency,
+                     carries, lol_seen));
+            end
+        end
+        report("lol_quiet", failed == 0, $sformatf("relock, ripple and forced carry at 3 latencies, %0d checks failed", failed));
+    endtask
+
+    // Four-step relocks across a carry down and up at the model's lock
+    // coarse codes of each corner (20, 13 and 28), as the model bench's
+    // relock: no restart, and both the settling and LOCK within 40
+    // reference cycles of the release.
+    int corner_lock_coarse[3] = '{20, 13, 28};
+
+    task automatic case_carry_relock_codes();
+        int failed = 0, worst_settle = 0, worst_lock = 0, code, restarted;
+        bit passed, crossed;
+        string why;
+        logic [7:0] carry_read;
+        for (int corner = 0; corner < 3; corner++)
+            for (int decision_latency = 0; decision_latency < 2; decision_latency++)
+                for (int upward = 0; upward < 2; upward++) begin
+                    code = corner_lock_coarse[corner];
+                    set_corner(corner, 3.7, decision_latency);
+                    base_ps = base_for(code, 40.3);
+                    lock_from_reset(passed, why);
+                    if (!passed) begin
+                        failed++;
+                        note($sformatf("%s: no lock to start from: %s", corner_name[corner], why));
+                        continue;
+                    end
+                    read_reg(ADDR_CARRY, carry_read);
+                    restarted = search_restarts;
+
+                    // lock 1.5 LSB past the code's end, codes held two inside it
+                    write_reg(ADDR_CTRL, 8'h07);
+                    base_ps = base_for(code, upward ? 64.5 : -1.5);
+                    hold_and_write(code, upward ? 61 : 2);
+                    release_ctrl();
+                    relock_run(48);
+                    crossed = coarse_now() == (upward ? code + 1 : code - 1);
+                    observe(16);
+                    if (relock_updates > worst_settle) worst_settle = relock_updates;
+                    if (relock_lock_updates > worst_lock) worst_lock = relock_lock_updates;
+                    if (!crossed || search_restarts != restarted || relock_updates * 4 > RELOCK_CYCLES
+                        || relock_lock_updates < 0 || relock_lock_updates * 4 > RELOCK_CYCLES
+                        || lock_low != 0 || !at_period()) begin
+                        failed++;
+                        note($sformatf("%s latency %0d %s from %0d: crossed %0d, restart %0d, settled in %0d cycles, LOCK after %0d, CARRY %0d against %.2f",
+                             corner_name[corner], decision_latency, upward ? "up" : "down", code, crossed,
+                             search_restarts != restarted, relock_updates * 4, relock_lock_updates * 4,
+                             carry_read, carry_true()));
+                    end
+                end
+        report("carry_relock_codes", failed == 0, $sformatf("12 relocks, %0d failed, worst settling %0d and LOCK %0d reference cycles",
+               failed, worst_settle * 4, worst_lock * 4));
+    endtask
+
+    // First calibration point at fine 0, 1, 62 and 63, so that tracking
+    // starts at an end of the fine range, at every corner: no restart.
+    task automatic case_calibration_ends();
+        int runs = 0, failed = 0;
+        int points[4] = '{0, 1, 62, 63};
+        real worst = 0.0;
+        bit passed;
+        string why;
+        for (int corner = 0; corner < 3; corner++)
+            for (int point = 0; point < 4; point++) begin
+                set_corner(corner, 3.7, 1);
+                base_ps = base_for(corner_lock_coarse[corner], points[point] + 0.3);
+                lock_from_reset(passed, why);
+                runs++;
+                if (run_lock_ns > worst) worst = run_lock_ns;
+                if (passed && run_restarts != 0) begin
+                    passed = 1'b0;
+                    why = $sformatf("%0d search restarts", run_restarts);
+                end
+                if (!passed) begin
+                    failed++;
+                    note($sformatf("%s fine %0d: %s", corner_name[corner], points[point], why));
+                end
+            end
+        report("calibration_ends", failed == 0, $sformatf("%0d runs, %0d failed, worst lock %.2f us", runs, failed, worst / 1000.0));
+    endtask
+
     // ------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------
@@ -1661,6 +2066,14 @@ module logic_tb;
         case_release_fine_move();
         case_lol();
         case_registers();
+        case_search_burst();
+        case_standby_walk();
+        case_walk_after_lol();
+        case_stuck_decision();
+        case_drift_carry();
+        case_lol_quiet();
+        case_carry_relock_codes();
+        case_calibration_ends();
         case_lock_at_period();
         $display("cases = %0d", cases);
         $display("lock_time_worst_us = %.3f", worst_lock_ns / 1000.0);

@@ -49,11 +49,22 @@ module deskew_ctrl #(
     localparam logic [2:0] WINDOW_SPAN_MAX = 3'd5;
     localparam logic [3:0] LOCK_UPDATES    = 4'd8;
     localparam logic [1:0] LOCK_CHANGES    = 2'd2;
-    localparam logic [4:0] LOL_RUN         = 5'd16;
+    localparam logic [4:0] LOL_RUN         = 5'd8;
     localparam logic [1:0] END_PUSHES      = 2'd3;
     localparam logic [2:0] RELEASE_STEPS   = 3'd3;
     localparam logic [7:0] CARRY_MIN       = 8'd16;
     localparam logic [7:0] CARRY_MAX       = 8'd53;
+    localparam logic [5:0] CHECK_BELOW     = 6'd4;
+
+    // Walk guard in LSB, 16 for each coarse step of the release guard. A
+    // carry with CARRY unmeasured or estimated counts as a whole step.
+    localparam logic signed [7:0] WALK_LIMIT  = 8'sd48;
+    localparam logic signed [7:0] WALK_CARRY  = 8'sd16;
+
+    // A walk after a carry that meets no turn within this many LSB ends the
+    // correction, 16 while locked and the walk guard's bound otherwise.
+    localparam logic signed [7:0] CORRECT_LOCKED = 8'sd16;
+    localparam logic signed [7:0] CORRECT_LIMIT  = 8'sd48;
 
     // Band of the coarse acquisition around the last code that read 1 in
     // the search. At fine 32 the acquisition settles 0 to 2 codes above it
@@ -155,6 +166,12 @@ module deskew_ctrl #(
     logic [4:0]        run_length,      run_length_next;
     logic [1:0]        end_pushes,      end_pushes_next;
 
+    // marker check, walk guard and carry correction
+    logic              marker_checked,  marker_checked_next;
+    logic              checking,        checking_next;
+    logic              correcting,      correcting_next;
+    logic signed [7:0] walk,            walk_next;
+
     // flags
     logic              lock_next;
     logic              lol_next;
@@ -179,6 +196,7 @@ module deskew_ctrl #(
         calibrate_up_next, fine_carried_next, carried_up_next, retried_next, verify_read_next, \
         window_position_next, window_span_next, window_count_next, \
         sign_changes_next, last_up_next, last_valid_next, run_length_next, end_pushes_next, \
+        marker_checked_next, checking_next, correcting_next, walk_next, \
         lock_next, lol_next, cal_fail_next}
 
     localparam int NEXT_WIDTH = $bits(`DESKEW_CTRL_NEXT);
@@ -235,11 +253,13 @@ module deskew_ctrl #(
 
     logic [5:0]        tested, write_code, write_carry_code;
     logic              verify_above;
+    logic signed [7:0] carry_walk;
     logic              write_ctrl, write_coarse, write_fine, write_carry;
 
     // writes saturate
     assign tested           = written[SEARCH_LATENCY-1];
     assign verify_above     = verify_read[0];
+    assign carry_walk       = {reach[6], reach};
     assign write_code       = (reg_wdata > 8'd63) ? CODE_MAX : reg_wdata[5:0];
     assign write_carry_code = (reg_wdata < CARRY_MIN) ? 6'(CARRY_MIN)
                             : (reg_wdata > CARRY_MAX) ? 6'(CARRY_MAX) : reg_wdata[5:0];
@@ -325,6 +345,12 @@ module deskew_ctrl #(
         logic [4:0]        run_length_next;
         logic [1:0]        end_pushes_next;
 
+        // marker check, walk guard and carry correction
+        logic              marker_checked_next;
+        logic              checking_next;
+        logic              correcting_next;
+        logic signed [7:0] walk_next;
+
         // flags
         logic              lock_next;
         logic              lol_next;
@@ -332,18 +358,20 @@ module deskew_ctrl #(
 
         // tracking, one LSB with carries
         logic [5:0] track_coarse, track_fine;
-        logic       track_end;
+        logic       track_end, track_carry;
 
         always_comb begin
             track_coarse = coarse;
             track_fine   = fine;
             track_end    = 1'b0;
+            track_carry  = 1'b0;
             if (decision) begin
                 if (fine != CODE_MAX) begin
                     track_fine = fine + 6'd1;
                 end else if (coarse != CODE_MAX) begin
                     track_coarse = coarse + 6'd1;
                     track_fine   = clamp(7'd64 - {1'b0, carry});
+                    track_carry  = 1'b1;
                 end else begin
                     track_end = 1'b1;
                 end
@@ -353,6 +381,7 @@ module deskew_ctrl #(
                 end else if (coarse != 6'd0) begin
                     track_coarse = coarse - 6'd1;
                     track_fine   = (carry == 6'd0) ? 6'd0 : carry - 6'd1;
+                    track_carry  = 1'b1;
                 end else begin
                     track_end = 1'b1;
                 end
@@ -445,6 +474,37 @@ module deskew_ctrl #(
         end
 
         // ------------------------------------------------------------------
+        // Walk guard, LOL run and carry correction
+        // ------------------------------------------------------------------
+
+        logic signed [7:0] walk_step, walk_moved, carry_walk_moved, correct_limit, carry_fixed;
+        logic              walk_far;
+        logic [4:0]        lol_run, dither_run;
+        logic              correct_turn, correct_end;
+
+        always_comb begin
+            walk_step  = track_end ? 8'sd0 : (track_carry && !carry_measured) ? WALK_CARRY : 8'sd1;
+            walk_moved = decision ? walk + walk_step : walk - walk_step;
+            walk_far   = walk_moved > WALK_LIMIT || walk_moved < -WALK_LIMIT;
+            lol_run    = LOL_RUN + {2'b00, latency, 1'b0};
+            dither_run = 5'd2 + {2'b00, latency, 1'b0};
+
+            // In tracking, reach holds the walk since the last carry, counted
+            // positive in the carry's direction, and carried_up that direction.
+            carry_walk_moved = (decision == carried_up) ? carry_walk + 8'sd1 : carry_walk - 8'sd1;
+            correct_limit    = lock ? CORRECT_LOCKED : CORRECT_LIMIT;
+            correct_turn     = flush == 2'd0 && decision_changed;
+            correct_end      = carry_walk_moved >= correct_limit || carry_walk_moved <= -correct_limit;
+
+            // The crossing lies L + 1/2 codes back from the turn, and the code
+            // carried from lay 1/2 code short of it on average.
+            if (decision == carried_up)
+                carry_fixed = $signed({2'b00, carry}) - carry_walk - $signed({6'd0, latency}) - 8'sd1;
+            else
+                carry_fixed = $signed({2'b00, carry}) - carry_walk + $signed({6'd0, latency});
+        end
+
+        // ------------------------------------------------------------------
         // Sequencer
         // ------------------------------------------------------------------
 
@@ -532,6 +592,10 @@ module deskew_ctrl #(
             last_valid_next      = last_valid;
             run_length_next      = run_length;
             end_pushes_next      = end_pushes;
+            marker_checked_next  = marker_checked;
+            checking_next        = checking;
+            correcting_next      = correcting;
+            walk_next            = walk;
             lock_next            = lock;
             lol_next             = lol;
             cal_fail_next        = cal_fail;
@@ -556,9 +620,10 @@ module deskew_ctrl #(
                 if (write_coarse && state != STATE_FAIL) coarse_target_next = write_code;
                 if (write_fine && state != STATE_FAIL)   fine_target_next   = write_code;
 
-            // standby entry
+            // standby entry, where a marker check cut short leaves the search to run again
             end else if (hold_next) begin
                 lock_next = 1'b0;
+                if (checking) search_done_next = 1'b0;
 
             // Release. Resuming an unfinished search, or tracking from codes that
             // were moved far from the last lock, could lock the loop one
@@ -818,22 +883,78 @@ module deskew_ctrl #(
                         end
                     end
 
+                    // Marker check before the first LOCK after a search. The
+                    // codes hold the tracked code with the marker on the line,
+                    // which must read past 2T, then four coarse codes lower,
+                    // which must read short of it. Each read waits out the
+                    // decisions in flight, as the search's confirmation does.
+                    // LOCK rises with the second read, and tracking resumes
+                    // once the marker's decisions have passed.
+                    STATE_TRACK: if (checking) begin
+                        if (flush != 2'd0) begin
+                            flush_next = flush - 2'd1;
+                        end else if (verify_read == 2'd2) begin
+                            checking_next     = 1'b0;
+                            restart_decisions = 1'b1;
+                        end else if (decision != verify_above) begin
+                            restart_search = 1'b1;
+                        end else if (!verify_above) begin
+                            verify_read_next = 2'd1;
+                            flush_next       = FLUSH_DECISIONS;
+                            coarse_next      = (anchor_coarse < CHECK_BELOW) ? 6'd0 : anchor_coarse - CHECK_BELOW;
+                        end else begin
+                            verify_read_next    = 2'd2;
+                            flush_next          = FLUSH_DECISIONS;
+                            coarse_next         = anchor_coarse;
+                            marker_checked_next = 1'b1;
+                            lock_next           = 1'b1;
+                            lol_next            = 1'b0;
+                        end
+
                     // tracking and lock detection
-                    STATE_TRACK: begin
+                    end else begin
                         coarse_next     = track_coarse;
                         fine_next       = track_fine;
                         last_up_next    = decision;
                         last_valid_next = 1'b1;
                         run_length_next = run_moved;
+                        walk_next       = walk_moved;
                         end_pushes_next = !track_end ? 2'd0 :
                                           (end_pushes == END_PUSHES) ? end_pushes : end_pushes + 2'd1;
+
+                        // The walk from a carry taken in lock, within a run no
+                        // longer than the dither's, to its first turn corrects
+                        // CARRY. The decisions in flight at the carry are waited
+                        // out first, and LOL waits for the turn.
+                        if (track_carry) begin
+                            correcting_next = lock && run_moved <= dither_run;
+                            carried_up_next = decision;
+                            reach_next      = 7'd0;
+                            flush_next      = latency + 2'd1;
+                        end else if (correcting) begin
+                            reach_next = 7'(carry_walk_moved);
+                            if (flush != 2'd0) flush_next = flush - 2'd1;
+                            if (correct_turn) begin
+                                carry_next      = carry_bounded(carry_fixed);
+                                correcting_next = 1'b0;
+                            end else if (correct_end) begin
+                                correcting_next = 1'b0;
+                            end
+                        end
+
                         if (end_pushes_next == END_PUSHES) begin
                             // the crossing has left the code range
                             lol_next       = 1'b1;
                             lock_next      = 1'b0;
                             restart_search = 1'b1;
-                        end else if (lock && run_moved >= LOL_RUN) begin
+                        end else if (lock && !correcting && run_moved >= lol_run) begin
                             lol_next       = 1'b1;
+                            lock_next      = 1'b0;
+                            restart_window = 1'b1;
+                        end else if (!lock && walk_far) begin
+                            restart_search = 1'b1;
+                        end else if (track_carry && !carry_measured) begin
+                            // the carry's size is not known
                             lock_next      = 1'b0;
                             restart_window = 1'b1;
                         end else if (window_broken) begin
@@ -845,13 +966,24 @@ module deskew_ctrl #(
                             if (decision_changed && sign_changes != LOCK_CHANGES)
                                 sign_changes_next = sign_changes + 2'd1;
                             if (window_count_next == LOCK_UPDATES && sign_changes_next == LOCK_CHANGES) begin
-                                lock_next = 1'b1;
-                                lol_next  = 1'b0;
+                                if (marker_checked) begin
+                                    lock_next = 1'b1;
+                                    lol_next  = 1'b0;
+                                end else begin
+                                    checking_next      = 1'b1;
+                                    correcting_next    = 1'b0;
+                                    verify_read_next   = 2'd0;
+                                    flush_next         = FLUSH_DECISIONS;
+                                    anchor_coarse_next = coarse_next;
+                                    anchor_fine_next   = fine_next;
+                                    walk_next          = 8'sd0;
+                                end
                             end
                         end
                         if (lock_next) begin
                             anchor_coarse_next = coarse_next;
                             anchor_fine_next   = fine_next;
+                            walk_next          = 8'sd0;
                         end
                     end
 
@@ -872,15 +1004,17 @@ module deskew_ctrl #(
                 fine_next     = 6'd0;
             end
             if (restart_search) begin
-                state_next       = STATE_SEARCH;
-                search_done_next = 1'b0;
-                flush_next       = FLUSH_DECISIONS;
-                settle_next      = 2'd0;
-                coarse_next      = 6'd0;
-                fine_next        = 6'd0;
-                written_next     = '0;
-                confirming_next  = 1'b0;
-                lock_next        = 1'b0;
+                state_next          = STATE_SEARCH;
+                search_done_next    = 1'b0;
+                flush_next          = FLUSH_DECISIONS;
+                settle_next         = 2'd0;
+                coarse_next         = 6'd0;
+                fine_next           = 6'd0;
+                written_next        = '0;
+                confirming_next     = 1'b0;
+                lock_next           = 1'b0;
+                marker_checked_next = 1'b0;
+                walk_next           = 8'sd0;
             end
             if (restart_coarse) begin
                 state_next           = STATE_COARSE;
@@ -915,6 +1049,7 @@ module deskew_ctrl #(
                 fine_next          = clamp(reach_next);
                 anchor_coarse_next = coarse_next;
                 anchor_fine_next   = fine_next;
+                walk_next          = 8'sd0;
                 restart_window     = 1'b1;
                 restart_decisions  = 1'b1;
             end
@@ -936,9 +1071,15 @@ module deskew_ctrl #(
                 fine_target_next   = fine_next;
             end
 
+            // check and correction end with tracking or at standby
+            if (hold_next || state_next != STATE_TRACK) begin
+                checking_next   = 1'b0;
+                correcting_next = 1'b0;
+            end
+
             // Gray select from its own flops, to keep the tap bus free of glitches
             coarse_sel_next = coarse_next ^ (coarse_next >> 1);
-            not_search_next = state_next != STATE_SEARCH;
+            not_search_next = state_next != STATE_SEARCH && !(checking_next && verify_read_next != 2'd2);
         end
 
         logic [NEXT_WIDTH-1:0] next;
@@ -1014,6 +1155,10 @@ module deskew_ctrl #(
             last_valid      <= 1'b0;
             run_length      <= 5'd0;
             end_pushes      <= 2'd0;
+            marker_checked  <= 1'b0;
+            checking        <= 1'b0;
+            correcting      <= 1'b0;
+            walk            <= 8'sd0;
             not_search      <= 1'b0;
             lock            <= 1'b0;
             lol             <= 1'b0;
@@ -1065,6 +1210,10 @@ module deskew_ctrl #(
             last_valid      <= last_valid_next;
             run_length      <= run_length_next;
             end_pushes      <= end_pushes_next;
+            marker_checked  <= marker_checked_next;
+            checking        <= checking_next;
+            correcting      <= correcting_next;
+            walk            <= walk_next;
             not_search      <= not_search_next;
             lock            <= lock_next;
             lol             <= lol_next;

@@ -48,11 +48,11 @@ module deskew_ctrl_cosim (
     // ------------------------------------------------------------------
 
     // +preset_coarse, +preset_fine and +preset_carry start the controller
-    // in standby as if a search had passed and the loop were tracking, with
-    // the codes given. The state is forced as soon as the bench lifts rst_n,
-    // ahead of the reset synchroniser, so the legs see the preset codes from
-    // the first reference edge. The force is lifted after the first clk
-    // edge, and the registers keep their values.
+    // in standby as if a search and its marker check had passed and the
+    // loop were tracking, with the codes given. The state is forced as soon
+    // as the bench lifts rst_n, ahead of the reset synchroniser, so the legs
+    // see the preset codes from the first reference edge. The force is
+    // lifted after the first clk edge, and the registers keep their values.
 
     int         preset_coarse, preset_fine, preset_carry;
     logic [5:0] coarse_value, fine_value, carry_value, gray_value;
@@ -81,20 +81,21 @@ module deskew_ctrl_cosim (
 
             wait (rst_n === 1'b1);
             #0.1;
-            force controller.reset_sync    = 2'b11;
-            force controller.coarse        = coarse_value;
-            force controller.fine          = fine_value;
-            force controller.coarse_sel    = gray_value;
-            force controller.coarse_target = coarse_value;
-            force controller.fine_target   = fine_value;
-            force controller.anchor_coarse = coarse_value;
-            force controller.anchor_fine   = fine_value;
-            force controller.carry         = carry_value;
-            force controller.search_done   = 1'b1;
-            force controller.state         = controller.STATE_TRACK;
-            force controller.ctrl_standby  = 1'b1;
-            force controller.held          = 1'b1;
-            force controller.search        = 1'b0;
+            force controller.reset_sync     = 2'b11;
+            force controller.coarse         = coarse_value;
+            force controller.fine           = fine_value;
+            force controller.coarse_sel     = gray_value;
+            force controller.coarse_target  = coarse_value;
+            force controller.fine_target    = fine_value;
+            force controller.anchor_coarse  = coarse_value;
+            force controller.anchor_fine    = fine_value;
+            force controller.carry          = carry_value;
+            force controller.search_done    = 1'b1;
+            force controller.marker_checked = 1'b1;
+            force controller.state          = controller.STATE_TRACK;
+            force controller.ctrl_standby   = 1'b1;
+            force controller.held           = 1'b1;
+            force controller.search         = 1'b0;
 
             @(posedge clk);
             @(negedge clk);
@@ -108,6 +109,7 @@ module deskew_ctrl_cosim (
             release controller.anchor_fine;
             release controller.carry;
             release controller.search_done;
+            release controller.marker_checked;
             release controller.state;
             release controller.ctrl_standby;
             release controller.held;
