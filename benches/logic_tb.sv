@@ -1809,11 +1809,11 @@ module logic_tb;
         report("lol_quiet", failed == 0, $sformatf("relock, ripple and forced carry at 3 latencies, %0d checks failed", failed));
     endtask
 
-    // Four-step relocks across a carry down and up at the model's lock
-    // coarse codes of each corner (20, 13 and 28), as the model bench's
-    // relock: no restart, and both the settling and LOCK within 40
-    // reference cycles of the release.
-    int corner_lock_coarse[3] = '{20, 13, 28};
+    // Four-step relocks across a carry down to and up from the model's lock
+    // coarse code of each corner (19, 12 and 26, model bench on commit
+    // ce1e44d), the first as the model bench's relock: no restart, and both
+    // the settling and LOCK within 40 reference cycles of the release.
+    int corner_lock_coarse[3] = '{19, 12, 26};
 
     task automatic case_carry_relock_codes();
         int failed = 0, worst_settle = 0, worst_lock = 0, code, restarted;
@@ -1823,7 +1823,7 @@ module logic_tb;
         for (int corner = 0; corner < 3; corner++)
             for (int decision_latency = 0; decision_latency < 2; decision_latency++)
                 for (int upward = 0; upward < 2; upward++) begin
-                    code = corner_lock_coarse[corner];
+                    code = corner_lock_coarse[corner] + (upward ? 0 : 1);
                     set_corner(corner, 3.7, decision_latency);
                     base_ps = base_for(code, 40.3);
                     lock_from_reset(passed, why);
@@ -1849,7 +1849,7 @@ module logic_tb;
                         || relock_lock_updates < 0 || relock_lock_updates * 4 > RELOCK_CYCLES
                         || lock_low != 0 || !at_period()) begin
                         failed++;
-                        note($sformatf("%s latency %0d %s from %0d: crossed %0d, restart %0d, settled in %0d cycles, LOCK after %0d, CARRY %0d against %.2f",
+                        note($sformatf("%s latency %0d %s from coarse %0d: crossed %0d, restart %0d, settled in %0d cycles, LOCK after %0d, CARRY %0d against %.2f",
                              corner_name[corner], decision_latency, upward ? "up" : "down", code, crossed,
                              search_restarts != restarted, relock_updates * 4, relock_lock_updates * 4,
                              carry_read, carry_true()));

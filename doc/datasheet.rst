@@ -118,9 +118,24 @@ The flags follow the rules below.
      - Result
    * - LOCK
      - rises when the carry-corrected fine code stays within a 6-LSB window
-       for 8 updates with at least two sign changes
-   * - 16 equal decisions in a row while locked
+       for 8 updates with at least two sign changes, the first time after a
+       search only once the marker check has passed
+   * - marker check reads 1 at the tracked code, or 0 four coarse codes
+       below it
+     - the search restarts from code 0
+   * - 8 + 2L equal decisions in a row while locked, L being the decision
+       latency that the coarse acquisition measured (0 to 2)
      - LOL rises and LOCK falls, tracking continues
+   * - carry while locked, within a run of at most 2L + 2 equal decisions
+     - the LOL count waits for the first turn after the decisions in flight
+       have passed, for at most 16 LSB from the carried code, and the walk to
+       that turn corrects CARRY (held to 16 to 53)
+   * - carry with STATUS bit 7 clear
+     - LOCK falls and the lock window starts again
+   * - walk of more than 48 LSB with LOCK low from the anchor (the last
+       locked code, or the code where tracking started), counting each carry
+       as 1 LSB, or as 16 with STATUS bit 7 clear
+     - the search restarts from code 0
    * - three updates in a row against an end of the coarse range
      - LOL rises and the search restarts
    * - LOL clears
@@ -151,6 +166,33 @@ The flags follow the rules below.
        or part of them
      - the search restarts from code 0
 
+While LOCK is high the code can walk one way by at most 8 + 2L LSB before
+LOL rises, and by at most 2L + 18 LSB through a carry (2L + 2 before it and
+16 after it). The table below gives these walks at the measured latency of
+one update, with the mean fine step of each corner (``fine_lsb_ps`` of the
+model bench on commit ce1e44d, 2026-12-22). Each leg moves one LSB an
+update, so MID moves by the same amount.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fine step
+     - Walk, 10 LSB
+     - Walk through a carry, 20 LSB
+   * - tt_027C_1v80
+     - 8.21 ps
+     - 82 ps
+     - 164 ps
+   * - ss_125C_1v71
+     - 9.27 ps
+     - 93 ps
+     - 185 ps
+   * - ff_n40C_1v89
+     - 6.83 ps
+     - 68 ps
+     - 137 ps
+
 4. Operation
 ============
 
@@ -165,7 +207,8 @@ decisions in flight have passed. A 1 above carries the search on upward,
 and a 0 below steps it down one code and reads again, so one wrong decision
 cannot end the search early. A 0 at code 0, or no 0 by code 63 once the
 decisions still in flight have been read, raises CAL_FAIL and parks the
-codes at minimum.
+codes at minimum. A burst of four or more wrong 0 decisions in the first six
+reads of the search ends there too.
 
 The forward leg then carries the reference with the fine code at 32. The
 coarse code steps in the direction of the decision until the decision
@@ -194,6 +237,33 @@ first point and moves the fine code one LSB per update. At either end of the
 fine range the coarse code steps and the fine code moves by CARRY. The loop
 dithers over 1 LSB with no decision latency, 3 LSB with one update and 5 LSB
 with two (logic bench, ``.ci/run`` of commit 670c9a6).
+
+The first time the lock window passes after a search, LOCK is held low for
+a marker check, which tells 2T from T and 3T. The marker is put on the line
+with SEARCH high and the codes load on the common strobe, as in the search.
+With the tracked code held, the marker must read 0 (past 2T). With the
+coarse code four codes lower (0 at least) and the same fine code, it must
+read 1 (short of 2T). Each read waits two updates for the decisions in
+flight. LOCK rises with the second read, and the codes return to the
+tracked code with REF on the line. Tracking resumes two updates later, once
+the marker's decisions have passed. Any other read restarts the search. The
+check takes six updates (0.12 us), and later lock windows need none until a
+search runs again. The marker delay (0.40 to 0.68 ns, model bench on commit
+ce1e44d) puts the tracked code past 2T on the marker.
+
+Once locked, LOL rises after 8 + 2L equal decisions in a row. A carry taken
+in lock moves the midpoint by the step's departure from CARRY, and the walk
+that follows measures it. The count waits for the first turn after the
+decisions in flight have passed, the crossing is taken L + 1/2 codes back
+from that turn, and CARRY is corrected by the difference. A carry taken with
+LOCK low, as in a relock, lies away from the crossing and corrects nothing. A carry taken
+while STATUS bit 7 is clear (CARRY written, kept or estimated) drops LOCK
+and starts the lock window again, and the walk that follows still corrects
+CARRY. With LOCK low, a walk of more than 48 LSB (16 for each of the
+release guard's 3 steps) from the anchor restarts the search. A carry
+counts as the one LSB that it moves, or as 16 when STATUS bit 7 is clear,
+so a relock across a carry never restarts it. The bound stays fixed in
+codes and does not scale with the lock code.
 
 In standby the codes hold and LOCK is cleared, whatever CTRL's enable bit
 does until the release. COARSE and FINE can be written, and the codes walk

@@ -17,7 +17,8 @@ them. The first landing was then read against its own runs (R1 to R10), and
 the changed plan once more (P1 to P5). AS is what that reading also saw.
 The landed design was then read as a designer would (Q1 to Q12), and the
 changed plan once more (V1 to V4). A later landing was read again with its
-waveforms (W1 to W12), and the changed plan once more (X1 to X5). Each row gives the failing case, its severity, the fix in the design and
+waveforms (W1 to W12), and the changed plan once more (X1 to X5, and Z1
+of a later reading). Each row gives the failing case, its severity, the fix in the design and
 the test or run that covers it. A run named as later work is not built yet and
 its item stands in ``signoff/pending``.
 
@@ -514,39 +515,54 @@ its item stands in ``signoff/pending``.
        is near 1T confirm the crossing there, and LOCK rises with MID half
        a period from REF.
      - serious
-     - Not built. Before LOCK first rises after a search, the marker is
-       read again at the acquired code and must read past 2T, or the
-       search restarts.
-     - Logic bench cases with bursts of 4, 8 and 16 wrong decisions at
-       every search offset and latency, not built. Listed as
-       ``search_burst`` in ``signoff/pending``.
+     - Before LOCK first rises after a search, the marker is read again
+       with the codes held at the tracked code, where it must read past 2T,
+       and four coarse codes lower, where it must read short of it.
+       Otherwise the search restarts.
+     - Logic bench case ``search_burst`` (bursts of 4, 8 and 16 wrong 0
+       decisions from every search read before the crossing, latency 0, 1
+       and 2): 243 runs, none with LOCK away from 2T, 33 ending in CAL_FAIL
+       from a burst in the first six reads, on commit ce1e44d. The
+       controller of commit 3e449cc locked a period off in 45 of them.
    * - W2
      - Codes held for 1,000 updates while the round trip moves by ±1.5 ns
        pass the release guard, and tracking walks to the alias crossing
        with LOCK rising 5 ns off.
      - serious, rare trigger
-     - Not built. A walk from the anchor past the release guard's bound
-       with LOCK low restarts the search (X1).
-     - Logic bench standby cases at ±0.5, ±1.0 and ±1.5 ns, not built.
-       Listed as ``standby_walk`` in ``signoff/pending``.
+     - A walk of more than 48 LSB from the anchor with LOCK low restarts
+       the search (X1, Z1). The bound is fixed in codes and not scaled with
+       the lock code (Y6 is not built).
+     - Logic bench case ``standby_walk`` (±0.5, ±1.0, ±1.5 and +3.0 ns
+       in a standby of 1,000 updates at each corner's parameters) and
+       ``walk_after_lol``, on commit ce1e44d. The bench's return is high
+       for half a period, so only the +3.0 ns moves reached the alias, and
+       only they failed on the controller of commit 3e449cc.
    * - W3
      - A decision stuck for 20 updates walks the code 16 LSB with LOCK
        high.
      - moderate
-     - Not built. LOL after 8 + 2L equal decisions, counted from the first
-       sign change after a carry (X3).
-     - Logic bench stuck-decision cases, not built. Listed as
-       ``lol_walk`` in ``signoff/pending``.
+     - LOL after 8 + 2L equal decisions, L being the latency that the
+       coarse acquisition measured. After a carry taken in lock the count
+       waits for the first turn, for at most 16 LSB (X3). The datasheet's
+       register table states the longest walk that LOCK allows.
+     - Logic bench case ``stuck_decision`` (stuck at 0 and 1 at every
+       corner and latency, LOL within 8 + 2L updates, 18 runs) and
+       ``lol_quiet``, on commit ce1e44d. All 18 stuck runs failed on the
+       controller of commit 3e449cc.
    * - W4
      - With a fine range under about 2 coarse steps CARRY stays at its
        nominal 25, and the first tracking carry moves the round trip by
        123 to 209 ps with LOCK high.
      - moderate
-     - Not built in the controller. The fine range is at least 2.4 of the
-       largest coarse step at every corner with the resized stages
-       (``fine_range_carry``, 2.49 at ss in the CI of commit 0878e64).
-     - Logic bench drift across carries at ranges 1.2, 1.6 and 2.3, not
-       built. Listed as ``carry_unmeasured`` in ``signoff/pending``.
+     - A tracking carry with STATUS bit 7 clear drops LOCK and starts the
+       lock window again, and the walk that follows corrects CARRY. The
+       fine range is at least 2.4 of the largest coarse step at every
+       corner (``fine_range_carry``).
+     - Logic bench case ``drift_carry`` (5 ps/us at fine ranges of 1.2,
+       1.6 and 2.3 steps at every corner, CARRY as calibrated and written
+       to 25, 36 runs): LOCK was never high more than 4 LSB off, on commit
+       ce1e44d, against runs of 16 updates up to 29.5 LSB off in 12 runs
+       on the controller of commit 3e449cc.
    * - W5
      - A write of 64 to 255 to COARSE or FINE keeps its low six bits, and
        a CARRY write outside 16 to 53 is dropped.
@@ -630,10 +646,13 @@ its item stands in ``signoff/pending``.
      - The marker reads 0 at 3T as at 2T, so a walk to 3T passes a
        one-sided check.
      - serious, rare trigger
-     - Not built. The marker must read 0 at the acquired code and 1 four
-       coarse codes lower.
-     - W2's cases at both signs and an upward walk after LOL, not built.
-       Listed with ``standby_walk``.
+     - The marker must read 0 at the tracked code and 1 four coarse codes
+       lower (W1), and a walk past the guard's bound with LOCK low restarts
+       the search outright (W2).
+     - Logic bench cases ``standby_walk`` and ``walk_after_lol`` (LOL, then
+       the round trip moved 3 ns toward 3T with LOCK low, at every
+       corner), on commit ce1e44d. Every +3.0 ns standby run and every
+       walk after LOL locked at 3T on the controller of commit 3e449cc.
    * - X2
      - At 0.8 of the schematic's speed the fine range over the largest
        step falls under 2.3.
@@ -645,8 +664,15 @@ its item stands in ``signoff/pending``.
      - Steps that the drawn rows allow move MID by up to 53 ps at a carry
        and trip an 8-update LOL.
      - moderate
-     - Not built (W3).
-     - Listed with ``lol_walk``.
+     - LOL after 8 + 2L equal decisions, counted after a carry taken in
+       lock from the first turn once the decisions in flight have passed.
+       The walk to that turn corrects CARRY, the crossing taken L + 1/2
+       codes back from the turn. The coarse-step rows of the drawn line
+       are not built (``coarse_line``).
+     - Logic bench case ``lol_quiet`` (a four-step relock at every corner,
+       the forced carry at a 1.2-step range and a 20 MHz ripple of 60 ps
+       peak to peak, latency 0, 1 and 2, LOL low throughout) and
+       ``drift_carry``, on commit ce1e44d.
    * - X4
      - The new rows add 22 to 27 minutes of CPU to CI on an eight-core
        machine.
@@ -656,5 +682,27 @@ its item stands in ``signoff/pending``.
    * - X5
      - Lock time at 150 MHz at ff leaves no room for the marker check.
      - moderate
-     - Not built (reference range).
+     - The lock window is counted before the check, and LOCK rises with
+       its second read. The check takes six updates, and the lock time
+       from reset grew by 0.12 us to 1.542, 1.502 and 1.782 us at tt, ss
+       and ff (model bench on commit ce1e44d, against 1.422, 1.382 and
+       1.662 us in the CI of commit b617338). The search does not step two
+       codes at a time, and the reference range is not built.
      - Listed as ``reference_range`` in ``signoff/pending``.
+   * - Z1
+     - A walk guard that counts the code distance sees a relock across a
+       carry as three coarse steps and restarts the search.
+     - serious
+     - The walk guard counts the net tracking steps since the anchor, a
+       carry as the one LSB that it moves, or as 16 with STATUS bit 7
+       clear, against 16 LSB for each of the release guard's 3 steps. The
+       release guard keeps its code distance. Neither bound scales with
+       the lock code (Y6 is not built).
+     - Model bench row ``relock_across_carry``: 14 reference cycles at
+       every corner with no restart (commit ce1e44d). Logic bench cases
+       ``carry_relock_codes`` (relocks across a carry down to and up from
+       the model's lock coarse codes of 19, 12 and 26, latency 0 and 1) and
+       ``calibration_ends`` (first calibration point at fine 0, 1, 62 and
+       63 at every corner), no restart in any run. At latency 1 LOCK rose
+       56 reference cycles after the release at tt and ff, as on the
+       controller of commit 3e449cc, and the case is a listed miss.

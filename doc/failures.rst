@@ -900,3 +900,63 @@ clone of its clean-clone CI (doc/code_sweep.rst, doc/crossings.rst).
      - Not mended. Listed as ``crossing_detector_cold``. Every line row
        held at the four crossings, the fine-step rows at 1.231 to 1.448
        LSB and 6.30 to 7.15 ps.
+
+11. Controller guards
+=====================
+
+The marker check, the walk guard, the LOL run of 8 + 2L decisions and the
+carry correction were built against the logic bench, then run in the model
+bench at the three corners and the loop bench at tt on commit ce1e44d. The
+failures below were met on the way, each shown by the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every run of the logic bench counted as a search restart once the
+       marker check was in.
+     - The bench counted rises of SEARCH, which the check raises too.
+     - The bench counts entries into the search state.
+   * - At a decision latency of two updates the dither read 6 LSB after
+       LOCK, against 5.5, and every run of ``carry_sweep_latency_2`` and
+       ``latency_2`` failed.
+     - The decisions of the second marker read were still in flight when
+       tracking resumed, and moved the code up by two LSB.
+     - LOCK rises with the second read, and the codes stay at the tracked
+       code with REF on the line for two more updates before tracking
+       resumes.
+   * - A decision stuck at 1 from a lock at ss with a latency of two
+       updates raised no LOL within 20 updates.
+     - The walk reached fine 63 and carried, and LOL then waited for a
+       turn that never came, for up to 16 LSB.
+     - LOL waits for the turn only after a carry taken within a run of at
+       most 2L + 2 equal decisions, the longest that the dither makes.
+   * - With no marker delay, 14 runs of ``reset_sweep`` (latency 0 and 1
+       at every line) restart the search for ever.
+     - At the tracked code the round trip sits at 2T less the detector
+       offset, so the marker reads short of 2T and the check fails.
+     - Not mended. The marker delay measured by the model bench is 0.51,
+       0.68 and 0.40 ns at tt, ss and ff. Listed as a miss of the logic
+       bench and as ``marker_check_delay`` in ``signoff/pending``.
+   * - At a latency of one update, LOCK rises 56 reference cycles after a
+       relock across a carry at tt and ff (``carry_relock_codes``), while
+       the round trip settles in 8.
+     - The walk, the carry and the overshoot span more than the 6-LSB lock
+       window, which starts again once. The controller of commit 3e449cc
+       gives the same 56 cycles.
+     - Not mended. No run restarted the search. Listed as a miss of the
+       logic bench and as ``relock_lock_window`` in ``signoff/pending``.
+   * - A burst of four or more wrong 0 decisions in the first six search
+       reads ends in CAL_FAIL (33 of 243 runs of ``search_burst``, as on
+       the controller of commit 3e449cc).
+     - The confirmation reads the 0 again and walks down to code 0, where
+       a 0 is a line too long.
+     - Not mended. LOCK stays low, and an enable restart searches again.
+   * - The logic bench's crossing at code 63 locks in 3.085 us at a
+       latency of two updates, against 2.96 us before.
+     - The marker check adds six updates.
+     - Not mended. No row holds the bench's own lock time, and the model
+       bench locks in 1.502 to 1.782 us.
