@@ -907,7 +907,23 @@ clone of its clean-clone CI (doc/code_sweep.rst, doc/crossings.rst).
 The marker check, the walk guard, the LOL run of 8 + 2L decisions and the
 carry correction were built against the logic bench, then run in the model
 bench at the three corners and the loop bench at tt on commit ce1e44d. The
-failures below were met on the way, each shown by the logic bench.
+failures below were met on the way, each shown by the logic bench. The
+guards add 11 flops and widen the decision select by as many bits. The flow
+on the same commit met its rows with less margin than in the CI of commit
+b617338: 0.0027 ns of setup slack from ``up`` against 0.0292, 0.0668 ns on
+the code bus against 0.1261, and 0.0972 ns of hold slack against 0.0949.
+The power bench was not run.
+
+The new logic bench cases were also run against the controller of commit
+3e449cc. There ``search_burst`` locked a period off in 45 of 243 runs,
+``standby_walk`` in its three moves of +3.0 ns (the smaller moves decide
+back to 2T with the bench's return, high for half a period),
+``walk_after_lol`` at all three corners and ``drift_carry`` in 12 of 36
+runs, with LOCK high up to 29.5 LSB off for 16 updates. ``stuck_decision``
+failed all 18 runs, and ``lock_at_period`` counted 1,668 updates with LOCK
+away from 2T. ``lol_quiet`` and ``calibration_ends`` passed there, because
+they guard against a LOL or a walk guard that trips too easily, and
+``carry_relock_codes`` failed the same four runs as now.
 
 .. list-table::
    :header-rows: 1
