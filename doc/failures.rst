@@ -900,3 +900,74 @@ clone of its clean-clone CI (doc/code_sweep.rst, doc/crossings.rst).
      - Not mended. Listed as ``crossing_detector_cold``. Every line row
        held at the four crossings, the fine-step rows at 1.231 to 1.448
        LSB and 6.30 to 7.15 ps.
+
+11. Simulating the kit cells from their layout
+==============================================
+
+Every kit cell of the deskew configuration (the code, strobe and search
+buffers, the marker gate, the controller's input cells and the detector
+fixture's line load) is now simulated from the kit's own layout, extracted
+with its capacitances, in place of the kit's plain SPICE. The detector's
+clock buffers and load inverter were already extracted with the drawn
+detector. The search, model, register, line and loop benches were run again
+with ``signoff sim`` on the working tree of 2026-12-22. For comparison the
+search bench at every corner, the model bench at tt and the loop bench at
+ff were also run with the plain cells, from a copy of the configuration
+without the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A buf_2 driven by a buf_2 into 5 fF switched in 76.5 ps rising and
+       99.9 ps falling at tt from the kit's plain SPICE, against 96.9 and
+       127.3 ps from the kit's extracted layout (throwaway deck).
+     - The plain SPICE gives the transistors no source and drain areas,
+       and the cell no wiring capacitance.
+     - Every kit cell takes ``parasitics = "c"`` in the deskew
+       configuration. The marker delay at tt rose from 0.505 to 0.536 ns
+       (model bench), and the marker round trip at the crossing code rose
+       by 31, 51 and 23 ps at tt, ss and ff (search bench). The controller's
+       clock left its input buffer 35 ps later at ss. The strobe and
+       CLK_CTL lags behind the code-bus constraint moved by 3 ps at most,
+       to 2.436, 2.404 and 2.444 ns and 0.433, 0.577 and 0.341 ns, because
+       both are taken at the divider's outputs, which the kit cells load
+       only with their inputs. The constraint keeps its 1.8 ns and 0.3 ns.
+       The lock time, the model's lock codes and the line bench at tt did
+       not change, and the register window stays within 0.5 ns (setup
+       -0.089, -0.101 and -0.078 ns, hold 0.199, 0.263 and 0.145 ns at tt,
+       ss and ff).
+   * - The loop bench stopped at ss_125C_1v71 on an initial error of
+       5 codes (held code 347). With the transistors' offset moved from -4
+       to -5 it read 3 codes (held code 346).
+     - After the first update from the release the co-simulated
+       controller stepped two codes on every CLK_CTL edge (fine 46 to 44,
+       44 to 42, then 42 and 44 in turn), so the final pair never lies an
+       even number of codes below the held code. The deck's bridge into
+       the controller reads a level between 0.45 and 0.55 of the supply as
+       unknown, and the controller takes 0 to unknown and unknown to 1 as
+       two rising edges. With the extracted clock buffer the edge into the
+       bridge crosses that band in 5.8 ps at ss against 4.7 ps with the
+       plain cell (search bench), and time points now fall inside it.
+     - Not mended. A copy of the ss deck with both of the bridge's
+       thresholds at half the supply stepped one code an edge and settled
+       on 343 and 344, 4 codes below the held code at the committed offset
+       of -4, which is kept. The loop bench of a copy of
+       the working tree with that bridge read every loop row met at ss:
+       skew -9.71 ps, dither 10.22 ps, relock 14 cycles, model agreement
+       0 % and initial error 4 codes. Listed as ``cell_junctions`` in
+       ``signoff/pending``.
+   * - At ff_n40C_1v89 the loop bench read a dither of 13.97 ps and a
+       relock of 12 cycles against the model's 14 (model agreement
+       16.7 %), where the clean-clone CI of commit b617338 read 7.6 ps and
+       17 cycles. Its initial error was 4 codes.
+     - The controller stepped two codes on some CLK_CTL edges, as at ss
+       (594 to 592 in the settled band).
+     - Not mended. With the bridge's thresholds at half the supply the
+       same run stepped one code an edge and read a dither of 8.74 ps, a
+       relock of 14 cycles (model agreement 0 %), a skew of -3.87 ps and an
+       initial error of 4 codes. Listed as
+       ``cell_junctions``.

@@ -38,16 +38,17 @@ set_input_delay -clock clk_ctl -min 0.0 $host_inputs
 # Code bus
 # The legs' code registers need the code settled 0.5 ns before a loading
 # edge and held 0.5 ns after one. In the search both legs load on the
-# strobe, which came 2.41 to 2.45 ns after CLK_CTL at the controller pin
-# in the search bench with the routed input cells (search.strobe_lag_min_ns
-# at tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89, working tree of
-# 2026-12-21), so a code must settle within 1.8 ns of the edge that
-# launches it. In tracking each leg loads on an edge of its own tap-mux
-# output, which lies near a REF rising edge. In the same runs CLK_CTL
-# reached the pin 0.43, 0.57 and 0.34 ns after the REF rise it comes from
-# (search.clk_pin_lag_min_ns). A lead of 0.3 ns is taken, the rest being
-# left for ff at 1.95 V, so the code must not change until 0.2 ns after
-# CLK_CTL. The next loading edge, 5 ns on, binds less than the strobe.
+# strobe, which came 2.40 to 2.44 ns after CLK_CTL at the controller pin
+# in the search bench with the routed input cells and the kit's extracted
+# cells (search.strobe_lag_min_ns at tt_027C_1v80, ss_125C_1v71 and
+# ff_n40C_1v89, working tree of 2026-12-22), so a code must settle within
+# 1.8 ns of the edge that launches it. In tracking each leg loads on an
+# edge of its own tap-mux output, which lies near a REF rising edge. In
+# the same runs CLK_CTL reached the pin 0.43, 0.58 and 0.34 ns after the
+# REF rise it comes from (search.clk_pin_lag_min_ns). A lead of 0.3 ns is
+# taken, the rest being left for ff at 1.95 V, so the code must not change
+# until 0.2 ns after CLK_CTL. The next loading edge, 5 ns on, binds less
+# than the strobe.
 set code_bus [get_ports {coarse_sel[*] fine[*] search}]
 set_output_delay -clock clk_ctl -max 18.2 $code_bus
 set_output_delay -clock clk_ctl -min -0.2 $code_bus
