@@ -928,18 +928,18 @@ without the change.
      - The plain SPICE gives the transistors no source and drain areas,
        and the cell no wiring capacitance.
      - Every kit cell takes ``parasitics = "c"`` in the deskew
-       configuration. The marker delay at tt rose from 0.505 to 0.536 ns
-       (model bench), and the marker round trip at the crossing code rose
-       by 31, 51 and 23 ps at tt, ss and ff (search bench). The controller's
-       clock left its input buffer 35 ps later at ss. The strobe and
-       CLK_CTL lags behind the code-bus constraint moved by 3 ps at most,
-       to 2.436, 2.404 and 2.444 ns and 0.433, 0.577 and 0.341 ns, because
-       both are taken at the divider's outputs, which the kit cells load
-       only with their inputs. The constraint keeps its 1.8 ns and 0.3 ns.
-       The lock time, the model's lock codes and the line bench at tt did
-       not change, and the register window stays within 0.5 ns (setup
-       -0.089, -0.101 and -0.078 ns, hold 0.199, 0.263 and 0.145 ns at tt,
-       ss and ff).
+       configuration. The marker delay rose from 0.505 to 0.536 ns at tt
+       (model bench) and from 0.402 to 0.423 ns at ff (loop bench), and
+       the marker round trip at the crossing code rose by 31, 51 and 23 ps
+       at tt, ss and ff (search bench). The controller's clock left its
+       input buffer 35 ps later at ss. The strobe and CLK_CTL lags behind
+       the code-bus constraint moved by 3 ps at most, to 2.436, 2.404 and
+       2.444 ns and 0.433, 0.577 and 0.341 ns, because both are taken at
+       the divider's outputs, which the kit cells load only with their
+       inputs. The constraint keeps its 1.8 ns and 0.3 ns. The lock time,
+       the model's lock codes and the line bench at tt did not change, and
+       the register window stays within 0.5 ns (setup -0.089, -0.101 and
+       -0.078 ns, hold 0.199, 0.263 and 0.145 ns at tt, ss and ff).
    * - The loop bench stopped at ss_125C_1v71 on an initial error of
        5 codes (held code 347). With the transistors' offset moved from -4
        to -5 it read 3 codes (held code 346).
@@ -965,7 +965,9 @@ without the change.
        16.7 %), where the clean-clone CI of commit b617338 read 7.6 ps and
        17 cycles. Its initial error was 4 codes.
      - The controller stepped two codes on some CLK_CTL edges, as at ss
-       (594 to 592 in the settled band).
+       (594 to 592 in the settled band). With the plain cells the same
+       bench stepped one code an edge and read 7.60 ps, 17 cycles and a
+       skew of -4.23 ps, as in that CI.
      - Not mended. With the bridge's thresholds at half the supply the
        same run stepped one code an edge and read a dither of 8.74 ps, a
        relock of 14 cycles (model agreement 0 %), a skew of -3.87 ps and an
