@@ -18,7 +18,10 @@ proc loop_deck::controller {vvp preset} {
     append text "* ------------------------------------------------------------------\n"
     append text "* Controller, co-simulated\n"
     append text "* ------------------------------------------------------------------\n\n"
-    append text ".model ctrl_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)\n"
+    # One threshold at half the supply. A band between two thresholds reads
+    # as unknown, and the controller takes 0 to unknown and unknown to 1 as
+    # two clock edges.
+    append text ".model ctrl_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)\n"
     append text ".model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)\n"
     append text "[bench::cosim_model ctrl $vvp $preset]\n"
 
