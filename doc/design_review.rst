@@ -637,10 +637,13 @@ its item stands in ``signoff/pending``.
        that captures it, and the flow meets that with hand-built clock
        skew.
      - moderate
-     - Not built. The decision is taken once per update and held for a
-       whole CLK_CTL period.
-     - Flow slack rows at every Liberty corner, not built. Listed as
-       ``decision_hold`` in ``signoff/pending``.
+     - Not built. A kit latch that held the decision for the whole update
+       raised the setup slack from UP to 0.677 ns, but on the ordinary
+       clock tree the code bus missed its 1.8 ns window by 0.450 ns at
+       ss_n40C_1v60 (Design failures, section 13), so the decision stays
+       retimed on every falling REF edge.
+     - Flow slack rows at every Liberty corner with no hand-built skew, not
+       built. Listed as ``decision_hold`` in ``signoff/pending``.
    * - W12
      - On 60 seeds other than the CI's, the mismatch skew ran from -45.7
        to 40.9 ps (mean ± 3 sigma).

@@ -1050,3 +1050,87 @@ without the change.
        relock of 14 cycles (model agreement 0 %), a skew of -3.87 ps and an
        initial error of 4 codes. Listed as
        ``cell_junctions``.
+
+13. Holding the decision for an update
+======================================
+
+A kit latch beside the divider was tried as the hold stage of the decision:
+a dlxtp_1 opened by a nor3_1 of the divider clock, CLK_CTL and the marker,
+which are all low only while REF is low in the reference cycle before
+CLK_CTL rises. It passed the sample that the detector retimes on that
+falling edge and held it for the whole update, so the controller read the
+same sample at the same update as before. The flow was run without its
+clock-tree surgery. The figures come from ``make flow``, the flow bench,
+the search and loop benches at tt, ss and ff and the power bench at tt, all
+run on a working tree of 2026-12-22 that held the latch and the controller
+of commit 3e449cc. In the loop runs UP changed 1.938 to 2.366 ns before each
+CLK_CTL rise and then held for 17.646 ns or more, and the setup slack from
+UP rose to 0.677 ns at the worst of the four Liberty corners. The code bus
+failed on the ordinary clock tree, so the latch and the flow without its
+surgery were not taken into the design, which keeps the decision retimed on
+every falling REF edge. The controller read 1.27 mW at tt on the ordinary
+tree, 0.355 mW of it in the clock tree. These runs were made before the
+loop deck's bridge was given one threshold (section 12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The search bench's first measure of the decision window read a
+       lead of 0.873 ns at tt.
+     - REF and both divider outputs start low, so the latch is open from
+       the start of the run and passed the detector's starting level 0.9 ns
+       before the first CLK_CTL edge.
+     - The window figures leave out the first CLK_CTL rise and every change
+       before it. UP then changed 2.201, 2.306 and 2.369 ns before CLK_CTL
+       at the controller pin at ss, tt and ff, and held for 17.632 ns or
+       more after it.
+   * - With the tree that clock-tree synthesis builds, the code bus misses
+       its 1.8 ns window at both slow corners: the code-bus slack is
+       -0.450 ns at ss_n40C_1v60 and -0.212 ns at ss_100C_1v60 (flow
+       bench), so the flow bench's setup and code-bus rows fail.
+     - The tree is a clkbuf_16 root driving 16 clkbuf_16 leaves through
+       0.27 pF, and reaches the flops 1.07 ns after the clock pin at
+       ss_n40C_1v60. The search flag's dfrtp_1 and its inverter add 0.885
+       and 0.233 ns. Clock-tree synthesis and its repair were run again
+       alone on the placed controller with other settings, and none came
+       within -0.53 ns before routing. Sink clusters of up to 50 within
+       200 um gave the same tree. A wire unit of 100 um without dummy
+       loads gave seven levels and 0.92 ns at the fourth. A sink capacitance
+       derate of 0.5 took clkbuf_1 and clkbuf_2 cells and 3.05 ns. Repair
+       without footprint matching resized no flop.
+     - Not mended. A later strobe was not tried on transistors, because no
+       later reference edge is free. The next rising edge launches the
+       marker, so both legs would load as it enters, after the moment at
+       which the search bench's register check reads them, and a strobe
+       gated on REF high meets divider outputs that change on that same
+       edge. The next falling edge comes after the launch, so the marker
+       would run on the previous code and the search would need one more
+       update of latency, which the controller does not take. Listed as
+       ``decision_hold`` in ``signoff/pending``.
+   * - The transistor relock at tt took 10 reference cycles instead of 14,
+       so model agreement read 40 % against its limit of 20 %. The midpoint
+       skew read -5.32 ps and the dither 9.67 ps, against -5.01 and 9.4 ps
+       in the loop bench on commit 3e449cc at tt, and the relock still
+       started exactly 4 codes above the final dither pair.
+     - The controller released one update earlier and then took one step
+       of 2 LSB (39, 38, 37, 35 against 39, 38, 37, 36, 35 on commit
+       3e449cc and in the model, which still took 14 cycles). The decision
+       is not behind it, since up to the edge of the first move the
+       controller read the same decisions as on commit 3e449cc. The first
+       105 ns of the same deck with a buf_2 in place of the latch and its
+       gate moved as on commit 3e449cc. With the gate kept on CLK_CTL, the
+       marker and the divider clock and the decision passed around the
+       latch, it took the 2-LSB step again. The gate's load moves CLK_CTL
+       by about 14 ps, and that alone changes the steps of the co-simulated
+       release.
+     - Not mended. At ss and ff the relock took 14 cycles as in the model
+       (model agreement 0 %, skew -9.7 and -4.87 ps, dither 10.19 and
+       8.92 ps). The dependence of the release on a few picoseconds of
+       CLK_CTL at tt was not traced further. A step of two codes on one
+       CLK_CTL edge is what the bridge's unknown band of section 12 gives,
+       but the run was not repeated with the bridge of one threshold.
+       Listed as ``decision_hold`` in ``signoff/pending``.
