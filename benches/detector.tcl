@@ -13,10 +13,9 @@ if {![info exists ::env(SIGNOFF_HEADER)]} {
 # Fixture cells
 # ------------------------------------------------------------------
 
-# The configuration holds the detector alone, so the sources, loads and
-# divider of the fixture come from the leaf netlists and the kit.
-set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set fixtures [list $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+# The sources, loads and divider of the fixture come from the leaf
+# netlists. Its kit cells come with the configuration, extracted.
+set fixtures {}
 foreach cell {outbuf inmux div4} {
     lappend fixtures [file join $model::root build xschem $cell.spice]
 }

@@ -597,18 +597,20 @@ its item stands in ``signoff/pending``.
      - The kit's hd cells are simulated without junction areas, about 8 %
        fast on a buf_2 into 5 fF.
      - moderate
-     - Every kit cell of the deskew configuration is simulated from the
-       kit's extracted layout. The marker delay at tt rose from 0.505 to
-       0.536 ns, while the strobe lag (2.404 to 2.444 ns) and the CLK_CTL
-       pin lag (0.341 to 0.577 ns) moved by 3 ps at most, so the code-bus
-       constraint keeps its figures. The controller's clock bridge in the
-       loop deck then steps the controller twice on some edges at ss and
-       ff, which is not mended.
-     - Search, model, register and loop benches at every corner and the
-       line bench at tt (``signoff sim``, working tree of 2026-12-22). The
-       loop bench stops at ss on an initial error of 5 codes, listed as
-       ``cell_junctions`` in ``signoff/pending``. The flow was not run
-       again, because its constraints did not change.
+     - Every kit cell of the deskew and detector configurations is
+       simulated from the kit's extracted layout. The marker delay at tt
+       rose from 0.505 to 0.536 ns, while the strobe lag (2.404 to
+       2.444 ns) and the CLK_CTL pin lag (0.341 to 0.577 ns) moved by 3 ps
+       at most, so the code-bus constraint keeps its figures. The loop
+       deck's bridge into the controller reads one threshold, so that the
+       slower clock edge is never counted twice (Design failures,
+       section 12).
+     - Search, model and register benches at every corner, the line bench
+       at tt, the loop and detector benches at every corner with the
+       controller guards (``signoff sim``, working tree of 2026-12-22):
+       relock 14 cycles and model agreement 0 % at tt, ss and ff, detector
+       offsets -5.32, -9.68 and -2.54 ps as before. The flow was not run
+       again for it, because its constraints did not change.
    * - W9
      - MID was high for 2.697 ns against REF's 2.504 at code 32/32 at tt,
        about 6 ps a stage.

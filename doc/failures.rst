@@ -981,13 +981,14 @@ they guard against a LOL or a walk guard that trips too easily, and
 12. Simulating the kit cells from their layout
 ==============================================
 
-Every kit cell of the deskew configuration (the code, strobe and search
-buffers, the marker gate, the controller's input cells and the detector
-fixture's line load) is now simulated from the kit's own layout, extracted
-with its capacitances, in place of the kit's plain SPICE. The detector's
+Every kit cell of the deskew and detector configurations (the code, strobe
+and search buffers, the marker gate, the controller's input cells and the
+detector fixture's line load) is now simulated from the kit's own layout,
+extracted with its capacitances, in place of the kit's plain SPICE. The detector's
 clock buffers and load inverter were already extracted with the drawn
 detector. The search, model, register, line and loop benches were run again
-with ``signoff sim`` on the working tree of 2026-12-22. For comparison the
+with ``signoff sim`` on the working tree of 2026-12-22, and the loop and
+detector benches at every corner once more with the controller guards. For comparison the
 search bench at every corner, the model bench at tt and the loop bench at
 ff were also run with the plain cells, from a copy of the configuration
 without the change.
@@ -1029,14 +1030,12 @@ without the change.
        two rising edges. With the extracted clock buffer the edge into the
        bridge crosses that band in 5.8 ps at ss against 4.7 ps with the
        plain cell (search bench), and time points now fall inside it.
-     - Not mended. A copy of the ss deck with both of the bridge's
-       thresholds at half the supply stepped one code an edge and settled
-       on 343 and 344, 4 codes below the held code at the committed offset
-       of -4, which is kept. The loop bench of a copy of
-       the working tree with that bridge read every loop row met at ss:
-       skew -9.71 ps, dither 10.22 ps, relock 14 cycles, model agreement
-       0 % and initial error 4 codes. Listed as ``cell_junctions`` in
-       ``signoff/pending``.
+     - The bridge reads one threshold at half the supply, as the other
+       controller decks do. The loop bench then stepped one code an edge
+       and read every loop row met at ss with the transistors' offset kept
+       at -4: initial error 4 codes, skew -9.71 ps, dither 10.22 ps, relock
+       14 cycles, model agreement 0 % (``signoff sim`` on the working tree
+       of 2026-12-22 with the controller guards).
    * - At ff_n40C_1v89 the loop bench read a dither of 13.97 ps and a
        relock of 12 cycles against the model's 14 (model agreement
        16.7 %), where the clean-clone CI of commit b617338 read 7.6 ps and
@@ -1045,11 +1044,12 @@ without the change.
        (594 to 592 in the settled band). With the plain cells the same
        bench stepped one code an edge and read 7.60 ps, 17 cycles and a
        skew of -4.23 ps, as in that CI.
-     - Not mended. With the bridge's thresholds at half the supply the
-       same run stepped one code an edge and read a dither of 8.74 ps, a
-       relock of 14 cycles (model agreement 0 %), a skew of -3.87 ps and an
-       initial error of 4 codes. Listed as
-       ``cell_junctions``.
+     - The bridge of one threshold, as at ss. The same run then read a
+       dither of 8.74 ps, a relock of 14 cycles (model agreement 0 %), a
+       skew of -3.87 ps and an initial error of 4 codes, against 17 cycles
+       and 17.6 % with the plain cells, where it stepped one code an edge
+       as well. At tt the same tree read a skew of -5.05 ps, a dither of
+       9.32 ps and 14 cycles.
 
 13. Holding the decision for an update
 ======================================
