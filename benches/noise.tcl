@@ -52,9 +52,11 @@ namespace eval noise {
     # so VDDL starts as much below its loaded level. Scaled from the
     # warm runs of 2026-12-21 by the ripple bench's line-fill offsets, and
     # the warm runs of 2026-12-22 land within 1.1 mV of the loaded level,
-    # inside rail_tolerance.
+    # inside rail_tolerance. With the kit cells extracted the tt warm run
+    # landed 2.41 mV high from a lift of 3.7 mV and 0.77 mV low from one of
+    # 6.1 mV (signoff sim, working tree of 2026-12-22).
     variable rail_lifts {
-        tt_027C_1v80  3.7e-3
+        tt_027C_1v80  6.1e-3
         ss_125C_1v71  4.4e-3
         ff_n40C_1v89  2.1e-3
     }

@@ -1051,6 +1051,21 @@ without the change.
        as well. At tt the same tree read a skew of -5.05 ps, a dither of
        9.32 ps and 14 cycles.
 
+   * - In the clean-clone CI of commit 2a34206 the noise bench stopped at
+       tt_027C_1v80: its warm run averaged the rail 2.41 mV above the
+       loaded level of its table, against a tolerance of 1.5 mV, so the
+       datasheet plots had no noise table and ``make plots`` failed. Both
+       configurations ended ``SIGNOFF PASS``, because random jitter is a
+       stretch row.
+     - The bench starts VDDL below its loaded level by the lift that the
+       first edge gives the rail. The ripple bench's warm run found the
+       same loaded level as before (1.765476 V), so the lift at tt had
+       grown with the extracted kit cells. The noise bench at tt had not
+       been run after the change.
+     - The tt lift is 6.1 mV instead of 3.7. The warm run then landed
+       0.77 mV below the loaded level and the bench read a random jitter
+       of 0.777 ps (``signoff sim`` in the clone of that CI).
+
 13. Holding the decision for an update
 ======================================
 
