@@ -1,6 +1,6 @@
 .. Written by scripts/characteristics.py (make plots). Do not edit.
 
-Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
+Every figure in the table below comes from the sign-off run of commit 239ba40.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +35,9 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
    * - midpoint_skew
      - midpoint skew to the reference at lock, mean over the run (transistors, loop)
      - within ±25 ps
-     - -5.01
-     - -9.66
-     - -4.23
+     - -5.05
+     - -9.71
+     - -3.87
      - loop
      - schematic, extracted detector
      - met
@@ -46,16 +46,16 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
      - at most 40 reference cycles
      - 14
      - 14
-     - 17
+     - 14
      - loop
      - schematic, extracted detector
      - met
    * - dither
      - peak-to-peak midpoint dither after relock (transistors, loop)
      - at most 30 ps
-     - 9.4
-     - 10.13
-     - 7.6
+     - 9.32
+     - 10.22
+     - 8.74
      - loop
      - schematic, extracted detector
      - met
@@ -64,14 +64,14 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
      - at most 20 %
      - 0
      - 0
-     - 17.6
+     - 0
      - loop
      - schematic, extracted detector
      - met
    * - power
      - total power, controller included (transistors, controller from its routed netlist)
      - at most 6 mW
-     - 4.893
+     - 5.05
      - 
      - 
      - power
@@ -89,9 +89,9 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
    * - lock_time
      - lock time from reset (model)
      - at most 3 us
-     - 1.422
-     - 1.382
-     - 1.662
+     - 1.542
+     - 1.502
+     - 1.782
      - model
      - model, extracted detector
      - met
@@ -100,7 +100,7 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
      - at most 4.25 ns
      - 1.313
      - 1.759
-     - 0.9862
+     - 0.9865
      - line
      - schematic
      - met
@@ -118,15 +118,15 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
      - at least 1.2 coarse steps
      - 2.896
      - 2.487
-     - 3.018
+     - 3.016
      - line
      - schematic
      - met
    * - supply_jitter
      - peak-to-peak midpoint jitter for 20 mV peak-to-peak ripple at 20 MHz, at the locked code (transistors, line bench)
      - at most 100 ps
-     - 30.5
-     - 26.18
+     - 32.26
+     - 26
      - 35.82
      - ripple
      - schematic
@@ -143,7 +143,7 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
    * - logic_setup_slack
      - worst setup slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.0614
+     - 0.0027
      - 
      - 
      - flow
@@ -152,7 +152,7 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
    * - logic_hold_slack
      - worst hold slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.1364
+     - 0.0972
      - 
      - 
      - flow
@@ -170,8 +170,8 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
    * - random_jitter
      - random jitter at the midpoint, rms, estimated from .noise sensitivities
      - at most 8 ps
-     - 0.74
-     - 0.965
+     - 0.777
+     - 0.966
      - 0.697
      - noise
      - schematic, estimate
@@ -179,25 +179,25 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
    * - code_reg_setup
      - shortest lead of a code ahead of the code register's loading edge at which it and every earlier code were taken whole, in tracking, negative where a code that reaches the register after its clock pin rises is still taken; the controller's code bus keeps 0.5 ns (transistors, register)
      - at most 0.5 ns
-     - -0.114
-     - -0.118
-     - -0.061
+     - -0.089
+     - -0.101
+     - -0.078
      - register
      - schematic
      - met
    * - code_reg_hold
      - shortest lag of a code after the code register's loading edge at which it and every later code were kept out, in tracking; the controller's code bus keeps 0.5 ns (transistors, register)
      - at most 0.5 ns
-     - 0.184
-     - 0.24
-     - 0.179
+     - 0.199
+     - 0.263
+     - 0.145
      - register
      - schematic
      - met
    * - logic_up_setup_slack
      - worst setup slack of the routed controller's paths from UP over its four corners with a 5% derate, failing when none is timed
      - at least 0 ns
-     - 0.0614
+     - 0.0027
      - 
      - 
      - flow
@@ -206,7 +206,7 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
    * - logic_code_bus_slack
      - worst setup slack of the routed controller's paths into the code bus over its four corners with a 5% derate, failing when none is timed
      - at least 0 ns
-     - 0.1716
+     - 0.0668
      - 
      - 
      - flow
@@ -217,7 +217,7 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
      - at least 2.3 coarse steps
      - 2.896
      - 2.487
-     - 3.018
+     - 3.016
      - line
      - schematic
      - met
@@ -226,7 +226,7 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
      - at most 1.5 LSB
      - 1.369
      - 1.349
-     - 1.371
+     - 1.364
      - line
      - schematic
      - met
@@ -234,8 +234,8 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
      - smallest of the 63 fine steps of the same stepped run; a tenth of a picosecond, so that the delay rises with every fine code (transistors, line)
      - at least 0.1 ps
      - 7.181
-     - 7.364
-     - 6.373
+     - 7.362
+     - 6.35
      - line
      - schematic
      - met
@@ -269,7 +269,7 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
    * - mid_high_min
      - shortest MID high time after the release (transistors, loop)
      - at least 2 ns
-     - 2.693
+     - 2.694
      - 2.843
      - 2.387
      - loop
@@ -280,7 +280,7 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
      - at least 2 ns
      - 2.278
      - 2.128
-     - 2.585
+     - 2.587
      - loop
      - schematic, extracted detector
      - met
@@ -306,7 +306,7 @@ Every figure in the table below comes from the sign-off run of commit 1fbb7d0.
      - least time between a capture edge of clk_ctl_in and a change of up_in over the search run (transistors, search)
      - at least 1 ns
      - 2.396
-     - 2.37
+     - 2.372
      - 2.427
      - search
      - schematic, extracted detector
