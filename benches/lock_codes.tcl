@@ -14,15 +14,9 @@ namespace eval lock_codes {
     }
 
     # The transistors settle on another dither pair than the model, this
-    # many codes away from it (loop bench at each corner, working tree of
-    # 2026-12-22). With the kit's extracted cells the loop bench read an
-    # initial error of 5 codes at ss with -4 and 3 with -5, because the
-    # controller stepped twice on every CLK_CTL edge after the first
-    # (signoff sim of the loop bench at ss_125C_1v71, working tree of
-    # 2026-12-22). Its clock bridge passes an unknown level between 0.45
-    # and 0.55 of the supply, which the controller takes as a second
-    # rising edge. With that band closed the same deck stepped once an
-    # edge and read 4 codes at -4, so -4 is kept.
+    # many codes away from it (loop bench at each corner with the kit's
+    # extracted cells and the bridge of one threshold, working tree of
+    # 2026-12-22, and the clean-clone CI of commit 239ba40).
     variable transistor_offsets {
         tt_027C_1v80 -3
         ss_125C_1v71 -4
