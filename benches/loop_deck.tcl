@@ -82,8 +82,8 @@ proc loop_deck::register_write {release_edge count_start_ns} {
 # own inside the instance, so its outputs are set on the nets that they
 # drive in the deskew top (clk_ctl leaves the top as a port).
 proc loop_deck::divider_phase {} {
-    set high {a1 a1_stack b1 b1_stack b2 q1_b q2_b clk_b strobe_b strobe_stack1}
-    set low {q1 q1_stack a2 a2_stack b2_stack q2 q2_stack strobe_stack2}
+    set high {a1 a1_stack b1 b1_stack b2 q1_b q2_b clk_b strobe_b strobe_late_b strobe_stack1}
+    set low {q1 q1_stack a2 a2_stack b2_stack q2 q2_stack strobe_stack2 strobe_mid}
     set lines {}
     foreach node $high { lappend lines ".ic v(xdut.xdiv4.$node)={vdd}" }
     foreach node $low { lappend lines ".ic v(xdut.xdiv4.$node)=0" }
@@ -120,7 +120,7 @@ proc loop_deck::text {options} {
     set high [expr {$period_ns / 2 - 0.1}]
     set text "* klasyncline loop on transistors\n\n"
     append text [dict get $options includes]
-    foreach file {route.spice strap.spice block_pin.spice ctrl_inputs.spice leg.spice deskew.spice} {
+    foreach file {route.spice strap.spice block_pin.spice ctrl_inputs.spice leg.spice decision_hold.spice deskew.spice} {
         append text ".include [bench::spice $file]\n"
     }
     # The co-simulation bridges would cut trtol to 1 and double the step

@@ -44,12 +44,12 @@ Xdut ref mid clk_ctl up search
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(mid) v(xdut.ret) v(xdut.marker_gated) v(xdut.strobe) v(clk_ctl_in) v(up_in) v(xctrl_inputs.clk_ctl_far)
+save v(ref) v(mid) v(xdut.ret) v(xdut.marker_gated) v(xdut.strobe) v(clk_ctl_in) v(up_in) v(xctrl_inputs.clk_ctl_far) v(xctrl_inputs.up_far)
 save v(xdut.xfwd.coarse_q5) v(xdut.xfwd.coarse_q4) v(xdut.xfwd.coarse_q3) v(xdut.xfwd.coarse_q2) v(xdut.xfwd.coarse_q1) v(xdut.xfwd.coarse_q0)
 save v(xdut.xfwd.fine_q5) v(xdut.xfwd.fine_q4) v(xdut.xfwd.fine_q3) v(xdut.xfwd.fine_q2) v(xdut.xfwd.fine_q1) v(xdut.xfwd.fine_q0)
 save v(xdut.xret.coarse_q5) v(xdut.xret.coarse_q4) v(xdut.xret.coarse_q3) v(xdut.xret.coarse_q2) v(xdut.xret.coarse_q1) v(xdut.xret.coarse_q0)
 save v(xdut.xret.fine_q5) v(xdut.xret.fine_q4) v(xdut.xret.fine_q3) v(xdut.xret.fine_q2) v(xdut.xret.fine_q1) v(xdut.xret.fine_q0)
 tran 25p $&stop_time 0 25p uic
-wrdata search.txt v(ref) v(mid) v(xdut.ret) v(xdut.marker_gated) v(xdut.strobe) v(clk_ctl_in) v(up_in) v(xctrl_inputs.clk_ctl_far) v(xdut.xfwd.coarse_q5) v(xdut.xfwd.coarse_q4) v(xdut.xfwd.coarse_q3) v(xdut.xfwd.coarse_q2) v(xdut.xfwd.coarse_q1) v(xdut.xfwd.coarse_q0) v(xdut.xfwd.fine_q5) v(xdut.xfwd.fine_q4) v(xdut.xfwd.fine_q3) v(xdut.xfwd.fine_q2) v(xdut.xfwd.fine_q1) v(xdut.xfwd.fine_q0) v(xdut.xret.coarse_q5) v(xdut.xret.coarse_q4) v(xdut.xret.coarse_q3) v(xdut.xret.coarse_q2) v(xdut.xret.coarse_q1) v(xdut.xret.coarse_q0) v(xdut.xret.fine_q5) v(xdut.xret.fine_q4) v(xdut.xret.fine_q3) v(xdut.xret.fine_q2) v(xdut.xret.fine_q1) v(xdut.xret.fine_q0)
+wrdata search.txt v(ref) v(mid) v(xdut.ret) v(xdut.marker_gated) v(xdut.strobe) v(clk_ctl_in) v(up_in) v(xctrl_inputs.clk_ctl_far) v(xctrl_inputs.up_far) v(xdut.xfwd.coarse_q5) v(xdut.xfwd.coarse_q4) v(xdut.xfwd.coarse_q3) v(xdut.xfwd.coarse_q2) v(xdut.xfwd.coarse_q1) v(xdut.xfwd.coarse_q0) v(xdut.xfwd.fine_q5) v(xdut.xfwd.fine_q4) v(xdut.xfwd.fine_q3) v(xdut.xfwd.fine_q2) v(xdut.xfwd.fine_q1) v(xdut.xfwd.fine_q0) v(xdut.xret.coarse_q5) v(xdut.xret.coarse_q4) v(xdut.xret.coarse_q3) v(xdut.xret.coarse_q2) v(xdut.xret.coarse_q1) v(xdut.xret.coarse_q0) v(xdut.xret.fine_q5) v(xdut.xret.fine_q4) v(xdut.xret.fine_q3) v(xdut.xret.fine_q2) v(xdut.xret.fine_q1) v(xdut.xret.fine_q0)
 .endc
 .end

@@ -115,7 +115,7 @@ set text "* ------------------------------------------------------------------\n
 append text "* search_corner.inc: search run at $corner\n"
 append text "* ------------------------------------------------------------------\n\n"
 append text [bench::includes]
-foreach file {route.spice strap.spice block_pin.spice ctrl_inputs.spice leg.spice deskew.spice} {
+foreach file {route.spice strap.spice block_pin.spice ctrl_inputs.spice leg.spice decision_hold.spice deskew.spice} {
     append text ".include [bench::spice $file]\n"
 }
 append text [format "\n.param stop_time = %.3fn\n\n" $stop_ns]
@@ -160,6 +160,9 @@ foreach {name column} {
 set up_in [measure::column $data v(up_in)]
 set up_changes [lsort -real [concat \
     [measure::edges $time $up_in $half rise] [measure::edges $time $up_in $half fall]]]
+set up_pin [measure::column $data v(xctrl_inputs.up_far)]
+set pin_changes [lsort -real [concat \
+    [measure::edges $time $up_pin $half rise] [measure::edges $time $up_pin $half fall]]]
 
 # Cycle k loads its code on strobe k, launches its marker on the next
 # reference edge and is read on the next controller edge.
@@ -258,4 +261,21 @@ bench::figure clk_pin_lag_min_ns   [expr {$pin_min * 1e9}]                  %.3f
 bench::figure clk_pin_lag_max_ns   [expr {$pin_max * 1e9}]                  %.3f
 bench::figure strobe_lag_min_ns    [expr {$strobe_min * 1e9}]               %.3f
 bench::figure strobe_lag_max_ns    [expr {$strobe_max * 1e9}]               %.3f
+
+# Decision window at the controller pin: the last change of UP before
+# each CLK_CTL rise, and the first change after one. The first rise is
+# left out, with every change before it, because the decision latch
+# starts from its initial condition.
+set update [expr {$divide * $period}]
+set first_rise [lindex $pin_rises 0]
+set window_rises [lrange $pin_rises 1 end]
+set window_changes [lmap change $pin_changes {
+    if {$change <= $first_rise} continue
+    set change
+}]
+lassign [measure::lags $window_changes $window_rises $update] lead_min lead_max
+lassign [measure::lags $pin_rises $window_changes $update] still_min still_max
+bench::figure up_lead_min_ns       [expr {$lead_min * 1e9}]                 %.3f
+bench::figure up_lead_max_ns       [expr {$lead_max * 1e9}]                 %.3f
+bench::figure up_still_min_ns      [expr {$still_min * 1e9}]                %.3f
 bench::figure cpu_s                [bench::cpu_seconds]                     %.1f

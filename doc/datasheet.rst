@@ -26,7 +26,8 @@ with REF for bits 1 and 0. The transistors that carry the REF rise through
 the coarse stages, the multiplexer's leaves and the fine section are sized
 for matching, because the loop cannot see a difference between the legs. A code register in each leg loads
 the coarse and fine codes together on the leg's own output edge, or on a
-common strobe during the search.
+common strobe during the search. The detector's decision is latched once a
+controller cycle beside the divider and held for the whole cycle.
 
 2. Pins
 =======
@@ -350,10 +351,11 @@ load MID with about 100 fF, which a kit capacitor on RET matches. The return
 leg and its route must mirror the forward ones in length, layer and load.
 
 The controller is placed and routed as its own block by the kit's stock
-flow (``make flow``). Its decision input must change at least 1 ns away
-from every CLK_CTL edge. Its code bus must settle within 1.8 ns of a
-CLK_CTL edge, ahead of the legs' strobe, and hold for 0.2 ns after it. The
-flow's constraints carry both windows at the kit's slow and fast Liberty,
+flow (``make flow``) with an ordinary clock tree. Its decision input
+changes at least 1.7 ns before the CLK_CTL edge that reads it and holds for
+17.3 ns after it. Its code bus must settle within 2.5 ns of a CLK_CTL edge,
+ahead of the legs' strobe, and hold for 0.2 ns after it. The flow's
+constraints carry both windows at the kit's slow and fast Liberty,
 cold and hot (ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95),
 with a 5% derate. The register port is timed to CLK_CTL with 4 ns of input
 and output delay. RST_N and STANDBY are asynchronous and synchronised

@@ -417,10 +417,11 @@ its item stands in ``signoff/pending``.
        cells than the routed netlist puts there.
      - moderate
      - The input model takes the routed input cells (a clkbuf_16 on
-       CLK_CTL and a buf_16 on ``up``). With them, CLK_CTL reached the controller pin
-       0.43, 0.57 to 0.58 and 0.34 ns after REF at tt, ss and ff, and the
-       strobe came 2.41 to 2.45 ns after it, within the 1.8 ns and 0.3 ns
-       that the code-bus constraint takes.
+       CLK_CTL and a buf_6 on ``up`` on the ordinary clock tree of W11).
+       With them, CLK_CTL reached the controller pin 0.45, 0.60 and
+       0.35 ns after REF at tt, ss and ff, and the delayed strobe came
+       3.03 to 3.41 ns after it, within the 2.5 ns and 0.3 ns that the
+       code-bus constraint takes.
      - Search bench figures ``search.clk_pin_lag_min_ns`` and
        ``search.strobe_lag_min_ns`` at every corner.
    * - Q9
@@ -639,13 +640,16 @@ its item stands in ``signoff/pending``.
        that captures it, and the flow meets that with hand-built clock
        skew.
      - moderate
-     - Not built. A kit latch that held the decision for the whole update
-       raised the setup slack from UP to 0.677 ns, but on the ordinary
-       clock tree the code bus missed its 1.8 ns window by 0.450 ns at
-       ss_n40C_1v60 (Design failures, section 13), so the decision stays
-       retimed on every falling REF edge.
-     - Flow slack rows at every Liberty corner with no hand-built skew, not
-       built. Listed as ``decision_hold`` in ``signoff/pending``.
+     - A kit latch beside the divider holds the decision for the whole
+       update, and the flow builds an ordinary clock tree with no moved
+       flops or pins. The strobe comes about 0.6 to 1.0 ns later, which
+       gives the code bus 2.5 ns, and the return leg's code and strobe
+       buffers are buf_8, so its register still settles before the marker
+       launch (Design failures, sections 13 and 14).
+     - Flow bench slack rows at the four Liberty corners (code bus
+       0.052 ns, UP 0.588 ns, hold 0.108 ns), the search bench's register
+       and decision rows and the loop bench at tt, ss and ff, ``signoff
+       sim`` and ``make flow`` on the working tree of 2026-12-23.
    * - W12
      - On 60 seeds other than the CI's, the mismatch skew ran from -45.7
        to 40.9 ps (mean ± 3 sigma).

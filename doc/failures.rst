@@ -1124,8 +1124,8 @@ loop deck's bridge was given one threshold (section 12).
        gated on REF high meets divider outputs that change on that same
        edge. The next falling edge comes after the launch, so the marker
        would run on the previous code and the search would need one more
-       update of latency, which the controller does not take. Listed as
-       ``decision_hold`` in ``signoff/pending``.
+       update of latency, which the controller does not take. Mended by a
+       later strobe within the same REF low time (section 14).
    * - The transistor relock at tt took 10 reference cycles instead of 14,
        so model agreement read 40 % against its limit of 20 %. The midpoint
        skew read -5.32 ps and the dither 9.67 ps, against -5.01 and 9.4 ps
@@ -1148,4 +1148,72 @@ loop deck's bridge was given one threshold (section 12).
        CLK_CTL at tt was not traced further. A step of two codes on one
        CLK_CTL edge is what the bridge's unknown band of section 12 gives,
        but the run was not repeated with the bridge of one threshold.
-       Listed as ``decision_hold`` in ``signoff/pending``.
+       With that bridge the relock took 14 cycles at tt (section 14).
+
+14. Delaying the strobe
+=======================
+
+The latch of section 13 was taken again on the controller with its guards
+and the loop deck's bridge of one threshold, and the code bus was given its
+room by a later strobe. The figures come from ``make flow`` and from the
+search, loop, model and power benches (``signoff sim``) on the working tree
+of 2026-12-23, and from throwaway decks where named. The relock took 14
+reference cycles at tt, ss and ff, as in the model (model agreement 0 %,
+skew -4.98, -9.65 and -4.42 ps, dither 9.45, 10.12 and 9.79 ps). The
+controller read 1.36 mW at tt from its routed netlist, 0.363 mW of it in
+the clock tree. On the ordinary tree the flow buffers UP with a buf_6
+(4.6 fF) in place of the buf_16, and the benches' input model takes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On the ordinary clock tree the code bus missed its 1.8 ns window by
+       0.583 ns at ss_n40C_1v60, on the search flag, and by 0.415 ns on
+       fine[5].
+     - The tree is a clkbuf_16 root and 16 clkbuf_16 leaves over 160
+       flops, which it reaches 1.10 to 1.15 ns after the clock pin. The
+       reset flops add 1.02 to 1.06 ns and the search flag's inverter
+       0.26 ns, while the strobe came 2.40 to 2.45 ns after CLK_CTL.
+     - The divider delays the strobe by two inverters at L 0.90, by
+       0.59 ns at ff, 0.77 ns at tt and 1.01 ns at ss, which puts it 3.03,
+       3.21 and 3.41 ns after CLK_CTL at the pin. The code bus is given
+       2.5 ns and its slack is 0.052 ns at ss_n40C_1v60 and 0.304 ns at
+       ss_100C_1v60. UP has 0.588 ns and hold 0.108 ns.
+   * - A later strobe left the return leg's register no time before the
+       marker launch at ss, where it settled 2.31 ns after the strobe,
+       0.44 ns before the launch (search bench, strobe not delayed).
+     - A buf_2 drives the 1 mm route in 1.13 ns at ss, against 0.35 ns for
+       a buf_8 (throwaway deck).
+     - Every code and strobe buffer of the return leg is a buf_8, so both
+       still arrive together. The return register then settled 1.44 ns
+       after the strobe at ss, and with the delayed strobe 0.29, 0.76 and
+       1.14 ns before the launch at ss, tt and ff.
+   * - A first delay at L 0.85 put the strobe 2.98 ns after CLK_CTL at ff,
+       which leaves a window of 2.38 ns against the 2.383 ns at which the
+       search flag settled in the flow on the ordinary tree.
+     - The delay at ss is 1.7 times that at ff, so the marker launch at ss
+       bounds it from above and the code bus at ff from below.
+     - L 0.90. The window is the earliest strobe less 0.5 ns, rounded down
+       to 2.5 ns.
+   * - A search flag from a flop without reset, which would have saved the
+       reset flop's slower fall and the inverter, failed the logic bench's
+       reset case (8 unknown samples, outputs set after an asynchronous
+       reset).
+     - SEARCH must rise at once when RST_N falls, and from power-up.
+     - Not taken. The search flag keeps its reset flop and inverter, and
+       it sets the code bus's worst path.
+   * - A second inverter beside the code register's output on coarse bits
+       0 and 1 (three and two times the width) cut their settling at ss by
+       only 0.1 ns.
+     - The wider inverter loads the slave node, which then switches later.
+     - Not taken. The code register is unchanged.
+   * - The loop deck test found the two new nodes of the divider without a
+       starting level.
+     - The deck presets every internal node of the divider.
+     - The delay's middle node starts low and its output high, as the
+       strobe is low at the start.
+

@@ -44,10 +44,5 @@ export PLACE_DENSITY                      =  0.60
 # load stand for the cells outside.
 export BUFFER_PORTS_ARGS                  =  -inputs
 
-# Clock tree
-# The tree is given its skew after it is built (see run.tcl), so timing
-# repair waits until then.
-export SKIP_CTS_REPAIR_TIMING             =  1
-
 # Repair
 export HOLD_SLACK_MARGIN                  =  0.05

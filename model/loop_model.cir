@@ -41,6 +41,7 @@ Vref ref 0 pulse(0 1 {first_edge - edge/2} {edge} {edge} {period/2 - edge} {peri
 .model gate        d_and(rise_delay=10p fall_delay=10p)
 .model clk_ctl_out d_buffer(rise_delay={clk_ctl_delay} fall_delay={clk_ctl_delay})
 .model stimulus    d_dff(clk_delay=1n set_delay=1n reset_delay=1n rise_delay=10p fall_delay=10p)
+.model latch       d_dlatch(data_delay=10p enable_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 
 Aref [ref] [dref] to_digital
 Aref_n dref dref_n inverter
@@ -72,6 +73,11 @@ Aret [ret] [dret] ret_sense
 Asample dret dsample_clock NULL NULL dsample NULL flop
 Aretime dsample dref_n NULL NULL dup NULL flop
 
+* The decision latch is open while REF is low in the cycle before clk_ctl
+* rises, when both counter flops are low, and holds for the update.
+Ahold_open [dref_n dq1_n dq2_n] dhold_open gate
+Ahold dup dhold_open NULL NULL dup_held NULL latch
+
 * ------------------------------------------------------------------
 * Controller
 * ------------------------------------------------------------------
@@ -79,7 +85,7 @@ Aretime dsample dref_n NULL NULL dup NULL flop
 * The controller reads its clock and decision through analog nodes, as on
 * the transistor loop. Events from digital primitives straight into d_cosim
 * arrive at the co-simulator's own time and are dropped as past events.
-Aanalog_in [dclk_ctl dup dwrite] [clk_ctl up we] to_analog
+Aanalog_in [dclk_ctl dup_held dwrite] [clk_ctl up we] to_analog
 Vrst rst 0 pwl(0 0 {reset_release} 0 {reset_release + 0.1n} 1)
 Vlow low 0 0
 Vhigh high 0 1

@@ -272,12 +272,13 @@ module deskew_ctrl #(
     // Next state for each decision
     // ------------------------------------------------------------------
 
-    // The decision is used as sampled, with no synchroniser. The detector
-    // retimes it at least 1 ns away from every clk edge, which leaves too
-    // little time for the sequencer behind it. The whole next state is
-    // therefore evaluated for both decisions, and the decision selects one
-    // of the two just ahead of the registers. Each branch holds its own
-    // copy of every next value under the module's name for it.
+    // The decision is used as sampled, with no synchroniser. It is latched
+    // once an update outside the controller and reaches the port 2.1 to
+    // 2.4 ns before the clk edge that reads it, which leaves too little
+    // time for the sequencer behind it. The whole next state is therefore
+    // evaluated for both decisions, and the decision selects one of the two
+    // just ahead of the registers. Each branch holds its own copy of every
+    // next value under the module's name for it.
     for (genvar value = 0; value < 2; value++) begin : branch
 
         localparam logic decision = 1'(value);

@@ -233,15 +233,40 @@ C {lab_pin.sym} 740 2800 0 0 {name=l142 lab=q2_b}
 C {lab_pin.sym} 780 2770 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 780 2800 0 0 {name=l144 lab=VDD}
 T {NAND pull-up} 910 2790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 2800 0 0 {name=MNS1 L=0.15 W=3.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 2800 0 0 {name=MNS1 L=0.15 W=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 2770 0 0 {name=l145 lab=strobe}
-C {lab_pin.sym} 1500 2800 0 0 {name=l146 lab=strobe_b}
+C {lab_pin.sym} 1500 2800 0 0 {name=l146 lab=strobe_late_b}
 C {lab_pin.sym} 1540 2830 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 1540 2800 0 0 {name=l148 lab=VSS}
-T {60 fF of flop clocks} 1670 2790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MPS1 L=0.15 W=8.00 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two buffer inputs and their stub} 1670 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MPS1 L=0.15 W=2.50 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3030 0 0 {name=l149 lab=strobe}
-C {lab_pin.sym} -20 3000 0 0 {name=l150 lab=strobe_b}
+C {lab_pin.sym} -20 3000 0 0 {name=l150 lab=strobe_late_b}
 C {lab_pin.sym} 20 2970 0 0 {name=l151 lab=VDD}
 C {lab_pin.sym} 20 3000 0 0 {name=l152 lab=VDD}
-T {2:1 for equal edges} 150 2990 0 0 0.2 0.2 {}
+T {2.5:1 for equal edges} 150 2990 0 0 0.2 0.2 {}
+T {Strobe delay} 0 3190 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3400 0 0 {name=MND1 L=0.90 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 0 {name=l153 lab=strobe_mid}
+C {lab_pin.sym} -20 3400 0 0 {name=l154 lab=strobe_b}
+C {lab_pin.sym} 20 3430 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 20 3400 0 0 {name=l156 lab=VSS}
+T {long: 0.6 ns later at ff, 2.5 ns for the code bus} 150 3390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 3400 0 0 {name=MPD1 L=0.90 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 3430 0 0 {name=l157 lab=strobe_mid}
+C {lab_pin.sym} 740 3400 0 0 {name=l158 lab=strobe_b}
+C {lab_pin.sym} 780 3370 0 0 {name=l159 lab=VDD}
+C {lab_pin.sym} 780 3400 0 0 {name=l160 lab=VDD}
+T {as MND1, 2:1} 910 3390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 3400 0 0 {name=MND2 L=0.90 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 3370 0 0 {name=l161 lab=strobe_late_b}
+C {lab_pin.sym} 1500 3400 0 0 {name=l162 lab=strobe_mid}
+C {lab_pin.sym} 1540 3430 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 1540 3400 0 0 {name=l164 lab=VSS}
+T {1.0 ns at ss, still 0.29 ns before the marker launch} 1670 3390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=MPD2 L=0.90 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3630 0 0 {name=l165 lab=strobe_late_b}
+C {lab_pin.sym} -20 3600 0 0 {name=l166 lab=strobe_mid}
+C {lab_pin.sym} 20 3570 0 0 {name=l167 lab=VDD}
+C {lab_pin.sym} 20 3600 0 0 {name=l168 lab=VDD}
+T {as MND2, 2:1} 150 3590 0 0 0.2 0.2 {}

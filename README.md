@@ -19,7 +19,7 @@ REF ──┬─> inmux ─> coarse line ─> tap mux ─> fine load ─> outbuf
       │                                           (return leg on its own filtered rail, beside the block)                     │
       └─> rx A ─> detector clock                 100 fF kit capacitor and rx B <───────────────────────────────────────────────┘
           rx A ─> clkbuf ─> TSPC div4 ─> CLK_CTL 50 MHz ─> controller ─> code to both legs, search, strobe
-          rx B ─> detector data ─> decision retimed on the falling reference edge ─> controller
+          rx B ─> detector data ─> decision retimed on the falling reference edge ─> latch, held for an update ─> controller
 ```
 
 Both legs are fed from one star point at the control block through equal
