@@ -1,6 +1,6 @@
 .. Written by scripts/characteristics.py (make plots). Do not edit.
 
-Every figure in the table below comes from the sign-off run of commit 239ba40.
+Every figure in the table below comes from the sign-off run of commit ed6af57.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +35,9 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
    * - midpoint_skew
      - midpoint skew to the reference at lock, mean over the run (transistors, loop)
      - within ±25 ps
-     - -5.05
-     - -9.71
-     - -3.87
+     - -4.98
+     - -9.65
+     - -4.42
      - loop
      - schematic, extracted detector
      - met
@@ -53,9 +53,9 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
    * - dither
      - peak-to-peak midpoint dither after relock (transistors, loop)
      - at most 30 ps
-     - 9.32
-     - 10.22
-     - 8.74
+     - 9.45
+     - 10.12
+     - 9.79
      - loop
      - schematic, extracted detector
      - met
@@ -71,7 +71,7 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
    * - power
      - total power, controller included (transistors, controller from its routed netlist)
      - at most 6 mW
-     - 5.05
+     - 4.99
      - 
      - 
      - power
@@ -143,7 +143,7 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
    * - logic_setup_slack
      - worst setup slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.0027
+     - 0.0517
      - 
      - 
      - flow
@@ -152,7 +152,7 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
    * - logic_hold_slack
      - worst hold slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.0972
+     - 0.1078
      - 
      - 
      - flow
@@ -197,7 +197,7 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
    * - logic_up_setup_slack
      - worst setup slack of the routed controller's paths from UP over its four corners with a 5% derate, failing when none is timed
      - at least 0 ns
-     - 0.0027
+     - 0.588
      - 
      - 
      - flow
@@ -206,7 +206,7 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
    * - logic_code_bus_slack
      - worst setup slack of the routed controller's paths into the code bus over its four corners with a 5% derate, failing when none is timed
      - at least 0 ns
-     - 0.0668
+     - 0.0517
      - 
      - 
      - flow
@@ -269,9 +269,9 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
    * - mid_high_min
      - shortest MID high time after the release (transistors, loop)
      - at least 2 ns
-     - 2.694
+     - 2.693
      - 2.843
-     - 2.387
+     - 2.388
      - loop
      - schematic, extracted detector
      - met
@@ -280,7 +280,7 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
      - at least 2 ns
      - 2.278
      - 2.128
-     - 2.587
+     - 2.589
      - loop
      - schematic, extracted detector
      - met
@@ -305,9 +305,9 @@ Every figure in the table below comes from the sign-off run of commit 239ba40.
    * - search_capture_margin
      - least time between a capture edge of clk_ctl_in and a change of up_in over the search run (transistors, search)
      - at least 1 ns
-     - 2.396
-     - 2.372
-     - 2.427
+     - 2.135
+     - 1.949
+     - 2.243
      - search
      - schematic, extracted detector
      - met

@@ -35,17 +35,17 @@ behind it. The controller's flow rows are the worst of the kit's four slow
 and fast Liberty corners and stand in the tt column. Random jitter is a
 stretch row.
 
-Written by `scripts/characteristics.py --markdown` from the sign-off run of commit 239ba40.
+Written by `scripts/characteristics.py --markdown` from the sign-off run of commit ed6af57.
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | netlist | status |
 |---|---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 |  |  | schematic, extracted detector | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | schematic, extracted detector | met |
-| midpoint_skew | within ±25 ps | -5.05 | -9.71 | -3.87 | schematic, extracted detector | met |
+| midpoint_skew | within ±25 ps | -4.98 | -9.65 | -4.42 | schematic, extracted detector | met |
 | relock_cycles | at most 40 reference cycles | 14 | 14 | 14 | schematic, extracted detector | met |
-| dither | at most 30 ps | 9.32 | 10.22 | 8.74 | schematic, extracted detector | met |
+| dither | at most 30 ps | 9.45 | 10.12 | 9.79 | schematic, extracted detector | met |
 | model_agreement | at most 20 % | 0 | 0 | 0 | schematic, extracted detector | met |
-| power | at most 6 mW | 5.05 |  |  | schematic, extracted detector, routed controller | met |
+| power | at most 6 mW | 4.99 |  |  | schematic, extracted detector, routed controller | met |
 | mismatch_skew | within ±40 ps | -27.45 to 23.25 |  |  | schematic legs, extracted detector | met |
 | lock_time | at most 3 us | 1.542 | 1.502 | 1.782 | model, extracted detector | met |
 | leg_delay_min | at most 4.25 ns | 1.313 | 1.759 | 0.9865 | schematic | met |
@@ -53,25 +53,25 @@ Written by `scripts/characteristics.py --markdown` from the sign-off run of comm
 | fine_range | at least 1.2 coarse steps | 2.896 | 2.487 | 3.016 | schematic | met |
 | supply_jitter | at most 100 ps | 32.26 | 26 | 35.82 | schematic | met |
 | logic_bench | at most 0 | 0 |  |  | RTL | met |
-| logic_setup_slack | at least 0 ns | 0.0027 |  |  | routed controller | met |
-| logic_hold_slack | at least 0 ns | 0.0972 |  |  | routed controller | met |
+| logic_setup_slack | at least 0 ns | 0.0517 |  |  | routed controller | met |
+| logic_hold_slack | at least 0 ns | 0.1078 |  |  | routed controller | met |
 | logic_violations | at most 0 | 0 |  |  | routed controller | met |
 | random_jitter | at most 8 ps | 0.777 | 0.966 | 0.697 | schematic, estimate | met (stretch) |
 | code_reg_setup | at most 0.5 ns | -0.089 | -0.101 | -0.078 | schematic | met |
 | code_reg_hold | at most 0.5 ns | 0.199 | 0.263 | 0.145 | schematic | met |
-| logic_up_setup_slack | at least 0 ns | 0.0027 |  |  | routed controller | met |
-| logic_code_bus_slack | at least 0 ns | 0.0668 |  |  | routed controller | met |
+| logic_up_setup_slack | at least 0 ns | 0.588 |  |  | routed controller | met |
+| logic_code_bus_slack | at least 0 ns | 0.0517 |  |  | routed controller | met |
 | fine_range_carry | at least 2.3 coarse steps | 2.896 | 2.487 | 3.016 | schematic | met |
 | fine_step_max | at most 1.5 LSB | 1.369 | 1.349 | 1.364 | schematic | met |
 | fine_step_min | at least 0.1 ps | 7.181 | 7.362 | 6.35 | schematic | met |
 | relock_across_carry | at most 40 reference cycles | 14 | 14 | 14 | model, extracted detector | met |
 | relock_initial_error | exactly 4 codes | 4 | 4 | 4 | schematic, extracted detector | met |
 | mid_pulse_misses | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
-| mid_high_min | at least 2 ns | 2.694 | 2.843 | 2.387 | schematic, extracted detector | met |
-| mid_low_min | at least 2 ns | 2.278 | 2.128 | 2.587 | schematic, extracted detector | met |
+| mid_high_min | at least 2 ns | 2.693 | 2.843 | 2.388 | schematic, extracted detector | met |
+| mid_low_min | at least 2 ns | 2.278 | 2.128 | 2.589 | schematic, extracted detector | met |
 | search_decision_below | at least 1 | 1 | 1 | 1 | schematic, extracted detector | met |
 | search_decision_above | exactly 0 | 0 | 0 | 0 | schematic, extracted detector | met |
-| search_capture_margin | at least 1 ns | 2.396 | 2.372 | 2.427 | schematic, extracted detector | met |
+| search_capture_margin | at least 1 ns | 2.135 | 1.949 | 2.243 | schematic, extracted detector | met |
 | search_register_errors | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
 | search_marker_misses | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
 | code_step_misses | at most 0 | 0 | 0 | 0 | schematic | met |
@@ -85,20 +85,20 @@ Written by `scripts/characteristics.py --markdown` from the sign-off run of comm
 | offset | within ±18 ps | -5.32 | -9.68 | -2.54 | extracted | met |
 | decision_sweep | at most 0 | 0 | 0 | 0 | extracted | met |
 
-The run is the clean-clone `.ci/run` of commit 239ba40 on 2026-12-22, on
+The run is the clean-clone `.ci/run` of commit ed6af57 on 2026-12-23, on
 eight cores, which then wrote the datasheet's table and plots into its own
 tree. It ended `SIGNOFF PASS` for both configurations, with 42 of 42 items
 of the deskew specification passed, and every planted fault was caught.
 The mismatch skew over 30 samples at tt ran from -27.45 to 23.25 ps (mean
 ± 3 sigma). The 63 fine steps, measured one by one at the line's lock
-coarse code, are at most 1.369 times their mean. The run took 26.5
-minutes and 123.8 minutes of CPU, within the 200 minutes that a two-core
+coarse code, are at most 1.369 times their mean. The run took 26.7
+minutes and 128.6 minutes of CPU, within the 200 minutes that a two-core
 machine allows it. The line bench and the flow ran over their own budgets,
 as listed under `bench_cpu` in `signoff/pending`.
 
 Against the targets of the architecture plan's budgets (section 5), the
-midpoint dither of 8.74 to 10.22 ps peak to peak is within its 12 ps and the
-midpoint skew of -3.87 to -9.71 ps within its 18 ps at every corner.
+midpoint dither of 9.45 to 10.12 ps peak to peak is within its 12 ps and the
+midpoint skew of -4.42 to -9.65 ps within its 18 ps at every corner.
 
 The datasheet's characteristics table and plots (`doc/datasheet.rst`,
 sections 5 and 7) come from the same run. `make plots` writes them from
@@ -106,7 +106,7 @@ the last sign-off run and names its commit, and CI runs it after sign-off,
 so a broken generator fails CI.
 
 `signoff run --release` was last run on commit b617338, where it ended
-`SIGNOFF PASS` for both configurations. It was not run on commit 239ba40.
+`SIGNOFF PASS` for both configurations. It was not run on commit ed6af57.
 The items of `signoff/pending` are the project's own open items, which are
 not sign-off checks.
 
