@@ -9,6 +9,9 @@ namespace eval loop_deck {
     variable saved {ref mid clk_ctl up lock search
         code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
         xdut.xfwd.vddl xdut.xret.vddl xdut.ret}
+    # SPICE files of the deskew top, in include order
+    variable top_files {route.spice strap.spice block_pin.spice ctrl_inputs.spice leg.spice
+        decision_hold.spice deskew.spice}
 }
 
 # Nodes of a vector are listed most significant bit first in the
@@ -120,7 +123,7 @@ proc loop_deck::text {options} {
     set high [expr {$period_ns / 2 - 0.1}]
     set text "* klasyncline loop on transistors\n\n"
     append text [dict get $options includes]
-    foreach file {route.spice strap.spice block_pin.spice ctrl_inputs.spice leg.spice decision_hold.spice deskew.spice} {
+    foreach file $loop_deck::top_files {
         append text ".include [bench::spice $file]\n"
     }
     # The co-simulation bridges would cut trtol to 1 and double the step

@@ -115,7 +115,7 @@ set text "* ------------------------------------------------------------------\n
 append text "* search_corner.inc: search run at $corner\n"
 append text "* ------------------------------------------------------------------\n\n"
 append text [bench::includes]
-foreach file {route.spice strap.spice block_pin.spice ctrl_inputs.spice leg.spice decision_hold.spice deskew.spice} {
+foreach file $loop_deck::top_files {
     append text ".include [bench::spice $file]\n"
 }
 append text [format "\n.param stop_time = %.3fn\n\n" $stop_ns]
@@ -157,12 +157,15 @@ foreach {name column} {
 } {
     set $name [measure::edges $time [measure::column $data $column] $half rise]
 }
+
+# every change of a column, rising or falling, in time order
+proc changes {time values threshold} {
+    lsort -real [concat [measure::edges $time $values $threshold rise] \
+        [measure::edges $time $values $threshold fall]]
+}
 set up_in [measure::column $data v(up_in)]
-set up_changes [lsort -real [concat \
-    [measure::edges $time $up_in $half rise] [measure::edges $time $up_in $half fall]]]
-set up_pin [measure::column $data v(xctrl_inputs.up_far)]
-set pin_changes [lsort -real [concat \
-    [measure::edges $time $up_pin $half rise] [measure::edges $time $up_pin $half fall]]]
+set up_changes [changes $time $up_in $half]
+set pin_changes [changes $time [measure::column $data v(xctrl_inputs.up_far)] $half]
 
 # Cycle k loads its code on strobe k, launches its marker on the next
 # reference edge and is read on the next controller edge.
