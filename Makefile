@@ -22,7 +22,7 @@ FLOW_CORES ?= 2
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout rtl flow logic unit smoke model signoff test demo loop-long crossings sweep plots clean
+.PHONY: all netlists layout rtl flow logic unit smoke model signoff test demo loop-long crossings sweep stepped plots clean
 
 all: netlists layout rtl
 
@@ -151,6 +151,16 @@ sweep: all
 	  --out $(BUILD)/sweep/deskew > $(BUILD)/sweep/deskew.log 2>&1
 	tclsh scripts/crossings.tcl $(BUILD)/sweep $(SWEEP_CORNERS) sweep > $(BUILD)/sweep/code_sweep.rst
 	mv $(BUILD)/sweep/code_sweep.rst doc/code_sweep.rst
+
+# the short stepped run of the fine code against the whole leg at each
+# sign-off corner, recorded once for every change of the leg; about 15
+# minutes of CPU a corner
+stepped: all
+	@mkdir -p $(BUILD)/stepped
+	-signoff sim benches/stepped/deskew.toml line_compare --corner $(SWEEP_CORNERS) \
+	  --out $(BUILD)/stepped/deskew > $(BUILD)/stepped/deskew.log 2>&1
+	tclsh scripts/crossings.tcl $(BUILD)/stepped $(SWEEP_CORNERS) stepped > $(BUILD)/stepped/short_deck.rst
+	mv $(BUILD)/stepped/short_deck.rst doc/short_deck.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -52,7 +52,7 @@ proc leg_table::vectors {rail} {
     for {set k 0} {$k < $tap_count} {incr k} {
         lappend names v(xleg.tap$k)
     }
-    lappend names v(xleg.mux_out) v(xleg.fine_out) v(mid) i(vleg)
+    lappend names v(xleg.mux_out) v(xleg.fine_out) v(mid) v(leg_vss) i(vleg)
     foreach node $rail {
         lappend names v($node)
     }
@@ -230,6 +230,32 @@ proc leg_table::deck {title runs rail_start guess} {
         append text "destroy all\n"
     }
     append text ".endc\n.end\n"
+    return $text
+}
+
+# Code line sources: codes (coarse fine pairs) of which the first is
+# held from the start and each other changes at its launch time (s),
+# each bit moving over edge (s).
+proc leg_table::code_sources {codes launches edge} {
+    if {[llength $launches] != [llength $codes] - 1} {
+        error "leg_table: [llength $codes] codes against [llength $launches] launches"
+    }
+    set vdd [bench::vdd]
+    set words [lmap code $codes {bits {*}$code}]
+    set text ""
+    for {set bit 11} {$bit >= 0} {incr bit -1} {
+        set level [lindex $words 0 11-$bit]
+        set points [list 0 [expr {$level * $vdd}]]
+        foreach time $launches word [lrange $words 1 end] {
+            set next [lindex $word 11-$bit]
+            if {$next != $level} {
+                lappend points [format %.6gn [expr {($time - $edge / 2) * 1e9}]] [expr {$level * $vdd}]
+                lappend points [format %.6gn [expr {($time + $edge / 2) * 1e9}]] [expr {$next * $vdd}]
+                set level $next
+            }
+        }
+        append text "Vcode$bit code_source$bit 0 pwl([join $points])\n"
+    }
     return $text
 }
 
@@ -537,8 +563,9 @@ proc leg_table::warm {coarse fine guess name {rail_start {}}} {
             dict set rail_first $node [lindex [dict get $data $column] 0]
         }
     }
+    set rail_return [settled_level [cycle_levels $times [dict get $data v(leg_vss)] $stop]]
     return [dict create edges $edges current $current rail_levels $rail_levels rail_start $rail_start \
-        rail_first $rail_first]
+        rail_first $rail_first rail_return $rail_return]
 }
 
 # ------------------------------------------------------------------
@@ -654,7 +681,8 @@ proc leg_table::measure {{checks 1}} {
     dict set table checks $check_list
     dict set table fine_ranges $ranges
     dict set table current_ma [expr {$current * 1e3}]
-    dict set table rail [dict create levels $rail_levels start $rail_start first [dict get $warm rail_first]]
+    dict set table rail [dict create levels $rail_levels start $rail_start first [dict get $warm rail_first] \
+        return [dict get $warm rail_return]]
     dict set table warm [dict create code $warm_code delays_ns [lmap value $warm_delays {expr {$value * 1e9}}]]
     dict set table start $guess
     return $table

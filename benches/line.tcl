@@ -4,7 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
-source [file join $here leg_table.tcl]
+source [file join $here fine_steps.tcl]
 source [file join $here lock_codes.tcl]
 
 set period_ns 5.0
@@ -15,11 +15,11 @@ set cells {inmux coarse_line tap_mux code_reg fine_load outbuf rail}
 # cannot take them down too, and a fault on the carries reruns the
 # shorter run alone.
 set part table
-foreach name {steps carries sweep} {
+foreach name {steps carries sweep compare} {
     if {$name in $argv} { set part $name }
 }
 if {![info exists ::env(SIGNOFF_HEADER)]} {
-    bench::standalone [dict get {table line steps line_steps carries line_carries sweep line_sweep} $part] $argv $cells
+    bench::standalone [dict get {table line steps line_steps carries line_carries sweep line_sweep compare line_compare} $part] $argv $cells
 }
 
 # ------------------------------------------------------------------
@@ -39,23 +39,24 @@ proc line_table {here period_ns} {
         set range_min [expr {min($range_min, $range)}]
     }
 
+    # sums of bit weights (REF to MID) against the stepped delays (tap to
+    # MID), both from fine 0
+    lassign [leg_table::lock_code $table $period_ns] base
+    set fines {}
+    for {set fine 0} {$fine < 64} {incr fine} { lappend fines $fine }
+    set stepped [fine_steps::run $table $base $fines]
+    set weights [dict get $table fine]
+    set table [fine_steps::fitted $table $stepped]
     set fine [dict get $table fine]
-    set stepped [fine_stepped $here $period_ns $table]
-    # the stepped delays (tap to MID) against the table's sums of
-    # bit weights (REF to MID), both from fine 0
-    set stepped_error 0.0
-    set sum 0.0
-    set code 0
-    foreach step [concat 0 [dict get $stepped steps]] {
-        set sum [expr {$sum + $step * 1e9}]
-        set stepped_error [expr {max($stepped_error, abs($sum - [lindex $fine $code]))}]
-        incr code
+    set weights_error 0.0
+    foreach sum $weights delay $fine {
+        set weights_error [expr {max($weights_error, abs($sum - $delay))}]
     }
 
     set check_error 0.0
     foreach check [dict get $table checks] {
-        lassign $check coarse_code fine_code measured predicted
-        set check_error [expr {max($check_error, abs($measured - $predicted))}]
+        lassign $check coarse_code fine_code measured
+        set check_error [expr {max($check_error, abs($measured - [leg_table::delay $table $coarse_code $fine_code]))}]
     }
     lassign [leg_table::lock_code $table $period_ns] lock_coarse lock_fine
 
@@ -79,7 +80,7 @@ proc line_table {here period_ns} {
     bench::figure fine_step_max_lsb  [expr {[dict get $stepped max] / [dict get $stepped mean]}] %.3f
     bench::figure fine_step_max_code [dict get $stepped max_code]           %d
     bench::figure fine_step_min_code [dict get $stepped min_code]           %d
-    bench::figure fine_weights_error_ps [expr {$stepped_error * 1e3}]       %.2f
+    bench::figure fine_weights_error_ps [expr {$weights_error * 1e3}]       %.2f
     bench::figure table_error_ps     [expr {$check_error * 1e3}]             %.2f
     bench::figure lock_coarse        $lock_coarse                            %d
     bench::figure lock_fine          $lock_fine                              %d
@@ -87,50 +88,47 @@ proc line_table {here period_ns} {
 }
 
 # ------------------------------------------------------------------
-# Stepped fine code
+# Whole leg against the short stepped run
 # ------------------------------------------------------------------
 
-# The fine code climbs from 0 to 63 at the leg's lock coarse code (the
-# table's coarse code for a delay of one period, lock_coarse) in one
-# transient from the rail level of the warm run, one code a reference
-# period. Each code is launched half a period before the loading edge
-# that takes it, and the register is read at every measured edge to show
-# that it held the code. A fine step is the change in the time from the
-# selected tap to MID between two edges of the same run: that takes in
-# the multiplexer, whose output carries a quarter of the fine units, the
-# fine section, the output driver and the MID wire, and leaves out the
-# coarse line, whose stages carry the rail's slow settling and about
-# 1 ps of numerical spread an edge at ff. At a largest time step of
-# 10 ps the steps came within 0.2 ps of those at 5 ps, where 25 ps was
-# off by about 1 ps (Design failures, section 9).
+# The fine code climbs from 0 to 63 through the whole leg at the lock
+# coarse code in one transient from the rail level of the warm run, each
+# code held for repeat reference periods. Each code is launched half a
+# period before the loading edge that takes it, and the register is read
+# at every measured edge. The time from the selected tap to MID is taken
+# at every edge, so that the spread between edges of one code shows what
+# the whole leg resolves.
 namespace eval fine_stepped {
     variable settle_edges 2
     variable read_lead    0.2e-9
     variable tran_step    10e-12
 }
 
-proc fine_stepped {here period_ns table} {
+proc fine_stepped {here period_ns table repeat} {
     set period [expr {$period_ns * 1e-9}]
     set settle $fine_stepped::settle_edges
     set ref_delay $leg_table::ref_delay
     lassign [leg_table::lock_code $table $period_ns] base
 
     # MID delay of each code from the table, which places the launches
-    # and the edges looked for. Edge settle + k carries fine code k, which
+    # and the edges looked for. Edge settle + k carries entry k, which
     # is launched half a period before edge settle + k - 1 reaches the
     # register.
     set codes {}
     set expected {}
-    set steps {}
     for {set fine 0} {$fine < 64} {incr fine} {
-        lappend codes [list $base $fine]
-        lappend expected [expr {[leg_table::delay $table $base $fine] * 1e-9}]
-        if {$fine > 0} {
-            set time [expr {$ref_delay + ($settle + $fine - 1) * $period + [lindex $expected $fine-1] - $period / 2}]
-            lappend steps [list $time $fine]
+        for {set copy 0} {$copy < $repeat} {incr copy} {
+            lappend codes [list $base $fine]
+            lappend expected [expr {[leg_table::delay $table $base $fine] * 1e-9}]
         }
     }
-    set stop [expr {$ref_delay + ($settle + 63) * $period + [lindex $expected end] + $period / 4}]
+    set count [llength $codes]
+    set steps {}
+    for {set index 1} {$index < $count} {incr index} {
+        set time [expr {$ref_delay + ($settle + $index - 1) * $period + [lindex $expected $index-1] - $period / 2}]
+        lappend steps [list $time $index]
+    }
+    set stop [expr {$ref_delay + ($settle + $count - 1) * $period + [lindex $expected end] + $period / 4}]
 
     # The rail starts at the loaded level of the warm run, less the
     # offset that the line's fill leaves and that decays with the rail's
@@ -149,9 +147,9 @@ proc fine_stepped {here period_ns table} {
     foreach node [list ref $tap xleg.fine_out mid] {
         dict set rises $node [measure::edges $times [measure::column $data v($node)] $half rise]
     }
-    set refs [lrange [dict get $rises ref] $settle [expr {$settle + 63}]]
-    if {[llength $refs] != 64} {
-        error "line: the stepped fine run has [llength $refs] reference edges after its settling edges, 64 are needed"
+    set refs [lrange [dict get $rises ref] $settle [expr {$settle + $count - 1}]]
+    if {[llength $refs] != $count} {
+        error "line: the stepped whole-leg run has [llength $refs] reference edges after its settling edges, $count are needed"
     }
     set window [expr {$period / 4}]
     set delays [measure::edge_delays $refs [dict get $rises mid] $expected $window]
@@ -160,8 +158,6 @@ proc fine_stepped {here period_ns table} {
     set taps [measure::last_before [dict get $rises $tap] $mids [expr {$period / 2}]]
     set fine_delays [lmap mid $mids tap_edge $taps {expr {$mid - $tap_edge}}]
 
-    # The register must hold the code from half a period before each edge
-    # leaves the fine section until just before it does.
     set moments {}
     set sent {}
     foreach ref $refs load $loads code $codes {
@@ -171,16 +167,43 @@ proc fine_stepped {here period_ns table} {
     }
     set errors [measure::register_errors $sent [leg_table::register_samples $data $moments] [bench::vdd]]
     if {$errors} {
-        error "line: the register did not hold the code at $errors of the [llength $sent] reads of the stepped fine run"
+        error "line: the register did not hold the code at $errors of the [llength $sent] reads of the stepped whole-leg run"
     }
 
-    set handle [open [file join [bench::env SIGNOFF_DIR] fine_steps.txt] w]
+    set handle [open [file join [bench::env SIGNOFF_DIR] leg_steps.txt] w]
     puts $handle "fine ref_to_mid_ns tap_to_mid_ns"
     foreach code $codes delay $delays fine_delay $fine_delays {
         puts $handle [format "%d %.6f %.6f" [lindex $code 1] [expr {$delay * 1e9}] [expr {$fine_delay * 1e9}]]
     }
     close $handle
-    return [measure::code_steps $fine_delays]
+    return [dict create base $base delays $fine_delays]
+}
+
+# Steps of the short stepped run against those of the whole leg at the
+# same coarse code, the whole leg taking each code for two edges. The
+# difference is judged against the whole leg's own spread between the
+# two edges of a code.
+proc line_compare {here period_ns} {
+    set table [leg_table::measure 0]
+    set whole [fine_stepped $here $period_ns $table 2]
+    set firsts {}
+    set seconds {}
+    foreach {first second} [dict get $whole delays] {
+        lappend firsts $first
+        lappend seconds $second
+    }
+    set fines {}
+    for {set fine 0} {$fine < 64} {incr fine} { lappend fines $fine }
+    set short [fine_steps::run $table [dict get $whole base] $fines]
+    set compared [measure::step_agreement [dict get $short delays] $firsts $seconds]
+
+    bench::figure compare_coarse          [dict get $whole base]                          %d
+    bench::figure short_step_max_lsb      [expr {[dict get $short max] / [dict get $short mean]}] %.3f
+    bench::figure whole_step_max_lsb      [dict get $compared whole_max_lsb]              %.3f
+    bench::figure step_difference_ps      [expr {[dict get $compared difference] * 1e12}] %.3f
+    bench::figure step_difference_code    [dict get $compared difference_code]            %d
+    bench::figure whole_spread_ps         [expr {[dict get $compared spread] * 1e12}]     %.3f
+    bench::figure step_difference_spreads [dict get $compared ratio]                      %.3f
 }
 
 # ------------------------------------------------------------------
@@ -218,21 +241,7 @@ proc steps_run {here period_ns name codes steps stop vectors guess {tran_step {}
     }
     append text [format ".param period = %.6gn ref_delay = %.6gn\n" $period_ns [expr {$ref_delay * 1e9}]]
     append text ".include [file join $here code_steps.cir]\n\n"
-    set words [lmap code $codes {leg_table::bits {*}$code}]
-    for {set bit 11} {$bit >= 0} {incr bit -1} {
-        set level [lindex $words 0 11-$bit]
-        set points [list 0 [expr {$level * $vdd}]]
-        foreach step $steps word [lrange $words 1 end] {
-            set next [lindex $word 11-$bit]
-            if {$next != $level} {
-                set time [lindex $step 0]
-                lappend points [format %.6gn [expr {($time - $code_edge / 2) * 1e9}]] [expr {$level * $vdd}]
-                lappend points [format %.6gn [expr {($time + $code_edge / 2) * 1e9}]] [expr {$next * $vdd}]
-                set level $next
-            }
-        }
-        append text "Vcode$bit code_source$bit 0 pwl([join $points])\n"
-    }
+    append text [leg_table::code_sources $codes [lmap step $steps {lindex $step 0}] $code_edge]
 
     # The rail is held at its unloaded level for the operating point,
     # which spares the source stepping and pseudo-transient that Newton
@@ -273,7 +282,7 @@ proc code_steps {here period_ns group} {
     if {$group ni {steps carries}} {
         error "line: code step group must be steps or carries, not \"$group\""
     }
-    lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
+    lassign [dict get [lock_codes::find $period_ns] code] base
     set codes [list [list [expr {$base + 1 + $launches}] 0]]
     for {set k [expr {$launches - 1}]} {$k >= 0} {incr k -1} {
         lappend codes [list [expr {$base + 1 + $k}] 0]
@@ -343,7 +352,7 @@ proc code_sweep {here period_ns} {
     set edge_cycles  4
     set sample_lead  50e-12
 
-    lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] base
+    lassign [dict get [lock_codes::find $period_ns] code] base
     set above [expr {$base + 1}]
     set kinds [list \
         coarse  [list [list $above 0]  [list [expr {$base + 2}] 0]] \
@@ -484,6 +493,7 @@ proc code_sweep {here period_ns} {
 switch -- $part {
     table   { line_table $here $period_ns }
     sweep   { code_sweep $here $period_ns }
+    compare { line_compare $here $period_ns }
     default { code_steps $here $period_ns $part }
 }
 bench::figure cpu_s [bench::cpu_seconds] %.1f

@@ -157,7 +157,7 @@ set edges      2
 set tail       0.4e-9
 set spread     10e-12
 
-lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] coarse fine
+lassign [dict get [lock_codes::find [expr {$period * 1e9}]] code] coarse fine
 set vdd  [bench::vdd]
 set half [expr {$vdd / 2}]
 set code [leg_table::bits $coarse $fine]

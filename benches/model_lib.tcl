@@ -17,7 +17,7 @@ namespace eval model {
     variable tolerance        1e-12
     variable code_delay       15e-9
     variable lock_updates     16
-    variable fine_points      {0 1 3 7 15 31 63}
+    variable visit_margin     6
 
     # detector phase search
     variable first_step       64e-12
@@ -28,7 +28,7 @@ namespace eval model {
 }
 
 source [file join $model::here common.tcl]
-source [file join $model::here leg_table.tcl]
+source [file join $model::here fine_steps.tcl]
 source [file join $model::here .. scripts measure.tcl]
 
 # ------------------------------------------------------------------
@@ -343,12 +343,53 @@ proc model::detector_offset {run} {
         offset_width_ps [expr {[dict get $found width] * 1e12}]]
 }
 
-proc model::measure_blocks {} {
+# Fine codes that a lock and a four-step relock visit near the lock code
+# of a table: the lock fine code and margin codes either side, out to the
+# second carry calibration point, about CARRY away on the side that the
+# calibration takes. The span starts at a fine code that the table
+# simulated, on which a stepped run is placed.
+proc model::visited_fines {table period_ns margin} {
+    lassign [leg_table::lock_code $table $period_ns] coarse fine
+    set fines_ns [dict get $table fine]
+    set step [expr {[leg_table::delay $table [expr {min($coarse + 1, 63)}] 0] - [leg_table::delay $table $coarse 0]}]
+    set carry [expr {round($step / ([lindex $fines_ns 63] / 63.0))}]
+    if {$fine >= 32} {
+        set low [expr {$fine - $carry - $margin}]
+        set high [expr {$fine + $margin}]
+    } else {
+        set low [expr {$fine - $margin}]
+        set high [expr {$fine + $carry + $margin}]
+    }
+    set start 0
+    foreach code $leg_table::fine_codes {
+        if {$code <= $low} { set start $code }
+    }
+    set fines {}
+    for {set code $start} {$code <= min($high, 63)} {incr code} { lappend fines $code }
+    return $fines
+}
+
+# The leg's table takes its fine delays from the short stepped run at the
+# lock coarse code, over every fine code (span all) or those that a lock
+# and a relock visit (span visited).
+proc model::measure_blocks {{span all}} {
     variable period
     variable warm_cycles
     variable detector_cycles
+    variable visit_margin
 
     set table [leg_table::measure 0]
+    set period_ns [expr {$period * 1e9}]
+    switch -- $span {
+        all {
+            set fines {}
+            for {set fine 0} {$fine < 64} {incr fine} { lappend fines $fine }
+        }
+        visited { set fines [visited_fines $table $period_ns $visit_margin] }
+        default { error "model: the fine span must be all or visited, not \"$span\"" }
+    }
+    lassign [leg_table::lock_code $table $period_ns] base
+    set table [fine_steps::fitted $table [fine_steps::run $table $base $fines]]
 
     set run [detector_run $warm_cycles $detector_cycles]
     set divider [divider_timing [dict get $run refs] [dict get $run clocks] [dict get $run markers] $period]
@@ -368,7 +409,6 @@ proc model::measure_blocks {} {
 # dict of coarse fine carry), count_start and run_length in s, vvp.
 proc model::corner_include {blocks settings title} {
     variable reset_release
-    variable fine_points
     set table [dict get $blocks table]
 
     set text "* ------------------------------------------------------------------\n"
@@ -392,12 +432,17 @@ proc model::corner_include {blocks settings title} {
         }
         append text "+ [join $pairs {, }][expr {$first < 56 ? "," : ")\}"}]\n"
     }
-    append text "\n* delay added by the fine code in ns, at the simulated fine codes\n"
-    set pairs {}
-    foreach code $fine_points {
-        lappend pairs [format "%d,%.5f" $code [lindex [dict get $table fine] $code]]
+    append text "\n* delay added by the fine code in ns, by fine code\n"
+    append text ".func fine_delay(code) \{pwl(code,\n"
+    set fine [dict get $table fine]
+    for {set first 0} {$first < 64} {incr first 8} {
+        set pairs {}
+        for {set code $first} {$code < $first + 8} {incr code} {
+            lappend pairs [format "%d,%.5f" $code [lindex $fine $code]]
+        }
+        append text "+ [join $pairs {, }][expr {$first < 56 ? "," : ")\}"}]\n"
     }
-    append text ".func fine_delay(code) {pwl(code, [join $pairs {, }])}\n\n"
+    append text "\n"
 
     append text [bench::cosim_model controller [dict get $settings vvp] [dict get $settings preset]]
     return $text

@@ -44,13 +44,9 @@ if {$corner ne $corner_name} {
 }
 set dir [bench::env SIGNOFF_DIR]
 set vdd [bench::vdd]
-# The loop starts at the transistors' own dither pair, so that its
-# current settles within the run.
-lassign [lock_codes::at $corner] coarse fine
-set fine [expr {$fine + [lock_codes::transistor_offset $corner]}]
-if {$fine < 0 || $fine > 63} {
-    fail "the transistors' lock code $coarse/$fine lies outside the fine range"
-}
+# The loop starts at the lock code of the leg's own table, near the
+# transistors' dither pair, so that its current settles within the run.
+lassign [dict get [lock_codes::find] code] coarse fine
 
 # routed controller, checked ahead of the long transistor run
 set netlist     [file join $flow_results 6_final_extracted.v]

@@ -1098,6 +1098,43 @@ proc measure::code_steps {delays} {
     return $result
 }
 
+# Steps of a short stepped run (short, one delay a code) against those
+# of a run that took each code for two edges (firsts and seconds, the
+# delays at the first and second edge of each code): the largest
+# difference between the short steps and the steps of the first edges,
+# the code above it, the largest spread between the two edges of a code,
+# the difference in spreads, and the largest step of the first edges
+# over their mean.
+proc measure::step_agreement {short firsts seconds} {
+    foreach name {short firsts seconds} {
+        require_numbers "[string map {firsts {first edges} seconds {second edges}} $name] delays" [set $name]
+    }
+    if {[llength $firsts] != [llength $short] || [llength $seconds] != [llength $short]} {
+        error "measure: [llength $short] short delays against [llength $firsts] first and [llength $seconds] second edges"
+    }
+    set short_steps [dict get [code_steps $short] steps]
+    set whole [code_steps $firsts]
+    set difference 0.0
+    set difference_code 0
+    set code 1
+    foreach a $short_steps b [dict get $whole steps] {
+        if {abs($a - $b) > $difference} {
+            set difference [expr {abs($a - $b)}]
+            set difference_code $code
+        }
+        incr code
+    }
+    set spread 0.0
+    foreach first $firsts second $seconds {
+        set spread [expr {max($spread, abs($second - $first))}]
+    }
+    if {$spread <= 0} {
+        error "measure: the two edges of every code agree exactly, so the spread gives no scale"
+    }
+    return [dict create difference $difference difference_code $difference_code spread $spread \
+        ratio [expr {$difference / $spread}] whole_max_lsb [expr {[dict get $whole max] / [dict get $whole mean]}]]
+}
+
 # The latest edge before each mark, which must lie within span of it.
 proc measure::last_before {edges marks span} {
     require_numbers edges $edges
