@@ -27,11 +27,12 @@ foreach path $fixtures {
 # Phase search
 # ------------------------------------------------------------------
 
+# The offset is the middle of the decision transition, and
+# model::detector_offset prints the transition's width beside it.
 set run [model::detector_run $model::warm_cycles $model::detector_cycles $fixtures]
 set found [model::detector_offset $run]
 
-bench::figure offset_ps       [dict get $found offset_ps]       %.2f
-bench::figure offset_width_ps [dict get $found offset_width_ps] %.3f
+bench::figure offset_ps [dict get $found offset_ps] %.2f
 
 # ------------------------------------------------------------------
 # Decision over the phase range

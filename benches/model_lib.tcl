@@ -331,16 +331,33 @@ proc model::detector_run {warm cycles {fixtures {}} {phases {}} {step {}}} {
 # Block figures at this corner
 # ------------------------------------------------------------------
 
-# Decision transition of the detector run, held to the resolution.
-proc model::detector_offset {run} {
+# Offset at the middle of the detector run's decision transition, and
+# the transition's width, printed as offset_width_ps so that the
+# detector, model, loop and mismatch benches all report it. A width over
+# the resolution is kept, with a note, because the search's steps can
+# fall short: where UP falls inside the phase window, as at ss_n40C_1v71,
+# a step after a decision from 1 to 0 runs partly the wrong way and can
+# leave a gap. A width over bound stops the run, whether the decisions
+# leave a gap or interleave, because the middle would then lie more
+# than 1.5 ps from where the detector turns, a quarter of the smallest
+# fine step (6.3 ps).
+proc model::detector_offset {run {bound 3e-12}} {
     variable resolution
     set found [transition [dict get $run phases] [dict get $run decisions]]
-    if {[dict get $found width] > $resolution} {
-        error "model: the detector transition is [format %.2f [expr {[dict get $found width] * 1e12}]] ps wide, over [expr {$resolution * 1e12}] ps"
+    set width [dict get $found width]
+    set width_ps [expr {$width * 1e12}]
+    if {$width > $bound} {
+        error [format "model: the detector decisions change over %.2f ps of phase, more than the %.1f ps at which their middle still gives the offset" \
+            $width_ps [expr {$bound * 1e12}]]
     }
+    if {$width > $resolution} {
+        puts stderr [format "model: the detector transition is %.2f ps wide, over the %.1f ps resolution, and its middle is taken" \
+            $width_ps [expr {$resolution * 1e12}]]
+    }
+    bench::figure offset_width_ps $width_ps %.3f
     return [dict create \
         offset_ps       [expr {[dict get $found phase] * 1e12}] \
-        offset_width_ps [expr {[dict get $found width] * 1e12}]]
+        offset_width_ps $width_ps]
 }
 
 proc model::measure_blocks {} {

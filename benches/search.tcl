@@ -5,8 +5,51 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $here leg_table.tcl]
+source [file join $here lock_codes.tcl]
 source [file join $here loop_deck.tcl]
 source [file join $here .. scripts measure.tcl]
+
+# ------------------------------------------------------------------
+# Scan around the crossing
+# ------------------------------------------------------------------
+
+namespace eval search {}
+
+# Highest coarse code at which the marker's round trip, twice the leg's
+# fine-0 delay in the code table plus allowance_ns, stays under 2T.
+proc search::estimate {table period_ns allowance_ns} {
+    if {![string is double -strict $allowance_ns] || $allowance_ns < 0} {
+        error "search: the marker allowance must be a number of ns, at least 0, not \"$allowance_ns\""
+    }
+    return [lindex [leg_table::lock_code $table [expr {$period_ns - $allowance_ns / 2.0}]] 0]
+}
+
+proc search::codes {estimate below above} {
+    set first [expr {$estimate - $below}]
+    set last [expr {$estimate + $above}]
+    if {$first < 0 || $last > 63} {
+        error "search: the scan from $first to $last around the estimate $estimate leaves the coarse codes"
+    }
+    set codes {}
+    for {set code $first} {$code <= $last} {incr code} { lappend codes $code }
+    return $codes
+}
+
+# A step between the scan's first two codes or its last two means that
+# the estimate missed the crossing by more than the scan allows, so it
+# stops the run.
+proc search::crossing {codes decisions estimate} {
+    if {[catch {measure::search_step $codes $decisions} step]} {
+        error "search: no single step in the scan around the estimate $estimate: $step"
+    }
+    if {[dict get $step last_one] == [lindex $codes 0] || [dict get $step first_zero] == [lindex $codes end]} {
+        error "search: the decisions step from 1 to 0 between codes [dict get $step last_one] and [dict get $step first_zero], at the edge of the scan from [lindex $codes 0] to [lindex $codes end], so the estimate $estimate is off"
+    }
+    return $step
+}
+
+# the unit tests take the procedures and run nothing
+if {[info exists ::search_procedures_only]} { return }
 
 set cells {detector div4 inmux coarse_line tap_mux code_reg fine_load outbuf rail}
 
@@ -28,28 +71,33 @@ set codes_above    2
 # that band.
 set offset_band    18e-12
 
-# Last code reading 1 in signoff sim runs of this bench at each corner
-# (working tree of 2026-12-22). The scan runs from codes_below under it
-# to codes_above over it.
-set crossing_estimate {
-    tt_027C_1v80  19
-    ss_125C_1v71  12
-    ff_n40C_1v89  27
-}
+# The search times each round trip from the REF edge that launches the
+# marker, and the marker's path puts the round trip 0.32, 0.37 and
+# 0.47 ns over twice the code table's leg delay at ff, tt and ss
+# (marker_offset_ns, signoff sim on the working tree of 2026-12-23).
+# The last code reading 1 therefore lies under the table's one-period
+# code. The estimate allows 0.2 ns, under every offset, so that it is
+# that last code or the one above it, the side on which the scan has
+# room. An allowance of 0.6 ns, the marker's launch delay, would have
+# put the estimate one code under the crossing at ff.
+set marker_allowance_ns 0.2
+
+# ------------------------------------------------------------------
+# Crossing estimate
+# ------------------------------------------------------------------
+
+set corner [bench::env SIGNOFF_CORNER]
+
+set found [lock_codes::find $period_ns]
+set table [dict get $found table]
+set lock_coarse [lindex [dict get $found code] 0]
+set estimate [search::estimate $table $period_ns $marker_allowance_ns]
+set codes [search::codes $estimate $codes_below $codes_above]
 
 # ------------------------------------------------------------------
 # Codes and timing
 # ------------------------------------------------------------------
 
-set corner [bench::env SIGNOFF_CORNER]
-if {![dict exists $crossing_estimate $corner]} {
-    error "search: no crossing estimate for corner $corner"
-}
-set estimate [dict get $crossing_estimate $corner]
-set codes {}
-for {set code [expr {$estimate - $codes_below}]} {$code <= $estimate + $codes_above} {incr code} {
-    lappend codes $code
-}
 set cycles [llength $codes]
 set vdd [bench::vdd]
 set half [expr {$vdd / 2}]
@@ -97,12 +145,10 @@ proc code_sources {codes} {
 # ------------------------------------------------------------------
 
 # Both legs start from the operating point of one leg at code 0/0, with
-# the rail unloaded. The marker loads the rail with a quarter of the
-# reference's edges, so the rail settles near that point, not at the
-# loaded level of the code table.
-set runs [list [dict create name leg_start coarse 0 fine 0 stop 0]]
-set start [leg_table::operating_point \
-    [bench::ngspice leg_start [leg_table::deck "search bench, leg starting state" $runs {} {}]]]
+# the rail unloaded, which the code table found first. The marker loads
+# the rail with a quarter of the reference's edges, so the rail settles
+# near that point, not at the loaded level of the code table.
+set start [dict get $table start]
 set initial [concat [loop_deck::divider_phase] \
     [loop_deck::leg_state [dict create start $start rail {start {}}]]]
 
@@ -201,12 +247,16 @@ foreach strobe $strobes {
 set decisions [measure::logic_levels [measure::sample_at $time $up_in $captures 0] $vdd]
 set trips [measure::round_trips $ref_edges $cycle_launches $ret_rises $period [expr {$divide * $period}]]
 
-puts "code  round trip (ns)  decision"
-foreach code $codes trip $trips decision $decisions {
-    puts [format "%4d  %15.4f  %8d" $code [expr {$trip * 1e9}] $decision]
+# round trip less twice the leg's delay in the code table
+set marker_offsets [lmap code $codes trip $trips {
+    expr {$trip * 1e9 - 2 * [leg_table::delay $table $code 0]}
+}]
+puts "code  round trip (ns)  marker offset (ns)  decision"
+foreach code $codes trip $trips offset $marker_offsets decision $decisions {
+    puts [format "%4d  %15.4f  %18.4f  %8d" $code [expr {$trip * 1e9}] $offset $decision]
 }
 
-set step [measure::search_step $codes $decisions]
+set step [search::crossing $codes $decisions $estimate]
 set margin [measure::capture_margin $captures $up_changes [lindex $time 0] [lindex $time end]]
 
 # every code under the crossing must read 1 and every code over it 0
@@ -246,12 +296,14 @@ set marker_misses [measure::marker_misses $ref_edges $mid_rises $first_launch $d
 # Figures
 # ------------------------------------------------------------------
 
+bench::figure lock_coarse          $lock_coarse                             %d
 bench::figure estimate_code        $estimate                                %d
 bench::figure crossing_code        [dict get $step last_one]                %d
 bench::figure decision_below       $decision_below                          %d
 bench::figure decision_above       $decision_above                          %d
 bench::figure round_trip_below_ns  [expr {[lindex $trips $below] * 1e9}]    %.4f
 bench::figure round_trip_above_ns  [expr {[lindex $trips $above] * 1e9}]    %.4f
+bench::figure marker_offset_ns     [measure::mean $marker_offsets]          %.4f
 bench::figure capture_margin_ns    [expr {$margin * 1e9}]                   %.3f
 bench::figure register_errors      $register_errors                         %d
 bench::figure marker_misses        $marker_misses                           %d

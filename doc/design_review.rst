@@ -741,10 +741,20 @@ its item stands in ``signoff/pending``.
        kick sizes are per-corner tables copied into the benches, so every
        change of the line needs them measured again by hand.
      - moderate
-     - Not built. Each bench finds them in its own run, or compares a
-       table that stays with its run and stops beyond a stated tolerance.
-     - ``make crossings`` with no table entry for the crossings, not
-       built. Listed as ``bench_tables`` in ``signoff/pending``.
+     - Built for the search's crossing estimate. The search bench
+       measures its own leg's code table at the corner and centres its
+       scan of two codes either side on the highest code whose two legs,
+       with 0.2 ns for the marker, stay under 2T. A step from 1 to 0
+       between the scan's first two codes or its last two stops the run.
+       Not built for the rest. Each bench finds them in its own run, or
+       compares a table that stays with its run and stops beyond a
+       stated tolerance.
+     - Search bench at tt, ss and ff on the working tree of 2026-12-23
+       after commit 4cbd333: estimates 20, 13 and 27, crossing codes 19,
+       12 and 27 as in the earlier runs, every search row met. Unit tests
+       of the estimate, the scan and the edge stop. For the rest, ``make
+       crossings`` with no table entry for the crossings, not built.
+       Listed as ``bench_tables`` in ``signoff/pending``.
    * - Y5
      - The line bench takes about twice its CPU budget, nearly all of it
        in the stepped fine run of the whole leg.
@@ -766,10 +776,20 @@ its item stands in ``signoff/pending``.
      - The detector bench stops at ss_n40C_1v71, where the decision changes
        over 1.35 ps of input phase against a 0.5 ps search resolution.
      - minor
-     - Not built. The offset is taken at the middle of the transition and
-       its width printed.
-     - ``make crossings`` at all four crossings. Listed as
-       ``crossing_detector_cold`` in ``signoff/pending``.
+     - The offset is taken at the middle of the transition, and every
+       bench that takes an offset prints the transition's width
+       (``offset_width_ps``). A width over 3 ps, a gap or interleaved
+       decisions alike, still stops the run. The width came from the
+       fixture's phase steps, which fall short after a decision from 1 to
+       0 at that corner (Design failures, section 15).
+     - Detector bench at the four crossings on the working tree of
+       2026-12-23 after commit 4cbd333: offsets of -10.31, -3.99, -6.28
+       and -3.7 ps with widths of 0.015, 0.016, 0.014 and 0.016 ps at
+       ss_n40C_1v71, ff_125C_1v71, ss_125C_1v71_rc_low and
+       ff_n40C_1v89_rc_high. The same bench on commit b617338 with the
+       new offset read -10.76 ps with a width of 1.347 ps at
+       ss_n40C_1v71. Unit tests of the offset with that run's decisions,
+       interleaved decisions, both orders and garbled input.
    * - Z1
      - A walk guard that counts the code distance sees a relock across a
        carry as three coarse steps and restarts the search.

@@ -1217,3 +1217,54 @@ the clock tree. On the ordinary tree the flow buffers UP with a buf_6
      - The delay's middle node starts low and its output high, as the
        strobe is low at the start.
 
+
+15. Detector transition and search start
+========================================
+
+The detector bench takes its offset at the middle of the decision
+transition, and the search bench finds its start code from a code table of
+its own leg. The detector bench ran at the four crossings and the search
+bench at tt, ss and ff (``signoff sim``) on the working tree of 2026-12-23
+after commit 4cbd333, and the detector bench once more at ss_n40C_1v71 on
+commit b617338 with the new offset. Every search row was met, with the
+crossing codes of the earlier runs (19, 12 and 27 at tt, ss and ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On commit b617338 the detector bench stopped at ss_n40C_1v71, its
+       last 1 at -11.43 ps and its first 0 at -10.09 ps, 1.35 ps apart
+       against the 0.5 ps resolution. The decisions did not interleave.
+     - The fixture moves RET's phase during a 1 ns window that starts
+       3.5 ns after the REF source's edge, in the direction that UP gives
+       at that moment. At ss_n40C_1v71 UP falls 3.48 ns after REF at the
+       detector pin, which lags the source by 0.18 ns, so UP falls 0.16 ns
+       into the window and a step after a decision from 1 to 0 runs
+       partly the wrong way. Steps of -16 and -4 ps moved the phase by
+       -10.9 and -2.54 ps, and the later halvings could not reach back to
+       the last 1. At the other crossings UP falls before the window.
+     - The offset is the middle of the transition, and the width is
+       printed as ``offset_width_ps`` by the detector, model, loop and
+       mismatch benches. A width over 3 ps stops the run. The same run on
+       commit b617338 then read -10.76 ps with a width of 1.347 ps. On
+       the working tree of 2026-12-23 the steps still fall short at that
+       corner (-16 ps moved the phase by -11.6 ps), but the search reached
+       the transition and read -10.31 ps with a width of 0.015 ps. A later
+       window in the shared detector deck would give exact steps, and it
+       was not tried.
+   * - The first start rule of the search took the marker's launch delay
+       of 0.6 ns off the round trip. It estimated the crossing codes at tt
+       and ss, but from the ff run's table it gives code 26, one under the
+       crossing, where the step would lie at the edge of the scan.
+     - The marker's round trip exceeds twice the table's leg delay by
+       only 0.32, 0.37 and 0.47 ns at ff, tt and ss
+       (``search.marker_offset_ns``), less than the marker's launch delay
+       of 0.4 to 0.7 ns. The difference was not traced.
+     - The estimate allows 0.2 ns, under every offset, so that it is the
+       crossing or the code above it (27, 20 and 13 at ff, tt and ss). The
+       scan holds two codes either side of the estimate, and a step
+       between its first two codes or its last two stops the run.

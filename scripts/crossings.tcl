@@ -16,6 +16,7 @@ set corners [split $corner_list ,]
 set documents {
     crossings {
         configurations {deskew detector}
+        figure_rows    {offset_width detector.offset_width_ps ps}
         file           crossings.rst
         title          "Results at the crossings"
         intro {
@@ -28,6 +29,7 @@ set documents {
     }
     sweep {
         configurations {deskew}
+        figure_rows    {}
         file           code_sweep.rst
         title          "Code steps around the loading edge"
         intro {
@@ -157,6 +159,20 @@ dict for {key row} $rows {
     }
     puts "     - [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]"
     puts "     - [dict get $row verdict]"
+}
+
+# figures with no row of their own, such as the detector transition's width
+foreach {name figure unit} [dict get $documents $document figure_rows] {
+    puts "   * - $name"
+    foreach corner $corners {
+        if {[dict exists $figures $figure $corner]} {
+            puts "     - [dict get $figures $figure $corner]"
+        } else {
+            puts "     - no value"
+        }
+    }
+    puts "     - $unit"
+    puts "     - no limit"
 }
 puts ""
 puts "Every figure that the benches printed in these runs:"

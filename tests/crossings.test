@@ -35,4 +35,19 @@ test crossings-1.4 {a missing run log fails} -body {
     document [file join $runs nothing] tt_027C_1v80 sweep
 } -returnCodes error -match glob -result {*is missing; run make sweep*}
 
+test crossings-2.1 {the detector transition's width gets a row of its own} -body {
+    set text [document $runs ss_n40C_1v71,ff_125C_1v71]
+    list [regexp {\* - offset_width\n     - 1.347\n     - no value\n     - ps\n     - no limit} $text] \
+        [regexp {\* - offset\n     - -10.76\n     - no value\n     - ps\n     - met} $text]
+} -result {1 1}
+
+test crossings-2.2 {a detector run that stopped on a wide transition is listed as failed} -body {
+    set text [document $runs ss_n40C_1v71,ff_125C_1v71]
+    regexp {detector, detector at ff_125C_1v71: the command of bench detector exited with 1: "model: the detector decisions change over 4.00 ps} $text
+} -result 1
+
+test crossings-2.3 {the sweep document has no width row} -body {
+    regexp {offset_width} [document $runs tt_027C_1v80,ss_125C_1v71 sweep]
+} -result 0
+
 cleanupTests

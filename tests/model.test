@@ -134,6 +134,74 @@ test transition-empty "no phases fail" -body {
 } -returnCodes error -match glob -result "*no phases*"
 
 # ------------------------------------------------------------------
+# Detector offset
+# ------------------------------------------------------------------
+
+# Phases (ps) and decisions of the detector run at ss_n40C_1v71 on
+# commit b617338, whose short steps left a 1.35 ps gap.
+set cold_phases    {31.2361 -32.6570 -0.5322 -11.4344 -3.6163 -6.1607 -8.1055 -9.0944 -9.5958 -9.8490 -9.9760 -10.0396 -10.0717 -10.0876}
+set cold_decisions {0 1 0 1 0 0 0 0 0 0 0 0 0 0}
+
+proc detector_case {phases_ps decisions} {
+    dict create phases [lmap phase $phases_ps {expr {$phase * 1e-12}}] decisions $decisions
+}
+
+proc offset_and_width {run} {
+    set found [model::detector_offset $run]
+    format "%.4f %.4f" [dict get $found offset_ps] [dict get $found offset_width_ps]
+}
+
+test offset-known "last 1 at -2 ps and first 0 at -1 ps" -body {
+    offset_and_width [detector_case {-3 -2 -1 0 1 2} {1 1 0 0 0 0}]
+} -match glob -result {-1.5000 1.0000} -output "offset_width_ps = 1.000\n" \
+  -errorOutput "*1.00 ps wide*middle is taken*"
+
+test offset-narrow "a 0.25 ps gap gives no note" -body {
+    offset_and_width [detector_case {-6.5 -6.25 -6 5} {1 1 0 0}]
+} -match glob -result {-6.1250 0.2500} -output "offset_width_ps = 0.250\n" -errorOutput ""
+
+test offset-late "a late transition stays positive" -body {
+    offset_and_width [detector_case {6.25 6.5 -20 30} {1 0 1 0}]
+} -match glob -result {6.3750 0.2500} -output "offset_width_ps = 0.250\n"
+
+test offset-cold-gap "the 1.35 ps gap of the cold crossing gives its middle" -body {
+    offset_and_width [detector_case $cold_phases $cold_decisions]
+} -match glob -result {-10.7610 1.3468} -output "offset_width_ps = 1.347\n" \
+  -errorOutput "model: the detector transition is 1.35 ps wide, over the 0.5 ps resolution, and its middle is taken\n"
+
+test offset-orders "the same decisions in the reverse order" -body {
+    offset_and_width [detector_case [lreverse $cold_phases] [lreverse $cold_decisions]]
+} -match glob -result {-10.7610 1.3468} -output "*" -errorOutput "*"
+
+test offset-interleaved-narrow "decisions interleaved over 1 ps" -body {
+    offset_and_width [detector_case {-3 -2 -1 0 1 2} {1 1 0 1 0 0}]
+} -match glob -result {-0.5000 1.0000} -output "offset_width_ps = 1.000\n" -errorOutput "*"
+
+test offset-interleaved-wide "decisions interleaved over 4 ps fail" -body {
+    model::detector_offset [detector_case {-5 -4 -3 -2 -1 0 1 2} {1 1 0 1 0 0 1 0}]
+} -returnCodes error -match glob -result "*change over 4.00 ps of phase, more than the 3.0 ps*"
+
+test offset-gap-wide "a search that stops 4 ps short fails" -body {
+    model::detector_offset [detector_case {-10 0 -6 -4} {1 0 0 0}]
+} -returnCodes error -match glob -result "*change over 4.00 ps*"
+
+test offset-wrong-sense "a detector reading 0 early and 1 late fails" -body {
+    model::detector_offset [detector_case {-8 -4 -2 2 4 8} {0 0 0 1 1 1}]
+} -returnCodes error -match glob -result "*change over 16.00 ps*"
+
+test offset-bound "a tighter bound stops a 1.35 ps gap" -body {
+    model::detector_offset [detector_case $cold_phases $cold_decisions] 1e-12
+} -returnCodes error -match glob -result "*change over 1.35 ps of phase, more than the 1.0 ps*"
+
+test offset-garbled "a decision other than 0 or 1 fails" -body {
+    model::detector_offset [detector_case {-1 0 1} {1 x 0}]
+} -returnCodes error -match glob -result "*neither 0 nor 1*"
+
+test offset-missing "a run without decisions fails" -body {
+    model::detector_offset [dict create phases {-1e-12 0 1e-12}]
+} -returnCodes error -match glob -result "*decisions*"
+
+# ------------------------------------------------------------------
 # Divider timing
 # ------------------------------------------------------------------
 

@@ -359,4 +359,71 @@ test search-7.9 {no words fails} -body {
     measure::register_errors {} [word_bits {}] 1.8
 } -returnCodes error -result {measure: no words sent to compare}
 
+# ------------------------------------------------------------------
+# Scan around the crossing
+# ------------------------------------------------------------------
+
+set search_procedures_only 1
+source [file join $tests_dir .. benches search.tcl]
+
+# A leg of 1.27 ns at code 0, 135 ps a coarse step and 5 ps a fine step
+proc leg_delays {} {
+    set coarse {}
+    set fine {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend coarse [expr {1.27 + 0.135 * $code}]
+        lappend fine [expr {0.005 * $code}]
+    }
+    return [dict create coarse $coarse fine $fine]
+}
+
+test search-estimate-1 {the marker's 0.6 ns takes two codes off the one-period code} -body {
+    list [search::estimate [leg_delays] 5.0 0.6] [search::estimate [leg_delays] 5.0 0]
+} -result {25 27}
+
+test search-estimate-2 {a larger allowance gives a lower code} -body {
+    list [search::estimate [leg_delays] 5.0 1.0] [search::estimate [leg_delays] 5.0 0.3]
+} -result {23 26}
+
+test search-estimate-3 {an allowance that is not a number fails} -body {
+    search::estimate [leg_delays] 5.0 abc
+} -returnCodes error -match glob -result {*marker allowance must be a number*}
+
+test search-estimate-4 {a period under the least delay fails} -body {
+    search::estimate [leg_delays] 1.4 0.6
+} -returnCodes error -match glob -result {*below the least delay*}
+
+test search-codes-1 {two codes below and two above the estimate} -body {
+    search::codes 25 2 2
+} -result {23 24 25 26 27}
+
+test search-codes-2 {a scan past either end of the coarse codes fails} -body {
+    list [catch {search::codes 1 2 2} low] [catch {search::codes 62 2 2} high] $high
+} -match glob -result {1 1 *scan from 60 to 64 around the estimate 62 leaves the coarse codes*}
+
+test search-crossing-1 {a step at the estimate or one code under it passes} -body {
+    list [dict get [search::crossing {23 24 25 26 27} {1 1 1 0 0} 25] last_one] \
+        [dict get [search::crossing {23 24 25 26 27} {1 1 0 0 0} 25] last_one]
+} -result {25 24}
+
+test search-crossing-2 {a step between the last two codes fails} -body {
+    search::crossing {23 24 25 26 27} {1 1 1 1 0} 25
+} -returnCodes error -match glob -result {*between codes 26 and 27, at the edge of the scan from 23 to 27, so the estimate 25 is off*}
+
+test search-crossing-3 {a step between the first two codes fails} -body {
+    search::crossing {23 24 25 26 27} {1 0 0 0 0} 25
+} -returnCodes error -match glob -result {*between codes 23 and 24, at the edge*}
+
+test search-crossing-4 {a scan that reads 1 throughout fails} -body {
+    search::crossing {23 24 25 26 27} {1 1 1 1 1} 25
+} -returnCodes error -match glob -result {*no single step in the scan around the estimate 25*}
+
+test search-crossing-5 {decisions that step back to 1 fail} -body {
+    search::crossing {23 24 25 26 27} {1 1 0 1 0} 25
+} -returnCodes error -match glob -result {*not monotone*}
+
+test search-crossing-6 {a garbled decision fails} -body {
+    search::crossing {23 24 25 26 27} {1 1 x 0 0} 25
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
 cleanupTests
