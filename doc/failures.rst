@@ -1227,7 +1227,10 @@ its own leg. The detector bench ran at the four crossings and the search
 bench at tt, ss and ff (``signoff sim``) on the working tree of 2026-12-23
 after commit 4cbd333, and the detector bench once more at ss_n40C_1v71 on
 commit b617338 with the new offset. Every search row was met, with the
-crossing codes of the earlier runs (19, 12 and 27 at tt, ss and ff).
+crossing codes of the earlier runs (19, 12 and 27 at tt, ss and ff). The
+model bench at tt and the mismatch bench on two samples at tt printed
+widths of 0.015 ps and 0.27 to 0.32 ps beside their offsets. The loop
+bench, which takes its offset the same way, was not run.
 
 .. list-table::
    :header-rows: 1
