@@ -581,13 +581,20 @@ proc leg_table::warm {coarse fine guess name {rail_start {}}} {
 # fine_coarse, the offset from fine 0 at both coarse codes, the top code
 # as a check of the fine range away from fine_coarse, and code 0/0 for
 # the least delay. A table for the model (checks 0) leaves out the last
-# two, which the fitted delays do not use.
-proc leg_table::measure {{checks 1}} {
+# two, which the fitted delays do not use. A table that only places the
+# lock code can take fewer fine codes (fines), between which its fine
+# delays are linear.
+proc leg_table::measure {{checks 1} {fines {}}} {
     variable ref_delay
     variable warm_code
     variable fine_coarse
     variable fine_codes
     variable top_coarse
+
+    if {![llength $fines]} { set fines $fine_codes }
+    if {[lindex $fines 0] != 0 || [lindex $fines end] != 63} {
+        error "leg_table: the fine codes of a table must run from 0 to 63, not $fines"
+    }
 
     # ---- starting state
     set runs [list [dict create name leg_start coarse 0 fine 0 stop 0]]
@@ -610,7 +617,7 @@ proc leg_table::measure {{checks 1}} {
     set step [expr {([lindex $warm_taps end] - [lindex $warm_taps 0]) / double($warm_coarse)}]
     set fine_bound [expr {4.0 * $step}]
     set codes [expr {$checks ? [list {0 0} [list $top_coarse 0] [list $top_coarse 63]] : [list [list $top_coarse 0]]}]
-    foreach fine $fine_codes { lappend codes [list $fine_coarse $fine] }
+    foreach fine $fines { lappend codes [list $fine_coarse $fine] }
     set runs {}
     foreach code $codes {
         lassign $code coarse fine
@@ -653,18 +660,30 @@ proc leg_table::measure {{checks 1}} {
     }
     set weights {}
     set previous [dict get $measured $fine_coarse,0 delay]
-    foreach fine [lrange $fine_codes 1 end] {
+    foreach fine [lrange $fines 1 end] {
         set delay [dict get $measured $fine_coarse,$fine delay]
         lappend weights [expr {($delay - $previous) * 1e9}]
         set previous $delay
     }
     set fine_deltas {}
-    for {set fine 0} {$fine < 64} {incr fine} {
-        set sum 0.0
-        for {set bit 0} {$bit < 6} {incr bit} {
-            if {($fine >> $bit) & 1} { set sum [expr {$sum + [lindex $weights $bit]}] }
+    if {$fines eq $fine_codes} {
+        for {set fine 0} {$fine < 64} {incr fine} {
+            set sum 0.0
+            for {set bit 0} {$bit < 6} {incr bit} {
+                if {($fine >> $bit) & 1} { set sum [expr {$sum + [lindex $weights $bit]}] }
+            }
+            lappend fine_deltas $sum
         }
-        lappend fine_deltas $sum
+    } else {
+        set base [dict get $measured $fine_coarse,0 delay]
+        foreach low [lrange $fines 0 end-1] high [lrange $fines 1 end] {
+            set from [expr {([dict get $measured $fine_coarse,$low delay] - $base) * 1e9}]
+            set to [expr {([dict get $measured $fine_coarse,$high delay] - $base) * 1e9}]
+            for {set fine $low} {$fine < $high} {incr fine} {
+                lappend fine_deltas [expr {$from + ($to - $from) * ($fine - $low) / double($high - $low)}]
+            }
+        }
+        lappend fine_deltas [expr {([dict get $measured $fine_coarse,63 delay] - $base) * 1e9}]
     }
     set table [dict create coarse $coarse_delays fine $fine_deltas weights $weights]
 

@@ -7,6 +7,7 @@ source [file join $here common.tcl]
 source [file join $here leg_table.tcl]
 source [file join $here loop_deck.tcl]
 source [file join $here model_lib.tcl]
+source [file join $here lock_codes.tcl]
 source [file join $here .. scripts measure.tcl]
 
 set period_ns     5.0
@@ -30,13 +31,17 @@ if {[info exists ::env(LOOP_UPDATES_AFTER)]} {
     }
 }
 
-# The preset lies error_codes above the model's dither pair. The model
+# The preset is moved by the transistors' offset from the model's dither
+# pair, so that the initial error is exactly error_codes. The model
 # tracks from its first calibration point, so the preset's coarse code
 # is the one of that point.
 
 # ------------------------------------------------------------------
 # Blocks and model
 # ------------------------------------------------------------------
+
+set corner [bench::env SIGNOFF_CORNER]
+set correction [lock_codes::loop_offset $corner]
 
 set blocks [model::measure_blocks visited]
 set table [dict get $blocks table]
@@ -57,17 +62,21 @@ proc preset_of {count coarse} {
 }
 
 # The model's dither pair and CARRY after a lock from reset set the held
-# code, and the model and the transistors relock from it. Both runs are
+# code. The model relocks from four codes above its own dither pair and
+# the transistors from four above theirs, which lies the correction away,
+# so both settling times are of a four-code relock. Both runs are
 # released on the same controller edge and stopped after the same
 # number of updates.
 set first [model::run $blocks [dict create mode reset name model_first]]
 if {![dict get $first locked]} { error "loop: the model did not lock from reset" }
 set model_low [dict get $first dither lower]
 set carry [dict get $first carry]
-set held_code [expr {[code_of $model_low] + $error_codes}]
+set model_held [expr {[code_of $model_low] + $error_codes}]
+set held_code [expr {$model_held + $correction}]
 set preset [preset_of $held_code [lindex $model_low 0]]
 set model_relock [model::run $blocks [dict create mode relock name model_relock \
-    updates_after $updates_after band_cycles $band_cycles preset $preset]]
+    updates_after $updates_after band_cycles $band_cycles \
+    preset [preset_of $model_held [lindex $model_low 0]]]]
 if {![dict get $model_relock locked]} { error "loop: the model did not relock from the held code" }
 
 bench::figure offset_ps               [dict get $blocks offset_ps]             %.2f
@@ -75,6 +84,7 @@ bench::figure marker_delay_ns         [dict get $blocks marker_delay_ns]       %
 bench::figure carry                   $carry                                   %d
 bench::figure model_lock_coarse       [lindex $model_low 0]                    %d
 bench::figure model_lock_fine         [lindex $model_low 1]                    %d
+bench::figure preset_correction_codes $correction                              %d
 bench::figure preset_coarse           [dict get $preset coarse]                %d
 bench::figure preset_fine             [dict get $preset fine]                  %d
 bench::figure model_relock_cycles     [dict get $model_relock relock_cycles]   %d
@@ -189,7 +199,7 @@ bench::figure held_drift_ps [expr {([lindex $held end] - [lindex $held end-3]) *
 bench::figure initial_error_codes $initial_error %d
 bench::figure initial_error_ps [expr {([lindex $held end] - [measure::mean $settled_skews]) * 1e12}] %.2f
 if {$initial_error != $error_codes} {
-    error "loop: the initial error is $initial_error codes, not $error_codes (held code $held_code)"
+    error "loop: the initial error is $initial_error codes, not $error_codes (held code $held_code): the transistors settle [expr {$correction + $error_codes - $initial_error}] codes from the model's dither pair, and lock_codes.tcl gives $correction"
 }
 
 # ------------------------------------------------------------------

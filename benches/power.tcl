@@ -44,9 +44,17 @@ if {$corner ne $corner_name} {
 }
 set dir [bench::env SIGNOFF_DIR]
 set vdd [bench::vdd]
-# The loop starts at the lock code of the leg's own table, near the
-# transistors' dither pair, so that its current settles within the run.
-lassign [dict get [lock_codes::find] code] coarse fine
+# The loop starts at the transistors' dither pair, the lock code of the
+# leg's own table moved by their offset (the loop offset less the 1 code
+# by which the model's pair lies under the table's code at tt), so that
+# its current settles within the run. The code band below stops the run
+# when the codes walk away from it.
+set table_offset -1
+lassign [dict get [lock_codes::find 5.0 $leg_table::fine_codes] code] coarse fine
+set fine [expr {$fine + [lock_codes::loop_offset $corner] + $table_offset}]
+if {$fine < 0 || $fine > 63} {
+    fail "the transistors' lock code $coarse/$fine lies outside the fine range"
+}
 
 # routed controller, checked ahead of the long transistor run
 set netlist     [file join $flow_results 6_final_extracted.v]
