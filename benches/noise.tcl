@@ -5,28 +5,31 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here leg_table.tcl]
 source [file join $here lock_codes.tcl]
+source [file join $here .. scripts jitter.tcl]
 
 namespace eval noise {
     variable here [file dirname [file normalize [info script]]]
 
-    variable period          5e-9
-    variable first_edge      $leg_table::ref_delay
-    variable step_max        20e-12
-    variable warm_cycles     2
-    variable mid_reach       5.6e-9
-    variable rail_tolerance  1.5e-3
-    variable kick_groups     4
-    variable spread_limit    0.35
-    variable kick_shift      2.5e-12
-    variable kick_width      10e-12
-    variable rail_charge     1.5e-12
-    variable rail_gap        20e-12
-    variable rail_width      0.1e-9
-    variable pin_resistance  10
-    variable open_resistance 1e12
-    variable white_band      {1e6 1e7}
-    variable rail_bands      {{1e3 1e4} {1e4 1e10}}
-    variable shift_range     {0.2e-12 20e-12}
+    variable period            5e-9
+    variable first_edge        $leg_table::ref_delay
+    variable step_max          20e-12
+    variable warm_cycles       2
+    variable mid_reach         5.6e-9
+    variable rail_tolerance    1.5e-3
+    variable kick_groups       4
+    variable spread_limit      0.35
+    variable kick_shift        2.5e-12
+    variable kick_width        10e-12
+    variable rail_charge       1.5e-12
+    variable rail_gap          20e-12
+    variable rail_width        0.1e-9
+    variable pin_resistance    10
+    variable open_resistance   1e12
+    variable white_band        {1e6 1e7}
+    variable rail_bands        {{1e3 1e4} {1e4 1e10}}
+    variable shift_range       {0.2e-12 20e-12}
+    variable size_tolerance    2
+    variable capacitance_limit 8
 
     # At 25 ps the edge times of cycles without a kick scatter by 0.6 ps
     # rms at ff, about as much as a kick moves them, because the time
@@ -34,32 +37,6 @@ namespace eval noise {
     # and the reference edges, the scatter is 0.12 ps for 4% more CPU
     # (kick decks at ff_n40C_1v89 with the kicks taken out, run at 15,
     # 18, 20 and 25 ps, working tree of 2026-12-21).
-
-    # Loaded levels (V) of the leg rail's nodes at the lock code, near
-    # which the warm and kick runs start, so that their edges come where
-    # the kicks are timed. Settled rail levels of the ripple bench's
-    # warm runs at the lock code (signoff sim, working tree of
-    # 2026-12-22). A warm run 4 cycles long does not find them at
-    # ss_125C_1v71, where the rail's time constant is about 6 cycles.
-    variable loaded_rails {
-        tt_027C_1v80  {xleg.vddl 1.7655 leg_vss 0.0045}
-        ss_125C_1v71  {xleg.vddl 1.6649 leg_vss 0.0066}
-        ff_n40C_1v89  {xleg.vddl 1.8617 leg_vss 0.0029}
-    }
-
-    # The first edge, which loads the register while the line fills,
-    # draws less and lifts the rail by this much (V) in the next cycle,
-    # so VDDL starts as much below its loaded level. Scaled from the
-    # warm runs of 2026-12-21 by the ripple bench's line-fill offsets, and
-    # the warm runs of 2026-12-22 land within 1.1 mV of the loaded level,
-    # inside rail_tolerance. With the kit cells extracted the tt warm run
-    # landed 2.41 mV high from a lift of 3.7 mV and 0.77 mV low from one of
-    # 6.1 mV (signoff sim, working tree of 2026-12-22).
-    variable rail_lifts {
-        tt_027C_1v80  6.1e-3
-        ss_125C_1v71  4.4e-3
-        ff_n40C_1v89  2.1e-3
-    }
 
     # The drawn detector's extracted netlist is flat, with a node such as
     # xrx_a.mid named xrx_a_mid, so detector nodes go through
@@ -96,13 +73,15 @@ namespace eval noise {
         xdetector.xbbpd.slave_hold
     }
 
-    # Effective capacitance (F) by node kind: the charge that moves MID
+    # Starting capacitance (F) by node kind: the charge that moves MID
     # (a receiver's output for the receivers) by 1 ps, over the node's
-    # slope in V/ps. A kick is this times its node's slope and
-    # kick_shift, so that it keeps its shift at every corner. Values from
-    # the shifts and slopes of the noise bench at tt_027C_1v80,
-    # ss_125C_1v71 and ff_n40C_1v89 (working tree of 2026-12-21), which
-    # agree within a factor of 1.5 for most kinds.
+    # slope in V/ps. The first kick run sizes each kick as this times its
+    # node's slope and kick_shift, and the capacitance that its shift
+    # gives sizes it again where the two differ by more than
+    # size_tolerance. Beyond capacitance_limit the shift lies too near
+    # the edges of shift_range to size anything, and the bench stops.
+    # Values from the noise bench at tt_027C_1v80, ss_125C_1v71 and
+    # ff_n40C_1v89 (working tree of 2026-12-21).
     variable capacitances {
         inmux_a        19e-15
         inmux_b        15e-15
@@ -590,6 +569,54 @@ proc noise::kick_charge {kind slope} {
     return [expr {$slope > 0 ? -$size : $size}]
 }
 
+# Effective capacitance (F) that a kick finds: its charge (C) over the
+# shift (s) it gave and its node's slope (V/s).
+proc noise::found_capacitance {name charge shift slope} {
+    measure::require_numbers "charge, shift and slope of the kick on $name" [list $charge $shift $slope]
+    if {$charge == 0 || $shift == 0 || $slope == 0} {
+        error "noise: the kick on $name finds no capacitance (charge $charge C, shift $shift s, slope $slope V/s)"
+    }
+    return [expr {abs($charge / ($shift * $slope))}]
+}
+
+# The kick of each node kind whose found capacitance (name to F) lies
+# farthest from the starting one, as kind to name and ratio.
+proc noise::kind_ratios {stages found} {
+    variable capacitances
+    set result {}
+    foreach stage $stages {
+        set name [dict get $stage name]
+        if {![dict exists $found $name]} { continue }
+        set kind [dict get $stage kind]
+        if {![dict exists $capacitances $kind]} {
+            error "noise: no starting capacitance for a $kind node"
+        }
+        set ratio [expr {[dict get $found $name] / [dict get $capacitances $kind]}]
+        if {![dict exists $result $kind] || abs(log($ratio)) > abs(log([lindex [dict get $result $kind] 1]))} {
+            dict set result $kind [list $name $ratio]
+        }
+    }
+    return $result
+}
+
+# Kicks whose shift (name to s) lies beyond a factor of kick_shift either
+# way, as name and factor, the farthest first.
+proc noise::off_kicks {moves factor} {
+    variable kick_shift
+    measure::require_numbers "kick shifts" [dict values $moves]
+    set off {}
+    dict for {name move} $moves {
+        if {$move == 0} {
+            error "noise: the kick on $name did not move its edge"
+        }
+        set ratio [expr {abs($move) / $kick_shift}]
+        if {$ratio > $factor || $ratio < 1.0 / $factor} {
+            lappend off [list $name $ratio [expr {abs(log($ratio))}]]
+        }
+    }
+    return [lmap entry [lsort -real -decreasing -index 2 $off] {lrange $entry 0 1}]
+}
+
 # Sensitivity of an edge to a kick (s/C or s/V), with the shift held to
 # the range in which it is both resolved and small.
 proc noise::sensitivity {name shift size} {
@@ -688,10 +715,13 @@ proc noise::parameters {coarse fine} {
 
 # One transient of the kick deck from the operating point, with the rail
 # nodes held at start (node to volts) where given. lines holds further
-# deck lines (probes and kicks).
-proc noise::transient {name coarse fine guess start lines stop vectors} {
+# deck lines (probes and kicks), and step the largest time step where it
+# differs from step_max.
+proc noise::transient {name coarse fine guess start lines stop vectors {step {}}} {
     variable here
     variable step_max
+
+    if {$step eq ""} { set step $step_max }
 
     set text "* one leg and the detector with charge kicks\n\n"
     append text [bench::includes]
@@ -712,7 +742,7 @@ proc noise::transient {name coarse fine guess start lines stop vectors} {
     # KLU cannot take a hint on a probe, which only a controlled source
     # drives.
     append text [leg_table::start_lines [dict merge $guess $code] $start {p_*}]
-    return [leg_table::transient $name $text $vectors $stop $step_max]
+    return [leg_table::transient $name $text $vectors $stop $step]
 }
 
 # Noise analyses at the held state, REF and RET high after the edge that
@@ -948,27 +978,6 @@ proc noise::plan {leg_kicks rx_kicks groups} {
 # Bench
 # ------------------------------------------------------------------
 
-# Loaded levels of the rail nodes at a corner, as node to volts.
-proc noise::loaded_rail {corner nodes} {
-    variable loaded_rails
-    variable rail_lifts
-    if {![dict exists $loaded_rails $corner] || ![dict exists $rail_lifts $corner]} {
-        error "noise: no loaded rail level for corner $corner"
-    }
-    set levels [dict get $loaded_rails $corner]
-    foreach node $nodes {
-        if {![dict exists $levels $node]} {
-            error "noise: no loaded level of $node at corner $corner"
-        }
-    }
-    foreach node [dict keys $levels] {
-        if {$node ni $nodes} {
-            error "noise: the rail has no node $node"
-        }
-    }
-    return $levels
-}
-
 proc noise::probe {node} {
     return p_[regsub -all {[^a-z0-9]} [string tolower $node] _]
 }
@@ -986,13 +995,18 @@ proc noise::run {} {
     variable rail_tolerance
     variable kick_groups
     variable spread_limit
+    variable kick_shift
+    variable size_tolerance
+    variable capacitance_limit
 
     set dir [bench::env SIGNOFF_DIR]
     set vdd [bench::vdd]
     set half [expr {$vdd / 2}]
-    lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] coarse fine
     puts "noise: random jitter here is an estimate from .noise device noise and simulated impulse sensitivities, never the jitter of a noiseless run"
-    puts "noise: leg at lock code $coarse/$fine"
+    set found_code [lock_codes::find [expr {$period * 1e9}]]
+    lassign [dict get $found_code code] coarse fine
+    set code_table [dict get $found_code table]
+    puts "noise: leg at lock code $coarse/$fine from the code table of the leg"
 
     # ---- cells and stages
     set handle [open [bench::env SIGNOFF_NETLIST]]
@@ -1043,15 +1057,35 @@ proc noise::run {} {
         [lmap node $rail_nodes {string cat v( $node )}] $registers]
 
     # ---- starting state
-    set runs [list [dict create name leg_start coarse 0 fine 0 stop 0]]
-    set guess [leg_table::operating_point \
-        [bench::ngspice leg_start [leg_table::deck "leg starting state" $runs {} {}]]]
+    # The code table solved the leg's starting state at code 0/0, which
+    # is the guess of every run here.
+    set guess [dict get $code_table start]
+
+    # ---- loaded rail
+    # A run from rest on the ideal supply gives the rail's cycle means,
+    # from which its loaded levels and the line-fill lift are taken. The
+    # kick runs start VDDL that lift below its loaded level, so that the
+    # rail sits at that level once the line has filled and the edges
+    # come where the kicks are timed. A run of 4 cycles does not find the
+    # level at ss_125C_1v71, where the rail's time constant is about 6
+    # cycles.
+    set corner [bench::env SIGNOFF_CORNER]
+    set rail_stop [expr {$first_edge + $leg_table::warm_cycles * $period}]
+    set rail_run [transient noise_rail $coarse $fine $guess {} {} $rail_stop \
+        [lmap node $rail_nodes {string cat v( $node )}] $leg_table::warm_step]
+    set columns {}
+    foreach node $rail_nodes {
+        dict set columns $node [measure::column $rail_run v($node)]
+    }
+    set rail_entry [jitter::loaded_rail [measure::column $rail_run time] $columns xleg.vddl $rail_stop]
+    set rail_start [dict get $rail_entry levels]
+    set loaded [dict get $rail_start xleg.vddl]
+    set lift [dict get $rail_entry offset]
+    dict set rail_start xleg.vddl [expr {$loaded - $lift}]
+    puts [format "noise: loaded rail {%s}, line-fill lift %.2f mV" \
+        [dict map {node volts} [dict get $rail_entry levels] {format %.5f $volts}] [expr {$lift * 1e3}]]
 
     # ---- warm run: edge times at the lock code on the loaded rail
-    set corner [bench::env SIGNOFF_CORNER]
-    set rail_start [loaded_rail $corner $rail_nodes]
-    set loaded [dict get $rail_start xleg.vddl]
-    dict set rail_start xleg.vddl [expr {$loaded - [dict get $noise::rail_lifts $corner]}]
     set warm_stop [expr {$first_edge + ($warm_cycles - 1) * $period + $mid_reach}]
     set warm [waves [transient noise_warm $coarse $fine $guess $rail_start $probe_lines $warm_stop $vectors] $probes]
     set times [dict get $warm time]
@@ -1071,8 +1105,8 @@ proc noise::run {} {
     puts [format "noise: MID %.1f ps after the reference source, rail at %.2f mV from its loaded level" \
         [expr {[dict get $offsets mid] * 1e12}] [expr {($level - $loaded) * 1e3}]]
     if {abs($level - $loaded) > $rail_tolerance} {
-        error [format "noise: the rail averages %.4f V in the warm run, %.1f mV from the loaded level of %s in the table" \
-            $level [expr {($level - $loaded) * 1e3}] $corner]
+        error [format "noise: the rail averages %.4f V in the warm run, %.1f mV from the loaded level of %.4f V that the rail run found at %s" \
+            $level [expr {($level - $loaded) * 1e3}] $loaded $corner]
     }
 
     # sampler window and slope of its data input
@@ -1084,17 +1118,19 @@ proc noise::run {} {
     set sampler_window [expr {[tcl::mathfunc::min {*}$sides] - $clock_time}]
     set data_slope [expr {abs([lindex [dict get $edges xdetector.ret_rx] 1])}]
 
-    # ---- kick charges
+    # ---- kick charges from the starting capacitances
     set charges [dict create rail $rail_charge]
+    set slopes {}
     foreach stage $stages {
         set name [dict get $stage name]
         if {[dict get $stage kick] eq $name} {
-            dict set charges $name [kick_charge [dict get $stage kind] \
-                [lindex [dict get $edges [dict get $stage node]] 1]]
+            set slope [lindex [dict get $edges [dict get $stage node]] 1]
+            dict set slopes $name $slope
+            dict set charges $name [kick_charge [dict get $stage kind] $slope]
         }
     }
 
-    # ---- kicks
+    # ---- kick plan
     set leg_kicks {}
     foreach stage $stages {
         if {[dict get $stage group] eq "leg" && [dict get $stage kick] eq [dict get $stage name]} {
@@ -1104,40 +1140,14 @@ proc noise::run {} {
     set rx_kicks {{rx_a_first rx_b_first} {rx_a_second rx_b_second}}
     set plan [plan $leg_kicks $rx_kicks $kick_groups]
     dict set by_name rail [dict create name rail node vddl]
-
-    set kick_lines {}
     set labels {}
     set kick_sets {}
-    set index 0
     foreach entry $plan {
         lassign $entry label names
         lappend labels $label
-        set sign [expr {[string index $label 0] eq "-" ? -1 : 1}]
         dict set kick_sets [string trimleft $label +-] $names
-        set source [expr {$first_edge + $index * $period}]
-        foreach name $names {
-            set stage [dict get $by_name $name]
-            # The rail's kick follows the MID edge of the cycle before,
-            # which it must not move, and lands as its own cycle's edge
-            # enters the leg. It is quick beside the rail's pole, so it
-            # is a step of rail voltage.
-            if {$name eq "rail"} {
-                set centre [expr {$source - $period + [dict get $offsets mid] + $rail_gap + $rail_width / 2}]
-                set width $rail_width
-            } else {
-                set centre [expr {$source + ([dict get $offsets [dict get $stage gate]] + [dict get $offsets [dict get $stage node]]) / 2}]
-                set width $kick_width
-            }
-            set peak [expr {2 * $sign * [dict get $charges $name] / $width}]
-            lappend kick_lines [format "Ikick_%-26s 0 %-30s pwl(0 0 %.6gp 0 %.6gp %.6g %.6gp 0)" \
-                ${name}_$index [kick_node [dict get $stage node]] \
-                [expr {($centre - $width / 2) * 1e12}] [expr {$centre * 1e12}] $peak \
-                [expr {($centre + $width / 2) * 1e12}]]
-        }
-        incr index
     }
     set cycles [llength $plan]
-    puts "noise: [llength $kick_lines] kicks in $cycles cycles"
 
     # The leg is traced from its first kicked cycle to the rail kicks',
     # the receivers in every cycle. The first edge loads the lock code
@@ -1149,85 +1159,167 @@ proc noise::run {} {
     }
     set leg_cycles [expr {[lindex [lsearch -exact -index 1 -all $plan rail] end] + 1}]
     set leg_labels [lrange $labels $leg_first $leg_cycles-1]
+    set rail_group [lindex [dict keys [dict filter $kick_sets value rail]] 0]
     set rx_end [tcl::mathfunc::max [dict get $offsets xdetector.ref_rx] [dict get $offsets xdetector.ret_rx]]
     set stop [expr {$first_edge + ($leg_cycles - 1) * $period + [dict get $offsets mid]}]
     set stop [expr {max($stop, $first_edge + ($cycles - 1) * $period + $rx_end) + 0.3e-9}]
-    set run [waves [transient noise_kicks $coarse $fine $guess $rail_start [concat $probe_lines $kick_lines] $stop $vectors] $probes]
-    set times [dict get $run time]
 
-    # time step
-    set longest 0.0
-    foreach previous [lrange $times 0 end-1] time [lrange $times 1 end] {
-        set longest [expr {max($longest, $time - $previous)}]
-    }
-    if {$longest > $noise::step_max * 1.001} {
-        error "noise: a time step of [format %.4g $longest] s is longer than $noise::step_max s"
-    }
+    # The kicks are first sized from the starting capacitances. When a
+    # kick moves its edge by more than size_tolerance times kick_shift
+    # or less than its inverse, every kick is sized again from the
+    # capacitance that its own shift gives, and the run is repeated once.
+    set attempt 0
+    while 1 {
+        set run_name [expr {$attempt ? "noise_kicks_resized" : "noise_kicks"}]
+        set kick_lines {}
+        set index 0
+        foreach entry $plan {
+            lassign $entry label names
+            set sign [expr {[string index $label 0] eq "-" ? -1 : 1}]
+            set source [expr {$first_edge + $index * $period}]
+            foreach name $names {
+                set stage [dict get $by_name $name]
+                # The rail's kick follows the MID edge of the cycle
+                # before, which it must not move, and lands as its own
+                # cycle's edge enters the leg. It is quick beside the
+                # rail's pole, so it is a step of rail voltage.
+                if {$name eq "rail"} {
+                    set centre [expr {$source - $period + [dict get $offsets mid] + $rail_gap + $rail_width / 2}]
+                    set width $rail_width
+                } else {
+                    set centre [expr {$source + ([dict get $offsets [dict get $stage gate]] + [dict get $offsets [dict get $stage node]]) / 2}]
+                    set width $kick_width
+                }
+                set peak [expr {2 * $sign * [dict get $charges $name] / $width}]
+                lappend kick_lines [format "Ikick_%-26s 0 %-30s pwl(0 0 %.6gp 0 %.6gp %.6g %.6gp 0)" \
+                    ${name}_$index [kick_node [dict get $stage node]] \
+                    [expr {($centre - $width / 2) * 1e12}] [expr {$centre * 1e12}] $peak \
+                    [expr {($centre + $width / 2) * 1e12}]]
+            }
+            incr index
+        }
+        puts "noise: [llength $kick_lines] kicks in $cycles cycles ($run_name)"
+        set run [waves [transient $run_name $coarse $fine $guess $rail_start [concat $probe_lines $kick_lines] $stop $vectors] $probes]
+        set times [dict get $run time]
 
-    # ---- edge times a cycle
-    set delays {}
-    set rail_means {}
-    set moments {}
-    for {set index 0} {$index < $cycles} {incr index} {
-        set source [expr {$first_edge + $index * $period}]
-        set on_leg [expr {$index >= $leg_first && $index < $leg_cycles}]
-        if {[catch {cycle_edges $run [expr {$on_leg ? $leg_chain : {}}] $rx_chains $source $half} edges]} {
-            error "noise: cycle $index of the kick run: $edges"
+        # time step
+        set longest 0.0
+        foreach previous [lrange $times 0 end-1] time [lrange $times 1 end] {
+            set longest [expr {max($longest, $time - $previous)}]
         }
-        dict for {node crossing} $edges {
-            dict lappend delays $node [expr {[lindex $crossing 0] - $source}]
+        if {$longest > $noise::step_max * 1.001} {
+            error "noise: a time step of [format %.4g $longest] s is longer than $noise::step_max s"
         }
-        if {$on_leg} {
-            set mid_time [lindex [dict get $edges mid] 0]
-            lappend rail_means [leg_table::average $times [dict get $run xleg.vddl] [lindex [dict get $edges ref] 0] $mid_time]
-            lappend moments [expr {$mid_time - 1e-9}]
-        }
-    }
 
-    # lock code held in the register
-    lappend moments [lindex $times end]
-    foreach node $registers want [leg_table::bits $coarse $fine] {
-        set levels [measure::logic_levels [measure::sample_at $times [dict get $run [string range $node 2 end-1]] $moments 0] $vdd]
-        if {$want ni $levels || [llength [lsort -unique $levels]] != 1} {
-            error "noise: the register does not hold code $coarse/$fine ($node)"
+        # edge times a cycle
+        set delays {}
+        set rail_means {}
+        set moments {}
+        for {set index 0} {$index < $cycles} {incr index} {
+            set source [expr {$first_edge + $index * $period}]
+            set on_leg [expr {$index >= $leg_first && $index < $leg_cycles}]
+            if {[catch {cycle_edges $run [expr {$on_leg ? $leg_chain : {}}] $rx_chains $source $half} edges]} {
+                error "noise: cycle $index of the kick run: $edges"
+            }
+            dict for {node crossing} $edges {
+                dict lappend delays $node [expr {[lindex $crossing 0] - $source}]
+            }
+            if {$on_leg} {
+                set mid_time [lindex [dict get $edges mid] 0]
+                lappend rail_means [leg_table::average $times [dict get $run xleg.vddl] [lindex [dict get $edges ref] 0] $mid_time]
+                lappend moments [expr {$mid_time - 1e-9}]
+            }
         }
+
+        # lock code held in the register
+        lappend moments [lindex $times end]
+        foreach node $registers want [leg_table::bits $coarse $fine] {
+            set levels [measure::logic_levels [measure::sample_at $times [dict get $run [string range $node 2 end-1]] $moments 0] $vdd]
+            if {$want ni $levels || [llength [lsort -unique $levels]] != 1} {
+                error "noise: the register does not hold code $coarse/$fine ($node)"
+            }
+        }
+
+        set shifts {}
+        dict for {node values} $delays {
+            dict set shifts $node [shifts [expr {[llength $values] == $cycles ? $labels : $leg_labels}] $values]
+        }
+        set rail_step [dict get [shifts $leg_labels $rail_means] $rail_group]
+
+        # A kick's own shift is read two nodes down the chain, less the
+        # shift two nodes up, which the kicks ahead of it have made. The
+        # node just ahead is not used, because the kick reaches it
+        # through the gate capacitance of the kicked stage. The shifts of
+        # a group must add up to MID's, which then scales them, so each
+        # is a shift of MID.
+        set increments {}
+        set spreads {}
+        dict for {group names} $kick_sets {
+            if {$group eq $rail_group || [string match rx_* [lindex $names 0]]} { continue }
+            set total 0.0
+            foreach name $names {
+                set stage [dict get $by_name $name]
+                set position [lsearch -exact $leg_chain [dict get $stage node]]
+                set before [lindex $leg_chain [expr {max($position - 2, 0)}]]
+                set after [lindex $leg_chain [expr {min($position + 2, [llength $leg_chain] - 1)}]]
+                set increment [expr {[dict get $shifts $after $group] - [dict get $shifts $before $group]}]
+                dict set increments $name $increment
+                set total [expr {$total + $increment}]
+            }
+            set mid_shift [dict get $shifts mid $group]
+            set ratio [expr {$total == 0 ? 0 : $mid_shift / $total}]
+            dict set spreads $group [list $ratio $total $mid_shift $names]
+            foreach name $names {
+                dict set increments $name [expr {[dict get $increments $name] * $ratio}]
+            }
+        }
+        set moves $increments
+        dict for {group names} $kick_sets {
+            if {![string match rx_* [lindex $names 0]]} { continue }
+            foreach name $names {
+                set output [expr {[string match rx_a_* $name] ? "xdetector.ref_rx" : "xdetector.ret_rx"}]
+                dict set moves $name [dict get $shifts $output $group]
+            }
+        }
+
+        # effective capacitances found against the starting ones
+        set found {}
+        dict for {name move} $moves {
+            dict set found $name [found_capacitance $name [dict get $charges $name] $move [dict get $slopes $name]]
+        }
+        dict for {kind worst} [kind_ratios $stages $found] {
+            lassign $worst name ratio
+            puts [format "noise: %-13s starting capacitance %6.1f fF, its kick on %s finds %6.1f fF" \
+                $kind [expr {[dict get $noise::capacitances $kind] * 1e15}] $name [expr {[dict get $found $name] * 1e15}]]
+            if {$ratio > $capacitance_limit || $ratio < 1.0 / $capacitance_limit} {
+                error [format "noise: the kick on %s finds %.1f fF against the starting capacitance of %.1f fF of a %s node, beyond a factor %g; its shift cannot be trusted to size the kicks" \
+                    $name [expr {[dict get $found $name] * 1e15}] [expr {[dict get $noise::capacitances $kind] * 1e15}] $kind $capacitance_limit]
+            }
+        }
+        set off [off_kicks $moves $size_tolerance]
+        if {![llength $off]} { break }
+        lassign [lindex $off 0] name factor
+        if {$attempt} {
+            error [format "noise: the resized kick on %s still moves its edge by %.3f ps, %.2f times kick_shift, beyond a factor %g" \
+                $name [expr {[dict get $moves $name] * 1e12}] $factor $size_tolerance]
+        }
+        puts [format "noise: %d kicks beyond a factor %g of kick_shift, the worst on %s at %.2f times; every kick is sized again" \
+            [llength $off] $size_tolerance $name $factor]
+        dict for {name capacitance} $found {
+            set slope [dict get $slopes $name]
+            set size [expr {$kick_shift * $capacitance * abs($slope)}]
+            dict set charges $name [expr {$slope > 0 ? -$size : $size}]
+        }
+        incr attempt
     }
 
     # ---- sensitivities
-    set shifts {}
-    dict for {node values} $delays {
-        dict set shifts $node [shifts [expr {[llength $values] == $cycles ? $labels : $leg_labels}] $values]
-    }
-    set rail_group [lindex [dict keys [dict filter $kick_sets value rail]] 0]
-    set rail_step [dict get [shifts $leg_labels $rail_means] $rail_group]
-
-    # A kick's own shift is read two nodes down the chain, less the shift
-    # two nodes up, which the kicks ahead of it have made. The node just
-    # ahead is not used, because the kick reaches it through the gate
-    # capacitance of the kicked stage. The shifts of a group must add up
-    # to MID's, which then scales them, so each is a shift of MID.
-    set increments {}
-    dict for {group names} $kick_sets {
-        if {$group eq $rail_group || [string match rx_* [lindex $names 0]]} { continue }
-        set total 0.0
-        foreach name $names {
-            set stage [dict get $by_name $name]
-            set position [lsearch -exact $leg_chain [dict get $stage node]]
-            set before [lindex $leg_chain [expr {max($position - 2, 0)}]]
-            set after [lindex $leg_chain [expr {min($position + 2, [llength $leg_chain] - 1)}]]
-            set increment [expr {[dict get $shifts $after $group] - [dict get $shifts $before $group]}]
-            dict set increments $name $increment
-            set total [expr {$total + $increment}]
-        }
-        set mid_shift [dict get $shifts mid $group]
-        set ratio [expr {$total == 0 ? 0 : $mid_shift / $total}]
+    dict for {group spread} $spreads {
+        lassign $spread ratio total mid_shift names
         puts [format "noise: group %d moves MID by %.3f ps for kicks adding to %.3f ps (%s)" \
             $group [expr {$mid_shift * 1e12}] [expr {$total * 1e12}] [join $names]]
         if {abs($ratio - 1) > $spread_limit} {
             error "noise: the kicks of group $group add to [format %.3f [expr {$total * 1e12}]] ps but move MID by [format %.3f [expr {$mid_shift * 1e12}]] ps"
-        }
-        foreach name $names {
-            dict set increments $name [expr {[dict get $increments $name] * $ratio}]
         }
     }
 
@@ -1248,7 +1340,7 @@ proc noise::run {} {
         if {![string match rx_* [lindex $names 0]]} { continue }
         foreach name $names {
             set output [expr {[string match rx_a_* $name] ? "xdetector.ref_rx" : "xdetector.ret_rx"}]
-            set shift [dict get $shifts $output $group]
+            set shift [dict get $moves $name]
             dict set sensitivities $name [sensitivity $name $shift [dict get $charges $name]]
             puts [format "noise: kick of %7.3f fC on %-22s moves %s by %8.3f ps" \
                 [expr {[dict get $charges $name] * 1e15}] $name $output [expr {$shift * 1e12}]]

@@ -22,23 +22,16 @@ set step_max         25e-12
 set period_tolerance 1e-12
 set rail_tolerance   2e-3
 
-# Loaded rail at the lock code: the levels (V) of the rail nodes, the
-# start offset of VDDL (V) and the rail time constant (s), from the warm
-# runs of signoff sim at each corner (working tree of 2026-12-22). A
-# corner without an entry, or a run with --warm, measures them first.
-set rail_table {
-    tt_027C_1v80 {levels {xleg.vddl 1.765476 leg_vss 0.004520} offset 0.00502 time 22.86e-9}
-    ss_125C_1v71 {levels {xleg.vddl 1.664855 leg_vss 0.006605} offset 0.00710 time 31.04e-9}
-    ff_n40C_1v89 {levels {xleg.vddl 1.861718 leg_vss 0.002859} offset 0.00294 time 17.79e-9}
-}
-
 # A control run with a clean IP supply shows how far the rail still
 # drifts over the window.
 if {"--ripple-off" in $argv} {
     set ripple 0.0
 }
 
-lassign [lock_codes::at [bench::env SIGNOFF_CORNER]] coarse fine
+set corner [bench::env SIGNOFF_CORNER]
+set found [lock_codes::find [expr {$period * 1e9}]]
+lassign [dict get $found code] coarse fine
+puts "ripple: lock code $coarse/$fine from the code table of the leg at $corner"
 
 # ------------------------------------------------------------------
 # Deck
@@ -84,46 +77,26 @@ proc ripple_deck {name ripple phase stop start vectors} {
 # Starting state and loaded rail
 # ------------------------------------------------------------------
 
-set runs [list [dict create name leg_start coarse 0 fine 0 stop 0]]
-set guess [leg_table::operating_point \
-    [bench::ngspice leg_start [leg_table::deck "leg starting state" $runs {} {}]]]
+# The code table solved the same starting state, so its operating point
+# is the guess here.
+set guess [dict get $found table start]
 
 # The rail takes tens of cycles to charge to its loaded level, which
 # would read as jitter. A short run on a clean supply gives the cycle
 # means that the loaded level, the rail time constant and the line-fill
 # offset are taken from. The ripple run starts VDDL that offset below its
 # loaded level, so the rail sits at that level once the line has filled.
-proc rail_warm {rail_nodes} {
-    global first_edge period
-    set warm_stop [expr {$first_edge + $leg_table::warm_cycles * $period}]
-    set warm [ripple_deck ripple_warm 0 0 $warm_stop {} [lmap node $rail_nodes {string cat v( $node )}]]
-    set warm_times [measure::column $warm time]
-    set levels {}
-    foreach node $rail_nodes {
-        set values [measure::column $warm v($node)]
-        set means [leg_table::cycle_levels $warm_times $values $warm_stop]
-        dict set levels $node [leg_table::settled_level $means]
-        if {$node eq "xleg.vddl"} {
-            set offset [leg_table::fill_offset $means [lindex $values 0] $warm_stop]
-            set rail_time [leg_table::rail_time $means]
-        }
-    }
-    return [dict create levels $levels offset $offset time $rail_time]
+set warm_stop [expr {$first_edge + $leg_table::warm_cycles * $period}]
+set warm [ripple_deck ripple_warm 0 0 $warm_stop {} [lmap node $rail_nodes {string cat v( $node )}]]
+set columns {}
+foreach node $rail_nodes {
+    dict set columns $node [measure::column $warm v($node)]
 }
-
-set corner [bench::env SIGNOFF_CORNER]
-if {"--warm" in $argv || ![dict exists $rail_table $corner]} {
-    set rail_entry [rail_warm $rail_nodes]
-    puts stderr [format "ripple: rail entry %s {levels {%s} offset %.5f time %.2fe-9}" $corner \
-        [dict map {node volts} [dict get $rail_entry levels] {format %.6f $volts}] \
-        [dict get $rail_entry offset] [expr {[dict get $rail_entry time] * 1e9}]]
-} else {
-    set rail_entry [dict get $rail_table $corner]
-}
+set rail_entry [jitter::loaded_rail [measure::column $warm time] $columns xleg.vddl $warm_stop]
 set rail_levels [dict get $rail_entry levels]
-if {[lsort [dict keys $rail_levels]] ne [lsort $rail_nodes]} {
-    error "ripple: the rail entry of $corner holds [dict keys $rail_levels], the rail has $rail_nodes"
-}
+puts [format "ripple: loaded rail {%s}, line-fill offset %.2f mV, time constant %.2f ns" \
+    [dict map {node volts} $rail_levels {format %.6f $volts}] \
+    [expr {[dict get $rail_entry offset] * 1e3}] [expr {[dict get $rail_entry time] * 1e9}]]
 set rail_start [dict replace $rail_levels xleg.vddl [expr {[dict get $rail_levels xleg.vddl] - [dict get $rail_entry offset]}]]
 
 # The ripple source starts at a phase of atan(2 pi f tau), with tau the
@@ -207,10 +180,11 @@ set span [expr {1.0 / $ripple_frequency}]
 set rail_first [leg_table::average $times $rail [lindex $window 0] [expr {[lindex $window 0] + $span}]]
 set rail_last [leg_table::average $times $rail [expr {[lindex $window end] - $span}] [lindex $window end]]
 
-# A stale rail entry leaves an offset that decays through the window.
+# A rail level that the warm run misjudged leaves an offset that decays
+# through the window.
 set rail_offset [expr {$rail_first - [dict get $rail_levels xleg.vddl]}]
 if {abs($rail_offset) > $rail_tolerance} {
-    error "ripple: the rail runs [format %.2f [expr {$rail_offset * 1e3}]] mV from the loaded level of $corner over the first ripple period; measure the rail entry again (--warm, or a run without the entry)"
+    error "ripple: the rail runs [format %.2f [expr {$rail_offset * 1e3}]] mV from the loaded level that the warm run found at $corner, over the first ripple period"
 }
 
 # ------------------------------------------------------------------

@@ -741,10 +741,19 @@ its item stands in ``signoff/pending``.
        kick sizes are per-corner tables copied into the benches, so every
        change of the line needs them measured again by hand.
      - moderate
-     - Not built. Each bench finds them in its own run, or compares a
-       table that stays with its run and stops beyond a stated tolerance.
+     - Each bench finds them in its own run, or compares a table that
+       stays with its run and stops beyond a stated tolerance. The ripple
+       and noise benches take the lock code from a code table of their own
+       leg at the corner, and the loaded rail levels and the line-fill lift
+       from a run from rest at that code. The noise bench sizes its kicks
+       from starting capacitances and sizes them all again from their own
+       shifts when one kick lies beyond a factor 2 of its intended shift.
+       It stops beyond a factor 8.
      - ``make crossings`` with no table entry for the crossings, not
-       built. Listed as ``bench_tables`` in ``signoff/pending``.
+       built. Listed as ``bench_tables`` in ``signoff/pending``. The
+       ripple and noise benches at the three corners (``supply_jitter``
+       and ``random_jitter``), and the unit tests of the rail
+       extrapolation and of the kick sizing.
    * - Y5
      - The line bench takes about twice its CPU budget, nearly all of it
        in the stepped fine run of the whole leg.

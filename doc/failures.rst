@@ -1217,3 +1217,118 @@ the clock tree. On the ordinary tree the flow buffers UP with a buf_6
      - The delay's middle node starts low and its output high, as the
        strobe is low at the start.
 
+
+15. Rail levels and kicks found in the run
+==========================================
+
+The ripple and noise benches no longer start from per-corner tables. Each
+takes its lock code from a code table of its own leg at the corner (the
+lower code of the pair that straddles one period), and the loaded rail
+levels and the line-fill lift from a run of six cycles from rest at that
+code. The noise bench sizes its kicks from starting capacitances by node
+kind and sizes every kick again from the capacitance that its own shift
+gives when one kick lies beyond a factor 2 of its intended 2.5 ps. It
+stops beyond a factor 8. Both benches keep their checks that the rail
+starts within its tolerance of the level they found.
+
+The figures below come from ``signoff sim`` of each bench at each corner,
+one run a core, on the working tree of 2026-12-23, on a machine shared
+with other runs. The CI figures are those of the clean-clone CI of commit
+ed6af57, which took the model's lock codes (19/38, 12/47 and 26/48) from
+the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Lock code found
+     - 20/17
+     - 13/23
+     - 28/7
+   * - Loaded VDDL, ripple bench (V)
+     - 1.765994
+     - 1.665898
+     - 1.862690
+   * - Line-fill offset, ripple bench (mV)
+     - 4.87
+     - 6.90
+     - 3.57
+   * - Supply jitter (ps), CI
+     - 29.67, 32.26
+     - 27.17, 26.00
+     - 33.32, 35.82
+   * - Ripple bench CPU (min), CI
+     - 2.64, 0.91
+     - 2.35, 0.81
+     - 3.60, 1.03
+   * - Line-fill lift, noise bench (mV)
+     - 4.98
+     - 6.96
+     - 4.87
+   * - Warm run's rail from its loaded level (mV)
+     - 0.02
+     - -0.06
+     - -0.60
+   * - Random jitter (ps), CI
+     - 0.759, 0.777
+     - 0.972, 0.966
+     - 1.022, 0.697
+   * - Noise bench CPU (min), CI
+     - 3.30, 1.43
+     - 3.63, 1.47
+     - 3.16, 1.58
+
+The code table's runs took about 84 s at tt and 126 s at ff, its warm run
+at 50 ps steps alone about a minute at ff. Every kick of the three noise
+runs lay within the factor 2, so none was sized again. The largest
+departure from a starting capacitance was outbuf_out, 436 to 448 fF
+against 290 fF. The resizing was run once, at tt in a copy of the tree
+whose starting capacitance of outbuf_out was 90 fF: that kick moved MID by
+0.48 ps, every kick was sized again, the kick then moved MID by 2.77 ps,
+and the random jitter read 0.764 ps against 0.759 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ripple bench took 3.60 minutes of CPU at ff against its
+       budget of 3, and 2.64 and 2.35 minutes at tt and ss.
+     - The code table of the leg, which gives the lock code, adds about
+       2.1 minutes at ff and 1.4 at tt. The bench's own warm run adds
+       about 0.4 minutes.
+     - Not mended. Listed under ``bench_cpu`` in ``signoff/pending``.
+   * - The bench's own warm run at 50 ps steps, tried at tt to save CPU,
+       took 41.4 s of CPU against about 22 s at 25 ps (one run of the
+       same deck at each step).
+     - Not found.
+     - Not taken. The warm run keeps 25 ps.
+   * - The noise bench of commit 4cbd333, run at ff at the lock code that
+       the code table finds (28/7), stopped on its own rail check: its
+       warm run landed 1.52 mV above the loaded level of its table,
+       against a tolerance of 1.5 mV.
+     - Its loaded levels and its lift of 2.1 mV came from runs at the
+       model's code 26/48 on an earlier tree. The bench's own run finds a
+       lift of 4.87 mV at 28/7.
+     - The bench finds the levels and the lift in its own run. Its warm
+       run then landed 0.60 mV below the loaded level.
+   * - The random jitter at ff read 1.022 ps against 0.697 ps in the CI
+       of commit ed6af57.
+     - The lock code moved from 26/48 to 28/7. The bench lets the first
+       and the middle coarse stage stand for half of the selected stages
+       each, and the white density of a stage's second node depends on
+       the stage: 2.57e-23 A²/Hz for stage 14 of 28/7 against
+       1.40e-23 for stage 13 of 26/48 and 1.45e-23 for stage 0. The bench
+       of commit 4cbd333 read 0.952 ps at 28/7 with its rail tolerance
+       raised to 2.5 mV in a copy, and 0.697 ps at 26/48. The rest of the
+       difference lies in the kick sensitivities: that of
+       coarse_0_second at 28/7 read 4.63 ps/fC in that run and 5.89 ps/fC
+       in this bench's.
+     - Not mended. Random jitter is a stretch row and is met at every
+       corner (at most 8 ps).

@@ -79,3 +79,33 @@ proc jitter::window {edges from_time count} {
     }
     return $window
 }
+
+# ------------------------------------------------------------------
+# Loaded rail
+# ------------------------------------------------------------------
+
+# Loaded level of every rail node (columns, node to values), the line-fill
+# offset of the supply node and the rail time constant, from a warm run
+# that starts at rest and ends at end (s). Needs leg_table.tcl, whose
+# cycle means and extrapolation the code table's own warm run uses.
+proc jitter::loaded_rail {times columns supply end} {
+    measure::require_numbers "warm run times" $times
+    measure::require_numbers "warm run end" [list $end]
+    if {![dict exists $columns $supply]} {
+        error "jitter: the warm run has no $supply"
+    }
+    set levels {}
+    dict for {node values} $columns {
+        measure::require_numbers "warm run $node" $values
+        if {[llength $values] != [llength $times]} {
+            error "jitter: the warm run has [llength $values] values of $node against [llength $times] times"
+        }
+        set means [leg_table::cycle_levels $times $values $end]
+        dict set levels $node [leg_table::settled_level $means]
+        if {$node eq $supply} {
+            set offset [leg_table::fill_offset $means [lindex $values 0] $end]
+            set time [leg_table::rail_time $means]
+        }
+    }
+    return [dict create levels $levels offset $offset time $time]
+}

@@ -276,21 +276,50 @@ test noise-2.20 {a flat or garbled slope fails} -body {
     list [catch {noise::kick_charge fine 0} zero] $zero [catch {noise::kick_charge fine 1e1x} garbled] $garbled
 } -result {1 {noise: a fine node has no slope to size its kick} 1 {measure: slope of a fine node holds "1e1x", which is not a number}}
 
-test noise-2.21 {the loaded rail of a corner, node by node} -body {
-    noise::loaded_rail ss_125C_1v71 {xleg.vddl leg_vss}
-} -result {xleg.vddl 1.6649 leg_vss 0.0066}
+# 0.21 fC that moves an edge of 20 V/ns by 2.5 ps finds 4.2 fF.
+test noise-2.21 {a kick's charge over its shift and slope gives its capacitance} -body {
+    list [noise::found_capacitance a -2.1e-16 2.5e-12 2e10] [noise::found_capacitance b 2.1e-16 2.5e-12 -2e10] \
+        [noise::found_capacitance c -2.1e-16 5e-12 2e10]
+} -match approx -result {4.2e-15 4.2e-15 2.1e-15}
 
-test noise-2.22 {a corner without a loaded rail fails} -body {
-    noise::loaded_rail fs_027C_1v80 {xleg.vddl leg_vss}
-} -returnCodes error -result {noise: no loaded rail level for corner fs_027C_1v80}
+test noise-2.22 {a kick that did not move its edge or a garbled shift fails} -body {
+    list [catch {noise::found_capacitance a 1e-16 0 2e10} zero] $zero \
+        [catch {noise::found_capacitance a 1e-16 nan 2e10} garbled] $garbled
+} -result {1 {noise: the kick on a finds no capacitance (charge 1e-16 C, shift 0 s, slope 2e10 V/s)} 1 {measure: charge, shift and slope of the kick on a holds "nan", which is not a number}}
 
-test noise-2.23 {a rail node missing from the table fails} -body {
-    noise::loaded_rail tt_027C_1v80 {xleg.vddl xleg.xrail.mid leg_vss}
-} -returnCodes error -result {noise: no loaded level of xleg.xrail.mid at corner tt_027C_1v80}
+# Two coarse stages' first nodes against their starting 4.2 fF.
+set two_stages {{name a kind coarse_first} {name b kind coarse_first} {name c kind fine}}
 
-test noise-2.24 {a table node missing from the rail fails} -body {
-    noise::loaded_rail tt_027C_1v80 {xleg.vddl}
-} -returnCodes error -result {noise: the rail has no node leg_vss}
+test noise-2.23 {the kick farthest from its starting capacitance stands for its kind, in either order} -body {
+    set found {a 8.4e-15 b 3.15e-15 c 20e-15}
+    list [noise::kind_ratios $two_stages $found] [noise::kind_ratios [lreverse $two_stages] $found]
+} -match glob -result {{coarse_first {a 2.0*} fine {c 1.0*}} {fine {c 1.0*} coarse_first {a 2.0*}}}
+
+test noise-2.24 {a capacitance below the starting one is farther than one a little above} -body {
+    set found {a 2.1e-15 b 5.04e-15}
+    list [lindex [dict get [noise::kind_ratios $two_stages $found] coarse_first] 0] \
+        [lindex [dict get [noise::kind_ratios [lreverse $two_stages] $found] coarse_first] 0]
+} -result {a a}
+
+test noise-2.25 {a node kind without a starting capacitance fails} -body {
+    noise::kind_ratios {{name a kind coarse_third}} {a 1e-15}
+} -returnCodes error -result {noise: no starting capacitance for a coarse_third node}
+
+test noise-2.26 {kicks beyond the factor either way, the farthest first, in either order} -body {
+    set moves {a 2.5e-12 b 5e-12 c 1e-12 d -0.5e-12}
+    set reversed {d -0.5e-12 c 1e-12 b 5e-12 a 2.5e-12}
+    set off [concat [noise::off_kicks $moves 1.6] [noise::off_kicks $reversed 1.6]]
+    list [lmap entry $off {lindex $entry 0}] [lmap entry $off {format %.6f [lindex $entry 1]}]
+} -result {{d c b d c b} {0.200000 0.400000 2.000000 0.200000 0.400000 2.000000}}
+
+test noise-2.27 {kicks within the factor are not listed} -body {
+    noise::off_kicks {a 2.5e-12 b 3.9e-12 c -1.6e-12} 1.6
+} -result {}
+
+test noise-2.28 {a kick that did not move its edge or a garbled shift fails} -body {
+    list [catch {noise::off_kicks {a 2.5e-12 b 0} 1.6} zero] $zero \
+        [catch {noise::off_kicks {a 2.5e-12 b 1e-12x} 1.6} garbled] $garbled
+} -result {1 {noise: the kick on b did not move its edge} 1 {measure: kick shifts holds "1e-12x", which is not a number}}
 
 # ------------------------------------------------------------------
 # Edges

@@ -6,6 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set tests_dir [file dirname [file normalize [info script]]]
+source [file join $tests_dir .. benches leg_table.tcl]
 source [file join $tests_dir .. scripts jitter.tcl]
 set cases [makeDirectory ripple [file join $tests_dir cases]]
 
@@ -224,5 +225,69 @@ test ripple-4.3 {a run that stops early has too few edges} -body {
     set edges [measure::edges [measure::column $data time] [measure::column $data v(mid)] 0.9 rise]
     jitter::window $edges 9e-9 41
 } -returnCodes error -result {jitter: 28 clock edges after 9e-09 s, the window needs 41}
+
+# ------------------------------------------------------------------
+# Loaded rail
+# ------------------------------------------------------------------
+
+# A warm run of six cycles on a 5 ps grid from rest at 1.8 V. After the
+# first sample VDDL follows level + (1.8 - level + fill) exp(-t/tau),
+# because the line fills with less current, and VSS rises to its own
+# level with the same time constant.
+proc warm_rail {level fill vss tau} {
+    set end [expr {0.2e-9 + 6 * 5e-9}]
+    set times {}
+    set vddl {}
+    set ground {}
+    for {set n 0} {$n * 5e-12 <= $end + 1e-15} {incr n} {
+        set time [expr {$n * 5e-12}]
+        lappend times $time
+        set decay [expr {exp(-$time / $tau)}]
+        lappend vddl [expr {$n ? $level + (1.8 - $level + $fill) * $decay : 1.8}]
+        lappend ground [expr {$vss * (1 - $decay)}]
+    }
+    return [list $times [dict create xleg.vddl $vddl leg_vss $ground] $end]
+}
+
+test ripple-5.1 {levels, line-fill offset and time constant of a first-order rail} -body {
+    lassign [warm_rail 1.765 5e-3 4.5e-3 22.86e-9] times columns end
+    set entry [jitter::loaded_rail $times $columns xleg.vddl $end]
+    list [dict get $entry levels xleg.vddl] [expr {[dict get $entry levels leg_vss] * 1e3}] \
+        [expr {[dict get $entry offset] * 1e3}] [expr {[dict get $entry time] * 1e9}]
+} -match approx -result {1.765 4.5 5 22.86}
+
+test ripple-5.2 {a rail that fills from above has a negative offset} -body {
+    lassign [warm_rail 1.665 -2e-3 6.6e-3 31.04e-9] times columns end
+    set entry [jitter::loaded_rail $times $columns xleg.vddl $end]
+    list [dict get $entry levels xleg.vddl] [expr {[dict get $entry offset] * 1e3}] [expr {[dict get $entry time] * 1e9}]
+} -match approx -result {1.665 -2 31.04}
+
+test ripple-5.3 {a warm run without the supply node fails} -body {
+    lassign [warm_rail 1.765 5e-3 4.5e-3 22.86e-9] times columns end
+    jitter::loaded_rail $times [dict remove $columns xleg.vddl] xleg.vddl $end
+} -returnCodes error -result {jitter: the warm run has no xleg.vddl}
+
+test ripple-5.4 {a node with a value short fails} -body {
+    lassign [warm_rail 1.765 5e-3 4.5e-3 22.86e-9] times columns end
+    dict set columns leg_vss [lrange [dict get $columns leg_vss] 0 end-1]
+    jitter::loaded_rail $times $columns xleg.vddl $end
+} -returnCodes error -result {jitter: the warm run has 6040 values of leg_vss against 6041 times}
+
+test ripple-5.5 {a garbled value fails} -body {
+    lassign [warm_rail 1.765 5e-3 4.5e-3 22.86e-9] times columns end
+    dict set columns xleg.vddl [lreplace [dict get $columns xleg.vddl] 100 100 nan]
+    jitter::loaded_rail $times $columns xleg.vddl $end
+} -returnCodes error -result {measure: warm run xleg.vddl holds "nan", which is not a number}
+
+test ripple-5.6 {an end beyond the run fails} -body {
+    lassign [warm_rail 1.765 5e-3 4.5e-3 22.86e-9] times columns end
+    jitter::loaded_rail $times $columns xleg.vddl [expr {$end + 1e-9}]
+} -returnCodes error -result {leg_table: average window lies outside the run}
+
+test ripple-5.7 {a settled rail gives no time constant} -body {
+    set times {}
+    for {set n 0} {$n <= 6040} {incr n} { lappend times [expr {$n * 5e-12}] }
+    jitter::loaded_rail $times [dict create xleg.vddl [lrepeat 6041 1.765]] xleg.vddl 30.2e-9
+} -returnCodes error -match glob -result {leg_table: cycle means 1.765* 1.765* 1.765* V give no rail time constant}
 
 cleanupTests
