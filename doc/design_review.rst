@@ -741,20 +741,32 @@ its item stands in ``signoff/pending``.
        kick sizes are per-corner tables copied into the benches, so every
        change of the line needs them measured again by hand.
      - moderate
-     - Built for the search's crossing estimate. The search bench
-       measures its own leg's code table at the corner and centres its
-       scan of two codes either side on the highest code whose two legs,
-       with 0.2 ns for the marker, stay under 2T. A step from 1 to 0
-       between the scan's first two codes or its last two stops the run.
-       Not built for the rest. Each bench finds them in its own run, or
-       compares a table that stays with its run and stops beyond a
-       stated tolerance.
-     - Search bench at tt, ss and ff on the working tree of 2026-12-23
-       after commit 4cbd333: estimates 20, 13 and 27, crossing codes 19,
-       12 and 27 as in the earlier runs, every search row met. Unit tests
-       of the estimate, the scan and the edge stop. For the rest, ``make
-       crossings`` with no table entry for the crossings, not built.
-       Listed as ``bench_tables`` in ``signoff/pending``.
+     - Each bench finds its start in its own run. The line's code steps,
+       the mismatch, ripple, noise, search and power benches take the
+       lock code from a code table of their own leg at the corner. The
+       search centres its scan of two codes either side on the highest
+       code whose two legs, with 0.2 ns for the marker, stay under 2T,
+       and stops when the step from 1 to 0 lies at the scan's edge. The
+       ripple and noise benches take the loaded rail levels and the
+       line-fill lift from a run from rest at that code, and the noise
+       bench sizes every kick again from its own shift when one lies
+       beyond a factor 2 of its intended shift, stopping beyond a factor
+       8. The model's lock codes come from its own lock from reset. The
+       transistors' offset from the model's dither pair stays a table
+       (3, 4 and 2 codes at tt, ss and ff), because the fitted fine
+       table did not move the model's pair. The loop bench checks it
+       through the initial error of exactly 4 codes and stops with the
+       offset that its run found, and the power bench through its code
+       band.
+     - Search bench at tt, ss and ff: estimates 20, 13 and 27, crossing
+       codes 19, 12 and 27, every search row met. Ripple and noise
+       benches at the three corners (``supply_jitter`` and
+       ``random_jitter`` met), loop bench at the three corners, all on
+       the working tree of 2026-12-23. Unit tests of the estimate, the
+       scan's edge stop, the rail extrapolation and the kick sizing.
+       ``make crossings`` runs the line and detector benches, neither of
+       which reads a table. The loop offset is listed as
+       ``bench_tables`` in ``signoff/pending``.
    * - Y5
      - The line bench takes about twice its CPU budget, nearly all of it
        in the stepped fine run of the whole leg.
