@@ -29,7 +29,7 @@ test crossings-1.2 {a run that timed out is listed as failed} -body {
 
 test crossings-1.3 {an unknown document fails} -body {
     document $runs tt_027C_1v80 nodoc
-} -returnCodes error -match glob -result {*document must be one of crossings sweep*}
+} -returnCodes error -match glob -result {*document must be one of crossings stepped sweep*}
 
 test crossings-1.4 {a missing run log fails} -body {
     document [file join $runs nothing] tt_027C_1v80 sweep
