@@ -335,7 +335,16 @@ The conditions behind some rows are given below.
 - Fine steps: each of the 63 steps of one leg at the coarse code whose
   delay straddles one period, from one run in which the fine code climbs
   a code a reference period, timed from the selected tap to MID, over the
-  mean of the same steps.
+  mean of the same steps. The run holds the coarse stages around the
+  selected tap, the part of the tap multiplexer that their edges reach,
+  the code register, the fine section, the output buffer and the route,
+  with the leg's rail held at the loaded level of the whole leg.
+  ``make stepped`` compares its steps with those of the whole leg at each
+  corner (doc/short_deck.rst).
+- Model agreement: the behavioural model takes the leg's delay by coarse
+  code from one-edge runs of the whole leg and its fine delays from the
+  same short stepped run, over every fine code in the model bench and
+  over those that a lock and the relock visit in the loop bench.
 - Code steps: one leg near its corner's lock code taking coarse steps down,
   15 single steps up and carries both ways, each launched 0 to 4 ns after a
   REF edge, one step a period plus 1 ns. ``make sweep`` (doc/code_sweep.rst)
