@@ -14,7 +14,8 @@ set cases {
     relock_carry forced_carry carry_kept carry_bounds code_saturation narrow_range_carry
     enable_in_standby far_writes release_fine_move lol registers search_burst standby_walk
     walk_after_lol stuck_decision drift_carry lol_quiet carry_relock_codes calibration_ends
-    lock_at_period
+    release_guard_points walk_guard_points carry_relock_points calibration_ends_points
+    drift_carry_points drift_written_carry_points lock_at_period
 }
 
 # Cases that fail for a reason given in the design failure notes, printed
@@ -22,7 +23,8 @@ set cases {
 # failure, so that the list is kept current.
 set misses {
     reset_sweep {with no marker delay the tracked code reads short of 2T on the marker, so the marker check fails and the search restarts for ever; the measured delay is 3.7 single-leg steps at every corner (Design failures, section 11)}
-    carry_relock_codes {at a decision latency of one update, LOCK rises 56 reference cycles after a relock across a carry at tt and ff, because the walk, the carry and the overshoot break the 6-LSB lock window once (Design failures, section 11)}
+    carry_relock_codes {at a decision latency of one update, LOCK rises 56 reference cycles after a relock across a carry at tt and ff, because the walk, the carry and the overshoot break the 6-LSB lock window once (Design failures, section 11); the case's own standby write moves the codes 21 to 38 LSB from the lock at fine 40, more than the release guard's bound of 2 steps at tt and 1 at ss, so six runs restart the search at the release (Design failures, section 15)}
+    drift_written_carry_points {with CARRY written (unmeasured), a drift across a carry restarts the search where the walk guard's bound is one step (tt at 250 MHz, ss at 200 and 250 MHz), because the carry counts 16 LSB, the whole bound, and the first LSB past it restarts the search; LOCK never rises away from 2T (Design failures, section 15)}
 }
 
 # The CPU time is printed on every way out, so that CI can account for
@@ -48,6 +50,13 @@ set sources [list \
     [file join $bench::root rtl deskew_ctrl.sv] \
     [file join $bench::root benches logic_tb.sv]]
 set image [file join $dir logic_tb.vvp]
+
+# line figures and lock codes from the line bench, written by
+# scripts/lock_points.tcl
+set lock_points [file join $bench::root tests cases lock_points.txt]
+if {![file readable $lock_points]} {
+    fail "cannot read $lock_points"
+}
 set log [file join $dir logic_tb.log]
 file delete -force $image $log
 
@@ -64,7 +73,7 @@ if {![file exists $image]} {
 
 # vvp exits non-zero on $fatal or a runtime error; its whole output is
 # kept in the run folder.
-set status [catch {exec vvp -n $image > $log 2>@1} message]
+set status [catch {exec vvp -n $image +lock_points=$lock_points > $log 2>@1} message]
 set handle [open $log]
 set text [read $handle]
 close $handle

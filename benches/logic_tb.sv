@@ -55,7 +55,6 @@ module logic_tb;
     localparam int  STATE_CALIBRATE = 6;
     localparam int  STATE_VERIFY    = 7;
 
-    localparam real PERIOD_PS     = 5000.0;
     localparam int  LOCK_UPDATES  = 150;     // 3 us of controller time
     localparam int  RELOCK_CYCLES = 40;
 
@@ -65,9 +64,12 @@ module logic_tb;
 
     // Each leg is base + coarse * step + fine * lsb, and both legs take the
     // same code. phase_ps is added to the round trip to make phase steps.
+    // The reference period is 5 ns unless a case sets period_ps after the
+    // line, while the controller's clock stays at 20 ns an update.
     // The fine step into uneven_code is uneven_lsb LSB instead of one when
     // uneven_code is set, and range_steps is the whole fine range.
     real base_ps, step_ps, range_steps, marker_ps, offset_ps, phase_ps;
+    real period_ps = 5000.0;
     real uneven_lsb = 1.0;
     int  uneven_code = -1;
     int  latency;
@@ -119,8 +121,8 @@ module logic_tb;
     function automatic logic decide(input int coarse_code, input int fine_code, input logic marker);
         real trip;
         trip = round_trip_ps(coarse_code, fine_code);
-        if (marker) return wrap(trip + marker_ps, 4.0 * PERIOD_PS) < 2.0 * PERIOD_PS;
-        else        return wrap(trip + offset_ps, PERIOD_PS) >= 0.5 * PERIOD_PS;
+        if (marker) return wrap(trip + marker_ps, 4.0 * period_ps) < 2.0 * period_ps;
+        else        return wrap(trip + offset_ps, period_ps) >= 0.5 * period_ps;
     endfunction
 
     function automatic bit searching();
@@ -204,8 +206,8 @@ module logic_tb;
         // the marker check raises SEARCH too, without a new search
         if (searching() && !search_seen && monitor_armed) search_restarts++;
         search_seen = searching();
-        if (monitor_armed && lock && (trip_now() + offset_ps - 2.0 * PERIOD_PS > 0.25 * PERIOD_PS
-                     || trip_now() + offset_ps - 2.0 * PERIOD_PS < -0.25 * PERIOD_PS))
+        if (monitor_armed && lock && (trip_now() + offset_ps - 2.0 * period_ps > 0.25 * period_ps
+                     || trip_now() + offset_ps - 2.0 * period_ps < -0.25 * period_ps))
             period_off_updates++;
     end
 
@@ -250,6 +252,7 @@ module logic_tb;
         marker_ps   = marker;
         offset_ps   = offset;
         phase_ps    = 0.0;
+        period_ps   = 5000.0;
         latency     = decision_latency;
         uneven_code = -1;
         uneven_lsb  = 1.0;
@@ -260,7 +263,7 @@ module logic_tb;
     // Base delay that puts the lock point at coarse_code and a fraction of
     // fine steps.
     function automatic real base_for(input int coarse_code, input real fine_position);
-        return PERIOD_PS - offset_ps / 2.0 - coarse_code * step_ps - fine_lsb(fine_position) * lsb_ps();
+        return period_ps - offset_ps / 2.0 - coarse_code * step_ps - fine_lsb(fine_position) * lsb_ps();
     endfunction
 
     // Reset asserted between clock edges and released between them.
@@ -359,7 +362,7 @@ module logic_tb;
     endfunction
 
     function automatic real error_ps();
-        return trip_mean + offset_ps - 2.0 * PERIOD_PS;
+        return trip_mean + offset_ps - 2.0 * period_ps;
     endfunction
 
     // The mean of a bang-bang dither sits within one code of the crossing
@@ -440,7 +443,9 @@ module logic_tb;
     // ------------------------------------------------------------------
 
     // Leg figures measured by the line bench: minimum code delay, coarse
-    // step and fine range in coarse steps.
+    // step and fine range in coarse steps. The cases written before the
+    // lock points, and the activity dump that the power bench runs, keep
+    // these figures. The lock point cases take theirs from the case file.
     real corner_base [3] = '{1270.0, 1720.0, 960.0};
     real corner_step [3] = '{135.3, 181.2, 107.4};
     real corner_range[3] = '{2.70, 2.35, 2.81};
@@ -629,7 +634,7 @@ module logic_tb;
         string why;
         for (int run = 0; run < 2; run++) begin
             set_line(960.0, 0.0, 2.81, 200.0, 6.0, 2 * run);
-            step_ps = (PERIOD_PS - marker_ps / 2.0 - base_ps) / 62.7;
+            step_ps = (period_ps - marker_ps / 2.0 - base_ps) / 62.7;
             reset_controller();
             // coarse code at the end of the search
             for (int k = 0; k < 100; k++) begin
@@ -1471,7 +1476,7 @@ module logic_tb;
 
         // crossing pushed past the top of the code range
         set_line(960.0, 0.0, 2.81, 200.0, 6.0, 0);
-        step_ps = (PERIOD_PS - offset_ps / 2.0 - base_ps) / (63.0 + 30.5 * range_steps / 63.0);
+        step_ps = (period_ps - offset_ps / 2.0 - base_ps) / (63.0 + 30.5 * range_steps / 63.0);
         lock_from_reset(passed, why);
         if (!passed) begin
             failed++;
@@ -1711,7 +1716,7 @@ module logic_tb;
                             if (coarse_now() != last_coarse) carried = 1;
                             last_coarse = coarse_now();
                             if (carried) after++;
-                            error_lsb = (trip_now() + offset_ps - 2.0 * PERIOD_PS) / (2.0 * lsb_ps());
+                            error_lsb = (trip_now() + offset_ps - 2.0 * period_ps) / (2.0 * lsb_ps());
                             if (error_lsb < 0.0) error_lsb = -error_lsb;
                             if (lock && error_lsb > worst_error) worst_error = error_lsb;
                             if (lock && error_lsb > 4.0) off_run++;
@@ -1887,6 +1892,331 @@ module logic_tb;
     endtask
 
     // ------------------------------------------------------------------
+    // Lock points
+    // ------------------------------------------------------------------
+
+    // Line figures and lock codes at 150, 200 and 250 MHz of each corner,
+    // from tests/cases/lock_points.txt, which scripts/lock_points.tcl
+    // writes from the line bench's code tables. The bench gets its path
+    // as +lock_points=PATH and stops on a missing or garbled file.
+    real   point_base [3], point_step [3], point_range [3];
+    int    point_coarse[3][3], point_fine[3][3];
+    real   point_mhz[3] = '{150.0, 200.0, 250.0};
+    string point_corner[3] = '{"tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"};
+
+    task automatic read_lock_points();
+        string path, line, name, rest;
+        int handle, fields, row = 0;
+        real base, step, range;
+        int codes[6];
+        if (!$value$plusargs("lock_points=%s", path))
+            $fatal(1, "logic_tb: give the lock point file as +lock_points=PATH");
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "logic_tb: cannot read lock point file %s", path);
+        while (!$feof(handle)) begin
+            line = "";
+            if ($fgets(line, handle) == 0) break;
+            if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
+            rest = "";
+            fields = $sscanf(line, "%s %f %f %f %d %d %d %d %d %d %s", name, base, step, range,
+                             codes[0], codes[1], codes[2], codes[3], codes[4], codes[5], rest);
+            if (row > 2 || fields != 10 || name != point_corner[row] || base <= 0.0 || step <= 0.0
+                || range < 1.2 || $isunknown({codes[0], codes[1], codes[2], codes[3], codes[4], codes[5]}))
+                $fatal(1, "logic_tb: %s: garbled line: %s", path, line);
+            foreach (codes[k])
+                if (codes[k] < 0 || codes[k] > 63)
+                    $fatal(1, "logic_tb: %s: code %0d out of range: %s", path, codes[k], line);
+            point_base[row]  = base;
+            point_step[row]  = step;
+            point_range[row] = range;
+            for (int frequency = 0; frequency < 3; frequency++) begin
+                point_coarse[row][frequency] = codes[2 * frequency];
+                point_fine[row][frequency]   = codes[2 * frequency + 1];
+            end
+            row++;
+        end
+        $fclose(handle);
+        if (row != 3)
+            $fatal(1, "logic_tb: %s holds %0d corners, 3 expected", path, row);
+    endtask
+
+    // The line of one corner at one frequency, with the crossing half a
+    // fine step above the lock code that the line bench's table gives.
+    task automatic set_point(input int corner, input int frequency, input int decision_latency);
+        set_line(point_base[corner], point_step[corner], point_range[corner],
+                 3.7 * point_step[corner], 6.0, decision_latency);
+        period_ps = 1.0e6 / point_mhz[frequency];
+        base_ps = base_for(point_coarse[corner][frequency], point_fine[corner][frequency] + 0.5);
+    endtask
+
+    function automatic string point_name(input int corner, input int frequency);
+        return $sformatf("%s %0.0f MHz", corner_name[corner], point_mhz[frequency]);
+    endfunction
+
+    // release and walk guards' bound in coarse steps, from the anchor
+    function automatic int guard_steps();
+        return (controller.anchor_coarse < 8) ? 1 : controller.anchor_coarse / 8;
+    endfunction
+
+    // Longest lock from reset in reference time at a lock point, where an
+    // update is four periods
+    real   point_lock_us = 0.0;
+    string point_lock_name = "none";
+
+    task automatic note_point_lock(input int corner, input int frequency);
+        real lock_us;
+        lock_us = run_lock_ns / 20.0 * 4.0 * period_ps / 1.0e6;
+        if (lock_us > point_lock_us) begin
+            point_lock_us = lock_us;
+            point_lock_name = point_name(corner, frequency);
+        end
+    endtask
+
+    // Locks from reset at a lock point, noting a failure
+    task automatic lock_at_point(input int corner, input int frequency, input int decision_latency,
+                                 output bit passed);
+        string why;
+        set_point(corner, frequency, decision_latency);
+        lock_within(2 * LOCK_UPDATES, passed, why);
+        note_point_lock(corner, frequency);
+        if (passed && run_restarts != 0) begin
+            passed = 1'b0;
+            why = $sformatf("%0d search restarts", run_restarts);
+        end
+        if (!passed) note($sformatf("%s: no lock to start from: %s", point_name(corner, frequency), why));
+    endtask
+
+    // Standby writes of exactly the bound and of the bound and one LSB,
+    // up and down, at every lock point. Only the second kind restarts the
+    // search, and every release locks again at 2T.
+    task automatic case_release_guard_points();
+        int runs = 0, failed = 0, restarted, restarts, period_off, steps, anchor_coarse, anchor_fine;
+        int moves[4] = '{1, -1, 1, -1};
+        real lock_ns;
+        bit passed, past;
+        string bounds = "";
+        for (int corner = 0; corner < 3; corner++)
+            for (int frequency = 0; frequency < 3; frequency++) begin
+                lock_at_point(corner, frequency, 1, passed);
+                if (!passed) begin
+                    failed++;
+                    continue;
+                end
+                for (int move = 0; move < 4; move++) begin
+                    past = move >= 2;
+                    period_off = period_off_updates;
+                    restarts = search_restarts;
+                    standby_pin = 1'b1;
+                    updates(3);
+                    anchor_coarse = controller.anchor_coarse;
+                    anchor_fine = controller.anchor_fine;
+                    steps = guard_steps();
+                    write_reg(ADDR_COARSE, 8'(anchor_coarse + moves[move] * steps));
+                    if (past) write_reg(ADDR_FINE, 8'(anchor_fine == 63 ? 62 : anchor_fine + 1));
+                    updates(12);
+                    release_standby(restarted, lock_ns);
+                    runs++;
+                    if (restarted != past || (!past && search_restarts != restarts) || lock_ns < 0.0
+                        || lock_low != 0 || !at_period() || period_off_updates != period_off) begin
+                        failed++;
+                        note($sformatf("%s, %0d/%0d by %+0d steps%s: restart at release %0d, restarts %0d, lock %.0f ns, error %.1f ps, %0d updates with LOCK away from 2T",
+                             point_name(corner, frequency), anchor_coarse, anchor_fine, moves[move] * steps,
+                             past ? " and 1 LSB" : "", restarted, search_restarts - restarts, lock_ns, error_ps(),
+                             period_off_updates - period_off));
+                    end
+                end
+                bounds = {bounds, $sformatf(" %0d", steps)};
+            end
+        report("release_guard_points", failed == 0, $sformatf("%0d writes, %0d failed, bounds%s steps", runs, failed, bounds));
+    endtask
+
+    // The crossing moved in standby, so that the release walks to it with
+    // LOCK low: four LSB inside the walk guard's bound, which tracks back,
+    // and three past it, which restarts the search. Up and down at every
+    // lock point.
+    task automatic case_walk_guard_points();
+        int runs = 0, failed = 0, restarts, period_off, limit, distance, anchor_coarse, anchor_fine;
+        int worst_walk = 0;
+        real lock_ns;
+        bit passed, past, upward;
+        for (int corner = 0; corner < 3; corner++)
+            for (int frequency = 0; frequency < 3; frequency++)
+                for (int run = 0; run < 4; run++) begin
+                    past = run >= 2;
+                    upward = run % 2 == 0;
+                    lock_at_point(corner, frequency, 1, passed);
+                    if (!passed) begin
+                        failed++;
+                        continue;
+                    end
+                    period_off = period_off_updates;
+                    restarts = search_restarts;
+                    write_reg(ADDR_CTRL, 8'h07);
+                    updates(2);
+                    anchor_coarse = controller.anchor_coarse;
+                    anchor_fine = controller.anchor_fine;
+                    limit = 16 * guard_steps();
+                    distance = past ? limit + 3 : limit - 4;
+                    base_ps = base_for(anchor_coarse, anchor_fine + 0.5 + (upward ? distance : -distance));
+                    updates(4);
+                    release_ctrl();
+                    for (int k = 0; k < 3 * limit && !lock; k++) begin
+                        @(negedge clk);
+                        if (controller.walk > worst_walk && !past) worst_walk = controller.walk;
+                        if (-controller.walk > worst_walk && !past) worst_walk = -controller.walk;
+                    end
+                    wait_lock(3 * LOCK_UPDATES, release_ns, lock_ns);
+                    observe(24);
+                    runs++;
+                    if ((search_restarts != restarts) != past || lock_ns < 0.0 || lock_low != 0 || !at_period()
+                        || period_off_updates != period_off) begin
+                        failed++;
+                        note($sformatf("%s, %s %0d LSB against %0d: restarts %0d, lock %.0f ns, error %.1f ps, %0d updates with LOCK away from 2T",
+                             point_name(corner, frequency), upward ? "up" : "down", distance, limit,
+                             search_restarts - restarts, lock_ns, error_ps(), period_off_updates - period_off));
+                    end
+                end
+        report("walk_guard_points", failed == 0, $sformatf("%0d walks, %0d failed, largest walk inside %0d LSB",
+               runs, failed, worst_walk));
+    endtask
+
+    // Tracking led to the carry by a slow drift with LOCK high, the codes
+    // held while the crossing moves 4 LSB across it, and a release: the
+    // relock crosses the carry with no restart and settles within 40
+    // reference cycles. Down and up at every lock point, at decision
+    // latencies of 0 and 1.
+    task automatic case_carry_relock_points();
+        int runs = 0, failed = 0, worst_settle = 0, worst_lock = 0, restarts, period_off, lock_coarse, held_coarse;
+        real position, start, target;
+        bit passed, crossed, upward;
+        for (int corner = 0; corner < 3; corner++)
+            for (int frequency = 0; frequency < 3; frequency++)
+                for (int decision_latency = 0; decision_latency < 2; decision_latency++)
+                    for (int direction = 0; direction < 2; direction++) begin
+                        upward = direction == 1;
+                        lock_at_point(corner, frequency, decision_latency, passed);
+                        if (!passed) begin
+                            failed++;
+                            continue;
+                        end
+                        period_off = period_off_updates;
+                        restarts = search_restarts;
+
+                        // 2.5 LSB inside the fine range of the lock code, at the end that the relock leaves
+                        lock_coarse = coarse_now();
+                        start = fine + 0.5;
+                        target = upward ? 61.5 : 2.5;
+                        for (position = start; position < target - 0.125 || position > target + 0.125;
+                             position += (target > start) ? 0.25 : -0.25) begin
+                            base_ps = base_for(lock_coarse, position);
+                            @(negedge clk);
+                        end
+                        base_ps = base_for(lock_coarse, target);
+                        updates(40);
+
+                        write_reg(ADDR_CTRL, 8'h07);
+                        updates(2);
+                        held_coarse = coarse_now();
+                        base_ps = base_for(lock_coarse, target + (upward ? 4.0 : -4.0));
+                        updates(4);
+                        release_ctrl();
+                        relock_run(48);
+                        crossed = coarse_now() == held_coarse + (upward ? 1 : -1);
+                        observe(16);
+                        runs++;
+                        if (relock_updates > worst_settle) worst_settle = relock_updates;
+                        if (relock_lock_updates > worst_lock) worst_lock = relock_lock_updates;
+                        if (!crossed || search_restarts != restarts || relock_updates * 4 > RELOCK_CYCLES
+                            || lock_low != 0 || !at_period() || period_off_updates != period_off) begin
+                            failed++;
+                            note($sformatf("%s latency %0d %s from %0d: crossed %0d, restarts %0d, settled in %0d cycles, LOCK after %0d, error %.1f ps",
+                                 point_name(corner, frequency), decision_latency, upward ? "up" : "down", held_coarse,
+                                 crossed, search_restarts - restarts, relock_updates * 4, relock_lock_updates * 4,
+                                 error_ps()));
+                        end
+                    end
+        report("carry_relock_points", failed == 0,
+               $sformatf("%0d relocks, %0d failed, worst settling %0d and LOCK %0d reference cycles",
+               runs, failed, worst_settle * 4, worst_lock * 4));
+    endtask
+
+    // First calibration point at fine 0, 1, 62 and 63 at every lock point.
+    // Every lock from reset at a lock point has 300 updates, which is more
+    // than 3 us at 150 MHz, and the longest is printed in reference time.
+    task automatic case_calibration_ends_points();
+        int runs = 0, failed = 0;
+        int points[4] = '{0, 1, 62, 63};
+        bit passed;
+        string why;
+        for (int corner = 0; corner < 3; corner++)
+            for (int frequency = 0; frequency < 3; frequency++)
+                for (int point = 0; point < 4; point++) begin
+                    set_point(corner, frequency, 1);
+                    base_ps = base_for(point_coarse[corner][frequency], points[point] + 0.3);
+                    lock_within(2 * LOCK_UPDATES, passed, why);
+                    note_point_lock(corner, frequency);
+                    runs++;
+                    if (passed && run_restarts != 0) begin
+                        passed = 1'b0;
+                        why = $sformatf("%0d search restarts", run_restarts);
+                    end
+                    if (!passed) begin
+                        failed++;
+                        note($sformatf("%s fine %0d: %s", point_name(corner, frequency), points[point], why));
+                    end
+                end
+        report("calibration_ends_points", failed == 0,
+               $sformatf("%0d runs, %0d failed, longest lock from reset at a lock point %.2f us at %s",
+               runs, failed, point_lock_us, point_lock_name));
+    endtask
+
+    // A drift of 0.5 ps of round trip an update across two carries, up and
+    // down from every lock point, with CARRY as calibrated or, when
+    // written is set, written to its reset value of 25 (unmeasured). No
+    // restart, no LOCK away from 2T, and LOCK high at 2T at the end.
+    task automatic drift_points(input bit written, input string name);
+        int runs = 0, failed = 0, carries, last_coarse, restarts, period_off;
+        bit passed, upward;
+        logic [7:0] carry_read, status;
+        for (int corner = 0; corner < 3; corner++)
+            for (int frequency = 0; frequency < 3; frequency++)
+                for (int direction = 0; direction < 2; direction++) begin
+                    upward = direction == 1;
+                    lock_at_point(corner, frequency, 1, passed);
+                    if (!passed) begin
+                        failed++;
+                        continue;
+                    end
+                    if (written) write_reg(ADDR_CARRY, 8'd25);
+                    read_reg(ADDR_CARRY, carry_read);
+                    read_reg(ADDR_STATUS, status);
+                    period_off = period_off_updates;
+                    restarts = search_restarts;
+                    carries = 0;
+                    last_coarse = coarse_now();
+                    for (int k = 0; k < 6000 && carries < 2; k++) begin
+                        phase_ps += upward ? -0.5 : 0.5;
+                        @(negedge clk);
+                        if (coarse_now() != last_coarse) carries++;
+                        last_coarse = coarse_now();
+                    end
+                    wait_lock(LOCK_UPDATES, $realtime, run_lock_ns);
+                    observe(24);
+                    runs++;
+                    if (carries < 2 || search_restarts != restarts || lock_low != 0 || !at_period()
+                        || period_off_updates != period_off) begin
+                        failed++;
+                        note($sformatf("%s %s, CARRY %0d (measured %0d) against %.2f: %0d carries, restarts %0d, LOCK low %0d, error %.1f ps, %0d updates with LOCK away from 2T",
+                             point_name(corner, frequency), upward ? "up" : "down", carry_read[5:0], status[7],
+                             carry_true(), carries,
+                             search_restarts - restarts, lock_low, error_ps(), period_off_updates - period_off));
+                    end
+                end
+        report(name, failed == 0, $sformatf("%0d drifts, %0d failed", runs, failed));
+    endtask
+
+    // ------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------
 
@@ -2039,6 +2369,7 @@ module logic_tb;
             dump_activity(activity_file);
             $finish;
         end
+        read_lock_points();
         case_reset();
         case_reset_sweep();
         case_lock_positions();
@@ -2074,6 +2405,12 @@ module logic_tb;
         case_lol_quiet();
         case_carry_relock_codes();
         case_calibration_ends();
+        case_release_guard_points();
+        case_walk_guard_points();
+        case_carry_relock_points();
+        case_calibration_ends_points();
+        drift_points(1'b0, "drift_carry_points");
+        drift_points(1'b1, "drift_written_carry_points");
         case_lock_at_period();
         $display("cases = %0d", cases);
         $display("lock_time_worst_us = %.3f", worst_lock_ns / 1000.0);

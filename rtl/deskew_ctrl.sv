@@ -51,18 +51,16 @@ module deskew_ctrl #(
     localparam logic [1:0] LOCK_CHANGES    = 2'd2;
     localparam logic [4:0] LOL_RUN         = 5'd8;
     localparam logic [1:0] END_PUSHES      = 2'd3;
-    localparam logic [2:0] RELEASE_STEPS   = 3'd3;
     localparam logic [7:0] CARRY_MIN       = 8'd16;
     localparam logic [7:0] CARRY_MAX       = 8'd53;
     localparam logic [5:0] CHECK_BELOW     = 6'd4;
 
-    // Walk guard in LSB, 16 for each coarse step of the release guard. A
-    // carry with CARRY unmeasured or estimated counts as a whole step.
-    localparam logic signed [7:0] WALK_LIMIT  = 8'sd48;
+    // A carry with CARRY unmeasured or estimated counts as a whole coarse
+    // step in the walk.
     localparam logic signed [7:0] WALK_CARRY  = 8'sd16;
 
     // A walk after a carry that meets no turn within this many LSB ends the
-    // correction, 16 while locked and the walk guard's bound otherwise.
+    // correction, 16 while locked and 48 otherwise.
     localparam logic signed [7:0] CORRECT_LOCKED = 8'sd16;
     localparam logic signed [7:0] CORRECT_LIMIT  = 8'sd48;
 
@@ -228,23 +226,35 @@ module deskew_ctrl #(
     endfunction
 
     // ------------------------------------------------------------------
-    // Release distance
+    // Release and walk guards
     // ------------------------------------------------------------------
 
-    // Distance of the codes from the last locked codes, in coarse steps.
-    // The fine move counts 16 LSB to a step whatever CARRY holds, because a
-    // written CARRY can be anything the bound allows. Three coarse steps stay
-    // under a quarter period of round trip at every corner, which tracking
-    // pulls back to the same crossing.
-    logic [5:0] coarse_moved, fine_moved;
-    logic [6:0] release_distance;
-    logic       release_far;
+    // The bound is one eighth of the anchor's coarse code, and at least one
+    // step. Each leg is about one period at the anchor, so the bound stays
+    // under a quarter period of round trip at any reference frequency,
+    // which tracking pulls back to the same crossing. The fine move counts
+    // 16 LSB to a step whatever CARRY holds, because a written CARRY can be
+    // anything the bound allows. The walk guard takes 16 LSB for each step.
+    logic [2:0]        guard_steps;
+    logic signed [7:0] walk_limit;
+    logic [5:0]        coarse_moved, fine_moved;
+    logic [6:0]        release_distance;
+    logic              release_far;
+    logic signed [7:0] release_walk;
 
     always_comb begin
+        guard_steps      = (anchor_coarse < 6'd8) ? 3'd1 : 3'(anchor_coarse >> 3);
+        walk_limit       = $signed({1'b0, guard_steps, 4'd0});
         coarse_moved     = (coarse > anchor_coarse) ? coarse - anchor_coarse : anchor_coarse - coarse;
         fine_moved       = (fine > anchor_fine) ? fine - anchor_fine : anchor_fine - fine;
         release_distance = {1'b0, coarse_moved} + 7'((7'(fine_moved) + 7'd15) >> 4);
-        release_far      = release_distance > 7'(RELEASE_STEPS);
+        release_far      = release_distance > {4'd0, guard_steps};
+
+        // Tracking after a release starts its walk from the codes' move,
+        // counted as the guard counts it, so that a write within the bound
+        // walks back within the walk guard's bound for CARRY up to 31.
+        release_walk     = 8'(($signed({2'b00, coarse}) - $signed({2'b00, anchor_coarse})) * 16)
+                         + ($signed({2'b00, fine}) - $signed({2'b00, anchor_fine}));
     end
 
     // ------------------------------------------------------------------
@@ -479,14 +489,16 @@ module deskew_ctrl #(
         // ------------------------------------------------------------------
 
         logic signed [7:0] walk_step, walk_moved, carry_walk_moved, correct_limit, carry_fixed;
+        logic signed [8:0] walk_wide;
         logic              walk_far;
         logic [4:0]        lol_run, dither_run;
         logic              correct_turn, correct_end;
 
         always_comb begin
             walk_step  = track_end ? 8'sd0 : (track_carry && !carry_measured) ? WALK_CARRY : 8'sd1;
-            walk_moved = decision ? walk + walk_step : walk - walk_step;
-            walk_far   = walk_moved > WALK_LIMIT || walk_moved < -WALK_LIMIT;
+            walk_wide  = decision ? 9'(walk) + 9'(walk_step) : 9'(walk) - 9'(walk_step);
+            walk_moved = 8'(walk_wide);
+            walk_far   = walk_wide > 9'(walk_limit) || walk_wide < -9'(walk_limit);
             lol_run    = LOL_RUN + {2'b00, latency, 1'b0};
             dither_run = 5'd2 + {2'b00, latency, 1'b0};
 
@@ -644,6 +656,7 @@ module deskew_ctrl #(
                 end else if (state == STATE_TRACK) begin
                     restart_window    = 1'b1;
                     restart_decisions = 1'b1;
+                    walk_next         = release_walk;
                 end else begin
                     restart_coarse = 1'b1;
                 end
