@@ -133,9 +133,10 @@ The flags follow the rules below.
        that turn corrects CARRY (held to 16 to 53)
    * - carry with STATUS bit 7 clear
      - LOCK falls and the lock window starts again
-   * - walk of more than 48 LSB with LOCK low from the anchor (the last
-       locked code, or the code where tracking started), counting each carry
-       as 1 LSB, or as 16 with STATUS bit 7 clear
+   * - walk with LOCK low of more than 16 LSB for each step of the release
+       guard's bound from the anchor (the last locked code, or the code
+       where tracking started), counting each carry as 1 LSB, or as 16 with
+       STATUS bit 7 clear
      - the search restarts from code 0
    * - three updates in a row against an end of the coarse range
      - LOL rises and the search restarts
@@ -162,10 +163,14 @@ The flags follow the rules below.
      - CARRY is set to 64 minus the lowest fine code that read 0 at the
        first point (that code itself after a carry down), held to 16 to 53,
        and CARRY bit 7 is set
-   * - release with the codes moved by more than 3 coarse steps from the
-       last locked codes, counting each coarse step and each 16 fine steps
-       or part of them
+   * - release with the codes moved from the anchor by more than the
+       release guard's bound, one eighth of the anchor's coarse code rounded
+       down and at least one step, counting each coarse step and each 16
+       fine steps or part of them
      - the search restarts from code 0
+   * - release within that bound
+     - tracking resumes, and its walk starts from the move, at 16 LSB a
+       coarse step plus the fine move
 
 While LOCK is high the code can walk one way by at most 8 + 2L LSB before
 LOL rises, and by at most 2L + 18 LSB through a carry (2L + 2 before it and
@@ -260,24 +265,111 @@ from that turn, and CARRY is corrected by the difference. A carry taken with
 LOCK low, as in a relock, lies away from the crossing and corrects nothing. A carry taken
 while STATUS bit 7 is clear (CARRY written, kept or estimated) drops LOCK
 and starts the lock window again, and the walk that follows still corrects
-CARRY. With LOCK low, a walk of more than 48 LSB (16 for each of the
-release guard's 3 steps) from the anchor restarts the search. A carry
-counts as the one LSB that it moves, or as 16 when STATUS bit 7 is clear,
-so a relock across a carry never restarts it. The bound stays fixed in
-codes and does not scale with the lock code.
+CARRY. With LOCK low, a walk from the anchor of more than 16 LSB for each
+step of the release guard's bound restarts the search. A carry counts as
+the one LSB that it moves, or as 16 when STATUS bit 7 is clear, so a relock
+across a carry with CARRY measured never restarts it. With STATUS bit 7
+clear and a bound of one step, the carry alone takes the whole bound, and a
+relock or a drift across it restarts the search (logic bench case
+``drift_written_carry_points``).
 
 In standby the codes hold and LOCK is cleared, whatever CTRL's enable bit
 does until the release. COARSE and FINE can be written, and the codes walk
 to them one step per update. A release through CTRL acts on the CLK_CTL edge
 that registers the write. It resumes tracking only if a search has passed
-since reset and the codes lie within 3 coarse steps of those of the last
-locked update, counting each coarse step and each 16 fine steps or part of
-them, whatever CARRY holds. Three of the largest coarse steps at ss (234.8
-ps, line bench, ``.ci/run`` of commit 0878e64) in both legs are 1.41 ns of
-round trip, which is more than a quarter period but less than the shortest
-RET low time at the detector there (1.76 ns, loop bench, same run), so the
-decision still points back to 2T. Otherwise the search restarts from code
-0, so a release can never lock the loop one period off.
+since reset and the codes lie within the release guard's bound of the
+anchor, counting each coarse step and each 16 fine steps or part of them,
+whatever CARRY holds. Otherwise the search restarts from code 0, so a
+release can never lock the loop one period off. The bound is one eighth of
+the anchor's coarse code, rounded down, and at least one step. Each leg is
+about one period at the anchor, so the bound stays under a quarter period
+of round trip at every corner and reference frequency. Tracking after the
+release starts its walk from the move, counted at 16 LSB a coarse step
+plus the fine move, so a move within the bound walks back within the walk
+guard's bound while CARRY stays under 32.
+
+The table below gives both bounds at the lock codes of 150, 200 and
+250 MHz, where one leg is one period, with the round trip of the bound at
+the mean coarse step. The codes and steps come from the line bench's code
+tables (``tests/cases/lock_points.txt``, signoff sim of the line bench on
+the netlists of commit 4cbd333 at each corner, 2026-12-23). Tracking can
+settle one coarse code lower with the fine code CARRY higher, which lowers
+the bound by one step where the lower code crosses a multiple of 8 (ff at
+150 MHz tracks at coarse 39 in the logic bench, 4 steps and 64 LSB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency
+     - Lock code
+     - Release guard
+     - Walk guard
+     - Round trip of the bound
+     - Quarter period
+   * - tt_027C_1v80
+     - 150 MHz
+     - 30/4
+     - 3 steps
+     - 48 LSB
+     - 1.06 ns
+     - 1.67 ns
+   * - tt_027C_1v80
+     - 200 MHz
+     - 20/17
+     - 2 steps
+     - 32 LSB
+     - 0.71 ns
+     - 1.25 ns
+   * - tt_027C_1v80
+     - 250 MHz
+     - 15/3
+     - 1 step
+     - 16 LSB
+     - 0.35 ns
+     - 1.00 ns
+   * - ss_125C_1v71
+     - 150 MHz
+     - 21/2
+     - 2 steps
+     - 32 LSB
+     - 0.93 ns
+     - 1.67 ns
+   * - ss_125C_1v71
+     - 200 MHz
+     - 13/23
+     - 1 step
+     - 16 LSB
+     - 0.46 ns
+     - 1.25 ns
+   * - ss_125C_1v71
+     - 250 MHz
+     - 9/15
+     - 1 step
+     - 16 LSB
+     - 0.46 ns
+     - 1.00 ns
+   * - ff_n40C_1v89
+     - 150 MHz
+     - 40/2
+     - 5 steps
+     - 80 LSB
+     - 1.41 ns
+     - 1.67 ns
+   * - ff_n40C_1v89
+     - 200 MHz
+     - 28/7
+     - 3 steps
+     - 48 LSB
+     - 0.85 ns
+     - 1.25 ns
+   * - ff_n40C_1v89
+     - 250 MHz
+     - 21/5
+     - 2 steps
+     - 32 LSB
+     - 0.57 ns
+     - 1.00 ns
 
 5. Electrical characteristics
 =============================

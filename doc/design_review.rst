@@ -757,11 +757,19 @@ its item stands in ``signoff/pending``.
        trip at ss, more than the quarter period it was sized for, and more
        again on the extracted line or at 250 MHz.
      - moderate
-     - Not built. The bound is one eighth of the lock coarse code, and at
-       least one step.
-     - Logic bench cases just inside and past the bound at the lock codes
-       of 150, 200 and 250 MHz, not built. Listed as
-       ``release_guard_margin`` in ``signoff/pending``.
+     - The bound is one eighth of the anchor's coarse code, rounded down,
+       and at least one step, so it stays under a quarter period of round
+       trip at every corner from 150 to 250 MHz. A release within it starts
+       the walk from the move, at 16 LSB a coarse step.
+     - Logic bench cases ``release_guard_points`` (standby writes of the
+       bound and of the bound and one LSB, up and down) and
+       ``walk_guard_points`` (walks with LOCK low 4 LSB inside and 3 LSB
+       past the walk guard's bound) at the lock codes of 150, 200 and
+       250 MHz that the line bench's tables give at each corner: 72 of 72
+       pass on the working tree of 2026-12-23, where the controller of
+       commit 4cbd333 failed 34. ``drift_written_carry_points`` is a
+       listed miss, so ``release_guard_margin`` stays in
+       ``signoff/pending``.
    * - Y7
      - The detector bench stops at ss_n40C_1v71, where the decision changes
        over 1.35 ps of input phase against a 0.5 ps search resolution.
@@ -776,17 +784,23 @@ its item stands in ``signoff/pending``.
      - serious
      - The walk guard counts the net tracking steps since the anchor, a
        carry as the one LSB that it moves, or as 16 with STATUS bit 7
-       clear, against 16 LSB for each of the release guard's 3 steps. The
-       release guard keeps its code distance. Neither bound scales with
-       the lock code (Y6 is not built).
+       clear, against 16 LSB for each step of the release guard's bound,
+       which scales with the lock code (Y6). The release guard keeps its
+       code distance.
      - Model bench row ``relock_across_carry``: 14 reference cycles at
-       every corner with no restart (commit ce1e44d). Logic bench cases
-       ``carry_relock_codes`` (relocks across a carry down to and up from
-       the model's lock coarse codes of 19, 12 and 26, latency 0 and 1) and
-       ``calibration_ends`` (first calibration point at fine 0, 1, 62 and
-       63 at every corner), no restart in any run. At latency 1 LOCK rose
-       56 reference cycles after the release at tt and ff, as on the
-       controller of commit 3e449cc, and the case is a listed miss.
+       every corner with no restart, with the preset's CARRY marked as
+       measured (``signoff sim`` at tt, ss and ff, working tree of
+       2026-12-23). With STATUS bit 7 clear the relock restarted the search
+       at ss, where the bound is one step. Logic bench cases
+       ``carry_relock_points`` (relocks across a carry both ways at the
+       lock codes of 150, 200 and 250 MHz at each corner, latency 0 and 1,
+       36 runs settling within 12 reference cycles with no restart),
+       ``calibration_ends_points`` and ``drift_carry_points``, all passed
+       on the same tree. ``carry_relock_codes`` stays a listed miss: LOCK
+       rises 56 reference cycles after the release at latency 1, and its
+       own standby write restarts the search at tt and ss under the scaled
+       bound. ``drift_written_carry_points`` is a listed miss, because an
+       unmeasured carry fills a bound of one step.
    * - Z2
      - No limit in nanoseconds holds over the full-range carry pair at ff
        (2.21 ns high even at a duty cycle of 50 %) or at 250 MHz.

@@ -1217,3 +1217,101 @@ the clock tree. On the ordinary tree the flow buffers UP with a buf_6
      - The delay's middle node starts low and its output high, as the
        strobe is low at the start.
 
+
+15. Guards scaled with the lock point
+=====================================
+
+The release guard's bound of three coarse steps became one eighth of the
+anchor's coarse code, rounded down and at least one step, and the walk
+guard's bound 16 LSB for each of those steps. The logic bench took six new
+cases at the lock codes that the line bench's code tables give for 150, 200
+and 250 MHz at each corner. ``scripts/lock_points.tcl`` writes those codes
+and the line figures into ``tests/cases/lock_points.txt`` from the tables of
+``signoff sim`` of the line bench on the netlists of commit 4cbd333 at tt, ss
+and ff (CPU 606.5, 536.2 and 643.0 s). Only the new cases read that file. The
+older cases and the power bench's activity dump keep the bench's own corner
+figures. The figures below come from the logic bench and from the model
+bench at the three corners (``signoff sim``), both on the working tree of
+2026-12-23. The logic bench ran in 39.7 s of CPU with three listed misses
+and no other failure. ``make flow`` on the same tree met its rows with
+0.1331 ns of setup slack on the code bus (0.0517 in the CI of commit
+ed6af57), 0.514 ns from ``up`` (0.588) and 0.0723 ns of hold slack
+(0.1078), with no violations. The loop, power and search benches were not
+run. The new cases were run first against the controller of commit
+4cbd333, where ``release_guard_points`` failed 20 of 36 writes and
+``walk_guard_points`` 14 of 36 walks, while ``carry_relock_points``,
+``calibration_ends_points`` and both drift cases passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On the controller of commit 4cbd333, standby writes of the scaled
+       bound and one LSB did not restart the search at the release, and
+       walks 3 LSB past the scaled bound (19 and 35 LSB) tracked back
+       without a restart, at tt 200 and 250 MHz, ss 150, 200 and 250 MHz
+       and ff 250 MHz. At ff 150 MHz a write of 4 steps restarted the
+       search at the release, and a walk of 60 LSB restarted it on the
+       way.
+     - The bounds of 3 steps and 48 LSB did not follow the lock code.
+     - The bounds scale with the anchor's coarse code. All 72 writes and
+       walks pass, at bounds of 1 to 4 steps (ff at 150 MHz tracks at
+       coarse 39, one code below its lock code of 40).
+   * - On the same controller, writes of exactly the bound (3 steps at
+       tt 150 MHz, 2 at ss 150 MHz, 3 at ff 200 MHz) passed the release
+       guard and then restarted the search on the way back.
+     - Tracking back counts CARRY LSB a coarse step (20.7 to 25.1), while
+       the release guard counts 16, so the walk back of the bound's steps
+       always passed the walk guard's bound.
+     - A release into tracking starts the walk from the codes' move,
+       counted as the release guard counts it (16 LSB a coarse step plus
+       the fine move). The walk back then ends CARRY - 16 LSB a step past
+       the anchor, within the bound while CARRY stays under 32.
+   * - The model bench's relock across a carry did not lock at ss, where
+       the search restarted at the carry.
+     - The preset left STATUS bit 7 clear, so the carry counted 16 LSB,
+       and with the 2 LSB walked before it the walk passed the bound of
+       16 LSB at coarse 13.
+     - The preset marks CARRY as measured, as a passed calibration leaves
+       it. The relock then took 14 reference cycles at tt, ss and ff, with
+       the lock codes of the reset runs unchanged (19/38, 12/47 and 26/48)
+       and lock times of 1.542, 1.502 and 1.782 us.
+   * - With CARRY written (unmeasured), a drift of 0.5 ps of round trip an
+       update across two carries restarted the search in 6 of 18 runs
+       (``drift_written_carry_points``), at tt 250 MHz and at ss 200 and
+       250 MHz, both ways. LOCK never rose away from 2T.
+     - A carry with STATUS bit 7 clear counts 16 LSB, the whole bound of
+       one step, and the first LSB of dither past it restarts the search.
+       A relock across a carry with STATUS bit 7 clear restarts in the
+       same way. The controller of commit 4cbd333 passed all 18 runs with
+       its bound of 48 LSB.
+     - Not mended. The restart costs a search, never a lock a period off.
+       Listed as a miss of the logic bench and under
+       ``release_guard_margin`` in ``signoff/pending``.
+   * - ``carry_relock_codes`` failed 9 of its 12 relocks, against 4 on
+       the controller of commit 4cbd333. The six new failures restarted
+       the search at the release at tt (coarse 20, bound 2 steps) and ss
+       (coarse 13, bound 1 step).
+     - The case moves the codes in standby from its lock at fine 40 to
+       fine 61 or 2, 21 to 38 LSB, which the scaled bound rejects.
+     - Not mended. The case stays as it is and remains a listed miss.
+       ``carry_relock_points`` reaches the carry by tracking a slow drift
+       and holds the codes while the crossing moves 4 LSB, and its 36
+       relocks settle within 12 reference cycles with no restart.
+   * - The first form of ``carry_relock_points`` drifted the downward
+       relock to fine 65.5, and none of its 18 runs crossed a carry.
+     - The fine range overlaps the next coarse code, so tracking carried
+       up at fine 63 and the relock 4 LSB down stayed on the code above.
+     - The downward relock starts 2.5 LSB above fine 0 of the lock code.
+   * - The first form of the lock points' cases gave a lock from reset
+       3 us of reference time, 112 updates at 150 MHz, and ff at 150 MHz
+       found no lock in it.
+     - At 150 MHz the search climbs to coarse 40 at 26.7 ns an update.
+       The longest lock from reset at a lock point is 3.02 us (ff,
+       150 MHz, logic bench).
+     - Not mended. The cases allow 300 updates and print the longest lock
+       in reference time. The reference range of 150 to 250 MHz stays
+       under ``reference_range`` in ``signoff/pending``.

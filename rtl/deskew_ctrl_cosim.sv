@@ -53,6 +53,9 @@ module deskew_ctrl_cosim (
     // as the bench lifts rst_n, ahead of the reset synchroniser, so the legs
     // see the preset codes from the first reference edge. The force is
     // lifted after the first clk edge, and the registers keep their values.
+    // CARRY is marked as measured, as a passed calibration leaves it. With
+    // STATUS bit 7 clear, a carry would count 16 LSB in the walk, which
+    // fills a walk guard bound of one step on its own.
 
     int         preset_coarse, preset_fine, preset_carry;
     logic [5:0] coarse_value, fine_value, carry_value, gray_value;
@@ -90,6 +93,7 @@ module deskew_ctrl_cosim (
             force controller.anchor_coarse  = coarse_value;
             force controller.anchor_fine    = fine_value;
             force controller.carry          = carry_value;
+            force controller.carry_measured = 1'b1;
             force controller.search_done    = 1'b1;
             force controller.marker_checked = 1'b1;
             force controller.state          = controller.STATE_TRACK;
@@ -108,6 +112,7 @@ module deskew_ctrl_cosim (
             release controller.anchor_coarse;
             release controller.anchor_fine;
             release controller.carry;
+            release controller.carry_measured;
             release controller.search_done;
             release controller.marker_checked;
             release controller.state;
