@@ -532,9 +532,10 @@ its item stands in ``signoff/pending``.
        pass the release guard, and tracking walks to the alias crossing
        with LOCK rising 5 ns off.
      - serious, rare trigger
-     - A walk of more than 48 LSB from the anchor with LOCK low restarts
-       the search (X1, Z1). The bound is fixed in codes and not scaled with
-       the lock code (Y6 is not built).
+     - A walk of more than 16 LSB for each step of the release guard's
+       bound from the anchor with LOCK low restarts the search (X1, Z1).
+       The bound is one eighth of the anchor's coarse code, at least one
+       step (Y6).
      - Logic bench case ``standby_walk`` (±0.5, ±1.0, ±1.5 and +3.0 ns
        in a standby of 1,000 updates at each corner's parameters) and
        ``walk_after_lol``, on commit ce1e44d. The bench's return is high
@@ -733,9 +734,16 @@ its item stands in ``signoff/pending``.
      - The model and the transistors agree within 17.6 % at ff, and the
        model's fine table lies up to 7.98 ps from the stepped fine delays.
      - moderate
-     - Not built. The model's table is fitted to the stepped runs.
-     - ``model_agreement`` at every corner. Listed with
-       ``coarse_steps_stepped`` in ``signoff/pending``.
+     - The model's fine table is fitted to the short stepped run at the
+       lock coarse code, over every fine code in the model bench and over
+       those that a lock and the relock visit in the loop bench, in place
+       of the sums of bit weights. The coarse code is not stepped through
+       its taps (a later fine- and coarse-step change).
+     - ``model_agreement`` at every corner in the loop bench (CI). The
+       model's lock codes stayed 19/38, 12/47 and 26/48 with the fitted
+       table (loop bench at tt, ss and ff on the working tree of
+       2026-12-23). The coarse half is listed as ``coarse_steps_stepped``
+       in ``signoff/pending``.
    * - Y4
      - Lock codes, transistor offsets, crossing estimates, rail levels and
        kick sizes are per-corner tables copied into the benches, so every
@@ -771,9 +779,15 @@ its item stands in ``signoff/pending``.
      - The line bench takes about twice its CPU budget, nearly all of it
        in the stepped fine run of the whole leg.
      - moderate
-     - Not built. One short stepped deck holds only what lies between the
-       code register and the route.
-     - CPU account. Listed under ``bench_cpu`` in ``signoff/pending``.
+     - One short stepped deck is the only stepped run in CI: the line's
+       own stages from three below the selected tap to two above it, cut
+       from its netlist, the part of the tap multiplexer that their edges
+       reach at the code (94 of its 434 transistors at 20/0), the code
+       register, the fine section, the output buffer and the route, with
+       the rail held at the whole leg's loaded level. Its steps came
+       within 0.36 ps of the whole leg's (0.11 ps rms) at tt.
+     - CPU account of the line bench. ``make stepped`` compares the
+       short run with the whole leg at tt, ss and ff (doc/short_deck.rst).
    * - Y6
      - The release guard's bound of three coarse steps is 1.41 ns of round
        trip at ss, more than the quarter period it was sized for, and more
@@ -847,6 +861,9 @@ its item stands in ``signoff/pending``.
        model bench at about 8 minutes a corner and CI over 200 minutes of
        CPU.
      - moderate
-     - Not built. One short stepped deck is the only stepped run, and the
-       loop bench fits only the codes that its relock visits.
-     - CPU account and ``model_agreement``. Listed with ``bench_cpu``.
+     - The short stepped deck is the only stepped run. The line and model
+       benches step every fine code, and the loop bench only those from
+       the simulated code at or below six under the lock fine code to the
+       second carry calibration point and six beyond it.
+     - CPU account of the clean-clone CI and ``model_agreement`` at every
+       corner.

@@ -1486,3 +1486,60 @@ run. The new cases were run first against the controller of commit
      - Not mended. The cases allow 300 updates and print the longest lock
        in reference time. The reference range of 150 to 250 MHz stays
        under ``reference_range`` in ``signoff/pending``.
+
+
+18. One short stepped run
+=========================
+
+The fine steps and the model's fine table come from one short stepped run:
+the line's own stages from three below the selected tap to two above it,
+cut from its netlist, the part of the tap multiplexer that their edges
+reach, the code register, the fine section, the output buffer and the
+route, with the rail held at the whole leg's loaded level. The runs below
+are single ``signoff sim`` runs and ngspice runs of the bench's own decks
+at tt on the working tree of 2026-12-23, on a machine shared with other
+runs, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first short run found no edge at the fine output: its register
+       held code 0/0 and selected tap 0, which the run held low.
+     - The register comes out of the operating point at 0/0 whatever its
+       code lines hold, and loads only on an edge of the fine output.
+       Hints for its outputs at the code were ignored.
+     - The multiplexer path of tap 0 at code 0/0 is kept as well and tap
+       0 takes the line's input, so the first loading edges load the
+       code.
+   * - With the whole multiplexer the short run took about 4 minutes of
+       CPU at tt, 1.7 times faster than the whole leg, and 2.8 minutes
+       with ngspice's device bypass (60 ns slices of the same deck).
+     - The multiplexer's 434 transistors are more than half of the deck,
+       and at a 10 ps largest step every transistor is solved at every
+       time point, switching or not.
+     - The deck keeps the multiplexer's transistors that touch a node
+       which an edge of the cut stages reaches at the code, their select
+       drivers and the wire capacitance of those nodes (94 transistors
+       at 20/0), and ties every other node low. The run took 117 s of CPU
+       at tt, and the line bench 224.5 s. Bypass is not used.
+   * - The first stepped run read 126 of 128 register reads wrong.
+     - Each code was launched half a period after the loading edge
+       before the one that takes it, so every code came one edge late.
+     - Each code is launched half a period after the loading edge two
+       edges before the one that carries it.
+   * - The transistor loop settled 3, 4 and 2 codes under the model's
+       dither pair at tt, ss and ff with the model's fine table fitted to
+       the short run, as it did with the sums of bit weights: initial
+       errors of 7, 8 and 6 codes with no offset.
+     - The model's pairs stayed 19/38, 12/47 and 26/48. The offset comes
+       from the return leg, which takes MID's slower edge and drives
+       RET's load, and which no one-leg table holds, not from the fine
+       table.
+     - Not mended. The offsets stay a table in ``benches/lock_codes.tcl``,
+       checked by the loop bench's initial error of exactly 4 codes and
+       the power bench's code band. Each stops with the offset that its
+       run found.

@@ -120,6 +120,7 @@ not sign-off checks.
 | `make loop-long` | runs the loop bench at tt 100 ns longer than in CI |
 | `make layout` | draws the detector cell in Magic from `layout/detector.tcl` (`build/detector/detector.gds`) |
 | `make crossings` | runs the line and detector benches at the crossings of the ranges and writes `doc/crossings.rst` |
+| `make stepped` | compares the fine steps of the short stepped run with those of the whole leg at the three sign-off corners and writes `doc/short_deck.rst` (about 15 minutes of CPU a corner) |
 | `make sweep` | launches one leg's code steps across its register's loading edge at the three sign-off corners and writes `doc/code_sweep.rst` (about 10 minutes of CPU a corner) |
 | `make flow` | places and routes the controller with the kit's stock OpenROAD flow (`flow/run.tcl`, `build/flow`) |
 | `make plots` | writes the datasheet's characteristics table and plots from the last sign-off run (needs gnuplot) |
@@ -165,8 +166,8 @@ loop that dithers over one to three steps.
 | `rtl/` | controller and its co-simulation wrapper |
 | `model/` | behavioural loop with the co-simulated controller |
 | `flow/` | the controller's flow script, its ORFS configuration and its constraints |
-| `benches/` | line, code-step, register, ripple, model, loop, mismatch, search, noise, power, flow and logic benches, the detector bench, and the configurations of the crossing and sweep runs |
+| `benches/` | line, short stepped, code-step, register, ripple, model, loop, mismatch, search, noise, power, flow and logic benches, the detector bench, and the configurations of the crossing, sweep and stepped runs |
 | `scripts/` | measurement procedures, the noise budget, the flow and power report readers, the crossing and characteristics tables, the layout and datasheet plots |
 | `tests/` | unit tests, the controller smoke decks and the planted faults |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
-| `doc/` | datasheet with its characteristics table, design review table, design failure notes, and the crossing and sweep tables |
+| `doc/` | datasheet with its characteristics table, design review table, design failure notes, and the crossing, sweep and short stepped run tables |
