@@ -8,7 +8,6 @@ namespace eval fine_steps {
     variable stages_before 3
     variable stages_after  2
     variable settle_edges  2
-    variable edge_cycles   3
     variable read_lead     0.2e-9
     variable code_edge     100e-12
     # At a largest time step of 10 ps the steps came within 0.2 ps of
@@ -263,15 +262,13 @@ proc fine_steps::simulate {name base codes launches stop rail vectors} {
 
 # The fine code climbs through fines at coarse code base, one code a
 # reference period, from the operating point with the first code held.
-# A short run at the first code gives the phase of the register's
-# loading edge. Each code is launched half a period after the loading
-# edge two edges before the one that carries it, and the next loading
-# edge takes it. A step is the change in the time from
+# Each code is launched half a period after the loading edge two edges
+# before the one that carries it, and the next loading edge takes it. A step is the change in the time from
 # the selected tap to MID between two edges. Returns the codes, their
 # delays (s) and the steps.
 proc fine_steps::run {table base fines} {
     variable settle_edges
-    variable edge_cycles
+    variable stages_before
     variable read_lead
 
     set period $leg_table::period
@@ -283,19 +280,19 @@ proc fine_steps::run {table base fines} {
     set codes [lmap fine $fines {list $base $fine}]
     set tap v(xline.tap$base)
 
-    # ---- loading edge
-    set stop [expr {$ref_delay + $edge_cycles * $period}]
-    set data [simulate fine_edge $base [lrange $codes 0 0] {} $stop $levels {v(ref) v(fine_out) v(mid)}]
-    set times [measure::column $data time]
-    set refs [measure::edges $times [measure::column $data v(ref)] $half rise]
-    set phases {}
-    foreach node {fine_out mid} {
-        set edge [lindex [measure::edges $times [measure::column $data v($node)] $half rise] end]
-        if {$edge eq ""} { error "fine_steps: the loading-edge run has no edge on $node" }
-        set ref [measure::last_before $refs [list $edge] $period]
-        lappend phases [expr {$edge - $ref}]
+    # ---- phase
+    # MID's phase in the short run is the whole leg's delay at the first
+    # code less the stages and input multiplexer that the run leaves out,
+    # which overestimates it by the multiplexer's delay, about 0.2 ns. The
+    # loading edge comes a little before MID. Both lie well inside the
+    # windows below and the half period between launch and load.
+    set coarse_delays [dict get $table coarse]
+    set step [expr {([lindex $coarse_delays 63] - [lindex $coarse_delays 0]) / 63.0}]
+    set first [expr {max(0, $base - $stages_before)}]
+    set phase [expr {([leg_table::delay $table $base [lindex $fines 0]] - $first * $step) * 1e-9}]
+    if {$phase <= 0 || $phase >= $period / 2} {
+        error "fine_steps: the short run's MID phase of [format %.3g $phase] s at $base/[lindex $fines 0] lies outside the first half period"
     }
-    lassign $phases phase mid_phase
 
     # ---- stepped run
     set fine_table [dict get $table fine]
@@ -306,7 +303,7 @@ proc fine_steps::run {table base fines} {
         lappend launches [expr {$ref_delay + ($settle_edges + $index - 2) * $period + $phase + $moved + $period / 2}]
     }
     set span [expr {([lindex $fine_table [lindex $fines end]] - [lindex $fine_table [lindex $fines 0]]) * 1e-9}]
-    set stop [expr {$ref_delay + ($settle_edges + [llength $codes] - 1) * $period + $mid_phase + $span + $period / 4}]
+    set stop [expr {$ref_delay + ($settle_edges + [llength $codes] - 1) * $period + $phase + $span + $period / 4}]
     set vectors [concat v(ref) $tap v(fine_out) v(mid) [registers]]
     set data [simulate fine_steps $base $codes $launches $stop $levels $vectors]
 
@@ -321,7 +318,7 @@ proc fine_steps::run {table base fines} {
     set loads [measure::edge_delays $refs [measure::edges $times [measure::column $data v(fine_out)] $half rise] \
         [lmap move $moves {expr {$phase + $move}}] $window]
     set mids [measure::edge_delays $refs [measure::edges $times [measure::column $data v(mid)] $half rise] \
-        [lmap move $moves {expr {$mid_phase + $move}}] $window]
+        [lmap move $moves {expr {$phase + $move}}] $window]
     set mid_edges [lmap ref $refs lag $mids {expr {$ref + $lag}}]
     set tap_edges [measure::last_before [measure::edges $times [measure::column $data $tap] $half rise] \
         $mid_edges [expr {$period / 2}]]

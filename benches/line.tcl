@@ -26,8 +26,10 @@ if {![info exists ::env(SIGNOFF_HEADER)]} {
 # Table and figures
 # ------------------------------------------------------------------
 
+# The table's fine delays come from the stepped run, so its one-edge runs
+# take fine 0 and 63 only.
 proc line_table {here period_ns} {
-    set table [leg_table::measure]
+    set table [leg_table::measure 1 {0 63}]
 
     set coarse [dict get $table coarse]
     set step_max 0.0
@@ -39,19 +41,12 @@ proc line_table {here period_ns} {
         set range_min [expr {min($range_min, $range)}]
     }
 
-    # sums of bit weights (REF to MID) against the stepped delays (tap to
-    # MID), both from fine 0
     lassign [leg_table::lock_code $table $period_ns] base
     set fines {}
     for {set fine 0} {$fine < 64} {incr fine} { lappend fines $fine }
     set stepped [fine_steps::run $table $base $fines]
-    set weights [dict get $table fine]
     set table [fine_steps::fitted $table $stepped]
     set fine [dict get $table fine]
-    set weights_error 0.0
-    foreach sum $weights delay $fine {
-        set weights_error [expr {max($weights_error, abs($sum - $delay))}]
-    }
 
     set check_error 0.0
     foreach check [dict get $table checks] {
@@ -80,7 +75,6 @@ proc line_table {here period_ns} {
     bench::figure fine_step_max_lsb  [expr {[dict get $stepped max] / [dict get $stepped mean]}] %.3f
     bench::figure fine_step_max_code [dict get $stepped max_code]           %d
     bench::figure fine_step_min_code [dict get $stepped min_code]           %d
-    bench::figure fine_weights_error_ps [expr {$weights_error * 1e3}]       %.2f
     bench::figure table_error_ps     [expr {$check_error * 1e3}]             %.2f
     bench::figure lock_coarse        $lock_coarse                            %d
     bench::figure lock_fine          $lock_fine                              %d

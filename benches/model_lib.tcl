@@ -388,21 +388,25 @@ proc model::visited_fines {table period_ns margin} {
 
 # The leg's table takes its fine delays from the short stepped run at the
 # lock coarse code, over every fine code (span all) or those that a lock
-# and a relock visit (span visited).
+# and a relock visit (span visited), which start at one of the fine codes
+# that the table's one-edge runs took.
 proc model::measure_blocks {{span all}} {
     variable period
     variable warm_cycles
     variable detector_cycles
     variable visit_margin
 
-    set table [leg_table::measure 0]
     set period_ns [expr {$period * 1e9}]
     switch -- $span {
         all {
+            set table [leg_table::measure 0 {0 63}]
             set fines {}
             for {set fine 0} {$fine < 64} {incr fine} { lappend fines $fine }
         }
-        visited { set fines [visited_fines $table $period_ns $visit_margin] }
+        visited {
+            set table [leg_table::measure 0]
+            set fines [visited_fines $table $period_ns $visit_margin]
+        }
         default { error "model: the fine span must be all or visited, not \"$span\"" }
     }
     lassign [leg_table::lock_code $table $period_ns] base

@@ -1531,6 +1531,15 @@ runs, unless another run is named.
        before the one that takes it, so every code came one edge late.
      - Each code is launched half a period after the loading edge two
        edges before the one that carries it.
+   * - The line bench took 278.7 s of CPU at ff against its budget of 4
+       minutes (230.3 s at ss).
+     - Besides the short run, the bench ran the whole leg's one-edge runs
+       at the seven fine codes of the bit weights, which the fitted table
+       no longer uses, and the short run a first run of three periods
+       for the phase of its loading edge.
+     - The bench's one-edge runs take fine 0 and 63 only (248.4 s), and
+       the short run places its launches from the whole leg's delay less
+       the stages it leaves out (244.4 s, the same steps to 0.001 LSB).
    * - The transistor loop settled 3, 4 and 2 codes under the model's
        dither pair at tt, ss and ff with the model's fine table fitted to
        the short run, as it did with the sums of bit weights: initial
