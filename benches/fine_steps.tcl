@@ -263,9 +263,9 @@ proc fine_steps::simulate {name base codes launches stop rail vectors} {
 # The fine code climbs through fines at coarse code base, one code a
 # reference period, from the operating point with the first code held.
 # Each code is launched half a period after the loading edge two edges
-# before the one that carries it, and the next loading edge takes it. A step is the change in the time from
-# the selected tap to MID between two edges. Returns the codes, their
-# delays (s) and the steps.
+# before the one that carries it, and the next loading edge takes it. A
+# step is the change in the time from the selected tap to MID between
+# two edges. Returns the codes, their delays (s) and the steps.
 proc fine_steps::run {table base fines} {
     variable settle_edges
     variable stages_before

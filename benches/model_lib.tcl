@@ -426,6 +426,23 @@ proc model::measure_blocks {{span all}} {
 # Behavioural loop
 # ------------------------------------------------------------------
 
+# A SPICE function of a code from 0 to 63, linear between the delays (ns)
+# of the codes.
+proc model::code_function {name delays} {
+    if {[llength $delays] != 64} {
+        error "model: $name needs 64 delays, not [llength $delays]"
+    }
+    set text ".func $name\(code) \{pwl(code,\n"
+    for {set first 0} {$first < 64} {incr first 8} {
+        set pairs {}
+        for {set code $first} {$code < $first + 8} {incr code} {
+            lappend pairs [format "%d,%.5f" $code [lindex $delays $code]]
+        }
+        append text "+ [join $pairs {, }][expr {$first < 56 ? "," : ")\}"}]\n"
+    }
+    return $text
+}
+
 # Parameter file of the deck. settings: offset_ps, preset (empty or a
 # dict of coarse fine carry), count_start and run_length in s, vvp.
 proc model::corner_include {blocks settings title} {
@@ -444,25 +461,9 @@ proc model::corner_include {blocks settings title} {
     append text [format ".param run_length    = %.6gn\n\n" [expr {[dict get $settings run_length] * 1e9}]]
 
     append text "* leg delay in ns at fine 0, by coarse code\n"
-    append text ".func coarse_delay(code) \{pwl(code,\n"
-    set coarse [dict get $table coarse]
-    for {set first 0} {$first < 64} {incr first 8} {
-        set pairs {}
-        for {set code $first} {$code < $first + 8} {incr code} {
-            lappend pairs [format "%d,%.5f" $code [lindex $coarse $code]]
-        }
-        append text "+ [join $pairs {, }][expr {$first < 56 ? "," : ")\}"}]\n"
-    }
+    append text [code_function coarse_delay [dict get $table coarse]]
     append text "\n* delay added by the fine code in ns, by fine code\n"
-    append text ".func fine_delay(code) \{pwl(code,\n"
-    set fine [dict get $table fine]
-    for {set first 0} {$first < 64} {incr first 8} {
-        set pairs {}
-        for {set code $first} {$code < $first + 8} {incr code} {
-            lappend pairs [format "%d,%.5f" $code [lindex $fine $code]]
-        }
-        append text "+ [join $pairs {, }][expr {$first < 56 ? "," : ")\}"}]\n"
-    }
+    append text [code_function fine_delay [dict get $table fine]]
     append text "\n"
 
     append text [bench::cosim_model controller [dict get $settings vvp] [dict get $settings preset]]

@@ -125,4 +125,18 @@ test fine_steps-3.3 {a target under the least delay fails} -body {
     model::visited_fines [linear_table] 0.5 6
 } -returnCodes error -match glob -result {*below the least delay*}
 
+# ------------------------------------------------------------------
+# Model table
+# ------------------------------------------------------------------
+
+test fine_steps-4.1 {a code function holds all 64 delays in order} -body {
+    set text [model::code_function fine_delay [dict get [linear_table] fine]]
+    list [regexp {^\.func fine_delay\(code\) \{pwl\(code,\n\+ 0,0\.00000, 1,0\.00500,} $text] \
+        [regexp {63,0\.31500\)\}\n$} $text] [count {^\+ } $text]
+} -result {1 1 8}
+
+test fine_steps-4.2 {a code function of fewer delays fails} -body {
+    model::code_function fine_delay [lrange [dict get [linear_table] fine] 0 62]
+} -returnCodes error -match glob -result {*needs 64 delays*}
+
 cleanupTests
