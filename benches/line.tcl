@@ -174,9 +174,11 @@ proc fine_stepped {here period_ns table repeat} {
 }
 
 # Steps of the short stepped run against those of the whole leg at the
-# same coarse code, the whole leg taking each code for two edges. The
-# difference is judged against the whole leg's own spread between the
-# two edges of a code.
+# same coarse code, the whole leg taking each code for two edges and its
+# steps timed from the second edge of a code to the first of the next,
+# which leaves out most of its rail's slow settling. The difference is
+# judged against the whole leg's own spread between the two edges of a
+# code.
 proc line_compare {here period_ns} {
     set table [leg_table::measure 0]
     set whole [fine_stepped $here $period_ns $table 2]

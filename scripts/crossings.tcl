@@ -30,16 +30,18 @@ set documents {
     stepped {
         configurations {deskew}
         file           short_deck.rst
+        figure_rows    {}
         title          "Short stepped run against the whole leg"
         intro {
             "At each corner one leg stepped its fine code from 0 to 63 at the lock coarse"
             "code, each code held for two reference periods, and the short stepped run"
             "(a few coarse stages, the multiplexer path that their edges reach, the"
             "register, the fine section, the output buffer and the route) stepped the same"
-            "codes once each. Both time each step from the selected tap to MID. The"
-            "figures give the largest difference between the two runs' steps and the whole"
-            "leg's largest spread between the two edges of one code. The verdict is the"
-            "one that signoff sim printed for the row over these corners."
+            "codes once each. Both time each step from the selected tap to MID, the whole"
+            "leg from the second edge of a code to the first of the next. The figures give"
+            "the largest difference between the two runs' steps and the whole leg's largest"
+            "spread between the two edges of one code. The verdict is the one that signoff"
+            "sim printed for the row over these corners."
         }
     }
     sweep {

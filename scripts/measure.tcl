@@ -1100,10 +1100,11 @@ proc measure::code_steps {delays} {
 
 # Steps of a short stepped run (short, one delay a code) against those
 # of a run that took each code for two edges (firsts and seconds, the
-# delays at the first and second edge of each code): the largest
-# difference between the short steps and the steps of the first edges,
-# the code above it, the largest spread between the two edges of a code,
-# the difference in spreads, and the largest step of the first edges
+# delays at the first and second edge of each code), where a step is
+# timed between the last edge of one code and the first of the next, one
+# period apart: the largest difference between the two runs' steps, the
+# code above it, the largest spread between the two edges of a code, the
+# difference in spreads, and the largest step of the run of two edges
 # over their mean.
 proc measure::step_agreement {short firsts seconds} {
     foreach name {short firsts seconds} {
@@ -1113,11 +1114,18 @@ proc measure::step_agreement {short firsts seconds} {
         error "measure: [llength $short] short delays against [llength $firsts] first and [llength $seconds] second edges"
     }
     set short_steps [dict get [code_steps $short] steps]
-    set whole [code_steps $firsts]
+    set whole_steps {}
+    foreach last [lrange $seconds 0 end-1] first [lrange $firsts 1 end] {
+        lappend whole_steps [expr {$first - $last}]
+    }
+    set mean [expr {([lindex $firsts end] - [lindex $firsts 0]) / double([llength $whole_steps])}]
+    if {$mean <= 0} {
+        error "measure: the delays of the run of two edges fall over the codes"
+    }
     set difference 0.0
     set difference_code 0
     set code 1
-    foreach a $short_steps b [dict get $whole steps] {
+    foreach a $short_steps b $whole_steps {
         if {abs($a - $b) > $difference} {
             set difference [expr {abs($a - $b)}]
             set difference_code $code
@@ -1132,7 +1140,7 @@ proc measure::step_agreement {short firsts seconds} {
         error "measure: the two edges of every code agree exactly, so the spread gives no scale"
     }
     return [dict create difference $difference difference_code $difference_code spread $spread \
-        ratio [expr {$difference / $spread}] whole_max_lsb [expr {[dict get $whole max] / [dict get $whole mean]}]]
+        ratio [expr {$difference / $spread}] whole_max_lsb [expr {[tcl::mathfunc::max {*}$whole_steps] / $mean}]]
 }
 
 # The latest edge before each mark, which must lie within span of it.

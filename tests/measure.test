@@ -605,15 +605,17 @@ test measure-15.9 {no edge before a mark, an edge too far back or a garbled edge
          [catch {measure::last_before {1e-9 x} {5e-9} 5e-9}]
 } -result {1 1 1}
 
-test measure-15.10 {short steps against the first edges of a whole run, judged by its edge spread} -body {
-    set result [measure::step_agreement {0 10e-12 21e-12 30e-12} {0 10e-12 20e-12 30e-12} {1e-12 10e-12 22e-12 30e-12}]
+# Whole-run steps from the second edge of a code to the first of the
+# next: 9, 10 and 8 ps below, against short steps of 10, 12 and 8 ps.
+test measure-15.10 {short steps against the steps between adjacent edges, judged by the edge spread} -body {
+    set result [measure::step_agreement {0 10e-12 22e-12 30e-12} {0 10e-12 20e-12 30e-12} {1e-12 10e-12 22e-12 30e-12}]
     list [expr {[dict get $result difference] * 1e12}] [dict get $result difference_code] \
         [expr {[dict get $result spread] * 1e12}] [dict get $result ratio] [dict get $result whole_max_lsb]
-} -match approx -result {1 2 2 0.5 1}
+} -match approx -result {2 2 2 1 1}
 
 test measure-15.11 {the largest difference and spread are found in either order} -body {
-    set early [measure::step_agreement {0 13e-12 20e-12} {0 10e-12 20e-12} {3e-12 10e-12 20e-12}]
-    set late [measure::step_agreement {0 10e-12 23e-12} {0 10e-12 20e-12} {0 10e-12 23e-12}]
+    set early [measure::step_agreement {0 13e-12 20e-12} {0 10e-12 20e-12} {0 10e-12 23e-12}]
+    set late [measure::step_agreement {0 10e-12 23e-12} {0 10e-12 20e-12} {3e-12 10e-12 20e-12}]
     list [dict get $early difference_code] [expr {[dict get $early spread] * 1e12}] \
          [dict get $late difference_code] [expr {[dict get $late spread] * 1e12}]
 } -match approx -result {1 3 2 3}
