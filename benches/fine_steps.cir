@@ -17,6 +17,12 @@ Vref_source   ref_source  0        pulse(0 {vdd} {ref_delay} 100p 100p {period/2
 Xref_buffer   ref_source  ref_near vdd 0  outbuf
 Xref_route    ref_near    ref      0      route
 
+* The register comes out of the operating point in any state, and the
+* multiplexer passes edges for one code only, so the register takes the
+* first code on a strobe of the search before tracking clocks it.
+Vsearch       search      0        pwl(0 {vdd} 2n {vdd} 2.1n 0)
+Vstrobe       strobe      0        pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0)
+
 * code lines, sources written by the bench
 Xcode11 code_source11 0 0 vdd vdd code11 sky130_fd_sc_hd__buf_2
 Xcode10 code_source10 0 0 vdd vdd code10 sky130_fd_sc_hd__buf_2
@@ -41,7 +47,7 @@ Xcode0  code_source0  0 0 vdd vdd code0  sky130_fd_sc_hd__buf_2
 Xline  ref coarse_q5 coarse_q4 coarse_q3 coarse_q2 coarse_q1 coarse_q0 mux_out
 +      vddl leg_vss line_cut
 Xreg   code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+      fine_out 0 0 coarse_q5 coarse_q4 coarse_q3 coarse_q2 coarse_q1 coarse_q0
++      fine_out strobe search coarse_q5 coarse_q4 coarse_q3 coarse_q2 coarse_q1 coarse_q0
 +      fine_q5 fine_q4 fine_q3 fine_q2 fine_q1 fine_q0 vddl leg_vss code_reg
 Xfine  mux_out fine_q5 fine_q4 fine_q3 fine_q2 fine_q1 fine_q0 fine_out vddl leg_vss fine_load
 Xout   fine_out leg_out vddl leg_vss outbuf

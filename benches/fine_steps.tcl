@@ -58,15 +58,11 @@ proc fine_steps::line_cut {path first last coarse} {
         error "fine_steps: the coarse line's end load has $end_load devices, 2 are expected"
     }
 
-    # The register comes out of the operating point at code 0/0, so tap 0
-    # takes the line's input and the first loading edges load the code.
     set taps {}
     for {set tap $first} {$tap <= $last} {incr tap} { lappend taps $tap }
-    set routes [list $coarse $taps]
-    if {$first > 0} { lappend routes 0 {0} }
     set text ".subckt line_cut in sel5 sel4 sel3 sel2 sel1 sel0 y VDD VSS\n"
     append text [join $body \n]\n
-    append text [string map {" tap0 " " in "} [mux_cut $path $routes]]
+    append text [mux_cut $path [list $coarse $taps]]
     append text ".ends line_cut\n"
     return $text
 }

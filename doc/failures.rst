@@ -1512,9 +1512,16 @@ runs, unless another run is named.
      - The register comes out of the operating point at 0/0 whatever its
        code lines hold, and loads only on an edge of the fine output.
        Hints for its outputs at the code were ignored.
-     - The multiplexer path of tap 0 at code 0/0 is kept as well and tap
-       0 takes the line's input, so the first loading edges load the
+     - The multiplexer path of tap 0 at code 0/0 was kept as well, with
+       tap 0 on the line's input, so the first loading edges loaded the
        code.
+   * - In ``make crossings`` on commit cb6c25f the short run found no
+       edge at the fine output at ss_125C_1v71_rc_low.
+     - The register came out of the operating point holding all ones
+       there, whose tap the cut holds no path for.
+     - The register takes the first code on a strobe of the search at
+       the start of the run, and tracking clocks it from then on. The
+       path of tap 0 is no longer kept.
    * - With the whole multiplexer the short run took about 4 minutes of
        CPU at tt, 1.7 times faster than the whole leg, and 2.8 minutes
        with ngspice's device bypass (60 ns slices of the same deck).

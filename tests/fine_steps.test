@@ -45,7 +45,7 @@ test fine_steps-1.1 {the cut holds its stages, the end load and the selected pat
     set text [fine_steps::line_cut $netlist 17 22 20]
     list [count {^XM[NP][12]\[} $text] [count {^CW\[} $text] [count {end_load tap22 } $text] \
         [count {^XMPR5 y } $text] [count { in VDD VDD } $text] [regexp {tap(1[0-6]|2[3-9])\M} $text]
-} -result {24 6 2 1 2 0}
+} -result {24 6 2 1 1 0}
 
 test fine_steps-1.2 {the first stage takes the line input and the taps lose their brackets} -body {
     set text [fine_steps::line_cut $netlist 17 22 20]
