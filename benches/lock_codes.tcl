@@ -15,6 +15,16 @@ namespace eval lock_codes {
         ss_125C_1v71 -4
         ff_n40C_1v89 -2
     }
+
+    # The model's lock codes from reset, at which the mismatch bench runs
+    # every sample (model bench at each corner, working tree of
+    # 2026-12-23). The mismatch bench stops when MID no longer comes near
+    # REF at the code.
+    variable mismatch_codes {
+        tt_027C_1v80 {19 38}
+        ss_125C_1v71 {12 47}
+        ff_n40C_1v89 {26 48}
+    }
 }
 
 # Lower code of the pair that straddles one period, from a code table of
@@ -33,4 +43,12 @@ proc lock_codes::loop_offset {corner} {
         error "lock_codes: no loop offset for corner $corner; run the loop bench with an offset of 0 and take the codes from its initial error"
     }
     return [dict get $loop_offsets $corner]
+}
+
+proc lock_codes::mismatch_code {corner} {
+    variable mismatch_codes
+    if {![dict exists $mismatch_codes $corner]} {
+        error "lock_codes: no mismatch code for corner $corner; take the model bench's lock code there"
+    }
+    return [dict get $mismatch_codes $corner]
 }

@@ -157,7 +157,14 @@ set edges      2
 set tail       0.4e-9
 set spread     10e-12
 
-lassign [dict get [lock_codes::find [expr {$period * 1e9}]] code] coarse fine
+# The legs run at the model's lock code of the corner, the same for
+# every sample. A code table of each sample's own leg cost about a minute
+# of CPU a sample, and a leg with its mismatch can come out of the
+# table's operating point holding another code than 0/0 (sample 18 at
+# tt, working tree of 2026-12-23). MID must then come within lock_band of
+# a REF edge, which stops the run once the code no longer locks.
+lassign [lock_codes::mismatch_code [bench::env SIGNOFF_CORNER]] coarse fine
+set lock_band 0.3e-9
 set vdd  [bench::vdd]
 set half [expr {$vdd / 2}]
 set code [leg_table::bits $coarse $fine]
@@ -252,6 +259,13 @@ set rets [measure::edges $times [measure::column $data v(ret)] $half rise]
 foreach name {mids rets} {
     if {[llength [set $name]] != $edges} {
         error "mismatch: [llength [set $name]] rising edges in $name, one for each of the $edges reference edges is needed"
+    }
+}
+
+set refs [measure::edges $times [measure::column $data v(ref)] $half rise]
+foreach pair [measure::skews $refs $mids $period] {
+    if {abs([lindex $pair 1]) > $lock_band} {
+        error "mismatch: MID lies [format %.3f [expr {[lindex $pair 1] * 1e9}]] ns from REF at $coarse/$fine, beyond [expr {$lock_band * 1e9}] ns, so the code no longer locks; take the model's lock code again"
     }
 }
 

@@ -8,7 +8,7 @@ Results at the crossings
 
 This file is written by ``make crossings`` (scripts/crossings.tcl) from the
 runs in build/crossings, and is replaced each time the target runs. The
-runs were made on commit b617338.
+runs were made on commit f4d69ce.
 
 Each block's shortest bench ran once at the crossings of the supply and
 temperature ranges and with the passives against the transistors: the line
@@ -30,58 +30,65 @@ printed for the row over these corners.
      - 1.7245
      - 1.2651
      - 1.6943
-     - 1.026
+     - 1.0241
      - ns
      - met on the schematic
    * - leg_delay_max
      - 15.9067
      - 13.2975
      - 16.7595
-     - 10.4582
+     - 10.442
      - ns
      - met on the schematic
    * - fine_range
      - 2.785
      - 2.844
      - 2.491
-     - 3.017
+     - 3.001
      - coarse steps
      - met on the schematic
    * - fine_range_carry
      - 2.785
      - 2.844
      - 2.491
-     - 3.017
+     - 3.001
      - coarse steps
      - met on the schematic
    * - fine_step_max
-     - 1.231
-     - 1.448
-     - 1.347
-     - 1.363
+     - 1.209
+     - 1.426
+     - 1.333
+     - 1.343
      - LSB
      - met on the schematic
    * - fine_step_min
-     - 6.705
-     - 6.916
-     - 7.145
-     - 6.303
+     - 6.555
+     - 6.738
+     - 6.697
+     - 6.269
      - ps
      - met on the schematic
    * - offset
-     - no value
-     - no value
-     - no value
-     - no value
-     - 
-     - not measured
+     - -10.31
+     - -3.99
+     - -6.28
+     - -3.7
+     - ps
+     - met
    * - decision_sweep
-     - no value
-     - no value
-     - no value
-     - no value
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
      - 
-     - not measured
+     - met
+   * - offset_width
+     - 0.015
+     - 0.016
+     - 0.014
+     - 0.016
+     - ps
+     - no limit
 
 Every figure that the benches printed in these runs:
 
@@ -97,47 +104,47 @@ Every figure that the benches printed in these runs:
      - 1.7245
      - 1.2651
      - 1.6943
-     - 1.026
+     - 1.0241
    * - line.delay_max_ns
      - 15.907
      - 13.297
      - 16.759
-     - 10.458
+     - 10.442
    * - line.fine_range_steps
      - 2.785
      - 2.844
      - 2.491
-     - 3.017
+     - 3.001
    * - line.coarse_step_max_ps
      - 217.27
      - 184.11
      - 232
-     - 144.25
+     - 144.06
    * - line.fine_lsb_ps
-     - 9.605
-     - 8.311
-     - 9.171
-     - 6.908
+     - 9.657
+     - 8.339
+     - 9.172
+     - 6.952
    * - line.fine_step_min_ps
-     - 6.705
-     - 6.916
-     - 7.145
-     - 6.303
+     - 6.555
+     - 6.738
+     - 6.697
+     - 6.269
    * - line.fine_step_max_ps
-     - 12.063
-     - 12.179
-     - 12.488
-     - 9.564
+     - 11.676
+     - 11.895
+     - 12.223
+     - 9.335
    * - line.fine_step_mean_ps
-     - 9.796
-     - 8.409
-     - 9.269
-     - 7.016
+     - 9.657
+     - 8.339
+     - 9.172
+     - 6.952
    * - line.fine_step_max_lsb
-     - 1.231
-     - 1.448
-     - 1.347
-     - 1.363
+     - 1.209
+     - 1.426
+     - 1.333
+     - 1.343
    * - line.fine_step_max_code
      - 32
      - 32
@@ -148,16 +155,11 @@ Every figure that the benches printed in these runs:
      - 2
      - 2
      - 60
-   * - line.fine_weights_error_ps
-     - 13.24
-     - 8.27
-     - 8.48
-     - 7.29
    * - line.table_error_ps
-     - 10.75
-     - 10.47
-     - 14.64
-     - 6.72
+     - 7.5
+     - 8.69
+     - 14.61
+     - 5.64
    * - line.lock_coarse
      - 15
      - 20
@@ -166,54 +168,52 @@ Every figure that the benches printed in these runs:
    * - line.lock_fine
      - 3
      - 9
-     - 8
-     - 16
+     - 9
+     - 17
    * - line.leg_current_ma
      - 0.4779
      - 0.5875
      - 0.5272
-     - 0.5842
+     - 0.5852
    * - line.cpu_s
-     - 591.4
-     - 568.6
-     - 565.7
-     - 640
-   * - detector.offset_ps
-     - no value
-     - -3.99
-     - -6.34
-     - -3.7
+     - 175.7
+     - 175.7
+     - 176.9
+     - 206.7
    * - detector.offset_width_ps
-     - no value
-     - 0.016
      - 0.015
      - 0.016
+     - 0.014
+     - 0.016
+   * - detector.offset_ps
+     - -10.31
+     - -3.99
+     - -6.28
+     - -3.7
    * - detector.sweep_errors
-     - no value
+     - 0
      - 0
      - 0
      - 0
    * - detector.divide_ratio
-     - no value
+     - 4
      - 4
      - 4
      - 4
    * - detector.clk_ctl_delay_ns
-     - no value
-     - 0.4033
-     - 0.5457
-     - 0.3536
+     - 0.5877
+     - 0.4055
+     - 0.5482
+     - 0.3556
    * - detector.marker_delay_ns
-     - no value
-     - 0.4865
-     - 0.6671
-     - 0.4068
+     - 0.7274
+     - 0.5143
+     - 0.7141
+     - 0.4284
    * - detector.cpu_s
-     - no value
-     - 29.9
-     - 29.6
-     - 30.6
+     - 27.4
+     - 26.3
+     - 27.3
+     - 28.1
 
-Runs that failed:
-
-- detector, detector at ss_n40C_1v71: the command of bench detector exited with 1: "error "model: the detector transition is [format %.2f [expr {[dict get $found width] * 1e12}]] ps wide, over [expr {$resolution * 1e12}] ps""; see build/crossings/detector/spec/detector/ss_n40C_1v71/command.log
+No run failed.
