@@ -750,8 +750,8 @@ its item stands in ``signoff/pending``.
        change of the line needs them measured again by hand.
      - moderate
      - Each bench finds its start in its own run. The line's code steps,
-       the mismatch, ripple, noise, search and power benches take the
-       lock code from a code table of their own leg at the corner. The
+       the ripple, noise, search and power benches take the lock code
+       from a code table of their own leg at the corner. The
        search centres its scan of two codes either side on the highest
        code whose two legs, with 0.2 ns for the marker, stay under 2T,
        and stops when the step from 1 to 0 lies at the scan's edge. The
@@ -765,15 +765,18 @@ its item stands in ``signoff/pending``.
        table did not move the model's pair. The loop bench checks it
        through the initial error of exactly 4 codes and stops with the
        offset that its run found, and the power bench through its code
-       band.
+       band. The mismatch bench keeps the model's lock code for every
+       sample and stops when MID lies more than 0.3 ns from REF in its
+       own run.
      - Search bench at tt, ss and ff: estimates 20, 13 and 27, crossing
        codes 19, 12 and 27, every search row met. Ripple and noise
        benches at the three corners (``supply_jitter`` and
        ``random_jitter`` met), loop bench at the three corners, all on
        the working tree of 2026-12-23. Unit tests of the estimate, the
        scan's edge stop, the rail extrapolation and the kick sizing.
-       ``make crossings`` runs the line and detector benches, neither of
-       which reads a table. The loop offset is listed as
+       ``make crossings`` on commit f4d69ce ran the line and detector
+       benches, neither of which reads a table, with no failure
+       (doc/crossings.rst). The loop offset is listed as
        ``bench_tables`` in ``signoff/pending``.
    * - Y5
      - The line bench takes about twice its CPU budget, nearly all of it

@@ -1547,6 +1547,14 @@ runs, unless another run is named.
      - The bench's one-edge runs take fine 0 and 63 only (248.4 s), and
        the short run places its launches from the whole leg's delay less
        the stages it leaves out (244.4 s, the same steps to 0.001 LSB).
+   * - With a code table of its own leg in every sample, the mismatch
+       bench at tt stopped at sample 18, and every sample took about a
+       minute more CPU.
+     - The leg with that sample's mismatch came out of the table's
+       operating point holding another code than 0/0.
+     - The bench keeps the model's lock code for every sample and stops
+       when MID lies more than 0.3 ns from REF in its own run. Sample 18
+       then read a skew of -16.6 ps.
    * - The transistor loop settled 3, 4 and 2 codes under the model's
        dither pair at tt, ss and ff with the model's fine table fitted to
        the short run, as it did with the sums of bit weights: initial
