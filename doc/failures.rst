@@ -1555,6 +1555,21 @@ runs, unless another run is named.
      - The bench keeps the model's lock code for every sample and stops
        when MID lies more than 0.3 ns from REF in its own run. Sample 18
        then read a skew of -16.6 ps.
+   * - In ``make stepped`` on commit cb6c25f the whole leg's steps,
+       timed between the first edges of successive codes two periods
+       apart, differed from the short run's by 0.75, 1.29 and 0.32 ps at
+       tt, ss and ff, 1.8 to 2.1 times the whole leg's spread between the
+       two edges of a code.
+     - The whole leg's rail still settles over its first codes, by 0.42
+       ps a period at tt and 0.72 ps at ss, and a step between first
+       edges takes two periods of it.
+     - The whole leg's steps are timed from the second edge of a code to
+       the first of the next, one period apart. In ``make stepped`` on
+       commit f4d69ce the differences were 0.35, 0.587 and 0.202 ps,
+       0.84, 0.81 and 1.30 times the spreads of 0.416, 0.724 and 0.155
+       ps. At ff the differences scatter about zero by up to 0.2 ps from
+       code to code, where the whole leg repeats an edge to 0.16 ps. Not
+       mended at ff.
    * - The transistor loop settled 3, 4 and 2 codes under the model's
        dither pair at tt, ss and ff with the model's fine table fitted to
        the short run, as it did with the sums of bit weights: initial
