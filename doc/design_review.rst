@@ -787,10 +787,12 @@ its item stands in ``signoff/pending``.
        from its netlist, the part of the tap multiplexer that their edges
        reach at the code (94 of its 434 transistors at 20/0), the code
        register, the fine section, the output buffer and the route, with
-       the rail held at the whole leg's loaded level. Its steps came
-       within 0.36 ps of the whole leg's (0.11 ps rms) at tt.
-     - CPU account of the line bench. ``make stepped`` compares the
-       short run with the whole leg at tt, ss and ff (doc/short_deck.rst).
+       the rail held at the whole leg's loaded level.
+     - CPU account of the line bench. ``make stepped`` on commit f4d69ce
+       (doc/short_deck.rst): the steps lay within 0.35, 0.587 and 0.202 ps
+       of the whole leg's at tt, ss and ff, inside its spread between two
+       edges of a code at tt and ss and 1.30 times it at ff, listed as
+       ``short_deck_steps`` in ``signoff/pending``.
    * - Y6
      - The release guard's bound of three coarse steps is 1.41 ns of round
        trip at ss, more than the quarter period it was sized for, and more
