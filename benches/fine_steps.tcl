@@ -281,24 +281,25 @@ proc fine_steps::run {table base fines} {
     # code less the stages and input multiplexer that the run leaves out,
     # which overestimates it by the multiplexer's delay, about 0.2 ns. The
     # loading edge comes a little before MID. Both lie well inside the
-    # windows below and the half period between launch and load.
+    # windows below and the half period between launch and load, and the
+    # phase may pass half a period.
     set coarse_delays [dict get $table coarse]
     set step [expr {([lindex $coarse_delays 63] - [lindex $coarse_delays 0]) / 63.0}]
     set first [expr {max(0, $base - $stages_before)}]
     set phase [expr {([leg_table::delay $table $base [lindex $fines 0]] - $first * $step) * 1e-9}]
-    if {$phase <= 0 || $phase >= $period / 2} {
-        error "fine_steps: the short run's MID phase of [format %.3g $phase] s at $base/[lindex $fines 0] lies outside the first half period"
+    set fine_table [dict get $table fine]
+    set span [expr {([lindex $fine_table [lindex $fines end]] - [lindex $fine_table [lindex $fines 0]]) * 1e-9}]
+    if {$phase <= 0 || $phase + $span >= $period} {
+        error "fine_steps: the short run's MID phase of [format %.3g $phase] s at $base/[lindex $fines 0] and its span of [format %.3g $span] s leave the period"
     }
 
     # ---- stepped run
-    set fine_table [dict get $table fine]
     set launches {}
     for {set index 1} {$index < [llength $codes]} {incr index} {
         set before [lindex $fines [expr {max(0, $index - 2)}]]
         set moved [expr {([lindex $fine_table $before] - [lindex $fine_table [lindex $fines 0]]) * 1e-9}]
         lappend launches [expr {$ref_delay + ($settle_edges + $index - 2) * $period + $phase + $moved + $period / 2}]
     }
-    set span [expr {([lindex $fine_table [lindex $fines end]] - [lindex $fine_table [lindex $fines 0]]) * 1e-9}]
     set stop [expr {$ref_delay + ($settle_edges + [llength $codes] - 1) * $period + $phase + $span + $period / 4}]
     set vectors [concat v(ref) $tap v(fine_out) v(mid) [registers]]
     set data [simulate fine_steps $base $codes $launches $stop $levels $vectors]

@@ -55,6 +55,22 @@ proc line_table {here period_ns} {
     }
     lassign [leg_table::lock_code $table $period_ns] lock_coarse lock_fine
 
+    # The code steps, the mismatch samples and the power run start from
+    # the model's lock code, which the table must still place near one
+    # period. The crossings have no code steps and no model code.
+    set lsb [expr {[lindex $fine 63] / 63.0}]
+    set corner [bench::env SIGNOFF_CORNER]
+    if {[dict exists $lock_codes::model_codes $corner]} {
+        set model_code [lock_codes::model_code $corner]
+        set model_error [expr {([leg_table::delay $table {*}$model_code] - $period_ns) / $lsb}]
+        if {abs($model_error) > $lock_codes::model_code_band} {
+            error "line: the model's lock code [join $model_code /] lies [format %.2f $model_error] fine steps from one period in this table, beyond $lock_codes::model_code_band; take the model bench's lock code into lock_codes.tcl again"
+        }
+        bench::figure model_code_error_lsb $model_error %.2f
+    } else {
+        puts stderr "line: $corner has no model lock code and no code steps, so the code check is left out"
+    }
+
     # code table, kept in the run folder for the tuning-curve plot
     set handle [open [file join [bench::env SIGNOFF_DIR] leg_table.txt] w]
     puts $handle "code coarse_ns fine_ns"
@@ -63,7 +79,6 @@ proc line_table {here period_ns} {
     }
     close $handle
 
-    set lsb [expr {[lindex $fine 63] / 63.0}]
     bench::figure delay_min_ns       [leg_table::simulated $table 0 0]       %.4f
     bench::figure delay_max_ns       [leg_table::simulated $table 63 63]     %.4f
     bench::figure fine_range_steps   [expr {$range_min / $step_max}]         %.3f
@@ -278,7 +293,7 @@ proc code_steps {here period_ns group} {
     if {$group ni {steps carries}} {
         error "line: code step group must be steps or carries, not \"$group\""
     }
-    lassign [dict get [lock_codes::find $period_ns] code] base
+    lassign [lock_codes::model_code [bench::env SIGNOFF_CORNER]] base
     set codes [list [list [expr {$base + 1 + $launches}] 0]]
     for {set k [expr {$launches - 1}]} {$k >= 0} {incr k -1} {
         lappend codes [list [expr {$base + 1 + $k}] 0]
@@ -348,7 +363,7 @@ proc code_sweep {here period_ns} {
     set edge_cycles  4
     set sample_lead  50e-12
 
-    lassign [dict get [lock_codes::find $period_ns] code] base
+    lassign [lock_codes::model_code [bench::env SIGNOFF_CORNER]] base
     set above [expr {$base + 1}]
     set kinds [list \
         coarse  [list [list $above 0]  [list [expr {$base + 2}] 0]] \

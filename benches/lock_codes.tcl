@@ -16,11 +16,14 @@ namespace eval lock_codes {
         ff_n40C_1v89 -2
     }
 
-    # The model's lock codes from reset, at which the mismatch bench runs
-    # every sample (model bench at each corner, working tree of
-    # 2026-12-23). The mismatch bench stops when MID no longer comes near
-    # REF at the code.
-    variable mismatch_codes {
+    # The model's lock codes from reset, the codes that the controller
+    # tracks at (model bench at each corner, working tree of 2026-12-23).
+    # The mismatch bench runs every sample there and the line's code
+    # steps start from there. The line bench stops when its table puts
+    # the code more than model_code_band fine steps from one period, and
+    # the mismatch bench when MID no longer comes near REF.
+    variable model_code_band 3
+    variable model_codes {
         tt_027C_1v80 {19 38}
         ss_125C_1v71 {12 47}
         ff_n40C_1v89 {26 48}
@@ -45,10 +48,10 @@ proc lock_codes::loop_offset {corner} {
     return [dict get $loop_offsets $corner]
 }
 
-proc lock_codes::mismatch_code {corner} {
-    variable mismatch_codes
-    if {![dict exists $mismatch_codes $corner]} {
-        error "lock_codes: no mismatch code for corner $corner; take the model bench's lock code there"
+proc lock_codes::model_code {corner} {
+    variable model_codes
+    if {![dict exists $model_codes $corner]} {
+        error "lock_codes: no model lock code for corner $corner; take the model bench's lock code there"
     }
-    return [dict get $mismatch_codes $corner]
+    return [dict get $model_codes $corner]
 }

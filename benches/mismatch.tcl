@@ -163,7 +163,7 @@ set spread     10e-12
 # table's operating point holding another code than 0/0 (sample 18 at
 # tt, working tree of 2026-12-23). MID must then come within lock_band of
 # a REF edge, which stops the run once the code no longer locks.
-lassign [lock_codes::mismatch_code [bench::env SIGNOFF_CORNER]] coarse fine
+lassign [lock_codes::model_code [bench::env SIGNOFF_CORNER]] coarse fine
 set lock_band 0.3e-9
 set vdd  [bench::vdd]
 set half [expr {$vdd / 2}]

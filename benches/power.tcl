@@ -44,14 +44,11 @@ if {$corner ne $corner_name} {
 }
 set dir [bench::env SIGNOFF_DIR]
 set vdd [bench::vdd]
-# The loop starts at the transistors' dither pair, the lock code of the
-# leg's own table moved by their offset (the loop offset less the 1 code
-# by which the model's pair lies under the table's code at tt), so that
-# its current settles within the run. The code band below stops the run
-# when the codes walk away from it.
-set table_offset -1
-lassign [dict get [lock_codes::find 5.0 $leg_table::fine_codes] code] coarse fine
-set fine [expr {$fine + [lock_codes::loop_offset $corner] + $table_offset}]
+# The loop starts at the transistors' dither pair, the model's lock code
+# moved by their offset, so that its current settles within the run. The
+# code band below stops the run when the codes walk away from it.
+lassign [lock_codes::model_code $corner] coarse fine
+set fine [expr {$fine + [lock_codes::loop_offset $corner]}]
 if {$fine < 0 || $fine > 63} {
     fail "the transistors' lock code $coarse/$fine lies outside the fine range"
 }

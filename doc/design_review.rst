@@ -749,9 +749,9 @@ its item stands in ``signoff/pending``.
        kick sizes are per-corner tables copied into the benches, so every
        change of the line needs them measured again by hand.
      - moderate
-     - Each bench finds its start in its own run. The line's code steps,
-       the ripple, noise, search and power benches take the lock code
-       from a code table of their own leg at the corner. The
+     - Each bench finds its start in its own run. The ripple, noise and
+       search benches take the lock code from a code table of their own
+       leg at the corner. The
        search centres its scan of two codes either side on the highest
        code whose two legs, with 0.2 ns for the marker, stay under 2T,
        and stops when the step from 1 to 0 lies at the scan's edge. The
@@ -765,9 +765,11 @@ its item stands in ``signoff/pending``.
        table did not move the model's pair. The loop bench checks it
        through the initial error of exactly 4 codes and stops with the
        offset that its run found, and the power bench through its code
-       band. The mismatch bench keeps the model's lock code for every
-       sample and stops when MID lies more than 0.3 ns from REF in its
-       own run.
+       band. The line's code steps, the mismatch samples and the power
+       run start from the model's lock codes, which the line bench checks
+       against its fitted table (within three fine steps of one period),
+       and the mismatch bench stops when MID lies more than 0.3 ns from
+       REF in its own run.
      - Search bench at tt, ss and ff: estimates 20, 13 and 27, crossing
        codes 19, 12 and 27, every search row met. Ripple and noise
        benches at the three corners (``supply_jitter`` and
