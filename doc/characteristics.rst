@@ -1,6 +1,6 @@
 .. Written by scripts/characteristics.py (make plots). Do not edit.
 
-Every figure in the table below comes from the sign-off run of commit ed6af57.
+Every figure in the table below comes from the sign-off run of commit 14e116c.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ Every figure in the table below comes from the sign-off run of commit ed6af57.
    * - power
      - total power, controller included (transistors, controller from its routed netlist)
      - at most 6 mW
-     - 4.99
+     - 5.106
      - 
      - 
      - power
@@ -91,7 +91,7 @@ Every figure in the table below comes from the sign-off run of commit ed6af57.
      - at most 3 us
      - 1.542
      - 1.502
-     - 1.782
+     - 1.902
      - model
      - model, extracted detector
      - met
@@ -125,9 +125,9 @@ Every figure in the table below comes from the sign-off run of commit ed6af57.
    * - supply_jitter
      - peak-to-peak midpoint jitter for 20 mV peak-to-peak ripple at 20 MHz, at the locked code (transistors, line bench)
      - at most 100 ps
-     - 32.26
-     - 26
-     - 35.82
+     - 29.67
+     - 27.17
+     - 33.32
      - ripple
      - schematic
      - met
@@ -143,7 +143,7 @@ Every figure in the table below comes from the sign-off run of commit ed6af57.
    * - logic_setup_slack
      - worst setup slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.0517
+     - 0.1331
      - 
      - 
      - flow
@@ -152,7 +152,7 @@ Every figure in the table below comes from the sign-off run of commit ed6af57.
    * - logic_hold_slack
      - worst hold slack of the routed controller at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - 0.1078
+     - 0.0723
      - 
      - 
      - flow
@@ -170,9 +170,9 @@ Every figure in the table below comes from the sign-off run of commit ed6af57.
    * - random_jitter
      - random jitter at the midpoint, rms, estimated from .noise sensitivities
      - at most 8 ps
-     - 0.777
-     - 0.966
-     - 0.697
+     - 0.759
+     - 0.972
+     - 1.022
      - noise
      - schematic, estimate
      - met (stretch)
@@ -197,7 +197,7 @@ Every figure in the table below comes from the sign-off run of commit ed6af57.
    * - logic_up_setup_slack
      - worst setup slack of the routed controller's paths from UP over its four corners with a 5% derate, failing when none is timed
      - at least 0 ns
-     - 0.588
+     - 0.514
      - 
      - 
      - flow
@@ -206,7 +206,7 @@ Every figure in the table below comes from the sign-off run of commit ed6af57.
    * - logic_code_bus_slack
      - worst setup slack of the routed controller's paths into the code bus over its four corners with a 5% derate, failing when none is timed
      - at least 0 ns
-     - 0.0517
+     - 0.1331
      - 
      - 
      - flow
@@ -224,18 +224,18 @@ Every figure in the table below comes from the sign-off run of commit ed6af57.
    * - fine_step_max
      - largest of the 63 fine steps over their mean, each the change in the time from the selected tap to MID between two edges of one run in which the fine code climbs a code a period at the lock coarse code, so the dither at lock stays within two mean steps (transistors, line)
      - at most 1.5 LSB
-     - 1.369
-     - 1.349
-     - 1.364
+     - 1.356
+     - 1.329
+     - 1.362
      - line
      - schematic
      - met
    * - fine_step_min
      - smallest of the 63 fine steps of the same stepped run; a tenth of a picosecond, so that the delay rises with every fine code (transistors, line)
      - at least 0.1 ps
-     - 7.181
-     - 7.362
-     - 6.35
+     - 6.803
+     - 6.774
+     - 6.239
      - line
      - schematic
      - met

@@ -382,7 +382,7 @@ behavioural model, from the schematic (kit transistors from the xschem
 netlists with estimated wire loads), from the extracted detector cell, or
 from the routed controller.
 
-The table was written from the clean-clone CI run of commit ed6af57
+The table was written from the clean-clone CI run of commit 14e116c
 (``.ci/run``, 2026-12-23) for both configurations.
 
 .. include:: characteristics.rst

@@ -35,7 +35,7 @@ behind it. The controller's flow rows are the worst of the kit's four slow
 and fast Liberty corners and stand in the tt column. Random jitter is a
 stretch row.
 
-Written by `scripts/characteristics.py --markdown` from the sign-off run of commit ed6af57.
+Written by `scripts/characteristics.py --markdown` from the sign-off run of commit 14e116c.
 
 | row | limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | netlist | status |
 |---|---|---|---|---|---|---|
@@ -45,25 +45,25 @@ Written by `scripts/characteristics.py --markdown` from the sign-off run of comm
 | relock_cycles | at most 40 reference cycles | 14 | 14 | 14 | schematic, extracted detector | met |
 | dither | at most 30 ps | 9.45 | 10.12 | 9.79 | schematic, extracted detector | met |
 | model_agreement | at most 20 % | 0 | 0 | 0 | schematic, extracted detector | met |
-| power | at most 6 mW | 4.99 |  |  | schematic, extracted detector, routed controller | met |
+| power | at most 6 mW | 5.106 |  |  | schematic, extracted detector, routed controller | met |
 | mismatch_skew | within ±40 ps | -27.45 to 23.25 |  |  | schematic legs, extracted detector | met |
-| lock_time | at most 3 us | 1.542 | 1.502 | 1.782 | model, extracted detector | met |
+| lock_time | at most 3 us | 1.542 | 1.502 | 1.902 | model, extracted detector | met |
 | leg_delay_min | at most 4.25 ns | 1.313 | 1.759 | 0.9865 | schematic | met |
 | leg_delay_max | at least 5.75 ns | 12.99 | 16.98 | 10.33 | schematic | met |
 | fine_range | at least 1.2 coarse steps | 2.896 | 2.487 | 3.016 | schematic | met |
-| supply_jitter | at most 100 ps | 32.26 | 26 | 35.82 | schematic | met |
+| supply_jitter | at most 100 ps | 29.67 | 27.17 | 33.32 | schematic | met |
 | logic_bench | at most 0 | 0 |  |  | RTL | met |
-| logic_setup_slack | at least 0 ns | 0.0517 |  |  | routed controller | met |
-| logic_hold_slack | at least 0 ns | 0.1078 |  |  | routed controller | met |
+| logic_setup_slack | at least 0 ns | 0.1331 |  |  | routed controller | met |
+| logic_hold_slack | at least 0 ns | 0.0723 |  |  | routed controller | met |
 | logic_violations | at most 0 | 0 |  |  | routed controller | met |
-| random_jitter | at most 8 ps | 0.777 | 0.966 | 0.697 | schematic, estimate | met (stretch) |
+| random_jitter | at most 8 ps | 0.759 | 0.972 | 1.022 | schematic, estimate | met (stretch) |
 | code_reg_setup | at most 0.5 ns | -0.089 | -0.101 | -0.078 | schematic | met |
 | code_reg_hold | at most 0.5 ns | 0.199 | 0.263 | 0.145 | schematic | met |
-| logic_up_setup_slack | at least 0 ns | 0.588 |  |  | routed controller | met |
-| logic_code_bus_slack | at least 0 ns | 0.0517 |  |  | routed controller | met |
+| logic_up_setup_slack | at least 0 ns | 0.514 |  |  | routed controller | met |
+| logic_code_bus_slack | at least 0 ns | 0.1331 |  |  | routed controller | met |
 | fine_range_carry | at least 2.3 coarse steps | 2.896 | 2.487 | 3.016 | schematic | met |
-| fine_step_max | at most 1.5 LSB | 1.369 | 1.349 | 1.364 | schematic | met |
-| fine_step_min | at least 0.1 ps | 7.181 | 7.362 | 6.35 | schematic | met |
+| fine_step_max | at most 1.5 LSB | 1.356 | 1.329 | 1.362 | schematic | met |
+| fine_step_min | at least 0.1 ps | 6.803 | 6.774 | 6.239 | schematic | met |
 | relock_across_carry | at most 40 reference cycles | 14 | 14 | 14 | model, extracted detector | met |
 | relock_initial_error | exactly 4 codes | 4 | 4 | 4 | schematic, extracted detector | met |
 | mid_pulse_misses | at most 0 | 0 | 0 | 0 | schematic, extracted detector | met |
@@ -85,16 +85,18 @@ Written by `scripts/characteristics.py --markdown` from the sign-off run of comm
 | offset | within ±18 ps | -5.32 | -9.68 | -2.54 | extracted | met |
 | decision_sweep | at most 0 | 0 | 0 | 0 | extracted | met |
 
-The run is the clean-clone `.ci/run` of commit ed6af57 on 2026-12-23, on
+The run is the clean-clone `.ci/run` of commit 14e116c on 2026-12-23, on
 eight cores, which then wrote the datasheet's table and plots into its own
 tree. It ended `SIGNOFF PASS` for both configurations, with 42 of 42 items
 of the deskew specification passed, and every planted fault was caught.
 The mismatch skew over 30 samples at tt ran from -27.45 to 23.25 ps (mean
 ± 3 sigma). The 63 fine steps, measured one by one at the line's lock
-coarse code, are at most 1.369 times their mean. The run took 26.7
-minutes and 128.6 minutes of CPU, within the 200 minutes that a two-core
-machine allows it. The line bench and the flow ran over their own budgets,
-as listed under `bench_cpu` in `signoff/pending`.
+coarse code in the short stepped run, are at most 1.362 times their mean.
+The run took 39.8 minutes and 191.7 minutes of CPU, within the 200 minutes
+that a two-core machine allows it. The line bench at every corner, the
+line's code steps, the noise, ripple and search benches at ff and the flow
+ran over their own budgets, as listed under `bench_cpu` in
+`signoff/pending`.
 
 Against the targets of the architecture plan's budgets (section 5), the
 midpoint dither of 9.45 to 10.12 ps peak to peak is within its 12 ps and the
@@ -106,7 +108,7 @@ the last sign-off run and names its commit, and CI runs it after sign-off,
 so a broken generator fails CI.
 
 `signoff run --release` was last run on commit b617338, where it ended
-`SIGNOFF PASS` for both configurations. It was not run on commit ed6af57.
+`SIGNOFF PASS` for both configurations. It was not run on commit 14e116c.
 The items of `signoff/pending` are the project's own open items, which are
 not sign-off checks.
 
