@@ -23,8 +23,8 @@ set cases {
 # failure, so that the list is kept current.
 set misses {
     reset_sweep {with no marker delay the tracked code reads short of 2T on the marker, so the marker check fails and the search restarts for ever; the measured delay is 3.7 single-leg steps at every corner (Design failures, section 11)}
-    carry_relock_codes {at a decision latency of one update, LOCK rises 56 reference cycles after a relock across a carry at tt and ff, because the walk, the carry and the overshoot break the 6-LSB lock window once (Design failures, section 11); the case's own standby write moves the codes 21 to 38 LSB from the lock at fine 40, more than the release guard's bound of 2 steps at tt and 1 at ss, so six runs restart the search at the release (Design failures, section 15)}
-    drift_written_carry_points {with CARRY written (unmeasured), a drift across a carry restarts the search where the walk guard's bound is one step (tt at 250 MHz, ss at 200 and 250 MHz), because the carry counts 16 LSB, the whole bound, and the first LSB past it restarts the search; LOCK never rises away from 2T (Design failures, section 15)}
+    carry_relock_codes {at a decision latency of one update, LOCK rises 56 reference cycles after a relock across a carry at tt and ff, because the walk, the carry and the overshoot break the 6-LSB lock window once (Design failures, section 11); the case's own standby write moves the codes 21 to 38 LSB from the lock at fine 40, more than the release guard's bound of 2 steps at tt and 1 at ss, so six runs restart the search at the release (Design failures, section 17)}
+    drift_written_carry_points {with CARRY written (unmeasured), a drift across a carry restarts the search where the walk guard's bound is one step (tt at 250 MHz, ss at 200 and 250 MHz), because the carry counts 16 LSB, the whole bound, and the first LSB past it restarts the search; LOCK never rises away from 2T (Design failures, section 17)}
 }
 
 # The CPU time is printed on every way out, so that CI can account for
