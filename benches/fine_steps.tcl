@@ -34,7 +34,7 @@ proc fine_steps::line_cut {path first last coarse} {
     set body {}
     set stages {}
     set end_load 0
-    foreach line [dict get [subcircuit $path coarse_line] body] {
+    foreach line [dict get [leg_table::subcircuit $path coarse_line] body] {
         if {[regexp {^(\S+)\[(\d+)\]\s} $line -> name index]} {
             if {$index < $first || $index > $last} { continue }
             dict incr stages $index
@@ -62,28 +62,9 @@ proc fine_steps::line_cut {path first last coarse} {
     for {set tap $first} {$tap <= $last} {incr tap} { lappend taps $tap }
     set text ".subckt line_cut in sel5 sel4 sel3 sel2 sel1 sel0 y VDD VSS\n"
     append text [join $body \n]\n
-    append text [mux_cut $path [list $coarse $taps]]
+    append text [mux_cut $path $coarse $taps]
     append text ".ends line_cut\n"
     return $text
-}
-
-# Lines of a subcircuit of the netlist at path, continuation lines
-# joined, and its ports.
-proc fine_steps::subcircuit {path name} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set lines [split [string map {"\n+" " "} $text] \n]
-    set start [lsearch -regexp -nocase $lines "^\\.subckt\\s+$name\\s"]
-    if {$start < 0} {
-        error "fine_steps: no $name subcircuit in $path"
-    }
-    set end [lsearch -start $start -regexp -nocase $lines {^\.ends}]
-    set body {}
-    foreach line [lrange $lines $start+1 $end-1] {
-        if {[string trim $line] ne "" && ![string match {\**} $line]} { lappend body $line }
-    }
-    return [dict create ports [lrange [lindex $lines $start] 2 end] body $body]
 }
 
 # Nodes that edges on taps reach through the multiplexer's devices at a
@@ -131,15 +112,14 @@ proc fine_steps::mux_reach {devices coarse taps} {
     return [dict create reached $reached held $held]
 }
 
-# The part of the multiplexer that edges reach, for each route (a coarse
-# code of the register and the taps whose edges it takes): the
-# transistors that touch a node those edges reach, the select drivers of
-# their gates and the wire capacitance of those nodes. An edge passes a
-# transistor whose gate it reaches, to both its channel ends, and a
-# transistor whose gate the select holds on. Every other node is tied
-# low, and the taps are renamed tap0 to tap63.
-proc fine_steps::mux_cut {path routes} {
-    set cell [subcircuit $path tap_mux]
+# The part of the multiplexer that edges on taps reach at a coarse code
+# of the register: the transistors that touch a node those edges reach,
+# the select drivers of their gates and the wire capacitance of those
+# nodes. An edge passes a transistor whose gate it reaches, to both its
+# channel ends, and a transistor whose gate the select holds on. Every
+# other node is tied low, and the taps are renamed tap0 to tap63.
+proc fine_steps::mux_cut {path coarse taps} {
+    set cell [leg_table::subcircuit $path tap_mux]
     set devices {}
     foreach line [dict get $cell body] {
         set words [regexp -all -inline {\S+} $line]
@@ -162,14 +142,11 @@ proc fine_steps::mux_cut {path routes} {
         }
     }
 
-    set reached [dict create]
-    foreach {coarse taps} $routes {
-        set found [mux_reach $devices $coarse $taps]
-        set reached [dict merge $reached [dict get $found reached]]
-        set held [dict get $found held]
-        if {![dict exists $found reached y]} {
-            error "fine_steps: no edge on taps [join $taps {, }] reaches the multiplexer output at coarse code $coarse"
-        }
+    set found [mux_reach $devices $coarse $taps]
+    set reached [dict get $found reached]
+    set held [dict get $found held]
+    if {![dict exists $reached y]} {
+        error "fine_steps: no edge on taps [join $taps {, }] reaches the multiplexer output at coarse code $coarse"
     }
 
     set kept {}

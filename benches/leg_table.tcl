@@ -77,20 +77,31 @@ proc leg_table::register_samples {data moments} {
     return [lmap name [register_vectors] {measure::sample_at $times [measure::column $data $name] $moments 0}]
 }
 
-# Internal nodes of the rail block, whose charge sets the leg supply.
-proc leg_table::rail_nodes {} {
-    set handle [open [bench::env SIGNOFF_NETLIST]]
+# Lines of a subcircuit of the netlist at path, continuation lines
+# joined, and its ports.
+proc leg_table::subcircuit {path name} {
+    set handle [open $path]
     set text [read $handle]
     close $handle
     set lines [split [string map {"\n+" " "} $text] \n]
-    set first [lsearch -regexp -nocase $lines {^\.subckt\s+rail\s}]
-    if {$first < 0} {
-        error "leg_table: no rail subcircuit in the netlist"
+    set start [lsearch -regexp -nocase $lines "^\\.subckt\\s+$name\\s"]
+    if {$start < 0} {
+        error "leg_table: no $name subcircuit in $path"
     }
-    set last [lsearch -start $first -regexp -nocase $lines {^\.ends}]
-    set ports [string tolower [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end]]
+    set end [lsearch -start $start -regexp -nocase $lines {^\.ends}]
+    set body {}
+    foreach line [lrange $lines $start+1 $end-1] {
+        if {[string trim $line] ne "" && ![string match {\**} $line]} { lappend body $line }
+    }
+    return [dict create ports [lrange [lindex $lines $start] 2 end] body $body]
+}
+
+# Internal nodes of the rail block, whose charge sets the leg supply.
+proc leg_table::rail_nodes {} {
+    set cell [subcircuit [bench::env SIGNOFF_NETLIST] rail]
+    set ports [string tolower [dict get $cell ports]]
     set nodes {}
-    foreach line [lrange $lines $first+1 $last-1] {
+    foreach line [dict get $cell body] {
         set words [regexp -all -inline {\S+} $line]
         set kind [string tolower [string index [lindex $words 0] 0]]
         switch -- $kind {

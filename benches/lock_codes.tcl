@@ -33,10 +33,10 @@ namespace eval lock_codes {
 # Lower code of the pair that straddles one period, from a code table of
 # this corner's own leg: a start, a warm run and one-edge runs at fine 0
 # and 63 and at the top coarse code, with the fine delays linear between
-# them, within a code or two of the stepped delays, or at fines. Returns
-# the code and the table.
-proc lock_codes::find {{period_ns 5.0} {fines {0 63}}} {
-    set table [leg_table::measure 0 $fines]
+# them, within a code or two of the stepped delays. Returns the code and
+# the table.
+proc lock_codes::find {{period_ns 5.0}} {
+    set table [leg_table::measure 0 {0 63}]
     return [dict create code [leg_table::lock_code $table $period_ns] table $table]
 }
 

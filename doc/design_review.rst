@@ -128,11 +128,11 @@ its item stands in ``signoff/pending``.
      - ``make crossings`` runs the line bench and the detector bench (with
        the divider in its fixture) at ss_n40C_1v71, ff_125C_1v71 and with
        the passives against the transistors. Its table is
-       ``doc/crossings.rst``. On commit b617338 every line row held there,
-       with the 63 fine steps measured one by one at 1.231 to 1.448 LSB at
-       most and 6.30 to 7.15 ps at least. The detector bench stopped at
-       ss_n40C_1v71, listed as ``crossing_detector_cold`` in
-       ``signoff/pending``.
+       ``doc/crossings.rst``. On commit f4d69ce every line and detector
+       row held there, with the 63 fine steps of the short stepped run at
+       1.209 to 1.426 LSB at most and 6.27 to 6.74 ps at least, and
+       detector offsets of -10.31 to -3.7 ps with transitions 0.014 to
+       0.016 ps wide (Y7).
    * - C1
      - With a fine range of 1.5 coarse steps, carry calibration has no
        solution for fine codes 22 to 41, and a later carry jumps the midpoint

@@ -53,13 +53,13 @@ test fine_steps-1.2 {the first stage takes the line input and the taps lose thei
 } -result {1 0}
 
 test fine_steps-1.3 {the select path differs with the coarse code} -body {
-    set at_20 [fine_steps::mux_cut $netlist {20 {17 18 19 20 21 22}}]
-    set at_21 [fine_steps::mux_cut $netlist {21 {17 18 19 20 21 22}}]
+    set at_20 [fine_steps::mux_cut $netlist 20 {17 18 19 20 21 22}]
+    set at_21 [fine_steps::mux_cut $netlist 21 {17 18 19 20 21 22}]
     list [expr {$at_20 ne $at_21}] [count {^XMPR5 y } $at_20] [count {^XMPR5 y } $at_21]
 } -result {1 1 1}
 
 test fine_steps-1.4 {taps that do not reach the output at the code fail} -body {
-    fine_steps::mux_cut $netlist {20 {40 41}}
+    fine_steps::mux_cut $netlist 20 {40 41}
 } -returnCodes error -match glob -result {*reaches the multiplexer output*}
 
 test fine_steps-1.5 {stages outside the line fail} -body {
