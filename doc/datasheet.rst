@@ -42,7 +42,8 @@ The pins of the IP are listed below.
      - Function
    * - REF
      - in
-     - 200 MHz reference
+     - 200 MHz reference, driven through an output buffer like the legs'
+       and a 1 mm route as section 6 states
    * - CLK_OUT
      - out, at the block
      - MID, the deskewed clock. Valid while LOCK is high, REF/4 during the
@@ -433,6 +434,13 @@ The conditions behind some rows are given below.
   with the leg's rail held at the loaded level of the whole leg.
   ``make stepped`` compares its steps with those of the whole leg at each
   corner (doc/short_deck.rst).
+- Offset: the extracted detector cell with REF and RET each from a source
+  with 100 ps edges through an output buffer like the legs' (outbuf) and a
+  1 mm route, RET loaded with the 100 fF block-pin capacitor, and REF
+  loaded with the forward leg's input multiplexer, as in the deskew top.
+  RET's source moves in phase against REF's by steps that halve each
+  cycle toward the detector's turn, and the offset is the middle of the
+  decision transition.
 - Model agreement: the behavioural model takes the leg's delay by coarse
   code from one-edge runs of the whole leg and its fine delays from the
   same short stepped run, over every fine code in the model bench and
@@ -450,6 +458,14 @@ Both rail filters and both leg grounds must be fed from one star point at the
 control block, through equal straps. The block's clock pin is expected to
 load MID with about 100 fF, which a kit capacitor on RET matches. The return
 leg and its route must mirror the forward ones in length, layer and load.
+
+REF must reach the IP through an output buffer like the legs' (outbuf) and
+a 1 mm route, so that its edge at the pin matches RET's. The midpoint skew,
+mismatch and offset figures of section 5 hold under that drive. A sharper
+REF edge moves the detector's turn and speeds the forward leg against the
+return leg, which the loop cannot see, so MID moves early: with REF driven
+at the pin by the kit's sky130_fd_sc_hd__clkbuf_8, the midpoint skew fails
+the specification's 25 ps at ss_125C_1v71.
 
 The controller is placed and routed as its own block by the kit's stock
 flow (``make flow``) with an ordinary clock tree. Its decision input

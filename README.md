@@ -25,7 +25,9 @@ REF ──┬─> inmux ─> coarse line ─> tap mux ─> fine load ─> outbuf
 Both legs are fed from one star point at the control block through equal
 supply straps. The integration must keep that connection: a leg fed from the
 block's local supply would turn a supply difference between the two sites
-into midpoint skew that the loop cannot see.
+into midpoint skew that the loop cannot see. REF must likewise reach the IP
+through an output buffer like the legs' and a 1 mm route, so that its edge
+matches RET's (datasheet, section 6): a sharper REF edge moves MID early.
 
 ## 2. Results
 
