@@ -42,8 +42,7 @@ The pins of the IP are listed below.
      - Function
    * - REF
      - in
-     - 200 MHz reference, driven through an output buffer like the legs'
-       and a 1 mm route as section 6 states
+     - 200 MHz reference, driven as section 6 states
    * - CLK_OUT
      - out, at the block
      - MID, the deskewed clock. Valid while LOCK is high, REF/4 during the
